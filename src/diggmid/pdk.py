@@ -1,0 +1,158 @@
+"""Kit paths, device names, model bins and GDS layers of sky130A, read once."""
+
+import functools
+import hashlib
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "sky130A"
+GRID = 0.005
+MIN_LVT_LENGTH = 0.35
+
+
+class PdkError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str
+    flavour: str
+    min_length: float
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.name}"
+
+
+DEVICES = {
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", "lvt", MIN_LVT_LENGTH),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", "lvt", MIN_LVT_LENGTH),
+    "nfet_03v3_nvt": Device("nfet_03v3_nvt", "n", "nvt", 0.0),
+}
+
+
+@dataclass(frozen=True)
+class Bin:
+    l_min: float
+    l_max: float
+    w_min: float
+    w_max: float
+
+    def holds(self, w, l):
+        return self.l_min <= l <= self.l_max and self.w_min <= w <= self.w_max
+
+
+def device(name):
+    try:
+        return DEVICES[name]
+    except KeyError:
+        raise PdkError(f"unknown device '{name}' (known: {', '.join(DEVICES)})") from None
+
+
+def on_grid(value, grid=GRID):
+    steps = round(value / grid)
+    return abs(steps * grid - value) < 1e-9
+
+
+class Pdk:
+    def __init__(self, root=None, kit=None):
+        root = root if root is not None else os.environ.get("PDK_ROOT")
+        kit = kit if kit is not None else os.environ.get("PDK", KIT)
+        if not root:
+            raise PdkError("PDK_ROOT is not set; point it at the folder that holds sky130A")
+        if kit != KIT:
+            raise PdkError(f"kit '{kit}' is not supported; diggmid draws for {KIT} only")
+        self.root = Path(root)
+        self.kit = kit
+        self.path = self.root / kit
+        if not self.path.is_dir():
+            raise PdkError(f"kit folder {self.path} does not exist (PDK_ROOT={root})")
+
+    # kit files
+    @property
+    def lib_file(self):
+        return self._existing(self.path / "libs.tech/combined/sky130.lib.spice")
+
+    @property
+    def model_file(self):
+        return self._existing(self.path / "libs.tech/combined/continuous/models_fet.spice")
+
+    @property
+    def layer_file(self):
+        return self._existing(self.path / "libs.tech/klayout/tech/sky130A.lyp")
+
+    def _existing(self, path):
+        if not path.is_file():
+            raise PdkError(f"kit file {path} is missing")
+        return path
+
+    @functools.cached_property
+    def model_hash(self):
+        return hashlib.sha256(self.model_file.read_bytes()).hexdigest()
+
+    # GDS layers
+    @functools.cached_property
+    def layers(self):
+        text = self.layer_file.read_text()
+        found = re.findall(r"<name>\s*([\w.]+)\s+-\s+(\d+)/(\d+)\s*</name>", text)
+        if not found:
+            raise PdkError(f"no layers could be read from {self.layer_file}")
+        return {name: (int(number), int(datatype)) for name, number, datatype in found}
+
+    def layer(self, name):
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise PdkError(f"layer '{name}' is not in {self.layer_file}") from None
+
+    # model bins
+    @functools.cached_property
+    def _model_text(self):
+        return self.model_file.read_text()
+
+    @functools.lru_cache(maxsize=None)
+    def bins(self, name):
+        dev = device(name)
+        body = re.search(
+            rf"^\.subckt\s+{dev.model}\s.*?^\.ends", self._model_text, re.M | re.S | re.I
+        )
+        if body is None:
+            raise PdkError(f"{dev.model} is not in {self.model_file}")
+        found = []
+        for model in re.finditer(
+            r"^\.model\s+\S+\s+[np]mos(.*?)(?=^\.model|\Z)", body.group(0), re.M | re.S | re.I
+        ):
+            values = {}
+            for key in ("lmin", "lmax", "wmin", "wmax"):
+                match = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", model.group(1))
+                if match is None:
+                    raise PdkError(f"a model bin of {dev.model} has no {key}")
+                values[key] = round(float(match.group(1)) * 1e6, 4)
+            found.append(Bin(values["lmin"], values["lmax"], values["wmin"], values["wmax"]))
+        if not found:
+            raise PdkError(f"{dev.model} has no model bins in {self.model_file}")
+        return tuple(sorted(found, key=lambda b: (b.l_min, b.w_min)))
+
+    def length_range(self, name):
+        bins = self.bins(name)
+        return min(b.l_min for b in bins), max(b.l_max for b in bins)
+
+    def check_size(self, name, w, l):
+        dev = device(name)
+        for label, value in (("W", w), ("L", l)):
+            if not on_grid(value):
+                raise PdkError(f"{name} {label} = {value} um is off the {GRID * 1000:.0f} nm grid")
+        if l < dev.min_length:
+            raise PdkError(
+                f"{name} L = {l} um is under the {dev.min_length} um that every {dev.flavour} device keeps"
+            )
+        if not any(b.holds(w, l) for b in self.bins(name)):
+            l_low, l_high = self.length_range(name)
+            raise PdkError(
+                f"{name} W = {w} um, L = {l} um is outside the model bins "
+                f"(L {l_low} to {l_high} um in {self.model_file.name})"
+            )

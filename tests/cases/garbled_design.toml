@@ -1,0 +1,2 @@
+[leaf.unit_nlvt
+device = "nfet_01v8_lvt"

@@ -1,0 +1,3 @@
+[leaf.unit_nlvt]
+device = "nfet_01v8_lvt"
+w = 4.0

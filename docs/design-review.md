@@ -1,0 +1,32 @@
+# Design review findings
+
+The plan went through a design review before the first line of the project was written, and a second review added cases later. This table tracks each finding to the test or run that covers it in the project, or to the work item that will deliver it. A finding stays open until that test or run exists and passes. The work items are those of the plan's order of work.
+
+## First review
+
+| ID | Finding | Covered by | State |
+|---|---|---|---|
+| R1 | No headroom at I_ABC = 10 uA | a bench at I_ABC = 10 uA and ss at -40 C that prints each device's saturation margin, and the gm_ratio and gm_monotonic rows (items 4 and 5) | open, rows listed in `signoff/pending` |
+| R2 | Offset grows once the mirrors leave strong inversion | the sizing study's predicted offset against the offset bench's 40-sample sigma at every corner (items 4 and 5) | open |
+| R3 | At t = 1 the 1:2 mirror fault is not caught | the mirror_1to2 fault entry with fails = "spec:gm_tt", and the study's margin of 1.5 gm over 20 uS (items 4 and 5) | open, `diggmid:fault:mirror_1to2` listed |
+| R4 | Offset was judged at the typical corner only | the offset row of `signoff/ota.limits.toml`, which names all five corners and is included by `signoff/ota.toml` | row in place and checked by `signoff lock`; the offset bench comes with item 5 |
+| R5 | `alter` of L writes wrong tables | one point per L of each table against a fresh deck within 0.5 % (item 3) | open |
+| R6 | A failed ngspice point is read as data | `tests/test_pdk.py` reads the bins from the kit's model file and refuses the native device at L = 1.0 um, a missing PDK_ROOT, the kit nokit and a garbled model file; the runner's error scan comes with item 3 | partly covered |
+| R7 | The start-up device fails at one corner or stays on at another | the startup rows at five corners, the startup_removed fault and the study's table of start-up current (items 10 and 11) | open, rows listed |
+| R8 | The reference spreads beyond 30 %, and its start-up current cannot be probed after extraction | the iout stretch row and the study's record (item 10) | open |
+| R9 | The LEF writer has no geometry, and dummies are not in the topology | the leaf cell's record keeps every drawn shape with its layer and net (`build/cells/*.json`); the tiler's dummies and the LEF come with items 2 and 7 | partly covered |
+| R10 | The datasheet is built before the report it reads | a datasheet target after `signoff run` that fails on a missing report (item 14) | open, `diggmid:views:datasheet` listed |
+| R11 | A wildcard pending row hides a regression | `signoff/pending` keeps each spec row on a line of its own, and the row for our own misses is split into named rows; `signoff run` fails a row under which nothing fails | holds in every CI run |
+| R12 | Work items are several times the three-hour budget | the issues follow the fourteen items | no test in the project |
+
+## Second review
+
+The second review was done by reading the plan and the specification, without simulation.
+
+| Case | Finding | Covered by | State |
+|---|---|---|---|
+| S1 | The reference is never sized or simulated for mismatch, so it can pass every row while many parts miss its limits | a mismatch run of the reference's dc and startup benches (item 10) | not built yet, `diggmid:miss:bias_ref_mismatch` listed |
+
+For S1 we redid the case's arithmetic by hand, with the plan's mismatch figures and no simulation. With 4 um2 devices, the PMOS output mirror has a threshold sigma of 10.9 mV um / 2 um x 1.41 = 7.7 mV, which at gm/ID = 12 moves the current by 9.2 %. The NMOS core pair has 5.46 mV um / 2 um x 1.41 = 3.9 mV against n UT ln(8) = 1.3 x 20.1 mV x 2.08 = 54 mV at -40 C, which is 7.1 %. Together that is 11.6 % a sigma, so a part 1 sigma low at a corner that sits at 0.72 uA gives 0.64 uA, and one 3 sigma low falls under the 0.5 uA start-up limit. The case holds for the plan.
+
+The rule for the reference follows from it. Its dc and startup benches run with 40 fixed-seed mismatch samples at each of the five corners, and the core, the mirrors and the start-up device are sized so that every sample keeps the startup rows and the mean minus three sigma stays above 0.5 uA at the worst corner. With the case's 0.72 uA at the worst corner, three sigma must stay under 0.22 uA, which is a sigma of 10 % of the mean. We aim at 5 %, which still holds for a worst corner as low as 0.59 uA. Going from 11.6 % to 5 % takes about 5.4 times the case's device areas, because the spread scales as one over the square root of the area.
