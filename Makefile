@@ -3,7 +3,6 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 SIGNOFF ?= signoff
-CELLS := unit_nlvt unit_plvt
 CONFIGS := ota bias_ref
 
 .PHONY: all cells signoff test clean
@@ -17,7 +16,8 @@ $(STAMP): pyproject.toml
 	touch $@
 
 cells: $(STAMP)
-	$(BIN)/diggmid leaf --design designs/ota.toml --out build $(CELLS)
+	$(BIN)/diggmid leaf --design designs/ota.toml --out build
+	$(BIN)/diggmid leaf --design designs/leaf_sizes.toml --out build
 
 # every configuration runs even when an earlier one fails
 signoff: cells

@@ -66,10 +66,13 @@ def test_threshold_and_well_layers(drawn, pdk, name, device):
         assert well.is_empty()
 
 
-def test_pitch_by_hand(drawn):
-    # source and drain each take 0.06 + 0.17 + 0.08 um, and neighbours keep the 0.27 um diffusion space
-    *_, record = drawn("unit_nlvt", "nfet_01v8_lvt", 4.0, 2.0)
+@pytest.mark.parametrize("name, device", UNITS)
+def test_pitch_by_hand(drawn, name, device):
+    # across: source and drain take 0.06 + 0.17 + 0.08 um each, and neighbours keep 0.27 um of space
+    # up: tap of 0.41 um, 0.46 um to the diffusion, W, then 0.25 + 0.17 + 0.08 um of gate head
+    *_, record = drawn(name, device, 4.0, 2.0)
     assert record.pitch[0] == pytest.approx(2 * 0.31 + 2.0 + 0.27)
+    assert record.pitch[1] == pytest.approx(0.41 + 0.46 + 4.0 + 0.5 + 0.27)
 
 
 def probe(layout, point):
@@ -115,3 +118,13 @@ def test_native_device_refused(pdk):
 def test_short_lvt_refused(pdk):
     with pytest.raises(PdkError, match="L = 0.3 um"):
         leaf.draw("unit_nlvt", "nfet_01v8_lvt", 4.0, 0.3, pdk)
+
+
+@pytest.mark.parametrize("start, stop", [(0.06, 1.175), (0.06, 2.285), (0.355, 0.725), (0.12, 20.5)])
+def test_cut_row_keeps_pitch_grid_and_enclosure(start, stop):
+    centres = leaf.cut_row(start, stop)
+    steps = [round(b - a, 4) for a, b in zip(centres, centres[1:])]
+    assert set(steps) <= {leaf.CUT_PITCH}
+    assert all(abs(c / 0.005 - round(c / 0.005)) < 1e-6 for c in centres)
+    assert centres[0] - leaf.CUT / 2 >= start - 1e-9
+    assert centres[-1] + leaf.CUT / 2 <= stop + 1e-9

@@ -29,17 +29,22 @@ DIFF_TAP_SPACE = 0.46       # difftap.3 asks 0.27, the rest clears the poly end
 LVTN_GATE = 0.18            # lvtn.4b
 NWELL_DIFF = 0.18           # difftap.8, difftap.10
 DIFF_SPACE = 0.27           # difftap.3
+LATCHUP = 14.0              # LU.2 and LU.3 allow 15 um from diffusion to a tap
 
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
+def snap_down(value):
+    return round(math.floor(value / GRID + 1e-6) * GRID, 4)
+
+
 def cut_row(start, stop):
-    """Centres of as many cuts as fit between start and stop, centred, on CUT_PITCH."""
+    """Centres of as many cuts as fit between start and stop, on CUT_PITCH and on the grid."""
     span = stop - start
     count = max(1, int(math.floor((span - CUT) / CUT_PITCH + 1e-9)) + 1)
-    first = start + (span - (count - 1) * CUT_PITCH) / 2
+    first = start + CUT / 2 + snap_down((span - CUT - (count - 1) * CUT_PITCH) / 2)
     return [snap(first + index * CUT_PITCH) for index in range(count)]
 
 
@@ -141,25 +146,50 @@ def draw(name, device_name, w, l, pdk=None, layout=None):
     gate_metal = pen.box("met1.drawing", 0, head_cut_y - CUT / 2 - M1_CUT_END,
                          width, head_cut_y + CUT / 2 + M1_CUT_END, "G")
 
-    # body tap below the device
+    # body tap below the device, with columns at both sides once the top is too far from it
+    tap_width = CUT + 2 * TAP_CUT
     tap_top = -DIFF_TAP_SPACE
-    tap_bottom = tap_top - (CUT + 2 * TAP_CUT)
+    tap_bottom = tap_top - tap_width
     tap_y = (tap_top + tap_bottom) / 2
-    pen.box("tap.drawing", 0, tap_bottom, width, tap_top, "B")
-    tap_xs = cut_row(TAP_CUT, width - TAP_CUT)
+    columns = w + DIFF_TAP_SPACE > LATCHUP
+    tap_x0, tap_x1 = (-DIFF_TAP_SPACE - tap_width, width + DIFF_TAP_SPACE + tap_width) if columns else (0, width)
+    pen.box("tap.drawing", tap_x0, tap_bottom, tap_x1, tap_top, "B")
+    tap_xs = cut_row(tap_x0 + TAP_CUT, tap_x1 - TAP_CUT)
     pen.cuts("licon1.drawing", tap_xs, [tap_y], "B")
     pen.box("li1.drawing", tap_xs[0] - CUT / 2 - LI_CUT_END, tap_y - CUT / 2,
             tap_xs[-1] + CUT / 2 + LI_CUT_END, tap_y + CUT / 2, "B")
     pen.cuts("mcon.drawing", tap_xs, [tap_y], "B")
-    body_metal = pen.box("met1.drawing", 0, tap_y - CUT / 2 - M1_CUT_END, width, tap_y + CUT / 2 + M1_CUT_END, "B")
+    body_metal = pen.box("met1.drawing", tap_x0, tap_y - CUT / 2 - M1_CUT_END, tap_x1, tap_y + CUT / 2 + M1_CUT_END, "B")
+    if columns:
+        for x0 in (tap_x0, tap_x1 - tap_width):
+            x = x0 + tap_width / 2
+            pen.box("tap.drawing", x0, tap_bottom, x0 + tap_width, w, "B")
+            column_taps = cut_row(tap_top + TAP_CUT, w - TAP_CUT)
+            pen.cuts("licon1.drawing", [x], column_taps, "B")
+            pen.box("li1.drawing", x - CUT / 2, tap_y - CUT / 2, x + CUT / 2, column_taps[-1] + CUT / 2 + LI_CUT_END, "B")
+            pen.cuts("mcon.drawing", [x], column_taps, "B")
+            pen.box("met1.drawing", x - CUT / 2 - M1_CUT, tap_y, x + CUT / 2 + M1_CUT,
+                    column_taps[-1] + CUT / 2 + M1_CUT_END, "B")
 
     # implants, threshold adjust and well
-    pen.box(f"{diff_implant}.drawing", -IMPLANT_DIFF, -IMPLANT_DIFF, width + IMPLANT_DIFF, w + IMPLANT_DIFF)
-    pen.box(f"{tap_implant}.drawing", -IMPLANT_DIFF, tap_bottom - IMPLANT_DIFF,
-            width + IMPLANT_DIFF, tap_top + IMPLANT_DIFF)
+    # Implants run out to half the diffusion space at the sides, so that copies placed at the pitch
+    # abut there instead of leaving a gap under the 0.38 um implant space (nsd.2, psd.2).
+    left, right = min(tap_x0, 0), max(tap_x1, width)
+    top = max(head_top, gate_metal[3])
+    edge = DIFF_SPACE / 2
+    if columns:
+        pen.box(f"{diff_implant}.drawing", -IMPLANT_DIFF, -IMPLANT_DIFF, width + IMPLANT_DIFF, w + IMPLANT_DIFF)
+        pen.box(f"{tap_implant}.drawing", left - edge, tap_bottom - IMPLANT_DIFF,
+                tap_x0 + tap_width + IMPLANT_DIFF, w + IMPLANT_DIFF)
+        pen.box(f"{tap_implant}.drawing", tap_x1 - tap_width - IMPLANT_DIFF, tap_bottom - IMPLANT_DIFF,
+                right + edge, w + IMPLANT_DIFF)
+    else:
+        pen.box(f"{diff_implant}.drawing", left - edge, -IMPLANT_DIFF, right + edge, w + IMPLANT_DIFF)
+    pen.box(f"{tap_implant}.drawing", left - edge, tap_bottom - IMPLANT_DIFF, right + edge, tap_top + IMPLANT_DIFF)
     pen.box("lvtn.drawing", -LVTN_GATE, -LVTN_GATE, width + LVTN_GATE, w + LVTN_GATE)
     if dev.polarity == "p":
-        pen.box("nwell.drawing", -NWELL_DIFF, tap_bottom - NWELL_DIFF, width + NWELL_DIFF, w + NWELL_DIFF, "B")
+        # the well covers the gate head too, so that copies stacked at the pitch share one well
+        pen.box("nwell.drawing", left - NWELL_DIFF, tap_bottom - NWELL_DIFF, right + NWELL_DIFF, top + NWELL_DIFF, "B")
 
     # pins on met1
     for net, box in (("D", sd_boxes["D"]), ("G", gate_metal), ("S", sd_boxes["S"]), ("B", body_metal)):
@@ -171,7 +201,7 @@ def draw(name, device_name, w, l, pdk=None, layout=None):
         device=device_name,
         w=w,
         l=l,
-        pitch=(snap(width + DIFF_SPACE), snap(bbox.height() + DIFF_SPACE)),
+        pitch=(snap(right - left + DIFF_SPACE), snap(top - tap_bottom + DIFF_SPACE)),
         bbox=(bbox.left, bbox.bottom, bbox.right, bbox.top),
         gate=(snap(gate_x0), 0.0, snap(gate_x1), snap(w)),
         shapes=pen.shapes,

@@ -9,6 +9,8 @@ Today the repository builds the unit-finger leaf cells from which every array of
 | unit_nlvt | nfet_01v8_lvt | 4 | 2 | D G S B |
 | unit_plvt | pfet_01v8_lvt | 4 | 2 | D G S B |
 
+The same drawing is also signed off at the edges of its range (`designs/leaf_sizes.toml`): the smallest lvt finger of 0.42/0.35, sizes off the contact pitch, and fingers of 20 um and 30 um width, which get tap columns at both sides to keep every diffusion within 15 um of a tap.
+
 Each cell holds the diffusion, the poly gate with its contact on a head above the channel, source and drain contacts through li1 to met1, the implants, lvtn, an nwell for the PMOS and its own body tap, so it is clean in DRC alone. The ports are labelled on met1 in the top cell. The builder also writes the reference SPICE of each cell (`build/spice/`) and a record of its pitch and shapes (`build/cells/`).
 
 ## Getting started
