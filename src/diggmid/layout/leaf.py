@@ -161,10 +161,10 @@ def draw(name, device_name, w, l, pdk=None, layout=None):
     pen.cuts("mcon.drawing", tap_xs, [tap_y], "B")
     body_metal = pen.box("met1.drawing", tap_x0, tap_y - CUT / 2 - M1_CUT_END, tap_x1, tap_y + CUT / 2 + M1_CUT_END, "B")
     if columns:
+        column_taps = cut_row(tap_top + TAP_CUT, w - TAP_CUT)
         for x0 in (tap_x0, tap_x1 - tap_width):
             x = x0 + tap_width / 2
             pen.box("tap.drawing", x0, tap_bottom, x0 + tap_width, w, "B")
-            column_taps = cut_row(tap_top + TAP_CUT, w - TAP_CUT)
             pen.cuts("licon1.drawing", [x], column_taps, "B")
             pen.box("li1.drawing", x - CUT / 2, tap_y - CUT / 2, x + CUT / 2, column_taps[-1] + CUT / 2 + LI_CUT_END, "B")
             pen.cuts("mcon.drawing", [x], column_taps, "B")
@@ -173,7 +173,7 @@ def draw(name, device_name, w, l, pdk=None, layout=None):
 
     # implants, threshold adjust and well
     # Implants run out to half the diffusion space at the sides, so that copies placed at the pitch
-    # abut there instead of leaving a gap under the 0.38 um implant space (nsd.2, psd.2).
+    # abut there instead of leaving a gap under the 0.38 um nsdm and psdm space.
     left, right = min(tap_x0, 0), max(tap_x1, width)
     top = max(head_top, gate_metal[3])
     edge = DIFF_SPACE / 2
