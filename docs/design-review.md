@@ -25,7 +25,7 @@ The second review was done by reading the plan and the specification, without si
 
 | Case | Finding | Covered by | State |
 |---|---|---|---|
-| S1 | The reference is never sized or simulated for mismatch, so it can pass every row while many parts miss its limits | a mismatch run of the reference's dc and startup benches (item 10) | not built yet, `diggmid:miss:bias_ref_mismatch` listed |
+| S1 | The reference is never sized or simulated for mismatch, so it can pass every row while many parts miss its limits | the locked startup_1us and startup_1ms rows (40 fixed-seed samples at each corner) and the iout_spread stretch row, run on the reference's dc and startup benches (item 13) | rows locked, reference not built yet, `diggmid:miss:bias_ref_mismatch` listed |
 
 For S1 we redid the case's arithmetic by hand, with the plan's mismatch figures and no simulation. With 4 um2 devices, the PMOS output mirror has a threshold sigma of 10.9 mV um / 2 um x 1.41 = 7.7 mV, which at gm/ID = 12 moves the current by 9.2 %. The NMOS core pair has 5.46 mV um / 2 um x 1.41 = 3.9 mV against n UT ln(8) = 1.3 x 20.1 mV x 2.08 = 54 mV at -40 C, which is 7.1 %. Together that is 11.6 % a sigma, so a part 1 sigma low at a corner that sits at 0.72 uA gives 0.64 uA, and one 3 sigma low falls under the 0.5 uA start-up limit. The case holds for the plan.
 
