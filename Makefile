@@ -5,7 +5,11 @@ STAMP := $(VENV)/.installed
 SIGNOFF ?= signoff
 CONFIGS := ota bias_ref
 
-.PHONY: all cells signoff test clean
+# The package runs from this tree's src, not from the path that the venv was installed from, because
+# signoff's faults patch a copy of the project and the copy must run its own code.
+DIGGMID := PYTHONPATH=src $(BIN)/python -m diggmid.cli
+
+.PHONY: all cells check-layout signoff test clean
 
 all: signoff
 
@@ -16,8 +20,12 @@ $(STAMP): pyproject.toml
 	touch $@
 
 cells: $(STAMP)
-	$(BIN)/diggmid leaf --design designs/ota.toml --out build
-	$(BIN)/diggmid leaf --design designs/leaf_sizes.toml --out build
+	$(DIGGMID) leaf --design designs/ota.toml --out build
+	$(DIGGMID) leaf --design designs/leaf_sizes.toml --out build
+	$(DIGGMID) array --design designs/ota.toml --out build
+
+check-layout: cells
+	$(DIGGMID) check-layout build/gds/ota_pair.gds
 
 # every configuration runs even when an earlier one fails
 signoff: cells
@@ -25,7 +33,8 @@ signoff: cells
 
 test: $(STAMP)
 	mkdir -p build
-	$(BIN)/python -m pytest -q --junitxml=build/pytest.xml
+	PYTHONPATH=src $(BIN)/python -m pytest -q --junitxml=build/pytest.xml
+	$(MAKE) --no-print-directory check-layout
 
 clean:
 	rm -rf build spec

@@ -4,8 +4,10 @@ import tomllib
 from pathlib import Path
 
 from diggmid import netlist
-from diggmid.layout import leaf
+from diggmid.checks import layout as layout_check
+from diggmid.layout import leaf, tiler
 from diggmid.pdk import Pdk, PdkError
+from diggmid.topology import topology
 
 
 def read_design(path):
@@ -37,6 +39,44 @@ def build_leaves(args):
         print(f"{name}: {record.device} W={record.w} L={record.l} pitch {record.pitch[0]} x {record.pitch[1]} um")
 
 
+def build_arrays(args):
+    design = read_design(args.design)
+    arrays = design.get("array")
+    if not arrays:
+        raise SystemExit(f"diggmid: design file {args.design} lists no [array.*] cells")
+    leaves = design.get("leaf", {})
+    pdk = Pdk()
+    out = Path(args.out)
+    for name, entry in arrays.items():
+        if args.cells and name not in args.cells:
+            continue
+        for key in ("topology", "leaf", "units", "rows"):
+            if key not in entry:
+                raise SystemExit(f"diggmid: array {name} has no {key}")
+        unit = leaves.get(entry["leaf"])
+        if unit is None:
+            raise SystemExit(f"diggmid: array {name} names leaf {entry['leaf']}, which the design file does not hold")
+        try:
+            circuit = topology(entry["topology"])
+            layout, cell, placement = tiler.tile_pair(
+                name, circuit, unit["device"], float(unit["w"]), float(unit["l"]),
+                int(entry["units"]), int(entry["rows"]), pdk,
+            )
+        except KeyError as error:
+            raise SystemExit(f"diggmid: array {name}: {error.args[0]}") from None
+        except tiler.TilerError as error:
+            raise SystemExit(f"diggmid: array {name}: {error}") from None
+        leaf.write(placement, layout, cell, out / "gds" / f"{name}.gds", out / "cells" / f"{name}.json")
+        netlist.write_array(placement, circuit, out / "spice" / f"{name}.spice")
+        x0, y0, x1, y1 = placement.bbox
+        print(f"{name}: {len(placement.units)} units of {placement.model} W={placement.w} L={placement.l}, "
+              f"rows {' / '.join(placement.pattern)}, {x1 - x0:.3f} x {y1 - y0:.3f} um")
+
+
+def check_layout(args):
+    return layout_check.run(args.gds or ["build/gds/ota_pair.gds"], Pdk())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="diggmid")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -47,13 +87,22 @@ def main(argv=None):
     leaves.add_argument("cells", nargs="*")
     leaves.set_defaults(run=build_leaves)
 
+    arrays = commands.add_parser("array", help="tile the arrays of a design and write their netlists")
+    arrays.add_argument("--design", default="designs/ota.toml")
+    arrays.add_argument("--out", default="build")
+    arrays.add_argument("cells", nargs="*")
+    arrays.set_defaults(run=build_arrays)
+
+    checks = commands.add_parser("check-layout", help="guard ring and gate centroids of the pair, read from its GDS")
+    checks.add_argument("gds", nargs="*", help="GDS files (default build/gds/ota_pair.gds)")
+    checks.set_defaults(run=check_layout)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        return args.run(args) or 0
     except PdkError as error:
         print(f"diggmid: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

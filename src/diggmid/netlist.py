@@ -1,6 +1,7 @@
 """Reference SPICE written from the topology, never from drawn geometry."""
 
 from diggmid.pdk import device
+from diggmid.topology import TERMINALS
 
 
 def format_size(value):
@@ -23,3 +24,22 @@ def write_leaf(record, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"* {record.name}: one finger of {record.device}, written by diggmid.netlist\n\n"
                     + leaf_subckt(record))
+
+
+def array_subckt(placement, topology):
+    """One device line per placed unit, its connections taken from the topology by the unit's device."""
+    dev = device(placement.model)
+    lines = [f".subckt {placement.name} {' '.join(topology.ports)}"]
+    for unit in placement.units:
+        nets = topology.nets(unit.device)
+        terminals = " ".join(nets[terminal] for terminal in TERMINALS)
+        lines.append(f"X{unit.name} {terminals} {dev.model} "
+                     f"W={format_size(placement.w)} L={format_size(placement.l)} nf=1 m=1")
+    lines.append(f".ends {placement.name}")
+    return "\n".join(lines) + "\n"
+
+
+def write_array(placement, topology, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {placement.name}: {topology.name} of {placement.model} units, dummies on {topology.rail}, "
+                    "written by diggmid.netlist\n\n" + array_subckt(placement, topology))

@@ -101,8 +101,11 @@ class Drawing:
         self.label("met1.label", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
-def draw(name, device_name, w, l, pdk=None, layout=None):
-    """Draw one finger of W x L with its own body tap; returns the layout, the cell and its record."""
+def draw(name, device_name, w, l, pdk=None, layout=None, pins=True):
+    """Draw one finger of W x L with its own body tap; returns the layout, the cell and its record.
+
+    An array draws its units with pins=False, so that no port of a unit shows up as a pin of the array.
+    """
     pdk = pdk or Pdk()
     dev = device(device_name)
     if dev.flavour != "lvt":
@@ -192,8 +195,9 @@ def draw(name, device_name, w, l, pdk=None, layout=None):
         pen.box("nwell.drawing", left - NWELL_DIFF, tap_bottom - NWELL_DIFF, right + NWELL_DIFF, top + NWELL_DIFF, "B")
 
     # pins on met1
-    for net, box in (("D", sd_boxes["D"]), ("G", gate_metal), ("S", sd_boxes["S"]), ("B", body_metal)):
-        pen.pin(net, box)
+    if pins:
+        for net, box in (("D", sd_boxes["D"]), ("G", gate_metal), ("S", sd_boxes["S"]), ("B", body_metal)):
+            pen.pin(net, box)
 
     bbox = cell.dbbox()
     record = LeafCell(

@@ -1,0 +1,404 @@
+"""Layout check of a common-centroid pair, from the drawn geometry of its GDS."""
+
+import math
+import sys
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+from diggmid.pdk import Pdk
+
+PAIR = (("M1", "INN", None), ("M2", "INP", None))
+LIMIT = 0.005
+RING_LAYERS = ("tap", "li1", "met1")
+RING_CUTS = (("licon1", "tap", "li1"), ("mcon", "li1", "met1"))
+SIDES = ("left", "right", "bottom", "top")
+LABEL_LAYERS = ("met1", "met2")
+CONDUCTORS = ("poly", "diff", "tap", "licon1", "li1", "mcon", "met1", "via", "met2")
+
+
+class LayoutInputError(Exception):
+    pass
+
+
+@dataclass
+class DeviceFigures:
+    name: str
+    gate_net: str
+    drain_net: str | None = None
+    gates: int = 0
+    area: float = 0.0
+    centroid: tuple | None = None
+
+    @property
+    def nets(self):
+        return self.gate_net if self.drain_net is None else f"{self.gate_net}, drain {self.drain_net}"
+
+
+@dataclass
+class RingLayer:
+    layer: str
+    polygons: int = 0
+    holes: int = 0
+    enclosed: int = 0
+
+
+@dataclass
+class LayoutReport:
+    path: str
+    cell: str
+    devices: list
+    ring_net: str
+    limit_nm: float
+    distance_nm: float | None = None
+    rings: list = field(default_factory=list)
+    cuts: dict = field(default_factory=dict)
+    ring_net_found: str | None = None
+    failures: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        measured = self.distance_nm is not None and self.ring_net_found is not None
+        return measured and not self.failures
+
+
+def plural(count, word):
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
+def read(gds_path, cell=None):
+    path = Path(gds_path)
+    if not path.is_file():
+        raise LayoutInputError(f"GDS file {path} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutInputError(f"GDS file {path} cannot be read: {error}") from None
+
+    if cell is not None:
+        top = layout.cell(cell)
+        if top is None:
+            raise LayoutInputError(f"GDS file {path} has no cell {cell}")
+        return layout, top
+    tops = layout.top_cells()
+    if not tops:
+        raise LayoutInputError(f"GDS file {path} has no top cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(top.name for top in tops))
+        raise LayoutInputError(f"GDS file {path} has {len(tops)} top cells ({names}); name the one to check")
+    return layout, tops[0]
+
+
+def moments(polygon):
+    """Twice the area and six times the first moments of a polygon in dbu, by the shoelace formula."""
+    totals = [0, 0, 0]
+    contours = [polygon.each_point_hull()] + [polygon.each_point_hole(n) for n in range(polygon.holes())]
+    for index, contour in enumerate(contours):
+        points = [(point.x, point.y) for point in contour]
+        area = moment_x = moment_y = 0
+        for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]):
+            cross = x0 * y1 - x1 * y0
+            area += cross
+            moment_x += (x0 + x1) * cross
+            moment_y += (y0 + y1) * cross
+        # klayout runs hulls clockwise and holes the other way, so take the orientation from the sum
+        sign = (1 if area > 0 else -1) * (1 if index == 0 else -1)
+        for slot, value in enumerate((area, moment_x, moment_y)):
+            totals[slot] += sign * value
+    return totals
+
+
+class Extraction:
+    def __init__(self, layout, top, pdk):
+        self.layout = layout
+        self.top = top
+        self.pdk = pdk
+
+        # labels of the top cell, read before the hierarchy is flattened
+        self.labels = []
+        for metal in LABEL_LAYERS:
+            for shape in top.shapes(self.index(f"{metal}.label")).each(db.Shapes.STexts):
+                position = shape.text_dpos
+                self.labels.append((shape.text_string, metal, db.DPoint(position.x, position.y)))
+        top.flatten(-1, True)
+
+        # connectivity
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        deep = {name: self.l2n.make_layer(self.index(f"{name}.drawing"), name) for name in CONDUCTORS}
+        deep["sd"] = deep["diff"] - deep["poly"]
+        self.l2n.register(deep["sd"], "sd")
+        stack = [("poly", "licon1"), ("sd", "licon1"), ("tap", "licon1"), ("licon1", "li1"),
+                 ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
+        for name in dict.fromkeys(name for pair in stack for name in pair):
+            self.l2n.connect(deep[name])
+        for lower, upper in stack:
+            self.l2n.connect(deep[lower], deep[upper])
+        self.l2n.extract_netlist()
+        self.deep = deep
+
+        self.gates = self.flat("poly") & self.flat("diff")
+
+    def index(self, name):
+        return self.layout.layer(*self.pdk.layer(name))
+
+    def flat(self, name):
+        return db.Region(self.top.begin_shapes_rec(self.index(f"{name}.drawing")))
+
+    def nets(self, name, failures):
+        """Nets carrying a label; missing or stray labels go to failures."""
+        found = {}
+        placed = [(metal, point) for text, metal, point in self.labels if text == name]
+        if not placed:
+            failures.append(f"no {name} label on met1 or met2")
+        for metal, point in placed:
+            net = self.l2n.probe_net(self.deep[metal], point)
+            if net is None:
+                failures.append(f"label {name} at ({point.x:.3f}, {point.y:.3f}) um sits on no {metal}")
+            else:
+                found[net.cluster_id] = net
+        if len(found) > 1:
+            failures.append(f"label {name} is on {len(found)} separate nets")
+        return list(found.values())
+
+    def shapes(self, nets, layer):
+        region = db.Region()
+        for net in nets:
+            region += self.l2n.shapes_of_net(net, self.deep[layer], True)
+        return region
+
+    def names(self, net):
+        found = set()
+        for text, metal, point in self.labels:
+            probed = self.l2n.probe_net(self.deep[metal], point)
+            if probed is not None and probed.cluster_id == net.cluster_id:
+                found.add(text)
+        return sorted(found)
+
+
+def select(extraction, figures, failures):
+    gate_nets = extraction.nets(figures.gate_net, failures)
+    if not gate_nets:
+        return db.Region()
+    chosen = extraction.gates.interacting(extraction.shapes(gate_nets, "poly"))
+
+    if figures.drain_net is not None:
+        drain_nets = extraction.nets(figures.drain_net, failures)
+        if not drain_nets:
+            return db.Region()
+        chosen = chosen.interacting(extraction.shapes(drain_nets, "sd"))
+    if chosen.is_empty():
+        failures.append(f"no gate of {figures.name} on net {figures.nets}")
+    return chosen
+
+
+def measure(figures, gates, dbu):
+    totals = [0, 0, 0]
+    for polygon in gates.each_merged():
+        figures.gates += 1
+        totals = [total + value for total, value in zip(totals, moments(polygon))]
+    if figures.gates == 0:
+        return None
+    area, moment_x, moment_y = totals
+    figures.area = area / 2 * dbu * dbu
+    centroid = (Fraction(moment_x, 3 * area), Fraction(moment_y, 3 * area))
+    figures.centroid = tuple(float(value) * dbu for value in centroid)
+    return centroid
+
+
+def find_ring(region, gates):
+    """The polygon whose holes hold the most gates clear of its edges, with the gates it holds."""
+    best = None
+    candidates = 0
+    total = gates.count()
+    for polygon in region.each_merged():
+        if polygon.holes() == 0:
+            continue
+        holes = db.Region()
+        for n in range(polygon.holes()):
+            holes.insert(db.Polygon(list(polygon.each_point_hole(n))))
+        enclosed = gates.inside(holes).not_interacting(db.Region(polygon))
+        count = enclosed.count()
+        if count == total:
+            candidates += 1
+        if count and (best is None or count > best[1].count()
+                      or count == best[1].count() and polygon.bbox().area() < best[0].bbox().area()):
+            best = (polygon, enclosed)
+    return best, candidates
+
+
+def check_ring(extraction, gates, report):
+    rings = {}
+    outside = db.Region()
+    for layer in RING_LAYERS:
+        best, candidates = find_ring(extraction.flat(layer), gates)
+        if best is None:
+            report.rings.append(RingLayer(layer))
+            report.failures.append(f"no closed guard ring in {layer}")
+            continue
+        polygon, enclosed = best
+        report.rings.append(RingLayer(layer, candidates, polygon.holes(), enclosed.count()))
+        rings[layer] = polygon
+
+        loose = gates.not_in(enclosed)
+        frame = db.Region(polygon.bbox())
+        open_gates = loose.inside(frame).count()
+        if open_gates:
+            report.failures.append(f"no closed guard ring in {layer} around {plural(open_gates, 'gate')}")
+        outside += loose.not_inside(frame)
+
+    outside.merge()
+    if not outside.is_empty():
+        first = min(outside.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+        corner = first.bbox().to_dtype(extraction.layout.dbu)
+        report.failures.append(
+            f"{plural(outside.count(), 'gate')} outside the guard ring, first at ({corner.left:.3f}, {corner.bottom:.3f}) um"
+        )
+    if len(rings) < len(RING_LAYERS):
+        return
+
+    # layers of the ring
+    regions = {layer: db.Region(polygon) for layer, polygon in rings.items()}
+    for index, lower in enumerate(RING_LAYERS):
+        for upper in RING_LAYERS[index + 1:]:
+            if (regions[lower] & regions[upper]).is_empty():
+                report.failures.append(f"guard ring in {lower} does not overlap the one in {upper}")
+
+    # cuts on each side
+    for cut, lower, upper in RING_CUTS:
+        inner = None
+        for layer in (lower, upper):
+            for n in range(rings[layer].holes()):
+                box = db.Polygon(list(rings[layer].each_point_hole(n))).bbox()
+                inner = box if inner is None else inner + box
+        counts = dict.fromkeys(SIDES, 0)
+        for polygon in extraction.flat(cut).inside(regions[lower] & regions[upper]).each_merged():
+            centre = polygon.bbox().center()
+            across = inner.bottom <= centre.y <= inner.top
+            along = inner.left <= centre.x <= inner.right
+            counts["left"] += centre.x < inner.left and across
+            counts["right"] += centre.x > inner.right and across
+            counts["bottom"] += centre.y < inner.bottom and along
+            counts["top"] += centre.y > inner.top and along
+        report.cuts[cut] = counts
+        bare = [side for side in SIDES if counts[side] == 0]
+        if bare:
+            sides = " and ".join(bare)
+            report.failures.append(f"guard ring has no {cut} cuts on the {sides} {'side' if len(bare) == 1 else 'sides'}")
+
+    # net of the metal ring
+    corner = next(iter(rings["met1"].each_point_hull()))
+    net = extraction.l2n.probe_net(extraction.deep["met1"], corner)
+    names = extraction.names(net) if net is not None else []
+    report.ring_net_found = report.ring_net if report.ring_net in names else ", ".join(names) or "an unlabelled net"
+    if report.ring_net not in names:
+        report.failures.append(f"met1 guard ring is on {report.ring_net_found}, not {report.ring_net}")
+
+
+def check_pair(gds_path, pdk, cell=None, devices=PAIR, ring_net="VSS", limit_um=LIMIT):
+    if len(devices) != 2:
+        raise ValueError(f"a pair has two devices, not {len(devices)}")
+    pdk = pdk or Pdk()
+    layout, top = read(gds_path, cell)
+    dbu = layout.dbu
+    report = LayoutReport(
+        path=str(gds_path),
+        cell=top.name,
+        devices=[DeviceFigures(name, gate_net, drain_net) for name, gate_net, drain_net in devices],
+        ring_net=ring_net,
+        limit_nm=limit_um * 1000,
+    )
+    extraction = Extraction(layout, top, pdk)
+
+    # devices and centroids
+    chosen = [select(extraction, figures, report.failures) for figures in report.devices]
+    centroids = [measure(figures, gates, dbu) for figures, gates in zip(report.devices, chosen)]
+    shared = chosen[0] & chosen[1]
+    if not shared.is_empty():
+        first, second = report.devices
+        report.failures.append(f"{first.name} and {second.name} share {plural(shared.count(), 'gate')}")
+    if None not in centroids:
+        dx, dy = (a - b for a, b in zip(*centroids))
+        squared = dx * dx + dy * dy
+        report.distance_nm = math.sqrt(squared) * dbu * 1000
+        # Squared distances are compared as exact fractions of a dbu, because a float sum can put
+        # a distance of exactly the limit a hair above it.
+        limit = Fraction(str(limit_um)) / Fraction(str(dbu))
+        if squared > limit * limit:
+            report.failures.append(f"centroids apart by {nanometres(report.distance_nm, report.limit_nm)} nm")
+
+    # guard ring
+    gates = chosen[0] + chosen[1]
+    if not gates.is_empty():
+        check_ring(extraction, gates.merged(), report)
+    return report
+
+
+def nanometres(value, limit):
+    text = f"{value:.1f}"
+    return text if float(text) > limit else f"{value:.4f}"
+
+
+def lines(report):
+    name = report.cell
+    out = []
+    for figures in report.devices:
+        if figures.centroid is None:
+            out.append(f"{name}: {figures.name} ({figures.nets}) no gates")
+        else:
+            x, y = figures.centroid
+            out.append(
+                f"{name}: {figures.name} ({figures.nets}) {plural(figures.gates, 'gate')}, "
+                f"{figures.area:.3f} um2, centroid ({x:.3f}, {y:.3f}) um"
+            )
+    if report.distance_nm is None:
+        out.append(f"{name}: centroid distance not measured (limit {report.limit_nm:.1f} nm)")
+    else:
+        out.append(f"{name}: centroid distance {report.distance_nm:.1f} nm (limit {report.limit_nm:.1f} nm)")
+
+    if report.rings:
+        found = "; ".join(
+            f"{ring.layer} {plural(ring.polygons, 'polygon')}, {plural(ring.holes, 'hole')}" if ring.holes
+            else f"{ring.layer} none"
+            for ring in report.rings
+        )
+        text = f"{name}: guard ring {found}"
+        if report.cuts:
+            totals = ", ".join(f"{cut} {sum(counts.values())}" for cut, counts in report.cuts.items())
+            sides = sum(all(counts[side] for counts in report.cuts.values()) for side in SIDES)
+            text += f"; {totals} on {sides} sides"
+        if report.ring_net_found:
+            text += f"; net {report.ring_net_found}"
+        out.append(text)
+
+    if report.passed:
+        out.append(f"{name}: layout check PASS")
+    else:
+        out.extend(f"{name}: layout check FAIL: {failure}" for failure in report.failures or ["not measured"])
+    return out
+
+
+def print_report(report, file=None):
+    for line in lines(report):
+        print(line, file=file or sys.stdout)
+
+
+def run(paths, pdk=None):
+    if not paths:
+        print("layout check FAIL: no GDS file given")
+        return 1
+    pdk = pdk or Pdk()
+    status = 0
+    for path in paths:
+        try:
+            report = check_pair(path, pdk)
+        except LayoutInputError as error:
+            print(f"{path}: layout check FAIL: {error}")
+            status = 1
+            continue
+        print_report(report)
+        if not report.passed:
+            status = 1
+    return status

@@ -1,0 +1,306 @@
+"""Arrays of leaf units: common-centroid placement, dummies, guard ring and routing."""
+
+import json
+import math
+from dataclasses import asdict, dataclass, field
+
+import klayout.db as db
+
+from diggmid.layout import leaf
+from diggmid.layout.leaf import CUT, TAP_CUT, Drawing, Shape, cut_row, snap
+from diggmid.pdk import GRID, device
+
+# routing in um
+VIA = 0.15
+VIA_END = 0.085             # via.5a and m2.5, on the long side of every landing
+VIA_SIDE = 0.055            # via.4a and m2.4
+TRACK = VIA + 2 * VIA_END   # met2 track height, and the met1 pad height under a via
+PAD = VIA + 2 * VIA_SIDE    # met1 pad and stub width
+TRACK_GAP = 0.2             # m2.2 asks 0.14
+COLUMN = 0.3                # met1 column width
+COLUMN_GAP = 0.3            # m1.2 asks 0.14
+CHANNEL_GAP = 0.3           # gate stub top to the next row's tap metal
+RING = CUT + 2 * TAP_CUT    # tap ring width, as the leaf's tap
+RING_GAP = 0.5              # difftap.3, li.3 and m1.2 ask 0.27 at most
+IMPLANT_TAP = 0.125         # psdm.5a
+
+# pattern letters of the two devices of a pair
+FIRST, SECOND = "A", "B"
+
+
+class TilerError(Exception):
+    pass
+
+
+@dataclass
+class Unit:
+    name: str
+    device: str
+    nets: dict
+    row: int
+    column: int
+    origin: tuple
+
+
+@dataclass
+class Placement:
+    name: str
+    topology: str
+    leaf: str
+    model: str
+    w: float
+    l: float
+    ports: tuple
+    pattern: list
+    units: list = field(default_factory=list)
+    shapes: list = field(default_factory=list)
+    bbox: tuple = (0.0, 0.0, 0.0, 0.0)
+
+    def to_json(self):
+        return json.dumps(asdict(self), indent=1)
+
+
+def snap_up(value):
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 4)
+
+
+def centred_pattern(units, rows):
+    """Rows of A and B for two devices of `units` each, invariant under a half turn.
+
+    A pattern that a half turn about the array's centre maps onto itself puts both centroids on that centre.
+    We fill the lower half in ABBA order, shifted by two in every other row, and take the upper half from the
+    half turn. Positions pair off under the half turn, so we centre any even count a device in any row count
+    that divides the units, and refuse odd counts.
+    """
+    if units < 2 or units % 2:
+        raise TilerError(f"a pair of {units} units a device cannot share one centroid: the count must be even")
+    if rows < 1 or (2 * units) % rows:
+        raise TilerError(f"{2 * units} units do not fill {rows} rows")
+    columns = 2 * units // rows
+    grid = [[None] * columns for _ in range(rows)]
+    for row in range(rows):
+        for column in range(columns):
+            if grid[row][column] is None:
+                letter = FIRST if (column + 2 * row) % 4 in (0, 3) else SECOND
+                grid[row][column] = letter
+                grid[rows - 1 - row][columns - 1 - column] = letter
+    return ["".join(row) for row in grid]
+
+
+class Leaf:
+    """The leaf record's terminals, as boxes relative to the unit's origin."""
+
+    def __init__(self, record):
+        self.record = record
+
+        def first(layer, net):
+            for shape in record.shapes:
+                if shape.layer == layer and shape.net == net:
+                    return shape.box
+            raise TilerError(f"leaf {record.name} has no {layer} on {net}")
+
+        self.source = first("met1.drawing", "S")
+        self.drain = first("met1.drawing", "D")
+        self.strap = first("met1.drawing", "G")
+        self.body_metal = first("met1.drawing", "B")
+        self.body_li = first("li1.drawing", "B")
+        self.tap = first("tap.drawing", "B")
+        self.tap_implant = next(
+            shape.box for shape in record.shapes
+            if shape.layer == "psdm.drawing" and shape.box[1] <= self.tap[1] and shape.box[3] >= self.tap[3]
+        )
+        self.diffusion = next(shape.box for shape in record.shapes if shape.layer == "diff.drawing")
+        self.gate_x = (record.gate[0] + record.gate[2]) / 2
+
+    @staticmethod
+    def centre_x(box):
+        return (box[0] + box[2]) / 2
+
+
+class PairTiler:
+    def __init__(self, name, topology, leaf_record, leaf_layout, leaf_cell, units, rows, pdk):
+        if set(topology.devices) != {"M1", "M2"}:
+            raise TilerError(f"the pair tiler places M1 and M2, not {', '.join(topology.devices)}")
+        if device(leaf_record.device).polarity != "n":
+            raise TilerError(f"the pair tiler draws a substrate ring around NMOS units, not {leaf_record.device}")
+        self.name = name
+        self.topology = topology
+        self.leaf = Leaf(leaf_record)
+        self.record = leaf_record
+        self.layout = leaf_layout
+        self.unit_cell = leaf_cell
+        self.pdk = pdk
+        self.pattern = centred_pattern(units, rows)
+        self.rows = rows
+        self.columns = len(self.pattern[0]) + 2
+        self.top = self.layout.create_cell(name)
+        self.pen = Drawing(pdk, self.layout, self.top)
+        self.units = []
+        self.unit_shapes = []
+
+        # source and drain tracks over the diffusion, gate tracks on and above the strap
+        leaf = self.leaf
+        w = leaf.diffusion[3] - leaf.diffusion[1]
+        lane = w / 3
+        if lane < TRACK + TRACK_GAP:
+            needed = 3 * (TRACK + TRACK_GAP)
+            raise TilerError(f"W = {w} um leaves no room for three source and drain tracks ({needed:.2f} um needed)")
+        bottom = leaf.diffusion[1]
+        self.track_y = {
+            "D2": snap(bottom + lane / 2),
+            "TAIL": snap(bottom + 3 * lane / 2),
+            "D1": snap(bottom + 5 * lane / 2),
+            "INN": snap((leaf.strap[1] + leaf.strap[3]) / 2),
+        }
+        self.track_y["INP"] = snap(self.track_y["INN"] + TRACK + TRACK_GAP)
+        stub_top = self.track_y["INP"] + TRACK / 2
+        self.pitch_x = leaf_record.pitch[0]
+        self.pitch_y = max(leaf_record.pitch[1], snap_up(stub_top + CHANNEL_GAP - leaf.body_metal[1]))
+        self.array_right = snap((self.columns - 1) * self.pitch_x + leaf.diffusion[2])
+
+    # placement
+    def place(self):
+        counts = {"M1": 0, "M2": 0, "dummy": 0}
+        for row in range(self.rows):
+            letters = "D" + self.pattern[row] + "D"
+            for column, letter in enumerate(letters):
+                role = {"A": "M1", "B": "M2", "D": "dummy"}[letter]
+                counts[role] += 1
+                origin = (snap(column * self.pitch_x), snap(row * self.pitch_y))
+                unit = Unit(f"{role.upper()}_{counts[role]}", role, self.topology.nets(role), row, column, origin)
+                self.units.append(unit)
+                self.top.insert(db.DCellInstArray(self.unit_cell.cell_index(), db.DTrans(db.DVector(*origin))))
+                for shape in self.record.shapes:
+                    box = (shape.box[0] + origin[0], shape.box[1] + origin[1],
+                           shape.box[2] + origin[0], shape.box[3] + origin[1])
+                    net = unit.nets[shape.net] if shape.net else None
+                    self.unit_shapes.append(Shape(shape.layer, tuple(snap(value) for value in box), net))
+
+    # routing
+    def via(self, x, y, net):
+        self.pen.box("via.drawing", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2, net)
+
+    def pad(self, x, y, net):
+        self.pen.box("met1.drawing", x - PAD / 2, y - TRACK / 2, x + PAD / 2, y + TRACK / 2, net)
+        self.via(x, y, net)
+
+    def route(self):
+        leaf = self.leaf
+        for unit in self.units:
+            x0, y0 = unit.origin
+            if unit.device == "dummy":
+                # every terminal of a dummy on the rail: strips joined to the tap metal and the strap
+                for strip in (leaf.source, leaf.drain):
+                    self.pen.box("met1.drawing", x0 + strip[0], y0 + leaf.body_metal[1],
+                                 x0 + strip[2], y0 + leaf.strap[3], self.topology.rail)
+                continue
+            nets = unit.nets
+            self.pad(x0 + leaf.centre_x(leaf.source), y0 + self.track_y[nets["S"]], nets["S"])
+            self.pad(x0 + leaf.centre_x(leaf.drain), y0 + self.track_y[nets["D"]], nets["D"])
+            gate_x = x0 + leaf.gate_x
+            gate_y = y0 + self.track_y[nets["G"]]
+            if nets["G"] == "INN":
+                self.via(gate_x, gate_y, "INN")
+            else:
+                self.pen.box("met1.drawing", gate_x - PAD / 2, y0 + leaf.strap[1],
+                             gate_x + PAD / 2, gate_y + TRACK / 2, nets["G"])
+                self.via(gate_x, gate_y, nets["G"])
+
+        # met1 columns outside the dummies: drains and tail on the left, gates on the right
+        columns = {}
+        for index, net in enumerate(("D2", "TAIL", "D1")):
+            right = -COLUMN_GAP - index * (COLUMN + COLUMN_GAP)
+            columns[net] = (snap(right - COLUMN), snap(right))
+        for index, net in enumerate(("INN", "INP")):
+            left = self.array_right + COLUMN_GAP + index * (COLUMN + COLUMN_GAP)
+            columns[net] = (snap(left), snap(left + COLUMN))
+        self.column_boxes = {}
+        for net, (left, right) in columns.items():
+            ys = [row * self.pitch_y + self.track_y[net] for row in range(self.rows)]
+            box = self.pen.box("met1.drawing", left, min(ys) - TRACK / 2, right, max(ys) + TRACK / 2, net)
+            self.column_boxes[net] = box
+            centre = (left + right) / 2
+            for y in ys:
+                self.via(centre, y, net)
+                if net in ("INN", "INP"):
+                    x0, x1 = 0.0, centre + VIA / 2 + VIA_END
+                else:
+                    x0, x1 = centre - VIA / 2 - VIA_END, self.array_right
+                self.pen.box("met2.drawing", x0, y - TRACK / 2, x1, y + TRACK / 2, net)
+
+    # guard ring and the body rungs that tie every row's taps to it
+    def ring(self):
+        leaf = self.leaf
+        rail = self.topology.rail
+        left = min(box[0] for box in self.column_boxes.values()) - RING_GAP
+        right = max(box[2] for box in self.column_boxes.values()) + RING_GAP
+        bottom = leaf.tap[1] - RING_GAP
+        top = (self.rows - 1) * self.pitch_y + self.track_y["INP"] + TRACK / 2 + RING_GAP
+        top = max(top, (self.rows - 1) * self.pitch_y + leaf.record.bbox[3] + RING_GAP)
+        left, bottom, right, top = (snap(value) for value in (left, bottom, right, top))
+
+        for row in range(self.rows):
+            y0 = row * self.pitch_y
+            self.pen.box("tap.drawing", left, y0 + leaf.tap[1], right, y0 + leaf.tap[3], rail)
+            self.pen.box("li1.drawing", left, y0 + leaf.body_li[1], right, y0 + leaf.body_li[3], rail)
+            self.pen.box("met1.drawing", 0.0, y0 + leaf.body_metal[1], self.array_right, y0 + leaf.body_metal[3], rail)
+            self.pen.box("psdm.drawing", left, y0 + leaf.tap_implant[1], right, y0 + leaf.tap_implant[3])
+
+        sides = {
+            "left": (left - RING, bottom - RING, left, top + RING),
+            "right": (right, bottom - RING, right + RING, top + RING),
+            "bottom": (left, bottom - RING, right, bottom),
+            "top": (left, top, right, top + RING),
+        }
+        for side, box in sides.items():
+            for layer in ("tap.drawing", "li1.drawing", "met1.drawing"):
+                self.pen.box(layer, *box, net=rail)
+            # the bottom side's implant runs up to the first row's, to leave no gap under the psdm space
+            implant_top = leaf.tap_implant[1] if side == "bottom" else box[3] + IMPLANT_TAP
+            self.pen.box("psdm.drawing", box[0] - IMPLANT_TAP, box[1] - IMPLANT_TAP, box[2] + IMPLANT_TAP, implant_top)
+            if side in ("left", "right"):
+                xs = [(box[0] + box[2]) / 2]
+                ys = cut_row(box[1] + TAP_CUT, box[3] - TAP_CUT)
+            else:
+                xs = cut_row(left + RING_GAP, right - RING_GAP)
+                ys = [(box[1] + box[3]) / 2]
+            for layer in ("licon1.drawing", "mcon.drawing"):
+                self.pen.cuts(layer, xs, ys, rail)
+        self.ring_box = sides["bottom"]
+
+    # pins on metal in the top cell
+    def pins(self):
+        for net, box in self.column_boxes.items():
+            self.pen.pin(net, box)
+        self.pen.pin(self.topology.rail, self.ring_box)
+
+    def build(self):
+        self.place()
+        self.route()
+        self.ring()
+        self.pins()
+        bbox = self.top.dbbox()
+        return Placement(
+            name=self.name,
+            topology=self.topology.name,
+            leaf=self.record.name,
+            model=self.record.device,
+            w=self.record.w,
+            l=self.record.l,
+            ports=self.topology.ports,
+            pattern=self.pattern,
+            units=self.units,
+            shapes=self.unit_shapes + self.pen.shapes,
+            bbox=(bbox.left, bbox.bottom, bbox.right, bbox.top),
+        )
+
+
+def tile_pair(name, topology, device, w, l, units, rows, pdk):
+    """Draw a common-centroid pair of `units` leaf units a device; returns the layout, top cell and placement."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    _, unit_cell, record = leaf.draw(f"{name}_unit", device, w, l, pdk, layout=layout, pins=False)
+    tiler = PairTiler(name, topology, record, layout, unit_cell, units, rows, pdk)
+    placement = tiler.build()
+    return layout, tiler.top, placement
+

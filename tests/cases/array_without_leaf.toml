@@ -1,0 +1,6 @@
+# an array that names a leaf the file does not hold
+[array.ota_pair]
+topology = "pair"
+leaf = "unit_nlvt"
+units = 10
+rows = 2

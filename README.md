@@ -2,23 +2,26 @@
 
 diggmid designs a current-programmed transconductance amplifier for low-noise sensor front ends on SKY130. The amplifier is a MOS port of the LM13600 core: an nfet_01v8_lvt input pair in weak inversion, a tail mirror that takes the bias current I_ABC, and three long-channel mirrors that turn the two pair currents into one balanced output current, so gm follows I_ABC. A self-biased beta-multiplier reference supplies I_ABC. The tool sizes both blocks by gm/ID from ngspice sweeps and draws them with its own array compiler (a klayout.db leaf cell, a tiler and a netlister).
 
-Today the repository builds the unit-finger leaf cells from which every array of the amplifier is tiled, one finger of nfet_01v8_lvt and one of pfet_01v8_lvt, and signs them off. The sizes come from `designs/ota.toml`.
+Today the repository builds the unit-finger leaf cells from which every array of the amplifier is tiled, and the first array, the input pair. The sizes come from `designs/ota.toml`.
 
 | Cell | Device | W (um) | L (um) | Ports |
 |---|---|---|---|---|
 | unit_nlvt | nfet_01v8_lvt | 4 | 2 | D G S B |
 | unit_plvt | pfet_01v8_lvt | 4 | 2 | D G S B |
+| ota_pair | nfet_01v8_lvt, M1 and M2 of ten units each | 4 a unit | 2 | INN INP D1 D2 TAIL VSS |
 
-The same drawing is also signed off at the edges of its range (`designs/leaf_sizes.toml`): the smallest lvt finger of 0.42/0.35, sizes off the contact pitch, and fingers of 20 um and 30 um width, which get tap columns at both sides to keep every diffusion within 15 um of a tap.
+The same leaf drawing is also signed off at the edges of its range (`designs/leaf_sizes.toml`): the smallest lvt finger of 0.42/0.35, sizes off the contact pitch, and fingers of 20 um and 30 um width, which get tap columns at both sides to keep every diffusion within 15 um of a tap.
 
-Each cell holds the diffusion, the poly gate with its contact on a head above the channel, source and drain contacts through li1 to met1, the implants, lvtn, an nwell for the PMOS and its own body tap, so it is clean in DRC alone. The ports are labelled on met1 in the top cell. The builder also writes the reference SPICE of each cell (`build/spice/`) and a record of its pitch and shapes (`build/cells/`).
+Each leaf holds the diffusion, the poly gate with its contact on a head above the channel, source and drain contacts through li1 to met1, the implants, lvtn, an nwell for the PMOS and its own body tap, so it is clean in DRC alone. The ports are labelled on met1 in the top cell. The builder also writes the reference SPICE of each cell (`build/spice/`) and a record of its pitch and shapes (`build/cells/`).
+
+The pair is described in `docs/arrays.md`. The tiler places its units in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a substrate guard ring around them. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads the pair's GDS and proves the closed guard ring and the coinciding gate centroids of M1 and M2.
 
 ## Getting started
 
 On a fresh machine of the `chip` kind these two commands do all the set-up:
 
     make          # installs the package into .venv, draws the cells and runs signoff on every configuration
-    make test     # installs the package into .venv if needed and runs the tests
+    make test     # installs the package into .venv if needed, runs the tests and the layout check
 
 `.ci/run` does both, in that order, and then prints `signoff/pending`.
 
@@ -41,10 +44,13 @@ The package imports klayout (the `klayout.db` module, from PyPI) and its tests i
 |---|---|
 | `src/diggmid/pdk.py` | kit paths, devices, model bins read from the kit's model file, GDS layers read from the kit's layer file |
 | `src/diggmid/layout/leaf.py` | the unit-finger leaf cell |
+| `src/diggmid/layout/tiler.py` | arrays of leaf units: common-centroid pattern, dummies, routing, guard ring |
+| `src/diggmid/topology.py` | the circuit connections of each array |
 | `src/diggmid/netlist.py` | reference SPICE from the topology |
+| `src/diggmid/checks/layout.py` | the layout check: guard ring and gate centroids read from the GDS |
 | `designs/` | sizes and targets of each design |
 | `signoff/` | the specification (copied from the lock), the configurations and the pending list |
-| `tests/` | pytest, with our own inputs in `tests/cases/` |
+| `tests/` | pytest, with our own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `docs/design-review.md` | each finding of the plan's design review with the test or run that covers it |
 
 Everything built goes to `build/`, which git ignores.

@@ -1,23 +1,33 @@
 # Design review findings
 
-The plan went through a design review before the first line of the project was written, and a second review added cases later. This table tracks each finding to the test or run that covers it in the project, or to the work item that will deliver it. A finding stays open until that test or run exists and passes. The work items are those of the plan's order of work.
+The plan went through a design review before the first line of the project was written, and a second review added cases later. This table tracks each finding to the test or run that covers it in the project, or to the work item that will deliver it. A finding stays open until that test or run exists and passes. The work items are the seventeen of the plan's order of work.
 
 ## First review
 
 | ID | Finding | Covered by | State |
 |---|---|---|---|
-| R1 | No headroom at I_ABC = 10 uA | a bench at I_ABC = 10 uA and ss at -40 C that prints each device's saturation margin, and the gm_ratio and gm_monotonic rows (items 4 and 5) | open, rows listed in `signoff/pending` |
-| R2 | Offset grows once the mirrors leave strong inversion | the sizing study's predicted offset against the offset bench's 40-sample sigma at every corner (items 4 and 5) | open |
-| R3 | At t = 1 the 1:2 mirror fault is not caught | the mirror_1to2 fault entry with fails = "spec:gm_tt", and the study's margin of 1.5 gm over 20 uS (items 4 and 5) | open, `diggmid:fault:mirror_1to2` listed |
-| R4 | Offset was judged at the typical corner only | the offset row of `signoff/ota.limits.toml`, which names all five corners and is included by `signoff/ota.toml` | row in place and checked by `signoff lock`; the offset bench comes with item 5 |
+| R1 | No headroom at I_ABC = 10 uA | a bench at I_ABC = 10 uA and ss at -40 C that prints each device's saturation margin, and the gm_ratio and gm_monotonic rows (items 4 and 6) | open, rows listed in `signoff/pending` |
+| R2 | Offset grows once the mirrors leave strong inversion | the sizing study's predicted offset against the offset bench's 40-sample sigma at every corner (items 4 and 6) | open |
+| R3 | At t = 1 the 1:2 mirror fault is not caught | the mirror_1to2 fault entry with fails = "spec:gm_tt", and the study's margin of 1.5 gm over 20 uS (items 4 and 7) | open, `diggmid:fault:mirror_1to2` listed |
+| R4 | Offset was judged at the typical corner only | the offset row of `signoff/ota.limits.toml`, which names all five corners and is included by `signoff/ota.toml` | row in place and checked by `signoff lock`; the offset bench comes with item 6 |
 | R5 | `alter` of L writes wrong tables | one point per L of each table against a fresh deck within 0.5 % (item 3) | open |
 | R6 | A failed ngspice point is read as data | `tests/test_pdk.py` reads the bins from the kit's model file and refuses the native device at L = 1.0 um, a missing PDK_ROOT, the kit nokit and a garbled model file; the runner's error scan comes with item 3 | partly covered |
-| R7 | The start-up device fails at one corner or stays on at another | the startup rows at five corners, the startup_removed fault and the study's table of start-up current (items 10 and 11) | open, rows listed |
-| R8 | The reference spreads beyond 30 %, and its start-up current cannot be probed after extraction | the iout stretch row and the study's record (item 10) | open |
-| R9 | The LEF writer has no geometry, and dummies are not in the topology | the leaf cell's record keeps every drawn shape with its layer and net (`build/cells/*.json`); the tiler's dummies and the LEF come with items 2 and 7 | partly covered |
-| R10 | The datasheet is built before the report it reads | a datasheet target after `signoff run` that fails on a missing report (item 14) | open, `diggmid:views:datasheet` listed |
+| R7 | The start-up device fails at one corner or stays on at another | the startup rows at five corners, the startup_removed fault and the study's table of start-up current (items 13 and 14) | open, rows listed |
+| R8 | The reference spreads beyond 30 %, and its start-up current cannot be probed after extraction | the iout stretch row and the study's record (item 13) | open |
+| R9 | The LEF writer has no geometry, and dummies are not in the topology | the tiler's placement record keeps every unit and every drawn shape with its layer and net, and `tests/test_tiler.py` compares the recorded shapes with the GDS layer by layer; the pair's dummies are topology devices with every terminal on VSS (`test_netlist_follows_the_topology`), and signoff's lvs of ota_pair matches with them dropped as shorted dummies; the LEF writer comes with item 9 | partly covered, `diggmid:views:lef` listed |
+| R10 | The datasheet is built before the report it reads | a datasheet target after `signoff run` that fails on a missing report (item 17) | open, `diggmid:views:datasheet` listed |
 | R11 | A wildcard pending row hides a regression | `signoff/pending` keeps each spec row on a line of its own, and the row for our own misses is split into named rows; `signoff run` fails a row under which nothing fails | holds in every CI run |
-| R12 | Work items are several times the three-hour budget | the issues follow the fourteen items | no test in the project |
+| R12 | Work items are several times the three-hour budget | the issues follow the seventeen items | no test in the project |
+
+## Review of the OTA work items
+
+| ID | Finding | Covered by | State |
+|---|---|---|---|
+| R13 | The gm and noise faults hold on the schematic only | the mirror_1to2 and pair_min_area faults patch the committed sized design and rebuild the schematic, the arrays and the block, on the schematic first and on the extracted rows later (items 7 and 10) | open, both faults listed |
+| R14 | Unit counts that cannot share a centroid | the pair tiler refuses an odd count a device (`test_counts_that_cannot_be_centred_are_refused`, `test_bad_array`), every even count up to 40 a device in one to eight rows comes out centred (`test_every_even_count_is_centred`), and the layout check measures the pair's centroids on the GDS in every `make test`; the mirror and tail counts come with item 8 | covered for the pair, open for the mirrors |
+| R15 | A refit can absorb a dropped slope factor | the slope_factor fault and a test that forces n = 1 (items 4 and 5) | open, `diggmid:fault:slope_factor` listed |
+| R16 | Removing one contact does not open the tail | the tail_contact_open fault removes every contact and via between the tail's drain and the pair's common source (item 9) | open, `diggmid:fault:tail_contact_open` listed |
+| R17 | A device-probe bench breaks every run after extraction | the headroom run stays on the schematic in the project's own run layer, and every signoff bench reads only nets (items 6 and 10) | open |
 
 ## Second review
 
