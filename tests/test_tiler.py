@@ -163,6 +163,14 @@ def test_drawn_ring_cut_by_one_grid_step_fails(pair, pdk, tmp_path, layer):
     assert any(f"no closed guard ring in {layer}" in failure for failure in report.failures)
 
 
+
+def test_rungs_keep_their_implant_off_the_diffusion(pdk):
+    # a 20 um finger has tap columns whose psdm runs the full height, beside the row's own tap implant
+    layout, cell, _ = tiler.tile_pair("ota_pair", PAIR, "nfet_01v8_lvt", 20.0, 2.0, 2, 2, pdk)
+    implant = flat_region(layout, cell, pdk, "psdm.drawing")
+    assert (implant & flat_region(layout, cell, pdk, "diff.drawing")).is_empty()
+    assert (flat_region(layout, cell, pdk, "tap.drawing") - implant).is_empty()
+
 @pytest.mark.xfail(strict=True, reason="diggmid:miss:pair_narrow_units, the source and drain tracks run over the "
                    "diffusion and need about 1.6 um of W, so the minimum-area pair cannot be tiled yet")
 def test_minimum_area_units_can_be_tiled(pdk):

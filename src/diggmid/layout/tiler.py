@@ -105,9 +105,11 @@ class Leaf:
         self.body_metal = first("met1.drawing", "B")
         self.body_li = first("li1.drawing", "B")
         self.tap = first("tap.drawing", "B")
-        self.tap_implant = next(
-            shape.box for shape in record.shapes
-            if shape.layer == "psdm.drawing" and shape.box[1] <= self.tap[1] and shape.box[3] >= self.tap[3]
+        # a leaf with tap columns has taller psdm boxes over its columns, so take the lowest box over the tap
+        self.tap_implant = min(
+            (shape.box for shape in record.shapes
+             if shape.layer == "psdm.drawing" and shape.box[1] <= self.tap[1] and shape.box[3] >= self.tap[3]),
+            key=lambda box: box[3],
         )
         self.diffusion = next(shape.box for shape in record.shapes if shape.layer == "diff.drawing")
         self.gate_x = (record.gate[0] + record.gate[2]) / 2
