@@ -9,15 +9,19 @@ CONFIGS := ota bias_ref
 # signoff's faults patch a copy of the project and the copy must run its own code.
 DIGGMID := PYTHONPATH=src $(BIN)/python -m diggmid.cli
 
-.PHONY: all cells check-layout signoff test clean
+.PHONY: all tables cells check-layout signoff test clean
 
-all: signoff
+all: tables signoff
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
+
+# one ngspice process for each device, corner and temperature; current tables are kept
+tables: $(STAMP)
+	$(DIGGMID) tables --design designs/tables.toml --out build/tables
 
 cells: $(STAMP)
 	$(DIGGMID) leaf --design designs/ota.toml --out build
@@ -31,7 +35,7 @@ check-layout: cells
 signoff: cells
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || status=1; done; exit $$status
 
-test: $(STAMP)
+test: tables
 	mkdir -p build
 	PYTHONPATH=src $(BIN)/python -m pytest -q --junitxml=build/pytest.xml
 	$(MAKE) --no-print-directory check-layout

@@ -54,3 +54,27 @@ def test_builds_the_pair(pdk, tmp_path):
 def test_bad_array(pdk, tmp_path, design, message):
     with pytest.raises(SystemExit, match=message):
         main(["array", "--design", str(CASES / design), "--out", str(tmp_path)])
+
+
+TABLES = Path(__file__).parents[1] / "build" / "tables"
+
+
+def test_lookup_prints_every_corner(pdk, capsys):
+    args = ["lookup", "nfet_01v8_lvt", "--l", "2", "--w", "40", "--id", "0.5e-6", "--vds", "0.6", "--vsb", "0.2"]
+    assert main(args + ["--tables", str(TABLES)]) == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines() if line.startswith(("tt", "ss", "ff"))]
+    assert len(rows) == 9
+    typical = next(row for row in rows if row[:2] == ["tt", "27"])
+    assert float(typical[4]) == pytest.approx(0.5, abs=1e-3)
+    assert float(typical[5]) == pytest.approx(float(typical[3]) * 0.5, rel=1e-3)
+
+
+def test_lookup_outside_the_grid_stops(pdk):
+    args = ["lookup", "nfet_01v8_lvt", "--l", "9", "--gmid", "20", "--vds", "0.6", "--tables", str(TABLES)]
+    with pytest.raises(SystemExit, match="L = 9 um is outside the table"):
+        main(args)
+
+
+def test_tables_from_a_garbled_design(pdk, tmp_path):
+    with pytest.raises(SystemExit, match="cannot be read"):
+        main(["tables", "--design", str(CASES / "tables_garbled.toml"), "--out", str(tmp_path)])

@@ -1,10 +1,14 @@
 import argparse
+import math
+import os
 import sys
 import tomllib
 from pathlib import Path
 
 from diggmid import netlist
 from diggmid.checks import layout as layout_check
+from diggmid.gmid import sweep
+from diggmid.gmid.table import Table
 from diggmid.layout import leaf, tiler
 from diggmid.pdk import Pdk, PdkError
 from diggmid.topology import topology
@@ -77,6 +81,43 @@ def check_layout(args):
     return layout_check.run(args.gds or ["build/gds/ota_pair.gds"], Pdk())
 
 
+def build_tables(args):
+    pdk = Pdk()
+    try:
+        sweeps = sweep.read_design(args.design, pdk)
+        sweep.build(sweeps, args.out, pdk, args.jobs, force=args.force, log=lambda line: print(line, flush=True))
+    except sweep.TableError as error:
+        raise SystemExit(f"diggmid: {error}") from None
+
+
+def lookup(args):
+    pdk = Pdk()
+    try:
+        table = Table.load(args.device, args.tables, pdk)
+    except sweep.TableError as error:
+        raise SystemExit(f"diggmid: {error}") from None
+    w = args.w if args.w is not None else table.w
+    units = w / table.w
+    target = f"ID = {args.id * 1e6:g} uA" if args.id is not None else f"gm/ID = {args.gmid:g} /V"
+    print(f"{args.device} W = {w:g} um ({units:g} units of {table.w:g} um), L = {args.l:g} um, "
+          f"VDS = {args.vds:g} V, VSB = {args.vsb:g} V, {target}")
+    print(f"{'corner':<7}{'temp':>6}{'VGS':>8}{'gm/ID':>8}{'ID':>9}{'gm':>9}{'gm/gds':>8}{'fT':>9}"
+          f"{'in 10k':>9}{'in 1M':>9}")
+    print(f"{'':<7}{'C':>6}{'V':>8}{'/V':>8}{'uA':>9}{'uS':>9}{'':>8}{'MHz':>9}{'pA/rtHz':>18}")
+    for corner in table.corners:
+        for temp in table.temperatures:
+            try:
+                if args.id is not None:
+                    point = table.by_current_density(args.id / w, corner, temp, args.l, args.vds, args.vsb)
+                else:
+                    point = table.by_gmid(args.gmid, corner, temp, args.l, args.vds, args.vsb)
+                noise = [f"{value * math.sqrt(units) * 1e12:9.4f}" for value in (point.noise_low, point.noise_high)]
+            except sweep.TableError as error:
+                raise SystemExit(f"diggmid: {error}") from None
+            print(f"{corner:<7}{temp:>6g}{point.vgs:8.3f}{point.gmid:8.2f}{point.id * units * 1e6:9.4f}"
+                  f"{point.gm * units * 1e6:9.3f}{point.gain:8.1f}{point.ft / 1e6:9.2f}{''.join(noise)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="diggmid")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -96,6 +137,25 @@ def main(argv=None):
     checks = commands.add_parser("check-layout", help="guard ring and gate centroids of the pair, read from its GDS")
     checks.add_argument("gds", nargs="*", help="GDS files (default build/gds/ota_pair.gds)")
     checks.set_defaults(run=check_layout)
+
+    tables = commands.add_parser("tables", help="sweep the devices in ngspice and write the gm/ID tables")
+    tables.add_argument("--design", default="designs/tables.toml")
+    tables.add_argument("--out", default="build/tables")
+    tables.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    tables.add_argument("--force", action="store_true", help="sweep again even when the tables are current")
+    tables.set_defaults(run=build_tables)
+
+    looks = commands.add_parser("lookup", help="a device's operating point at every corner, from the gm/ID tables")
+    looks.add_argument("device")
+    looks.add_argument("--l", type=float, required=True, help="length in um")
+    looks.add_argument("--w", type=float, help="width in um (default the table's unit width)")
+    looks.add_argument("--vds", type=float, required=True)
+    looks.add_argument("--vsb", type=float, default=0.0)
+    target = looks.add_mutually_exclusive_group(required=True)
+    target.add_argument("--id", type=float, help="drain current in A")
+    target.add_argument("--gmid", type=float, help="gm/ID in 1/V")
+    looks.add_argument("--tables", default="build/tables")
+    looks.set_defaults(run=lookup)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,214 @@
+"""Lookups in the gm/ID tables: values at a point and inverse lookups by gm/ID or current density."""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+
+from diggmid.gmid.sweep import FORMAT, QUANTITIES, TableError, table_path
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# spanning decades, so interpolated as logarithms between grid lines of L, VDS and VSB
+LOGARITHMIC = ("id", "gm", "gds", "gmbs", "cgg", "noise_low", "noise_high")
+NOISE = ("noise_low", "noise_high")
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + 273.15) / CHARGE
+
+
+@dataclass(frozen=True)
+class Point:
+    """One operating point of the unit finger, found by a lookup."""
+
+    corner: str
+    temp: float
+    l: float
+    vds: float
+    vsb: float
+    vgs: float
+    id: float
+    gm: float
+    gds: float
+    gmbs: float
+    cgg: float
+    vth: float
+    vdsat: float
+    noise: tuple
+    w: float
+
+    # drain noise current of the unit finger (A/rtHz) at the table's two frequencies
+    @property
+    def noise_low(self):
+        return self._noise(0)
+
+    @property
+    def noise_high(self):
+        return self._noise(1)
+
+    def _noise(self, index):
+        value = self.noise[index]
+        if not math.isfinite(value):
+            raise TableError(f"ngspice gave no drain noise at this point (L = {self.l:g} um, VDS = {self.vds:g} V, "
+                             f"VGS = {self.vgs:g} V, {self.corner} {self.temp:g} C)")
+        return value
+
+    @property
+    def gmid(self):
+        return self.gm / self.id
+
+    @property
+    def id_per_w(self):
+        return self.id / self.w
+
+    @property
+    def gain(self):
+        return self.gm / self.gds
+
+    @property
+    def ft(self):
+        return self.gm / (2 * math.pi * self.cgg)
+
+
+class Table:
+    def __init__(self, meta, arrays):
+        missing = [name for name in QUANTITIES if name not in arrays]
+        if missing:
+            raise TableError(f"table of {meta.get('device')} has no {', '.join(missing)}")
+        self.meta = meta
+        self.device = meta["device"]
+        self.w = float(meta["w"])
+        grid = meta["grid"]
+        self.corners = tuple(grid["corners"])
+        self.temperatures = tuple(float(value) for value in grid["temperatures"])
+        self.lengths = np.array(meta["lengths"], dtype=float)
+        self.vds = np.array(grid["vds"], dtype=float)
+        self.vsb = np.array(grid["vsb"], dtype=float)
+        self.vgs = np.array(grid["vgs"], dtype=float)
+        self.frequencies = tuple(grid["noise_frequencies"])
+        shape = (len(self.corners), len(self.temperatures), len(self.lengths), len(self.vds), len(self.vsb), len(self.vgs))
+        for name in QUANTITIES:
+            if arrays[name].shape != shape:
+                raise TableError(f"table of {self.device}: {name} has shape {arrays[name].shape}, the grid {shape}")
+            # the noise may be undefined where ngspice printed nan; every other value must be a number
+            if name not in NOISE and not np.all(np.isfinite(arrays[name])):
+                raise TableError(f"table of {self.device}: {name} holds values that are not finite")
+        self.arrays = {name: np.asarray(arrays[name], dtype=float) for name in QUANTITIES}
+        self._interpolators = {}
+
+    @classmethod
+    def load(cls, device, folder="build/tables", pdk=None):
+        data, meta_path = table_path(folder, device)
+        if not data.is_file() or not meta_path.is_file():
+            raise TableError(f"no table of {device} in {folder}; build it with make tables")
+        try:
+            meta = json.loads(meta_path.read_text())
+        except json.JSONDecodeError as error:
+            raise TableError(f"{meta_path} cannot be read: {error}") from None
+        if meta.get("format") != FORMAT or meta.get("device") != device:
+            raise TableError(f"{meta_path} is not a format {FORMAT} table of {device}; rebuild it with make tables")
+        if pdk is not None and meta.get("model_hash") != pdk.model_hash:
+            raise TableError(f"table of {device} was swept with another model file than {pdk.model_file}; "
+                             f"rebuild it with make tables")
+        with np.load(data) as stored:
+            arrays = {name: stored[name] for name in stored.files}
+        return cls(meta, arrays)
+
+    # grid checks
+    def _index(self, corner, temp):
+        if corner not in self.corners:
+            raise TableError(f"corner {corner} is not in the table of {self.device} ({', '.join(self.corners)})")
+        matches = [index for index, value in enumerate(self.temperatures) if abs(value - temp) < 1e-9]
+        if not matches:
+            raise TableError(f"{temp} C is not in the table of {self.device} "
+                             f"({', '.join(f'{value:g}' for value in self.temperatures)} C)")
+        return self.corners.index(corner), matches[0]
+
+    def _inside(self, name, value, axis, unit):
+        if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
+            raise TableError(f"{name} = {value:g} {unit} is outside the table of {self.device} "
+                             f"({axis[0]:g} to {axis[-1]:g} {unit}); the lookup does not extrapolate")
+        return min(max(value, axis[0]), axis[-1])
+
+    # interpolation
+    def _interpolator(self, quantity, corner, temp):
+        key = (quantity, corner, temp)
+        if key not in self._interpolators:
+            ci, ti = self._index(corner, temp)
+            values = self.arrays[quantity][ci, ti]
+            logarithmic = quantity in LOGARITHMIC and np.all(values[np.isfinite(values)] > 0)
+            stored = np.log(values) if logarithmic else values
+            axes = (np.log(self.lengths), self.vds, self.vsb)
+            self._interpolators[key] = (RegularGridInterpolator(axes, stored, method="linear"), logarithmic)
+        return self._interpolators[key]
+
+    def curve(self, quantity, corner, temp, l, vds, vsb):
+        """Values of a quantity over the VGS grid at one L, VDS and VSB."""
+        if quantity not in QUANTITIES:
+            raise TableError(f"{quantity} is not a table quantity ({', '.join(QUANTITIES)})")
+        l = self._inside("L", l, self.lengths, "um")
+        vds = self._inside("VDS", vds, self.vds, "V")
+        vsb = self._inside("VSB", vsb, self.vsb, "V")
+        interpolator, logarithmic = self._interpolator(quantity, corner, temp)
+        values = interpolator([[math.log(l), vds, vsb]])[0]
+        return np.exp(values) if logarithmic else values
+
+    def point(self, corner, temp, l, vds, vsb, vgs):
+        vgs = self._inside("VGS", vgs, self.vgs, "V")
+        values = {}
+        for name in ("id", "gm", "gds", "gmbs", "cgg", "vth", "vdsat") + NOISE:
+            curve = self.curve(name, corner, temp, l, vds, vsb)
+            logarithmic = name in LOGARITHMIC and np.all(curve[np.isfinite(curve)] > 0)
+            stored = np.log(curve) if logarithmic else curve
+            if np.all(np.isfinite(stored)):
+                value = float(PchipInterpolator(self.vgs, stored)(vgs))
+            else:
+                # straight lines, so that an undefined point spoils only its own two intervals
+                value = float(np.interp(vgs, self.vgs, stored))
+            values[name] = math.exp(value) if logarithmic else value
+        noise = (values.pop("noise_low"), values.pop("noise_high"))
+        return Point(corner, temp, l, vds, vsb, vgs, noise=noise, w=self.w, **values)
+
+    def value(self, quantity, corner, temp, l, vds, vsb, vgs):
+        return getattr(self.point(corner, temp, l, vds, vsb, vgs), quantity)
+
+    # inverse lookups
+    def gmid_curve(self, corner, temp, l, vds, vsb):
+        return self.curve("gm", corner, temp, l, vds, vsb) / self.curve("id", corner, temp, l, vds, vsb)
+
+    def by_gmid(self, gmid, corner, temp, l, vds, vsb):
+        """The point on the falling side of the gm/ID curve where gm/ID takes the given value."""
+        curve = self.gmid_curve(corner, temp, l, vds, vsb)
+        peak = int(np.argmax(curve))
+        branch = curve[peak:]
+        if np.any(np.diff(branch) >= 0):
+            raise TableError(f"gm/ID of {self.device} at L = {l:g} um does not fall steadily above its peak")
+        low, high = branch[-1], branch[0]
+        if not low <= gmid <= high:
+            raise TableError(f"gm/ID = {gmid:g} /V is outside what {self.device} reaches at L = {l:g} um, "
+                             f"VDS = {vds:g} V, VSB = {vsb:g} V, {corner} {temp:g} C ({low:.3g} to {high:.3g} /V)")
+        vgs = float(np.interp(gmid, branch[::-1], self.vgs[peak:][::-1]))
+        return self.point(corner, temp, l, vds, vsb, vgs)
+
+    def by_current_density(self, id_per_w, corner, temp, l, vds, vsb):
+        """The point where the drain current over the unit width takes the given value (A/um)."""
+        current = self.curve("id", corner, temp, l, vds, vsb) / self.w
+        if np.any(np.diff(current) <= 0):
+            raise TableError(f"ID of {self.device} at L = {l:g} um does not rise steadily with VGS")
+        if not current[0] <= id_per_w <= current[-1]:
+            raise TableError(f"ID/W = {id_per_w:g} A/um is outside what {self.device} reaches at L = {l:g} um, "
+                             f"VDS = {vds:g} V, VSB = {vsb:g} V, {corner} {temp:g} C "
+                             f"({current[0]:.3g} to {current[-1]:.3g} A/um)")
+        fine = PchipInterpolator(np.log(current), self.vgs)
+        return self.point(corner, temp, l, vds, vsb, float(fine(math.log(id_per_w))))
+
+    def slope_factor(self, corner, temp, l, vds, vsb):
+        """n from the steepest subthreshold slope of the table's own ID curve."""
+        current = self.curve("id", corner, temp, l, vds, vsb)
+        slope = np.max(np.diff(np.log(current)) / np.diff(self.vgs))
+        return 1.0 / (slope * thermal_voltage(temp))

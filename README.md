@@ -2,7 +2,7 @@
 
 diggmid designs a current-programmed transconductance amplifier for low-noise sensor front ends on SKY130. The amplifier is a MOS port of the LM13600 core: an nfet_01v8_lvt input pair in weak inversion, a tail mirror that takes the bias current I_ABC, and three long-channel mirrors that turn the two pair currents into one balanced output current, so gm follows I_ABC. A self-biased beta-multiplier reference supplies I_ABC. The tool sizes both blocks by gm/ID from ngspice sweeps and draws them with its own array compiler (a klayout.db leaf cell, a tiler and a netlister).
 
-Today the repository builds the unit-finger leaf cells from which every array of the amplifier is tiled, and the first array, the input pair. The sizes come from `designs/ota.toml`.
+Today the repository builds the gm/ID tables of every device that the two blocks use, the unit-finger leaf cells from which every array of the amplifier is tiled, and the first array, the input pair. The sizes come from `designs/ota.toml`.
 
 | Cell | Device | W (um) | L (um) | Ports |
 |---|---|---|---|---|
@@ -14,14 +14,18 @@ The same leaf drawing is also signed off at the edges of its range (`designs/lea
 
 Each leaf holds the diffusion, the poly gate with its contact on a head above the channel, source and drain contacts through li1 to met1, the implants, lvtn, an nwell for the PMOS and its own body tap, so it is clean in DRC alone. The ports are labelled on met1 in the top cell. The builder also writes the reference SPICE of each cell (`build/spice/`) and a record of its pitch and shapes (`build/cells/`).
 
+The tables are described in `docs/tables.md`. `make tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt in ngspice over VGS, L, VDS and VSB at three corners and three temperatures, one process for each device, corner and temperature, and stores ID, gm, gds, gmb, the capacitances and the drain noise of each point. `diggmid lookup` prints a device's operating point at every corner for a given current or gm/ID, for example
+
+    diggmid lookup nfet_01v8_lvt --l 2 --w 40 --id 0.5e-6 --vds 0.6 --vsb 0.2
+
 The pair is described in `docs/arrays.md`. The tiler places its units in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a substrate guard ring around them. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads the pair's GDS and proves the closed guard ring and the coinciding gate centroids of M1 and M2.
 
 ## Getting started
 
 On a fresh machine of the `chip` kind these two commands do all the set-up:
 
-    make          # installs the package into .venv, draws the cells and runs signoff on every configuration
-    make test     # installs the package into .venv if needed, runs the tests and the layout check
+    make          # installs the package into .venv, builds the tables, draws the cells and runs signoff on every configuration
+    make test     # installs the package into .venv if needed, builds the tables, runs the tests and the layout check
 
 `.ci/run` does both, in that order, and then prints `signoff/pending`.
 
@@ -31,18 +35,22 @@ On a fresh machine of the `chip` kind these two commands do all the set-up:
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows and the faults |
 | sky130A under `PDK_ROOT` | models, model bins and GDS layers |
-| Magic, Netgen, KLayout, ngspice | called by `signoff` |
+| ngspice | the gm/ID sweeps, and the fresh decks of their tests |
+| Magic, Netgen, KLayout | called by `signoff` |
 | Python 3.11 | the package and its tests |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means a design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
 
-The package imports klayout (the `klayout.db` module, from PyPI) and its tests import pytest. The plan also names numpy, scipy, sympy and spicelib for the gm/ID tables and the sizing. Each is added to `pyproject.toml` with the part that first imports it. Every package the plan names is served by PyPI, so no stand-in is needed.
+The package imports klayout (the `klayout.db` module), numpy, scipy and spicelib, all from PyPI, and its tests import pytest. The plan also names sympy for the sizing, which is added to `pyproject.toml` with the part that first imports it.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `src/diggmid/pdk.py` | kit paths, devices, model bins read from the kit's model file, GDS layers read from the kit's layer file |
+| `src/diggmid/spice.py` | ngspice batch runs through spicelib, each in its own folder, failed on any error text |
+| `src/diggmid/gmid/sweep.py` | the sweep decks, their parsing and the table build |
+| `src/diggmid/gmid/table.py` | lookups in the tables |
 | `src/diggmid/layout/leaf.py` | the unit-finger leaf cell |
 | `src/diggmid/layout/tiler.py` | arrays of leaf units: common-centroid pattern, dummies, routing, guard ring |
 | `src/diggmid/topology.py` | the circuit connections of each array |

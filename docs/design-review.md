@@ -10,8 +10,8 @@ The plan went through a design review before the first line of the project was w
 | R2 | Offset grows once the mirrors leave strong inversion | the sizing study's predicted offset against the offset bench's 40-sample sigma at every corner (items 4 and 6) | open |
 | R3 | At t = 1 the 1:2 mirror fault is not caught | the mirror_1to2 fault entry with fails = "spec:gm_tt", and the study's margin of 1.5 gm over 20 uS (items 4 and 7) | open, `diggmid:fault:mirror_1to2` listed |
 | R4 | Offset was judged at the typical corner only | the offset row of `signoff/ota.limits.toml`, which names all five corners and is included by `signoff/ota.toml` | row in place and checked by `signoff lock`; the offset bench comes with item 6 |
-| R5 | `alter` of L writes wrong tables | one point per L of each table against a fresh deck within 0.5 % (item 3) | open |
-| R6 | A failed ngspice point is read as data | `tests/test_pdk.py` reads the bins from the kit's model file and refuses the native device at L = 1.0 um, a missing PDK_ROOT, the kit nokit and a garbled model file; the runner's error scan comes with item 3 | partly covered |
+| R5 | `alter` of L writes wrong tables | the sweeps step L with `alterparam` and `reset` (`docs/tables.md`); `test_every_length_against_a_fresh_deck` compares ID and gm at every L of each device with a deck of one instance per L within 0.5 %, and every sweep point echoes its L and W, which `test_point_of_another_length_is_refused` shows is checked | covered, in every `make test` |
+| R6 | A failed ngspice point is read as data | the runner fails a run on error text whatever the exit code (`tests/test_sweep.py`): a control block that exits 0 after an error, the native device at L = 1.0 um in a sweep deck ("could not find a valid modelname"; ngspice 45 exits 1 here), a garbled deck, short, garbled or missing sweep output and a point of another length; the table design refuses L = 1.0 um from the model bins before any run, and `tests/test_pdk.py` refuses a missing PDK_ROOT, the kit nokit and a garbled model file | covered, in every `make test` |
 | R7 | The start-up device fails at one corner or stays on at another | the startup rows at five corners, the startup_removed fault and the study's table of start-up current (items 13 and 14) | open, rows listed |
 | R8 | The reference spreads beyond 30 %, and its start-up current cannot be probed after extraction | the iout stretch row and the study's record (item 13) | open |
 | R9 | The LEF writer has no geometry, and dummies are not in the topology | the tiler's placement record keeps every unit and every drawn shape with its layer and net, and `tests/test_tiler.py` compares the recorded shapes with the GDS layer by layer; the pair's dummies are topology devices with every terminal on VSS (`test_netlist_follows_the_topology`), and signoff's lvs of ota_pair matches with them dropped as shorted dummies; the LEF writer comes with item 9 | partly covered, `diggmid:views:lef` listed |
