@@ -123,6 +123,14 @@ def test_garbled_output_is_refused(small_run, tmp_path):
         sweep.parse(tmp_path, small)
 
 
+def test_stray_text_in_the_output_is_refused(small_run, tmp_path):
+    small = copy_run(small_run, tmp_path)
+    with open(tmp_path / "noise.txt", "a") as handle:
+        handle.write("nan frequency\n")
+    with pytest.raises(sweep.TableError, match="noise.txt line .* cannot be read: nan frequency"):
+        sweep.parse(tmp_path, small)
+
+
 def test_missing_output_is_refused(small_run, tmp_path):
     small = copy_run(small_run, tmp_path)
     (tmp_path / "noise.txt").unlink()

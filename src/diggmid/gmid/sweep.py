@@ -16,6 +16,7 @@ from diggmid.pdk import PdkError, device
 OP_VALUES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
 ECHOED = ("l", "w")
 QUANTITIES = OP_VALUES + ("noise_low", "noise_high")
+SCALES = ("v-sweep", "frequency")
 FORMAT = 1
 
 
@@ -159,13 +160,13 @@ def deck(sweep, corner, temp, lib_file, lengths=None):
 
 
 def read_rows(path):
-    """Numeric rows of a wrdata file, without its header lines."""
+    """Numeric rows of a wrdata file, without the header line that each append writes."""
     if not path.is_file():
         raise TableError(f"sweep output {path} is missing")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
-        if not fields or not fields[0][0] in "+-.0123456789":
+        if not fields or fields[0] in SCALES:
             continue
         try:
             rows.append([float(field) for field in fields])
