@@ -115,19 +115,18 @@ def test_short_output_is_refused(small_run, tmp_path):
         sweep.parse(tmp_path, small)
 
 
-def test_garbled_output_is_refused(small_run, tmp_path):
+@pytest.mark.parametrize(
+    "name, line, message",
+    [
+        ("dc.txt", " 1.0e-02  4.2x", r"dc.txt line .* cannot be read: 1.0e-02  4.2x"),
+        ("noise.txt", "nan frequency", r"noise.txt line .* cannot be read: nan frequency"),
+    ],
+)
+def test_garbled_output_is_refused(small_run, tmp_path, name, line, message):
     small = copy_run(small_run, tmp_path)
-    with open(tmp_path / "dc.txt", "a") as handle:
-        handle.write(" 1.0e-02  4.2x \n")
-    with pytest.raises(sweep.TableError, match="cannot be read"):
-        sweep.parse(tmp_path, small)
-
-
-def test_stray_text_in_the_output_is_refused(small_run, tmp_path):
-    small = copy_run(small_run, tmp_path)
-    with open(tmp_path / "noise.txt", "a") as handle:
-        handle.write("nan frequency\n")
-    with pytest.raises(sweep.TableError, match="noise.txt line .* cannot be read: nan frequency"):
+    with open(tmp_path / name, "a") as handle:
+        handle.write(f"{line}\n")
+    with pytest.raises(sweep.TableError, match=message):
         sweep.parse(tmp_path, small)
 
 
