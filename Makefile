@@ -9,9 +9,9 @@ CONFIGS := ota bias_ref
 # signoff's faults patch a copy of the project and the copy must run its own code.
 DIGGMID := PYTHONPATH=src $(BIN)/python -m diggmid.cli
 
-.PHONY: all tables cells check-layout signoff test clean
+.PHONY: all tables sized study cells check-layout signoff test clean
 
-all: tables signoff
+all: tables sized signoff
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -23,16 +23,24 @@ $(STAMP): pyproject.toml
 tables: $(STAMP)
 	$(DIGGMID) tables --design designs/tables.toml --out build/tables
 
+# The search writes into build/; signoff compares that copy with the committed designs/ota.sized.toml,
+# which every later step reads, so that a fault patched into it reaches the arrays.
+sized: tables
+	$(DIGGMID) size --design designs/ota.toml --tables build/tables --out build/ota.sized.toml
+
+study: tables
+	$(DIGGMID) study --design designs/ota.toml --sized designs/ota.sized.toml --tables build/tables --out docs/ota-sizing.md
+
 cells: $(STAMP)
 	$(DIGGMID) leaf --design designs/ota.toml --out build
 	$(DIGGMID) leaf --design designs/leaf_sizes.toml --out build
-	$(DIGGMID) array --design designs/ota.toml --out build
+	$(DIGGMID) array --design designs/ota.sized.toml --out build
 
 check-layout: cells
 	$(DIGGMID) check-layout build/gds/ota_pair.gds
 
 # every configuration runs even when an earlier one fails
-signoff: cells
+signoff: cells sized
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || status=1; done; exit $$status
 
 test: tables

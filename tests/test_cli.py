@@ -6,6 +6,7 @@ from diggmid.cli import main
 
 CASES = Path(__file__).parent / "cases"
 DESIGN = Path(__file__).parents[1] / "designs" / "ota.toml"
+SIZED = Path(__file__).parents[1] / "designs" / "ota.sized.toml"
 
 
 def test_builds_both_leaf_cells(pdk, tmp_path):
@@ -36,7 +37,7 @@ def test_missing_pdk_root(monkeypatch, tmp_path, capsys):
 
 
 def test_builds_the_pair(pdk, tmp_path):
-    assert main(["array", "--design", str(DESIGN), "--out", str(tmp_path)]) == 0
+    assert main(["array", "--design", str(SIZED), "--out", str(tmp_path)]) == 0
     assert (tmp_path / "gds" / "ota_pair.gds").stat().st_size > 0
     assert (tmp_path / "spice" / "ota_pair.spice").read_text().count(".subckt") == 1
     assert '"units"' in (tmp_path / "cells" / "ota_pair.json").read_text()

@@ -155,3 +155,34 @@ def test_plan_first_look_at_half_a_microamp(tables, ratio, expected):
 
 def test_instance_name_follows_the_kit_wrapper():
     assert instance("pfet_01v8_lvt") == "@m.xm1.msky130_fd_pr__pfet_01v8_lvt"
+
+
+# fast lookups of one length, as the sizing uses them
+
+def test_slice_agrees_with_the_pchip_lookup(tables):
+    table = tables["nfet_01v8_lvt"]
+    table_slice = table.slice("tt", 27.0, 2.0)
+    for vds, vsb, vgs in ((0.45, 0.25, 0.383), (0.6, 0.2, 0.45), (0.2, 0.0, 0.6)):
+        fast = table_slice.point(vds, vsb, vgs)
+        slow = table.point("tt", 27.0, 2.0, vds, vsb, vgs)
+        assert fast["id"] == pytest.approx(slow.id, rel=0.005, abs=0)
+        assert fast["gm"] == pytest.approx(slow.gm, rel=0.005, abs=0)
+        assert fast["noise_low"] == pytest.approx(slow.noise_low, rel=0.01, abs=0)
+        many = table_slice.at([vds, vds], [vsb, vsb], [vgs, vgs], ("id",))["id"]
+        assert many[0] == many[1] == pytest.approx(fast["id"], rel=1e-12, abs=0)
+
+
+def test_slice_refuses_points_outside_the_grid(tables):
+    table_slice = tables["pfet_01v8_lvt"].slice("ss", -40.0, 4.0)
+    with pytest.raises(TableError, match="VDS = 1.3 V is outside"):
+        table_slice.point(1.3, 0.0, 0.5)
+    with pytest.raises(TableError, match="VSB = 0.7 V is outside"):
+        table_slice.at([0.5], [0.7], [0.5])
+
+
+def test_diode_carries_the_current_asked(tables):
+    table_slice = tables["pfet_01v8_lvt"].slice("tt", 27.0, 4.0)
+    vgs = table_slice.diode(0.15e-6)
+    assert table_slice.point(vgs, 0.0, vgs)["id"] == pytest.approx(0.15e-6, rel=0.005, abs=0)
+    with pytest.raises(TableError, match="cannot carry"):
+        table_slice.diode(1.0)

@@ -84,3 +84,19 @@ def test_missing_model_file(fake_kit):
     kit = Pdk(root=str(fake_kit()))
     with pytest.raises(PdkError, match="models_fet.spice is missing"):
         kit.bins("nfet_01v8_lvt")
+
+
+def test_threshold_mismatch_from_the_kit(pdk):
+    assert pdk.threshold_mismatch("nfet_01v8_lvt") == pytest.approx(5.456e-3, rel=1e-12, abs=0)
+    assert pdk.threshold_mismatch("pfet_01v8_lvt") == pytest.approx(1.089e-2, rel=1e-12, abs=0)
+
+
+def test_threshold_mismatch_of_a_device_that_the_kit_does_not_give(pdk):
+    with pytest.raises(PdkError, match="gives no threshold mismatch"):
+        pdk.threshold_mismatch("nfet_03v3_nvt")
+
+
+def test_missing_global_parameters(fake_kit):
+    kit = Pdk(root=fake_kit("garbled_models_fet.spice"))
+    with pytest.raises(PdkError, match="models_global.spice is missing"):
+        kit.threshold_mismatch("nfet_01v8_lvt")

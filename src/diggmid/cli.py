@@ -6,11 +6,13 @@ import tomllib
 from pathlib import Path
 
 from diggmid import netlist
+from diggmid.analysis.ota import DEVICES, Kit, analyse
 from diggmid.checks import layout as layout_check
 from diggmid.gmid import sweep
 from diggmid.gmid.table import Table
 from diggmid.layout import leaf, tiler
 from diggmid.pdk import Pdk, PdkError
+from diggmid.sizing import search, sized, study, targets
 from diggmid.topology import topology
 
 
@@ -118,6 +120,75 @@ def lookup(args):
                   f"{point.gm * units * 1e6:9.3f}{point.gain:8.1f}{point.ft / 1e6:9.2f}{''.join(noise)}")
 
 
+def size(args):
+    pdk = Pdk()
+    try:
+        wanted = targets.read(args.design)
+        kit = Kit.load(args.tables, pdk)
+        result = search.search(kit, wanted, log=lambda line: print(line, flush=True))
+        sized.write(result, kit.unit_w, pdk.model_hash, Path(args.out))
+    except (targets.SizingError, sweep.TableError) as error:
+        raise SystemExit(f"diggmid: {error}") from None
+    chosen = result.size
+    print(f"size: {result.candidates} candidates judged ({result.admitted_out} more turned away by the tiler's "
+          f"centring, the PMOS area or the gate area), {result.feasible} inside every row, {result.seconds:.1f} s of CPU")
+    print("size: refused first by " + ", ".join(f"{row} {count}" for row, count in sorted(result.refused.items())))
+    print(f"size: pair {chosen.pair} units at L = {chosen.pair_l:g} um, tail {chosen.tail.first}:{chosen.tail.second} "
+          f"(t = {chosen.t:.3g}) at L = {chosen.tail.l:g} um, PMOS mirrors {chosen.mirror_a.first} units at "
+          f"L = {chosen.mirror_a.l:g} um, NMOS mirror {chosen.mirror_c.first} units at L = {chosen.mirror_c.l:g} um")
+    print(f"{'corner':<8}{'gm':>7}{'EKV':>7}{'ratio':>7}{'noise':>7}{'offset':>7}{'THD':>7}{'IDD':>6}"
+          f"{'sat 1u':>8}{'sat 10u':>8}")
+    print(f"{'':<8}{'uS':>7}{'uS':>7}{'dB':>7}{'nV':>7}{'mV':>7}{'%':>7}{'uA':>6}{'mV':>8}{'mV':>8}")
+    for corner, item in result.figures.items():
+        print(f"{corner:<8}{item.gm_us:7.2f}{item.gm_closed_us:7.2f}{item.gm_ratio_db:7.1f}{item.noise_nv:7.1f}"
+              f"{item.offset_mv:7.2f}{item.thd_pct:7.3f}{item.supply_ua:6.2f}{item.margin_v * 1e3:8.0f}"
+              f"{item.margin_high_v * 1e3:8.0f}")
+    print(f"size: wrote {args.out}")
+
+
+def hand_analysis(args):
+    pdk = Pdk()
+    try:
+        wanted = targets.read(args.design)
+        chosen = sized.read(args.sized)
+        kit = Kit.load(args.tables, pdk)
+        corner = next((item for item in wanted.corners if item.name == args.corner), None)
+        if corner is None:
+            raise targets.SizingError(f"corner {args.corner} is not in the specification "
+                                      f"({', '.join(item.name for item in wanted.corners)})")
+        iabc = args.iabc_ua * 1e-6 if args.iabc_ua is not None else wanted.iabc
+        result = analyse(chosen, kit, corner, iabc, wanted.conditions, amplitude=wanted.amplitude,
+                         closed_form=True)
+    except (targets.SizingError, sweep.TableError) as error:
+        raise SystemExit(f"diggmid: {error}") from None
+    print(f"OTA of {args.sized} at {corner.name} ({corner.process}, {corner.temp:g} C), I_ABC = {iabc * 1e6:g} uA, "
+          f"t = {chosen.t:.3g}")
+    print(f"{'device':<7}{'W':>7}{'L':>6}{'VGS':>7}{'VDS':>7}{'VSB':>7}{'ID':>8}{'gm/ID':>7}{'VDSAT':>7}"
+          f"{'margin':>8}{'noise':>7}")
+    print(f"{'':<7}{'um':>7}{'um':>6}{'V':>7}{'V':>7}{'V':>7}{'uA':>8}{'/V':>7}{'V':>7}{'V':>8}{'%':>7}")
+    for name, _, _ in DEVICES:
+        item = result.bias[name]
+        share = result.noise_shares.get(name)
+        print(f"{name:<7}{item.w:7.1f}{item.l:6.2f}{item.vgs:7.3f}{item.vds:7.3f}{item.vsb:7.3f}{item.id * 1e6:8.3f}"
+              f"{item.gmid:7.1f}{item.vdsat:7.3f}{item.margin:8.3f}"
+              + (f"{share * 100:7.1f}" if share is not None else f"{'-':>7}"))
+    print(f"gm {result.gm * 1e6:.2f} uS (EKV form {result.gm_closed * 1e6:.2f} uS), input noise at 10 kHz "
+          f"{result.noise * 1e9:.1f} nV/rtHz, offset sigma {result.offset * 1e3:.2f} mV, THD at "
+          f"{wanted.amplitude * 1e3:g} mV peak {result.thd:.3f} %, supply {result.supply * 1e6:.2f} uA")
+    print("offset shares: " + ", ".join(f"{role} {value * 100:.0f} %" for role, value in result.offset_shares.items()))
+
+
+def design_window(args):
+    pdk = Pdk()
+    try:
+        wanted = targets.read(args.design)
+        chosen = sized.read(args.sized)
+        kit = Kit.load(args.tables, pdk)
+        study.write(chosen, kit, wanted, args.sized, sized.design_table(args.sized), args.out)
+    except (targets.SizingError, sweep.TableError) as error:
+        raise SystemExit(f"diggmid: {error}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="diggmid")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -156,6 +227,27 @@ def main(argv=None):
     target.add_argument("--gmid", type=float, help="gm/ID in 1/V")
     looks.add_argument("--tables", default="build/tables")
     looks.set_defaults(run=lookup)
+
+    sizes = commands.add_parser("size", help="search the OTA's sizes against the specification and write the sized design")
+    sizes.add_argument("--design", default="designs/ota.toml")
+    sizes.add_argument("--tables", default="build/tables")
+    sizes.add_argument("--out", default="build/ota.sized.toml")
+    sizes.set_defaults(run=size)
+
+    hands = commands.add_parser("analyse", help="hand analysis of the sized OTA at one corner, from the tables")
+    hands.add_argument("--design", default="designs/ota.toml")
+    hands.add_argument("--sized", default="designs/ota.sized.toml")
+    hands.add_argument("--tables", default="build/tables")
+    hands.add_argument("--corner", default="tt_27")
+    hands.add_argument("--iabc-ua", type=float, help="bias current in uA (default the design's)")
+    hands.set_defaults(run=hand_analysis)
+
+    studies = commands.add_parser("study", help="the design-window study of the sized OTA, as a document with plots")
+    studies.add_argument("--design", default="designs/ota.toml")
+    studies.add_argument("--sized", default="designs/ota.sized.toml")
+    studies.add_argument("--tables", default="build/tables")
+    studies.add_argument("--out", default="docs/ota-sizing.md")
+    studies.set_defaults(run=design_window)
 
     args = parser.parse_args(argv)
     try:

@@ -82,6 +82,10 @@ class Pdk:
         return self._existing(self.path / "libs.tech/combined/continuous/models_fet.spice")
 
     @property
+    def global_file(self):
+        return self._existing(self.path / "libs.tech/combined/continuous/models_global.spice")
+
+    @property
     def layer_file(self):
         return self._existing(self.path / "libs.tech/klayout/tech/sky130A.lyp")
 
@@ -156,3 +160,12 @@ class Pdk:
                 f"{name} W = {w} um, L = {l} um is outside the model bins "
                 f"(L {l_low} to {l_high} um in {self.model_file.name})"
             )
+
+    @functools.lru_cache(maxsize=None)
+    def threshold_mismatch(self, name):
+        """Sigma of one device's threshold times the root of its gate area (V um), as the kit's models draw it."""
+        dev = device(name)
+        match = re.search(rf"^\+?\s*sw_mm_vth0_{dev.model}\s*=\s*([-+0-9.eE]+)", self.global_file.read_text(), re.M)
+        if match is None:
+            raise PdkError(f"{self.global_file} gives no threshold mismatch of {dev.model}")
+        return float(match.group(1))

@@ -1,5 +1,6 @@
 """Lookups in the gm/ID tables: values at a point and inverse lookups by gm/ID or current density."""
 
+import bisect
 import json
 import math
 from dataclasses import dataclass
@@ -211,3 +212,98 @@ class Table:
         current = self.curve("id", corner, temp, l, vds, vsb)
         slope = np.max(np.diff(np.log(current)) / np.diff(self.vgs))
         return 1.0 / (slope * thermal_voltage(temp))
+
+    def slice(self, corner, temp, l):
+        return Slice(self, corner, temp, l)
+
+
+class Slice:
+    """One swept length of a table at one corner and temperature, for fast lookups of many points at once.
+
+    Values are linear between grid points in VDS, VSB and VGS, on the logarithm of the quantities that span
+    decades. The VGS step of the tables (10 mV) keeps that within a fraction of a percent of the pchip lookups.
+    """
+
+    QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "vth", "vdsat", "noise_low", "noise_high")
+
+    def __init__(self, table, corner, temp, l):
+        ci, ti = table._index(corner, temp)
+        matches = np.flatnonzero(np.abs(table.lengths - l) < 1e-9)
+        if not matches.size:
+            raise TableError(f"L = {l:g} um is not a swept length of {table.device} "
+                             f"({', '.join(f'{value:g}' for value in table.lengths)} um)")
+        li = int(matches[0])
+        self.device = table.device
+        self.corner = corner
+        self.temp = temp
+        self.l = float(table.lengths[li])
+        self.w = table.w
+        self.axes = (table.vds, table.vsb, table.vgs)
+        self.values = {}
+        for name in self.QUANTITIES:
+            data = table.arrays[name][ci, ti, li]
+            logarithmic = name in LOGARITHMIC and np.all(data[np.isfinite(data)] > 0)
+            self.values[name] = (np.log(data) if logarithmic else data, logarithmic)
+        self._stack = np.stack([self.values[name][0] for name in self.QUANTITIES])
+        self._logarithmic = np.array([self.values[name][1] for name in self.QUANTITIES])
+        self._axes = [axis.tolist() for axis in self.axes]
+        self._diodes = {}
+
+    def _cells(self, values, axis, label):
+        values = np.asarray(values, dtype=float)
+        if np.any(values < axis[0] - 1e-9) or np.any(values > axis[-1] + 1e-9):
+            outside = values[(values < axis[0] - 1e-9) | (values > axis[-1] + 1e-9)].flat[0]
+            raise TableError(f"{label} = {outside:g} V is outside the table of {self.device} "
+                             f"({axis[0]:g} to {axis[-1]:g} V); the lookup does not extrapolate")
+        position = np.interp(values, axis, np.arange(len(axis), dtype=float))
+        index = np.minimum(position.astype(int), len(axis) - 2)
+        return index, position - index
+
+    def at(self, vds, vsb, vgs, names=QUANTITIES):
+        """Values of the unit finger at arrays of VDS, VSB and VGS (broadcast together)."""
+        vds, vsb, vgs = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vds, vsb, vgs)))
+        cells = [self._cells(value, axis, label) for value, axis, label in zip((vds, vsb, vgs), self.axes,
+                                                                              ("VDS", "VSB", "VGS"))]
+        (i, fi), (j, fj), (k, fk) = cells
+        found = {}
+        for name in names:
+            data, logarithmic = self.values[name]
+            total = 0.0
+            for di, wi in ((0, 1 - fi), (1, fi)):
+                for dj, wj in ((0, 1 - fj), (1, fj)):
+                    for dk, wk in ((0, 1 - fk), (1, fk)):
+                        total = total + wi * wj * wk * data[i + di, j + dj, k + dk]
+            found[name] = np.exp(total) if logarithmic else total
+        return found
+
+    def _cell(self, value, axis, label):
+        if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
+            raise TableError(f"{label} = {value:g} V is outside the table of {self.device} "
+                             f"({axis[0]:g} to {axis[-1]:g} V); the lookup does not extrapolate")
+        index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+        return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+    def point(self, vds, vsb, vgs):
+        """Every quantity of the unit finger at one bias, as a dict."""
+        (i, fi), (j, fj), (k, fk) = (self._cell(value, axis, label) for value, axis, label in
+                                     zip((vds, vsb, vgs), self._axes, ("VDS", "VSB", "VGS")))
+        weights = np.multiply.outer(np.multiply.outer((1 - fi, fi), (1 - fj, fj)), (1 - fk, fk))
+        values = np.tensordot(self._stack[:, i:i + 2, j:j + 2, k:k + 2], weights, axes=3)
+        values = np.where(self._logarithmic, np.exp(values), values)
+        return dict(zip(self.QUANTITIES, values.tolist()))
+
+    def diode(self, current, vsb=0.0):
+        """VGS of a diode-connected unit (VDS = VGS) that carries the given current."""
+        if vsb not in self._diodes:
+            vgs = self.axes[2]
+            vgs = vgs[(vgs >= self.axes[0][0]) & (vgs <= self.axes[0][-1])]
+            log_current = np.log(self.at(vgs, vsb, vgs, ("id",))["id"])
+            if np.any(np.diff(log_current) <= 0):
+                raise TableError(f"the diode current of {self.device} does not rise steadily with VGS")
+            self._diodes[vsb] = (vgs, log_current)
+        vgs, log_current = self._diodes[vsb]
+        target = math.log(current)
+        if not log_current[0] <= target <= log_current[-1]:
+            raise TableError(f"a diode of {self.device} at L = {self.l:g} um cannot carry {current * 1e6:.4g} uA "
+                             f"a unit inside the table ({self.corner} {self.temp:g} C)")
+        return float(np.interp(target, log_current, vgs))

@@ -306,3 +306,16 @@ def tile_pair(name, topology, device, w, l, units, rows, pdk):
     placement = tiler.build()
     return layout, tiler.top, placement
 
+
+
+def centrable(first, second):
+    """Whether two devices of `first` and `second` units can share one centroid in a half-turn pattern.
+
+    Positions pair off under the half turn, except the centre slot of an array with an odd number of slots.
+    Each device therefore needs an even count, or the one odd count of an odd total, which takes the centre.
+    The pair and the 1:1 mirrors thus need an even count a device, and a tail of 5 and 6 units can be
+    centred where 7 and 9 cannot.
+    """
+    if first < 1 or second < 1:
+        return False
+    return first % 2 == 0 and second % 2 == 0 or (first + second) % 2 == 1

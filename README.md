@@ -2,13 +2,13 @@
 
 diggmid designs a current-programmed transconductance amplifier for low-noise sensor front ends on SKY130. The amplifier is a MOS port of the LM13600 core: an nfet_01v8_lvt input pair in weak inversion, a tail mirror that takes the bias current I_ABC, and three long-channel mirrors that turn the two pair currents into one balanced output current, so gm follows I_ABC. A self-biased beta-multiplier reference supplies I_ABC. The tool sizes both blocks by gm/ID from ngspice sweeps and draws them with its own array compiler (a klayout.db leaf cell, a tiler and a netlister).
 
-Today the repository builds the gm/ID tables of every device that the two blocks use, the unit-finger leaf cells from which every array of the amplifier is tiled, and the first array, the input pair. The sizes come from `designs/ota.toml`.
+Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, and draws the unit-finger leaf cells from which every array of the amplifier is tiled and the first array, the input pair. The leaf cells come from `designs/ota.toml` and the pair from the sized design, `designs/ota.sized.toml`.
 
 | Cell | Device | W (um) | L (um) | Ports |
 |---|---|---|---|---|
 | unit_nlvt | nfet_01v8_lvt | 4 | 2 | D G S B |
 | unit_plvt | pfet_01v8_lvt | 4 | 2 | D G S B |
-| ota_pair | nfet_01v8_lvt, M1 and M2 of ten units each | 4 a unit | 2 | INN INP D1 D2 TAIL VSS |
+| ota_pair | nfet_01v8_lvt, M1 and M2 of 16 units each | 4 a unit | 2 | INN INP D1 D2 TAIL VSS |
 
 The same leaf drawing is also signed off at the edges of its range (`designs/leaf_sizes.toml`): the smallest lvt finger of 0.42/0.35, sizes off the contact pitch, and fingers of 20 um and 30 um width, which get tap columns at both sides to keep every diffusion within 15 um of a tap.
 
@@ -18,13 +18,17 @@ The tables are described in `docs/tables.md`. `make tables` sweeps nfet_01v8_lvt
 
     diggmid lookup nfet_01v8_lvt --l 2 --w 40 --id 0.5e-6 --vds 0.6 --vsb 0.2
 
+The sizing is described in `docs/ota-sizing.md`, which `make study` writes with its plots. `make sized` searches the amplifier's sizes (the pair's units and L, the tail's unit ratio t and L, and the units and L of the mirrors) against the specification's binding rows at all five corners, with the margins and the search space of `designs/ota.toml`, and writes the size with the least input noise at its worst corner to `build/ota.sized.toml`. The committed copy, `designs/ota.sized.toml`, is the source from which the arrays are drawn, and `signoff` checks that it equals the rebuilt one. `diggmid analyse` prints the hand analysis of the sized amplifier at one corner, every device's bias and saturation margin and the predicted gm, noise, offset, THD and supply, for example
+
+    diggmid analyse --corner ss_m40 --iabc-ua 10
+
 The pair is described in `docs/arrays.md`. The tiler places its units in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a substrate guard ring around them. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads the pair's GDS and proves the closed guard ring and the coinciding gate centroids of M1 and M2.
 
 ## Getting started
 
 On a fresh machine of the `chip` kind these two commands do all the set-up:
 
-    make          # installs the package into .venv, builds the tables, draws the cells and runs signoff on every configuration
+    make          # installs the package into .venv, builds the tables and the sized design, draws the cells and runs signoff on every configuration
     make test     # installs the package into .venv if needed, builds the tables, runs the tests and the layout check
 
 `.ci/run` does both, in that order, and then prints `signoff/pending`.
@@ -41,7 +45,7 @@ On a fresh machine of the `chip` kind these two commands do all the set-up:
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means a design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
 
-The package imports klayout (the `klayout.db` module), numpy, scipy and spicelib, all from PyPI, and its tests import pytest. The plan also names sympy for the sizing, which is added to `pyproject.toml` with the part that first imports it.
+The package imports klayout (the `klayout.db` module), matplotlib (the study's plots), numpy, scipy and spicelib, all from PyPI, and its tests import pytest.
 
 ## Layout of the repository
 
@@ -51,6 +55,8 @@ The package imports klayout (the `klayout.db` module), numpy, scipy and spicelib
 | `src/diggmid/spice.py` | ngspice batch runs through spicelib, each in its own folder, failed on any error text |
 | `src/diggmid/gmid/sweep.py` | the sweep decks, their parsing and the table build |
 | `src/diggmid/gmid/table.py` | lookups in the tables |
+| `src/diggmid/analysis/` | hand analysis of the OTA from the tables, and gm in the EKV form |
+| `src/diggmid/sizing/` | the sizing targets, the search, the sized design file and the design-window study |
 | `src/diggmid/layout/leaf.py` | the unit-finger leaf cell |
 | `src/diggmid/layout/tiler.py` | arrays of leaf units: common-centroid pattern, dummies, routing, guard ring |
 | `src/diggmid/topology.py` | the circuit connections of each array |

@@ -4,7 +4,7 @@ The amplifier is built from arrays of one leaf unit each. The tiler (`src/diggmi
 
 ## Input pair
 
-The input pair `ota_pair` holds M1 (gate INN, drain D1) and M2 (gate INP, drain D2), both with their sources on TAIL and their bodies on VSS. The design file gives the leaf and the counts. For the review trial that is ten units of unit_nlvt (4/2) a device, in two rows.
+The input pair `ota_pair` holds M1 (gate INN, drain D1) and M2 (gate INP, drain D2), both with their sources on TAIL and their bodies on VSS. The sized design (`designs/ota.sized.toml`) gives the leaf and the counts, now 16 units of a 4/2 finger a device in four rows. The pair was first drawn for the review trial, ten units of unit_nlvt (4/2) a device in two rows, and the examples and figures below are of that trial.
 
 | Port | Net |
 |---|---|
@@ -43,20 +43,20 @@ A ring of substrate tap, li1 and met1, 0.41 um wide with licon and mcon on every
 - the gate-area centroids of M1 and M2 lie at most 5 nm apart;
 - tap, li1 and met1 each form a closed ring whose holes hold every gate of both devices, the three rings overlap, licon and mcon cuts sit on all four sides, and the met1 ring is on VSS.
 
-It prints what it measured and fails on a missing or open ring, centroids apart, a missing or unreadable GDS, or a GDS without the pair. Two planted faults in `tests/faults/` show that it catches a deleted ring and a pattern whose upper row is a shifted copy instead of a half turn. signoff's faults check runs both on every run.
+It prints what it measured and fails on a missing or open ring, centroids apart, a missing or unreadable GDS, or a GDS without the pair. Two planted faults in `tests/faults/` show that it catches a deleted ring and a pattern in which the first two units of the lowest row trade places after the half turn. signoff's faults check runs both on every run.
 
 ## Figures
 
-From `make check-layout` and `signoff run signoff/ota.toml` on the change that added the pair (2026-12-25):
+The trial's column is from `make check-layout` and `signoff run signoff/ota.toml` on the change that added the pair (2026-12-25). The sized pair's is from the same two commands on the change that added the sizing (2026-12-25).
 
-| Figure | Value |
-|---|---|
-| area (signoff, ota_pair.area_um2) | 555.88 um2 |
-| bounding box | 39.48 x 14.08 um |
-| M1 and M2 gate area | 80.000 um2 each |
-| centroid of both devices | (17.205, 5.062) um |
-| centroid distance | 0.0 nm |
-| guard ring | tap and li1 one polygon with 3 holes, met1 one hole, 280 licon and 280 mcon on 4 sides, net VSS |
-| drc, lvs, pex | pass |
+| Figure | Trial, 10 units a device in two rows | Sized, 16 units a device in four rows |
+|---|---|---|
+| area (signoff, ota_pair.area_um2) | 555.88 um2 | 887.32 um2 |
+| bounding box | 39.48 x 14.08 um | 33.70 x 26.33 um |
+| M1 and M2 gate area | 80.000 um2 each | 128.000 um2 each |
+| centroid of both devices | (17.205, 5.062) um | (14.315, 11.188) um |
+| centroid distance | 0.0 nm | 0.0 nm |
+| guard ring | tap and li1 one polygon with 3 holes, met1 one hole, 280 licon and 280 mcon on 4 sides, net VSS | tap and li1 one polygon with 5 holes, met1 one hole, 316 licon and 316 mcon on 4 sides, net VSS |
+| drc, lvs, pex | pass | pass |
 
-The centroid agrees with a hand calculation: the active units sit in columns 1 to 10 at a pitch of 2.89 um, so both devices centre on column 5.5 (15.895 um), and the gate centre lies 1.31 um into the unit, which gives 17.205 um. Across the rows, half the row pitch (3.0625 um) plus the middle of the 4 um gate gives 5.0625 um.
+The centroids agree with a hand calculation. In the trial the active units sit in columns 1 to 10 at a pitch of 2.89 um, so both devices centre on column 5.5 (15.895 um), and the gate centre lies 1.31 um into the unit, which gives 17.205 um. Across the rows, half the row pitch (3.0625 um) plus the middle of the 4 um gate gives 5.0625 um. In the sized pair the columns run from 1 to 8, so the centre is column 4.5 (13.005 um) plus 1.31 um, 14.315 um, and one and a half row pitches (9.1875 um) plus 2 um give 11.1875 um.

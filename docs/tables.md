@@ -8,7 +8,7 @@ The sizing reads every device figure from tables that ngspice writes, not from t
 | pfet_01v8_lvt | 4 | 0.35, 0.5, 1, 2, 4, 8 | mirrors A and B |
 | nfet_03v3_nvt | 0.42 | 0.5, 0.7, 0.9 | start-up device of the reference |
 
-Every device is swept over VGS from 0 to 1.2 V in 10 mV steps, at VDS of 0.1, 0.3, 0.6 and 0.9 V and VSB of 0, 0.2 and 0.4 V, at the tt, ss and ff corners and at -40, 27 and 125 C. For the PMOS these are magnitudes. Each point holds ID, gm, gds, gmb, cgg, cgs, cgd, cdd, VTH and VDSAT from the device's operating point, and the drain noise current at 10 kHz and 1 MHz from `.noise`. The capacitances are BSIM4's charge derivatives, with cgs and cgd turned positive. The noise is in A/rtHz, as ngspice prints it.
+Every device is swept over VGS from 0 to 1.2 V in 10 mV steps, at VDS of 0.05, 0.1, 0.3, 0.6, 0.9 and 1.2 V and VSB of 0, 0.2, 0.4 and 0.6 V, at the tt, ss and ff corners and at -40, 27 and 125 C. For the PMOS these are magnitudes. The sizing sets the ends of the grid: a PMOS mirror diode needs up to about 1.1 V at I_ABC = 10 uA at ss and -40 C and under 0.1 V at 100 nA at ff and 125 C, and the pair's common source rises to about 0.5 V at 100 nA. Each point holds ID, gm, gds, gmb, cgg, cgs, cgd, cdd, VTH and VDSAT from the device's operating point, and the drain noise current at 10 kHz and 1 MHz from `.noise`. The capacitances are BSIM4's charge derivatives, with cgs and cgd turned positive. The noise is in A/rtHz, as ngspice prints it.
 
 ## How the sweep runs
 
@@ -48,4 +48,4 @@ The last two rows need a word. The kit's lvt models select BSIM4's holistic ther
 
 ## Undefined points
 
-ngspice prints nan for the 1 MHz noise of the native device at L = 0.5 um and VDS = 0.1 V at -40 C, from a VGS of 1.07 V at ff and 1.2 V at ss upward (39 points of 39204). The table keeps them as undefined, the build prints their count, and a lookup that needs the noise there stops with an error. Every other value of every table is a number, and the sweep fails a run otherwise. The start-up device works near VGS = 0, far from these points.
+ngspice prints nan for the 1 MHz noise of the native device at -40 C at a high VGS and a low VDS: at L = 0.5 um and VDS = 0.05 V from a VGS of 0.92 V (ff), 0.99 V (tt) and 1.05 V (ss) upward, at L = 0.5 um and VDS = 0.1 V from 1.07 V (ff), 1.14 V (tt) and 1.2 V (ss), and at L = 0.7 um and VDS = 0.05 V from 1.13 V (ff), 235 points of 78408 in the build of `make tables` with this grid. The table keeps them as undefined, the build prints their count, and a lookup that needs the noise there stops with an error. Every other value of every table is a number, and the sweep fails a run otherwise. The start-up device works near VGS = 0, far from these points.
