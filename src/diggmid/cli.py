@@ -122,13 +122,10 @@ def lookup(args):
 
 def size(args):
     pdk = Pdk()
-    try:
-        wanted = targets.read(args.design)
-        kit = Kit.load(args.tables, pdk)
-        result = search.search(kit, wanted, log=lambda line: print(line, flush=True))
-        sized.write(result, kit.unit_w, pdk.model_hash, Path(args.out))
-    except (targets.SizingError, sweep.TableError) as error:
-        raise SystemExit(f"diggmid: {error}") from None
+    wanted = targets.read(args.design)
+    kit = Kit.load(args.tables, pdk)
+    result = search.search(kit, wanted, log=lambda line: print(line, flush=True))
+    sized.write(result, kit.unit_w, pdk.model_hash, Path(args.out))
     chosen = result.size
     print(f"size: {result.candidates} candidates judged ({result.admitted_out} more turned away by the tiler's "
           f"centring, the PMOS area or the gate area), {result.feasible} inside every row, {result.seconds:.1f} s of CPU")
@@ -148,19 +145,15 @@ def size(args):
 
 def hand_analysis(args):
     pdk = Pdk()
-    try:
-        wanted = targets.read(args.design)
-        chosen = sized.read(args.sized)
-        kit = Kit.load(args.tables, pdk)
-        corner = next((item for item in wanted.corners if item.name == args.corner), None)
-        if corner is None:
-            raise targets.SizingError(f"corner {args.corner} is not in the specification "
-                                      f"({', '.join(item.name for item in wanted.corners)})")
-        iabc = args.iabc_ua * 1e-6 if args.iabc_ua is not None else wanted.iabc
-        result = analyse(chosen, kit, corner, iabc, wanted.conditions, amplitude=wanted.amplitude,
-                         closed_form=True)
-    except (targets.SizingError, sweep.TableError) as error:
-        raise SystemExit(f"diggmid: {error}") from None
+    wanted = targets.read(args.design)
+    chosen = sized.read(args.sized)
+    kit = Kit.load(args.tables, pdk)
+    corner = next((item for item in wanted.corners if item.name == args.corner), None)
+    if corner is None:
+        raise targets.SizingError(f"corner {args.corner} is not in the specification "
+                                  f"({', '.join(item.name for item in wanted.corners)})")
+    iabc = args.iabc_ua * 1e-6 if args.iabc_ua is not None else wanted.iabc
+    result = analyse(chosen, kit, corner, iabc, wanted.conditions, amplitude=wanted.amplitude, closed_form=True)
     print(f"OTA of {args.sized} at {corner.name} ({corner.process}, {corner.temp:g} C), I_ABC = {iabc * 1e6:g} uA, "
           f"t = {chosen.t:.3g}")
     print(f"{'device':<7}{'W':>7}{'L':>6}{'VGS':>7}{'VDS':>7}{'VSB':>7}{'ID':>8}{'gm/ID':>7}{'VDSAT':>7}"
@@ -180,13 +173,10 @@ def hand_analysis(args):
 
 def design_window(args):
     pdk = Pdk()
-    try:
-        wanted = targets.read(args.design)
-        chosen = sized.read(args.sized)
-        kit = Kit.load(args.tables, pdk)
-        study.write(chosen, kit, wanted, args.sized, sized.design_table(args.sized), args.out)
-    except (targets.SizingError, sweep.TableError) as error:
-        raise SystemExit(f"diggmid: {error}") from None
+    wanted = targets.read(args.design)
+    chosen = sized.read(args.sized)
+    kit = Kit.load(args.tables, pdk)
+    study.write(chosen, kit, wanted, args.sized, sized.design_table(args.sized), args.out)
 
 
 def main(argv=None):
@@ -255,6 +245,8 @@ def main(argv=None):
     except PdkError as error:
         print(f"diggmid: {error}", file=sys.stderr)
         return 1
+    except (targets.SizingError, sweep.TableError) as error:
+        raise SystemExit(f"diggmid: {error}") from None
 
 
 if __name__ == "__main__":

@@ -190,8 +190,10 @@ def pair_source(pair_slice, units, vg, vd1, vd2, tail_slice, tail_units, tail_vg
         raise TableError(f"the pair's source has no room inside the table (drains at {vd1:.3f} and {vd2:.3f} V)")
     # log currents are smooth in VS, so a 2 mV grid interpolates them well inside the tables' own accuracy
     vs = np.append(np.arange(low, high, 0.002), high)
-    drains = (vd1,) if vd1 == vd2 else (vd1, vd2)
-    pair = units * sum(pair_slice.at(vd - vs, vs, vg - vs, ("id",))["id"] for vd in drains) * (3 - len(drains))
+    if vd1 == vd2:
+        pair = 2 * units * pair_slice.at(vd1 - vs, vs, vg - vs, ("id",))["id"]
+    else:
+        pair = units * sum(pair_slice.at(vd - vs, vs, vg - vs, ("id",))["id"] for vd in (vd1, vd2))
     tail = tail_units * tail_slice.at(vs, 0.0, tail_vgs, ("id",))["id"]
     excess = np.log(pair) - np.log(tail)
     if excess[0] < 0:

@@ -201,7 +201,8 @@ def write(size, kit, targets, sized_path, design, out, log=print):
         "",
         f"The tail ratio is t = {size.t:.3g}, so the core draws "
         f"(1 + 2t) I_ABC = {figures[corners[0]].supply_ua:.2f} uA at I_ABC = {targets.iabc * 1e6:g} uA. "
-        f"Every device is drawn from {unit_w:g} um wide unit fingers.",
+        f"Every device is drawn from {unit_w:g} um wide unit fingers. Mirrors A and B load the two drains of the "
+        "pair and are sized alike, so that both drains sit at one voltage.",
         "",
         "| Device | Role | Type | Units | W (um) | L (um) | gm/ID at tt_27 (1/V) |",
         "|---|---|---|---|---|---|---|",
@@ -235,8 +236,8 @@ def write(size, kit, targets, sized_path, design, out, log=print):
         "Noise and offset pick the mirrors. Each mirror device adds its drain noise to the output, and its "
         "threshold mismatch reaches the input scaled by its gm/ID over the pair's, so the mirrors want low "
         "gm/ID and large area. Long PMOS devices lower their gm/ID, but their source-gate drop at "
-        f"{targets.iabc_high * 1e6:g} uA eats the pair's drain headroom, and a long NMOS diode lowers the drain "
-        "of MA2 in the same way. The shares below show where the noise and the offset come from.",
+        f"{targets.iabc_high * 1e6:g} uA eats the pair's drain headroom, and a long NMOS diode raises the drain "
+        "of MA2 toward its source in the same way. The shares below show where the noise and the offset come from.",
         "",
         "Against the bands that the search keeps, the tightest rows are " + ", ".join(
             f"{name} ({shown(name, value, targets)})" for value, name in banded[:3]) + " inside their edges. "
@@ -245,6 +246,24 @@ def write(size, kit, targets, sized_path, design, out, log=print):
         "",
         "THD is the pair's own, from its large-signal transfer in the tables with the mirrors taken as linear. "
         "The supply current is the hand figure (1 + 2t) I_ABC.",
+        "",
+        "The search space of `designs/ota.toml` holds these choices, and its lengths are those of the tables, so "
+        "that no figure rests on an interpolation between lengths.",
+        "",
+        "| Devices | Unit counts a device | L (um) |",
+        "|---|---|---|",
+        f"| M1, M2 | {', '.join(map(str, targets.space.pair_units))} | "
+        f"{', '.join(f'{value:g}' for value in targets.space.pair_lengths)} |",
+        f"| MT1 : MT2 | {', '.join(f'{item.first}:{item.second}' for item in targets.space.tail_units)} | "
+        f"{', '.join(f'{value:g}' for value in targets.space.tail_lengths)} |",
+        f"| MA1, MA2, MB1, MB2 | {', '.join(map(str, targets.space.pmos_units))} | "
+        f"{', '.join(f'{value:g}' for value in targets.space.pmos_lengths)} |",
+        f"| MC1, MC2 | {', '.join(map(str, targets.space.nmos_units))} | "
+        f"{', '.join(f'{value:g}' for value in targets.space.nmos_lengths)} |",
+        "",
+        f"Sizes whose counts the tiler cannot centre, whose PMOS mirror devices are under "
+        f"{targets.pmos_area_min:g} um2, or whose ten devices together pass {targets.gate_area_max:g} um2 of gate "
+        "are turned away before they are judged.",
         "",
         "## Predicted figures",
         "",

@@ -71,12 +71,12 @@ class Targets:
         return self.rows["gm_tt"]
 
 
-def _load(path, what):
+def load(path, what, hint=""):
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
     except FileNotFoundError:
-        raise SizingError(f"{what} {path} is missing") from None
+        raise SizingError(f"{what} {path} is missing{hint}") from None
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{what} {path} cannot be read: {error}") from None
 
@@ -118,7 +118,7 @@ def _list(table, key, where, kind):
 
 
 def read_spec(path):
-    spec = _load(path, "specification")
+    spec = load(path, "specification")
     corners = []
     for entry in spec.get("corner", []):
         try:
@@ -152,7 +152,7 @@ def read_spec(path):
 def read(path, root=None):
     """Targets from the design file's [sizing] table and the specification that it names."""
     path = Path(path)
-    design = _load(path, "target file")
+    design = load(path, "target file")
     sizing = design.get("sizing")
     if not isinstance(sizing, dict):
         raise SizingError(f"target file {path} has no [sizing] table")
