@@ -9,7 +9,7 @@ CONFIGS := ota bias_ref
 # signoff's faults patch a copy of the project and the copy must run its own code.
 DIGGMID := PYTHONPATH=src $(BIN)/python -m diggmid.cli
 
-.PHONY: all tables sized study cells check-layout signoff test clean
+.PHONY: all tables sized study cells schematic check-layout check-prediction signoff test clean
 
 all: tables sized signoff
 
@@ -36,17 +36,27 @@ cells: $(STAMP)
 	$(DIGGMID) leaf --design designs/leaf_sizes.toml --out build
 	$(DIGGMID) array --design designs/ota.sized.toml --out build
 
+# the whole amplifier's SPICE, one line per unit finger, from the committed sized design
+schematic: $(STAMP)
+	$(DIGGMID) schematic --sized designs/ota.sized.toml --out build
+
 check-layout: cells
 	$(DIGGMID) check-layout build/gds/ota_pair.gds
 
+# the sizing's gm and noise against ngspice on the sized schematic, at every corner
+check-prediction: tables
+	$(DIGGMID) check-prediction --design designs/ota.toml --sized designs/ota.sized.toml --tables build/tables \
+		--out build/prediction
+
 # every configuration runs even when an earlier one fails
-signoff: cells sized
+signoff: cells schematic sized
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || status=1; done; exit $$status
 
 test: tables
 	mkdir -p build
 	PYTHONPATH=src $(BIN)/python -m pytest -q --junitxml=build/pytest.xml
 	$(MAKE) --no-print-directory check-layout
+	$(MAKE) --no-print-directory check-prediction
 
 clean:
 	rm -rf build spec

@@ -57,6 +57,40 @@ def test_bad_array(pdk, tmp_path, design, message):
         main(["array", "--design", str(CASES / design), "--out", str(tmp_path)])
 
 
+def test_writes_the_amplifier(tmp_path):
+    assert main(["schematic", "--sized", str(SIZED), "--out", str(tmp_path)]) == 0
+    lines = (tmp_path / "spice" / "ota.spice").read_text().splitlines()
+    assert ".subckt ota VDD VSS INP INN OUT IABC" in lines
+    devices = [line.split() for line in lines if line.startswith("X")]
+    counts = {}
+    for words in devices:
+        counts[words[0].rsplit("_", 1)[0]] = counts.get(words[0].rsplit("_", 1)[0], 0) + 1
+    assert counts == {"XM1": 16, "XM2": 16, "XMT1": 8, "XMT2": 10, "XMA1": 4, "XMA2": 4, "XMB1": 4, "XMB2": 4,
+                      "XMC1": 8, "XMC2": 8}
+    # mirror B sources M2's current into OUT and mirror C sinks the copy of M1's
+    by_name = {words[0]: words for words in devices}
+    assert by_name["XMB2_1"][1:6] == ["OUT", "D2", "VDD", "VDD", "sky130_fd_pr__pfet_01v8_lvt"]
+    assert by_name["XMC2_1"][1:6] == ["OUT", "DC", "VSS", "VSS", "sky130_fd_pr__nfet_01v8_lvt"]
+    assert by_name["XM2_16"][1:5] == ["D2", "INP", "TAIL", "VSS"]
+    assert by_name["XMT1_1"][1:5] == ["IABC", "IABC", "VSS", "VSS"]
+    assert by_name["XMA1_4"][6:8] == ["W=4", "L=4"]
+
+
+@pytest.mark.parametrize(
+    "design, message",
+    [
+        ("missing.toml", "is missing"),
+        ("sized_garbled.toml", "cannot be read"),
+        ("sized_width_off.toml", "W = 32.0 um, not its 4 units"),
+        ("sized_without_unit_w.toml", "gives no unit width"),
+    ],
+)
+def test_bad_sized_design_writes_no_amplifier(tmp_path, design, message):
+    with pytest.raises(SystemExit, match=message):
+        main(["schematic", "--sized", str(CASES / design), "--out", str(tmp_path)])
+    assert not (tmp_path / "spice" / "ota.spice").exists()
+
+
 TABLES = Path(__file__).parents[1] / "build" / "tables"
 
 

@@ -51,6 +51,16 @@ def test_garbled_deck_fails(tmp_path):
         spice.run((CASES / "garbled_deck.spice").read_text(), tmp_path)
 
 
+def test_console_log_stays_in_the_run_folder(tmp_path, monkeypatch):
+    # the console log is read for error text, so a run that wrote it elsewhere would be judged blind
+    monkeypatch.chdir(tmp_path)
+    folder = tmp_path / "run"
+    result = spice.run("* divider\nv1 a 0 dc 1\nr1 a b 1k\nr2 b 0 1k\n.op\n.end\n", folder, name="divider")
+    assert (folder / "divider.exe.log").is_file()
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["run"]
+    assert "ngspice" in result.log
+
+
 def small_sweep(device, w, lengths):
     grid = sweep.Grid(
         vgs=(0.0, 0.1, 0.2), vds=(0.6,), vsb=(0.0,), corners=("tt",), temperatures=(27.0,),

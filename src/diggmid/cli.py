@@ -8,6 +8,7 @@ from pathlib import Path
 from diggmid import netlist
 from diggmid.analysis.ota import DEVICES, Kit, analyse
 from diggmid.checks import layout as layout_check
+from diggmid.checks import prediction
 from diggmid.gmid import sweep
 from diggmid.gmid.table import Table
 from diggmid.layout import leaf, tiler
@@ -79,8 +80,33 @@ def build_arrays(args):
               f"rows {' / '.join(placement.pattern)}, {x1 - x0:.3f} x {y1 - y0:.3f} um")
 
 
+def schematic(args):
+    chosen = sized.read(args.sized)
+    unit_w = sized.unit_width(args.sized)
+    path = Path(args.out) / "spice" / "ota.spice"
+    netlist.write_ota(chosen, unit_w, topology("ota"), args.sized, path)
+    print(f"ota: {sum(chosen.units(name) for name, _, _ in DEVICES)} unit fingers of {unit_w:g} um, t = {chosen.t:.3g}, "
+          f"wrote {path}")
+
+
 def check_layout(args):
     return layout_check.run(args.gds or ["build/gds/ota_pair.gds"], Pdk())
+
+
+def check_prediction(args):
+    chosen = sized.read(args.sized)
+    unit_w = sized.unit_width(args.sized)
+    pdk = Pdk()
+    wanted = targets.read(args.design)
+    kit = Kit.load(args.tables, pdk)
+    comparisons = prediction.compare(chosen, unit_w, wanted, kit, pdk.lib_file, args.out, args.jobs)
+    print(f"prediction: {args.sized} at I_ABC = {wanted.iabc * 1e6:g} uA, gm in the EKV form and input noise at "
+          f"10 kHz from the tables, against ngspice (runs in {args.out})")
+    print(prediction.report(comparisons))
+    missed = prediction.misses(comparisons)
+    if missed:
+        raise SystemExit("diggmid: " + "\ndiggmid: ".join(missed))
+    print("prediction: every corner inside the limits")
 
 
 def build_tables(args):
@@ -195,9 +221,23 @@ def main(argv=None):
     arrays.add_argument("cells", nargs="*")
     arrays.set_defaults(run=build_arrays)
 
+    schematics = commands.add_parser("schematic", help="write the amplifier's SPICE from the sized design")
+    schematics.add_argument("--sized", default="designs/ota.sized.toml")
+    schematics.add_argument("--out", default="build")
+    schematics.set_defaults(run=schematic)
+
     checks = commands.add_parser("check-layout", help="guard ring and gate centroids of the pair, read from its GDS")
     checks.add_argument("gds", nargs="*", help="GDS files (default build/gds/ota_pair.gds)")
     checks.set_defaults(run=check_layout)
+
+    predictions = commands.add_parser("check-prediction",
+                                      help="predicted gm and noise of the sized design against ngspice at every corner")
+    predictions.add_argument("--design", default="designs/ota.toml")
+    predictions.add_argument("--sized", default="designs/ota.sized.toml")
+    predictions.add_argument("--tables", default="build/tables")
+    predictions.add_argument("--out", default="build/prediction")
+    predictions.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    predictions.set_defaults(run=check_prediction)
 
     tables = commands.add_parser("tables", help="sweep the devices in ngspice and write the gm/ID tables")
     tables.add_argument("--design", default="designs/tables.toml")
@@ -245,7 +285,7 @@ def main(argv=None):
     except PdkError as error:
         print(f"diggmid: {error}", file=sys.stderr)
         return 1
-    except (targets.SizingError, sweep.TableError) as error:
+    except (targets.SizingError, sweep.TableError, prediction.PredictionError) as error:
         raise SystemExit(f"diggmid: {error}") from None
 
 

@@ -58,7 +58,9 @@ def run(deck, folder, name="run", seed=1):
 
     # one thread each, so that parallel runs share the cores
     os.environ["OMP_NUM_THREADS"] = "1"
-    code = simulator().run(path.name, cwd=folder, exe_log=True)
+    # spicelib names its console log after the deck path it is given, relative to this process, so the path
+    # is absolute to keep each run's console log in its own folder
+    code = simulator().run(str(path.resolve()), cwd=folder, exe_log=True)
 
     log = ""
     for part in (f"{name}.log", f"{name}.exe.log"):

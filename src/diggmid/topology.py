@@ -9,11 +9,13 @@ TERMINALS = ("D", "G", "S", "B")
 class Topology:
     name: str
     ports: tuple
-    rail: str
+    rail: str | None
     devices: dict
 
     def nets(self, device):
         if device == "dummy":
+            if self.rail is None:
+                raise KeyError(f"topology {self.name} has no dummies")
             return {terminal: self.rail for terminal in TERMINALS}
         try:
             return dict(self.devices[device])
@@ -32,7 +34,27 @@ PAIR = Topology(
     },
 )
 
-TOPOLOGIES = {"pair": PAIR}
+# whole amplifier: mirror A turns M1's current into mirror C's diode, mirror B sources M2's current
+# into OUT and mirror C sinks the copy of M1's, so OUT carries I2 - I1
+OTA = Topology(
+    name="ota",
+    ports=("VDD", "VSS", "INP", "INN", "OUT", "IABC"),
+    rail=None,
+    devices={
+        "M1": {"D": "D1", "G": "INN", "S": "TAIL", "B": "VSS"},
+        "M2": {"D": "D2", "G": "INP", "S": "TAIL", "B": "VSS"},
+        "MT1": {"D": "IABC", "G": "IABC", "S": "VSS", "B": "VSS"},
+        "MT2": {"D": "TAIL", "G": "IABC", "S": "VSS", "B": "VSS"},
+        "MA1": {"D": "D1", "G": "D1", "S": "VDD", "B": "VDD"},
+        "MA2": {"D": "DC", "G": "D1", "S": "VDD", "B": "VDD"},
+        "MB1": {"D": "D2", "G": "D2", "S": "VDD", "B": "VDD"},
+        "MB2": {"D": "OUT", "G": "D2", "S": "VDD", "B": "VDD"},
+        "MC1": {"D": "DC", "G": "DC", "S": "VSS", "B": "VSS"},
+        "MC2": {"D": "OUT", "G": "DC", "S": "VSS", "B": "VSS"},
+    },
+)
+
+TOPOLOGIES = {"pair": PAIR, "ota": OTA}
 
 
 def topology(name):

@@ -111,3 +111,16 @@ def read(path):
         raise SizingError(f"M1 and M2 of {path} must match")
     return Size(found["M1"][0], found["M1"][1], mirror("MT1", "MT2"), mirror("MA1", "MA2"), mirror("MB1", "MB2"),
                 mirror("MC1", "MC2"))
+
+
+def unit_width(path):
+    """The leaf finger's width, which every device's W must be a whole number of."""
+    sized = load(path, "sized design", "; build it with make sized")
+    unit_w = sized.get("design", {}).get("unit_w")
+    if isinstance(unit_w, bool) or not isinstance(unit_w, (int, float)) or not unit_w > 0:
+        raise SizingError(f"sized design {path} gives no unit width ([design] unit_w = {unit_w!r})")
+    for name, entry in sized.get("device", {}).items():
+        w, units = entry.get("w"), entry.get("units")
+        if not isinstance(w, (int, float)) or not isinstance(units, int) or abs(w - units * unit_w) > 1e-6:
+            raise SizingError(f"device {name} of {path} has W = {w!r} um, not its {units!r} units of {unit_w:g} um")
+    return float(unit_w)

@@ -2,7 +2,7 @@
 
 diggmid designs a current-programmed transconductance amplifier for low-noise sensor front ends on SKY130. The amplifier is a MOS port of the LM13600 core: an nfet_01v8_lvt input pair in weak inversion, a tail mirror that takes the bias current I_ABC, and three long-channel mirrors that turn the two pair currents into one balanced output current, so gm follows I_ABC. A self-biased beta-multiplier reference supplies I_ABC. The tool sizes both blocks by gm/ID from ngspice sweeps and draws them with its own array compiler (a klayout.db leaf cell, a tiler and a netlister).
 
-Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, and draws the unit-finger leaf cells from which every array of the amplifier is tiled and the first array, the input pair. The leaf cells come from `designs/ota.toml` and the pair from the sized design, `designs/ota.sized.toml`.
+Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, writes its schematic and simulates it with the gm and noise benches, and draws the unit-finger leaf cells from which every array of the amplifier is tiled and the first array, the input pair. The leaf cells come from `designs/ota.toml`, and the pair and the schematic from the sized design, `designs/ota.sized.toml`.
 
 | Cell | Device | W (um) | L (um) | Ports |
 |---|---|---|---|---|
@@ -22,14 +22,16 @@ The sizing is described in `docs/ota-sizing.md`, which `make study` writes with 
 
     diggmid analyse --corner ss_m40 --iabc-ua 10
 
+The whole amplifier exists as a schematic so far, written by `make schematic` from the sized design into `build/spice/ota.spice` (ports VDD VSS INP INN OUT IABC), with one device line per unit finger. `signoff` simulates it with the gm and noise benches under `benches/` at all five corners, and `make check-prediction` compares the sizing's predicted gm and noise with its own ngspice runs of the same schematic. Both are described in `docs/ota-schematic.md`.
+
 The pair is described in `docs/arrays.md`. The tiler places its units in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a substrate guard ring around them. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads the pair's GDS and proves the closed guard ring and the coinciding gate centroids of M1 and M2.
 
 ## Getting started
 
 On a fresh machine of the `chip` kind these two commands do all the set-up:
 
-    make          # installs the package into .venv, builds the tables and the sized design, draws the cells and runs signoff on every configuration
-    make test     # installs the package into .venv if needed, builds the tables, runs the tests and the layout check
+    make          # installs the package into .venv, builds the tables and the sized design, draws the cells, writes the schematic and runs signoff on every configuration
+    make test     # installs the package into .venv if needed, builds the tables, runs the tests, the layout check and the prediction check
 
 `.ci/run` does both, in that order, and then prints `signoff/pending`.
 
@@ -39,7 +41,7 @@ On a fresh machine of the `chip` kind these two commands do all the set-up:
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows and the faults |
 | sky130A under `PDK_ROOT` | models, model bins and GDS layers |
-| ngspice | the gm/ID sweeps, and the fresh decks of their tests |
+| ngspice | the gm/ID sweeps, the prediction check, and the fresh decks of their tests |
 | Magic, Netgen, KLayout | called by `signoff` |
 | Python 3.11 | the package and its tests |
 
@@ -60,8 +62,10 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/layout/leaf.py` | the unit-finger leaf cell |
 | `src/diggmid/layout/tiler.py` | arrays of leaf units: common-centroid pattern, dummies, routing, guard ring |
 | `src/diggmid/topology.py` | the circuit connections of each array |
-| `src/diggmid/netlist.py` | reference SPICE from the topology |
+| `src/diggmid/netlist.py` | reference SPICE from the topology: leaf cells, arrays and the whole amplifier |
 | `src/diggmid/checks/layout.py` | the layout check: guard ring and gate centroids read from the GDS |
+| `src/diggmid/checks/prediction.py` | the prediction check: the sizing's gm and noise against ngspice at every corner |
+| `benches/` | the ngspice benches that `signoff` runs for the specification's rows |
 | `designs/` | sizes and targets of each design |
 | `signoff/` | the specification (copied from the lock), the configurations and the pending list |
 | `tests/` | pytest, with our own inputs in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -25,9 +25,9 @@ The plan went through a design review before the first line of the project was w
 |---|---|---|---|
 | R13 | The gm and noise faults hold on the schematic only | the mirror_1to2 and pair_min_area faults patch the committed sized design and rebuild the schematic, the arrays and the block, on the schematic first and on the extracted rows later (items 7 and 10) | open, both faults listed |
 | R14 | Unit counts that cannot share a centroid | the pair tiler refuses an odd count a device (`test_counts_that_cannot_be_centred_are_refused`, `test_bad_array`), every even count up to 40 a device in one to eight rows comes out centred (`test_every_even_count_is_centred`), and the layout check measures the pair's centroids on the GDS in every `make test`; the tiler states which two counts it can centre (`centrable`, `test_tiler_centring_rule` with 7 and 9 refused in both orders), and the sizing admits no other (`test_space_turns_away_what_the_tiler_cannot_centre`); the mirror and tail arrays come with item 8 | covered for the pair and the sizing, open for the mirror arrays |
-| R15 | A refit can absorb a dropped slope factor | n comes from the tables' steepest subthreshold slope and the inversion coefficient from the drain current over the specific current, read where the tables' gm/ID falls to 0.618 of its peak, each in its own function of `src/diggmid/analysis/ekv.py`; `test_slope_factor_kept_in_the_closed_form` forces n = 1 and finds the EKV gm raised by the table's n at every corner, and `test_inversion_coefficient_does_not_call_the_slope_factor` shows that the specific current does not move with it; the slope_factor fault comes with item 5 | closed form covered; fault open, `diggmid:fault:slope_factor` listed |
+| R15 | A refit can absorb a dropped slope factor | n comes from the tables' steepest subthreshold slope and the inversion coefficient from the drain current over the specific current, read where the tables' gm/ID falls to 0.618 of its peak, each in its own function of `src/diggmid/analysis/ekv.py`; `test_slope_factor_kept_in_the_closed_form` forces n = 1 and finds the EKV gm raised by the table's n at every corner, and `test_inversion_coefficient_does_not_call_the_slope_factor` shows that the specific current does not move with it; the slope_factor fault (`tests/faults/slope_factor.patch`, a `[[fault]]` of `signoff/ota.toml` whose command is `make check-prediction`) drops n from the formula, and the prediction check then finds the EKV gm 29 % to 44 % above ngspice at every corner against its 25 % limit (signoff's faults check on the prediction change) | covered, in every signoff run |
 | R16 | Removing one contact does not open the tail | the tail_contact_open fault removes every contact and via between the tail's drain and the pair's common source (item 9) | open, `diggmid:fault:tail_contact_open` listed |
-| R17 | A device-probe bench breaks every run after extraction | the headroom run stays on the schematic in the project's own run layer, and every signoff bench reads only nets (items 6 and 10) | open |
+| R17 | A device-probe bench breaks every run after extraction | the gm and noise benches (`benches/gm.sp`, `benches/noise.sp`) read only ports and their own sources; the headroom run stays on the schematic in the project's own run layer, and the remaining benches come with item 6 | open: the gm and noise benches are written that way but have not run on an extracted netlist yet |
 
 ## Second review
 
