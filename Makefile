@@ -28,8 +28,10 @@ tables: $(STAMP)
 sized: tables
 	$(DIGGMID) size --design designs/ota.toml --tables build/tables --out build/ota.sized.toml
 
+# The study reads the offset bench's sigma from the last signoff run, and runs the headroom on the schematic itself.
 study: tables
-	$(DIGGMID) study --design designs/ota.toml --sized designs/ota.sized.toml --tables build/tables --out docs/ota-sizing.md
+	$(DIGGMID) study --design designs/ota.toml --sized designs/ota.sized.toml --tables build/tables --out docs/ota-sizing.md \
+		--values build/signoff/ota/spec/values.csv --runs build/study
 
 cells: $(STAMP)
 	$(DIGGMID) leaf --design designs/ota.toml --out build

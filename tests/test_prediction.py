@@ -64,9 +64,9 @@ def test_figures_read_from_the_log():
     ("vn_10k_nv = 8.358240e+01\n", "gm_us 0 times"),
     (GOOD_LOG + "gm_us = 1.7e+01\n", "gm_us 2 times"),
     ("gm_us = 1.6e+01\nvn_10k_nv = abc\n", "cannot read 'vn_10k_nv = abc'"),
-    ("gm_us = nan\nvn_10k_nv = 8.3e+01\n", "not a positive number"),
+    ("gm_us = nan\nvn_10k_nv = 8.3e+01\n", "is not a number"),
     ("gm_us = -1.6e+01\nvn_10k_nv = 8.3e+01\n", "not a positive number"),
-    ("gm_us =\nvn_10k_nv = 8.3e+01\n", "not a positive number"),
+    ("gm_us =\nvn_10k_nv = 8.3e+01\n", "is not a number"),
 ])
 def test_missing_or_garbled_figures_fail(log, message):
     with pytest.raises(PredictionError, match=message):

@@ -8,7 +8,7 @@ from pathlib import Path
 from diggmid import netlist
 from diggmid.analysis.ota import DEVICES, Kit, analyse
 from diggmid.checks import layout as layout_check
-from diggmid.checks import prediction
+from diggmid.checks import headroom, prediction
 from diggmid.gmid import sweep
 from diggmid.gmid.table import Table
 from diggmid.layout import leaf, tiler
@@ -201,8 +201,19 @@ def design_window(args):
     pdk = Pdk()
     wanted = targets.read(args.design)
     chosen = sized.read(args.sized)
+    unit_w = sized.unit_width(args.sized)
     kit = Kit.load(args.tables, pdk)
-    study.write(chosen, kit, wanted, args.sized, sized.design_table(args.sized), args.out)
+    offsets = study.bench_values(args.values, "offset", [corner.name for corner in wanted.corners])
+
+    # the top of the gm sweep at the cold slow corner, where the tail has the least room
+    corner = next((item for item in wanted.corners if item.process == "ss" and item.temp == -40), None)
+    if corner is None:
+        raise targets.SizingError("the specification has no ss corner at -40 C for the headroom run")
+    subckt = netlist.ota_subckt(chosen, unit_w, topology("ota"))
+    predicted, simulated = headroom.compare(chosen, kit, subckt, corner, pdk.lib_file, wanted.iabc_high,
+                                            wanted.conditions, Path(args.runs) / "headroom")
+    study.write(chosen, kit, wanted, args.sized, sized.design_table(args.sized), args.out,
+                (corner, predicted, simulated), offsets, args.values)
 
 
 def main(argv=None):
@@ -277,6 +288,9 @@ def main(argv=None):
     studies.add_argument("--sized", default="designs/ota.sized.toml")
     studies.add_argument("--tables", default="build/tables")
     studies.add_argument("--out", default="docs/ota-sizing.md")
+    studies.add_argument("--values", default="build/signoff/ota/spec/values.csv",
+                         help="the figures of the last signoff run, for the offset bench's sigma")
+    studies.add_argument("--runs", default="build/study", help="folder of the study's own ngspice runs")
     studies.set_defaults(run=design_window)
 
     args = parser.parse_args(argv)
@@ -285,7 +299,7 @@ def main(argv=None):
     except PdkError as error:
         print(f"diggmid: {error}", file=sys.stderr)
         return 1
-    except (targets.SizingError, sweep.TableError, prediction.PredictionError) as error:
+    except (targets.SizingError, sweep.TableError, prediction.PredictionError, headroom.HeadroomError) as error:
         raise SystemExit(f"diggmid: {error}") from None
 
 

@@ -1,5 +1,6 @@
 """ngspice batch runs through spicelib, one thread and one folder each."""
 
+import math
 import os
 import re
 import shutil
@@ -73,3 +74,18 @@ def run(deck, folder, name="run", seed=1):
     if not log.strip():
         raise SpiceError(f"ngspice run {path} wrote no log")
     return Run(folder, path, log)
+
+
+def printed(log, name):
+    """The one value that a deck printed as 'name = value'."""
+    lines = re.findall(rf"(?m)^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(.*)$", log)
+    if len(lines) != 1:
+        raise SpiceError(f"ngspice printed {name} {len(lines)} times where once was expected")
+    words = lines[0].split()
+    try:
+        value = float(words[0]) if words else float("nan")
+    except ValueError:
+        raise SpiceError(f"cannot read '{name} = {lines[0].strip()}'") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"{name} = {lines[0].strip()} is not a number")
+    return value

@@ -1,13 +1,12 @@
 """The sizing's predicted gm and input noise against ngspice runs of the sized schematic, at every corner."""
 
-import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from diggmid import netlist, spice
 from diggmid.analysis.ota import analyse
+from diggmid.checks import bench
 from diggmid.topology import topology
 
 # largest relative error of each prediction against ngspice
@@ -15,21 +14,7 @@ LIMITS = {"gm": 0.25, "noise": 0.35}
 PRINTED = {"gm": "gm_us", "noise": "vn_10k_nv"}
 SCALES = {"gm": 1e-6, "noise": 1e-9}
 
-DECK = """\
-* prediction check of the sized OTA at {corner} ({process}, {temp:g} C)
-.lib {lib} {process}
-.temp {temp:g}
-{subckt}
-xdut vdd 0 inp inn out iabc ota
-vdd vdd 0 dc {vdd:g}
-iabc vdd iabc dc {iabc:g}
-vcm cm 0 dc {vcm:g}
-vinp inp cm dc 0 ac 1
-vinn inn cm dc 0
-vout out 0 dc {vout:g}
-hsense sense 0 vout 1
-
-.control
+CONTROL = """
 op
 print i(vdd)
 dc vinp -1m 1m 1m
@@ -40,8 +25,6 @@ noise v(sense) vinp dec 1 10k 100k
 setplot previous
 let vn_10k_nv = inoise_spectrum[0] * 1e9
 print vn_10k_nv
-.endc
-.end
 """
 
 
@@ -60,23 +43,19 @@ class Comparison:
 
 
 def deck(subckt, corner, lib_file, iabc, conditions):
-    return DECK.format(corner=corner.name, process=corner.process, temp=corner.temp, lib=lib_file, subckt=subckt,
-                       vdd=conditions.vdd, iabc=iabc, vcm=conditions.vcm, vout=conditions.vout)
+    return bench.deck("prediction check of the sized OTA", subckt, corner, lib_file, iabc, conditions, CONTROL)
 
 
 def read_figures(log, where):
     """gm in S and input noise in V/rtHz, from the lines that the deck prints."""
     found = {}
     for name, printed in PRINTED.items():
-        lines = re.findall(rf"(?m)^[ \t]*{printed}[ \t]*=[ \t]*(.*)$", log)
-        if len(lines) != 1:
-            raise PredictionError(f"{where}: ngspice printed {printed} {len(lines)} times where once was expected")
         try:
-            value = float(lines[0].split()[0]) if lines[0].split() else float("nan")
-        except ValueError:
-            raise PredictionError(f"{where}: cannot read '{printed} = {lines[0].strip()}'") from None
-        if not math.isfinite(value) or value <= 0:
-            raise PredictionError(f"{where}: {printed} = {lines[0].strip()} is not a positive number")
+            value = spice.printed(log, printed)
+        except spice.SpiceError as error:
+            raise PredictionError(f"{where}: {error}") from None
+        if value <= 0:
+            raise PredictionError(f"{where}: {printed} = {value:g} is not a positive number")
         found[name] = value * SCALES[name]
     return found
 

@@ -1,5 +1,6 @@
 """Design-window study of the sized OTA: docs/ota-sizing.md and its plots."""
 
+import csv
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -165,7 +166,72 @@ def margin_text(name, figures, targets):
     return shown(name, slack(figures, name, targets, margins=False), targets)
 
 
-def write(size, kit, targets, sized_path, design, out, log=print):
+def bench_values(path, row, corners, netlist="schematic"):
+    """One row's figure at each corner, from the values file that signoff run leaves beside its report."""
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except FileNotFoundError:
+        raise TableError(f"{path} is missing; make signoff writes it") from None
+    found = {}
+    for number, record in enumerate(records, 2):
+        if record.get("row") != row or record.get("netlist") != netlist:
+            continue
+        corner = (record.get("where") or "").split(",")[0].strip()
+        try:
+            value = float(record.get("value") or "nan")
+        except ValueError:
+            raise TableError(f"{path} line {number}: {row} at {corner} reads '{record.get('value')}'") from None
+        if not math.isfinite(value):
+            raise TableError(f"{path} line {number}: {row} at {corner} is not a number")
+        found[corner] = value
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise TableError(f"{path} holds no {row} on the {netlist} at {', '.join(missing)}")
+    return {corner: found[corner] for corner in corners}
+
+
+def schematic_lines(headroom, offsets, figures, targets, values_path):
+    """The schematic's own runs beside the predictions: headroom at the top of the sweep, and offset."""
+    corner, predicted, simulated = headroom
+    lines = [
+        "## Checked on the schematic",
+        "",
+        f"At I_ABC = {targets.iabc_high * 1e6:g} uA and {corner.name} every device must stay saturated. The "
+        "project's own ngspice operating point of the sized schematic (`src/diggmid/checks/headroom.py`, run by "
+        "`make study`) reads VDS and VDSAT of the first unit finger of each device, and the hand analysis gives "
+        "the same from the tables. Device probes are renumbered after extraction, so this run stays on the "
+        "schematic.",
+        "",
+        "| Device | VDS (mV) | VDSAT (mV) | Margin (mV) | VDS, ngspice (mV) | VDSAT, ngspice (mV) | Margin, ngspice (mV) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for name, _, _ in DEVICES:
+        hand, run = predicted[name], simulated[name]
+        lines.append(f"| {name} | {hand.vds * 1e3:.0f} | {hand.vdsat * 1e3:.0f} | {hand.margin * 1e3:.0f} | "
+                     f"{run.vds * 1e3:.0f} | {run.vdsat * 1e3:.0f} | {run.margin * 1e3:.0f} |")
+    hand_least = min(predicted.values(), key=lambda item: item.margin)
+    run_least = min(simulated.values(), key=lambda item: item.margin)
+    lines += [
+        "",
+        f"The least margin is {hand_least.margin * 1e3:.0f} mV ({hand_least.name}) by hand and "
+        f"{run_least.margin * 1e3:.0f} mV ({run_least.name}) in ngspice.",
+        "",
+        f"The offset row asks for a sigma of at most {targets.rows['offset'].high:g} mV over 40 fixed-seed "
+        f"mismatch samples at each corner. The bench's sigma comes from `{values_path}`, which the last "
+        "`signoff run signoff/ota.toml` wrote, on the schematic. A 40-sample sigma carries about 11 % sampling "
+        "error.",
+        "",
+        "| Corner | Predicted sigma (mV) | Bench sigma (mV) | Bench over prediction |",
+        "|---|---|---|---|",
+    ]
+    for name, bench in offsets.items():
+        hand = figures[name].offset_mv
+        lines.append(f"| {name} | {hand:.2f} | {bench:.2f} | {bench / hand:.2f} |")
+    return lines + [""]
+
+
+def write(size, kit, targets, sized_path, design, out, headroom, offsets, values_path, log=print):
     out = Path(out)
     plots = out.with_suffix("")
     plots.mkdir(parents=True, exist_ok=True)
@@ -314,6 +380,7 @@ def write(size, kit, targets, sized_path, design, out, log=print):
         "![Noise and offset shares](ota-sizing/shares.png)",
         "",
     ]
+    lines += schematic_lines(headroom, offsets, figures, targets, values_path)
     if found:
         lines += ["## Rows outside their margins", ""] + [f"- {item}" for item in found] + [""]
     out.write_text("\n".join(lines))

@@ -2,7 +2,7 @@
 
 diggmid designs a current-programmed transconductance amplifier for low-noise sensor front ends on SKY130. The amplifier is a MOS port of the LM13600 core: an nfet_01v8_lvt input pair in weak inversion, a tail mirror that takes the bias current I_ABC, and three long-channel mirrors that turn the two pair currents into one balanced output current, so gm follows I_ABC. A self-biased beta-multiplier reference supplies I_ABC. The tool sizes both blocks by gm/ID from ngspice sweeps and draws them with its own array compiler (a klayout.db leaf cell, a tiler and a netlister).
 
-Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, writes its schematic and simulates it with the gm and noise benches, and draws the unit-finger leaf cells from which every array of the amplifier is tiled and the first array, the input pair. The leaf cells come from `designs/ota.toml`, and the pair and the schematic from the sized design, `designs/ota.sized.toml`.
+Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, writes its schematic and simulates it with the specification's benches, and draws the unit-finger leaf cells from which every array of the amplifier is tiled and the first array, the input pair. The leaf cells come from `designs/ota.toml`, and the pair and the schematic from the sized design, `designs/ota.sized.toml`.
 
 | Cell | Device | W (um) | L (um) | Ports |
 |---|---|---|---|---|
@@ -18,11 +18,11 @@ The tables are described in `docs/tables.md`. `make tables` sweeps nfet_01v8_lvt
 
     diggmid lookup nfet_01v8_lvt --l 2 --w 40 --id 0.5e-6 --vds 0.6 --vsb 0.2
 
-The sizing is described in `docs/ota-sizing.md`, which `make study` writes with its plots. `make sized` searches the amplifier's sizes (the pair's units and L, the tail's unit ratio t and L, and the units and L of the mirrors) against the specification's binding rows at all five corners, with the margins and the search space of `designs/ota.toml`, and writes the size with the least input noise at its worst corner to `build/ota.sized.toml`. The committed copy, `designs/ota.sized.toml`, is the source from which the arrays are drawn, and `signoff` checks that it equals the rebuilt one. `diggmid analyse` prints the hand analysis of the sized amplifier at one corner, every device's bias and saturation margin and the predicted gm, noise, offset, THD and supply, for example
+The sizing is described in `docs/ota-sizing.md`, which `make study` writes with its plots. The study also runs the sized schematic at the top of the gm sweep for its headroom, and reads the offset bench's sigma from the last `make signoff`, which must come first. `make sized` searches the amplifier's sizes (the pair's units and L, the tail's unit ratio t and L, and the units and L of the mirrors) against the specification's binding rows at all five corners, with the margins and the search space of `designs/ota.toml`, and writes the size with the least input noise at its worst corner to `build/ota.sized.toml`. The committed copy, `designs/ota.sized.toml`, is the source from which the arrays are drawn, and `signoff` checks that it equals the rebuilt one. `diggmid analyse` prints the hand analysis of the sized amplifier at one corner, every device's bias and saturation margin and the predicted gm, noise, offset, THD and supply, for example
 
     diggmid analyse --corner ss_m40 --iabc-ua 10
 
-The whole amplifier exists as a schematic so far, written by `make schematic` from the sized design into `build/spice/ota.spice` (ports VDD VSS INP INN OUT IABC), with one device line per unit finger. `signoff` simulates it with the gm and noise benches under `benches/` at all five corners, and `make check-prediction` compares the sizing's predicted gm and noise with its own ngspice runs of the same schematic. Both are described in `docs/ota-schematic.md`.
+The whole amplifier exists as a schematic so far, written by `make schematic` from the sized design into `build/spice/ota.spice` (ports VDD VSS INP INN OUT IABC), with one device line per unit finger. `signoff` simulates it at all five corners with the benches under `benches/`, which cover every row of the specification but THD, and `make check-prediction` compares the sizing's predicted gm and noise with its own ngspice runs of the same schematic. Both are described in `docs/ota-schematic.md`.
 
 The pair is described in `docs/arrays.md`. The tiler places its units in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a substrate guard ring around them. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads the pair's GDS and proves the closed guard ring and the coinciding gate centroids of M1 and M2.
 
@@ -65,6 +65,7 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/netlist.py` | reference SPICE from the topology: leaf cells, arrays and the whole amplifier |
 | `src/diggmid/checks/layout.py` | the layout check: guard ring and gate centroids read from the GDS |
 | `src/diggmid/checks/prediction.py` | the prediction check: the sizing's gm and noise against ngspice at every corner |
+| `src/diggmid/checks/headroom.py` | the schematic's saturation margins in ngspice, for the study |
 | `benches/` | the ngspice benches that `signoff` runs for the specification's rows |
 | `designs/` | sizes and targets of each design |
 | `signoff/` | the specification (copied from the lock), the configurations and the pending list |

@@ -6,10 +6,10 @@ The plan went through a design review before the first line of the project was w
 
 | ID | Finding | Covered by | State |
 |---|---|---|---|
-| R1 | No headroom at I_ABC = 10 uA | the sizing keeps every device's VDS at least 25 mV above its VDSAT at I_ABC = 10 uA at all five corners, with the tail's current solved at its own VDS, and refuses a size just past that (`test_band_edges[saturation_high-...]`, `test_headroom_error_when_the_pair_cannot_carry_its_tail`); `docs/ota-sizing.md` gives the margin of the sized design (30 mV, MT2 at ss_m40, from `make sized` on the sizing change) and `diggmid analyse --corner ss_m40 --iabc-ua 10` prints every device's; the schematic run at 10 uA against that prediction, and the gm_ratio and gm_monotonic rows, come with item 6 | prediction covered; bench open, rows listed in `signoff/pending` |
-| R2 | Offset grows once the mirrors leave strong inversion | the sizing sums the threshold mismatch of the pair and of mirrors A, B and C, each scaled by its gm/ID over the pair's, at every corner, holds it under 2.5 mV (`test_band_edges[offset-...]`, `test_offset_share_of_the_pair_by_hand`), and keeps each PMOS mirror device at 40 um2 or more (`test_space_turns_away_small_pmos_and_large_area`); `docs/ota-sizing.md` gives every device's share; the offset bench's 40-sample sigma against the prediction comes with item 6 | prediction covered; bench open |
+| R1 | No headroom at I_ABC = 10 uA | the sizing keeps every device's VDS at least 25 mV above its VDSAT at I_ABC = 10 uA at all five corners, with the tail's current solved at its own VDS, and refuses a size just past that (`test_band_edges[saturation_high-...]`, `test_headroom_error_when_the_pair_cannot_carry_its_tail`); `make study` runs its own ngspice operating point of the sized schematic at 10 uA and ss_m40 (`src/diggmid/checks/headroom.py`, tested in `tests/test_headroom.py`) and prints every device's VDS - VDSAT beside the prediction in `docs/ota-sizing.md` (least 30 mV, MT2, both ways); signoff's gm_ratio and gm_monotonic rows pass on the schematic at all five corners (gm_sweep bench, least ratio 35.4 dB at ff_m40) | covered on the schematic; the rows' extracted items stay listed until the layout exists |
+| R2 | Offset grows once the mirrors leave strong inversion | the sizing sums the threshold mismatch of the pair and of mirrors A, B and C, each scaled by its gm/ID over the pair's, at every corner, holds it under 2.5 mV (`test_band_edges[offset-...]`, `test_offset_share_of_the_pair_by_hand`), and keeps each PMOS mirror device at 40 um2 or more (`test_space_turns_away_small_pmos_and_large_area`); `docs/ota-sizing.md` gives every device's share and, beside the prediction, the offset bench's 40-sample sigma at each corner from the last signoff run (1.90 to 2.06 mV on the schematic, 1.04 to 1.08 times the prediction) | covered on the schematic; the extracted item stays listed |
 | R3 | At t = 1 the 1:2 mirror fault is not caught | the sizing keeps 1.5 times the predicted gm at tt_27 above 21 uS, the gm_tt row's top with a 5 % margin, and refuses a size just under it (`test_band_edges[fault-...]`); the sized design reads 23.7 uS there with t = 1.25, and the design window of `docs/ota-sizing.md` draws the boundary; the mirror_1to2 fault entry with fails = "spec:gm_tt" comes with item 7 | sizing covered; fault open, `diggmid:fault:mirror_1to2` listed |
-| R4 | Offset was judged at the typical corner only | the offset row of `signoff/ota.limits.toml`, which names all five corners and is included by `signoff/ota.toml` | row in place and checked by `signoff lock`; the offset bench comes with item 6 |
+| R4 | Offset was judged at the typical corner only | the offset row of `signoff/ota.limits.toml`, which names all five corners and is included by `signoff/ota.toml`; the offset bench (`benches/offset.sp`) runs there with 40 fixed-seed samples at each corner | covered on the schematic; the extracted item stays listed |
 | R5 | `alter` of L writes wrong tables | the sweeps step L with `alterparam` and `reset` (`docs/tables.md`); `test_every_length_against_a_fresh_deck` compares ID and gm at every L of each device with a deck of one instance per L within 0.5 %, and every sweep point echoes its L and W, which `test_point_of_another_length_is_refused` shows is checked | covered, in every `make test` |
 | R6 | A failed ngspice point is read as data | the runner fails a run on error text whatever the exit code (`tests/test_sweep.py`): a control block that exits 0 after an error, the native device at L = 1.0 um in a sweep deck ("could not find a valid modelname"; ngspice 45 exits 1 here), a garbled deck, short, garbled or missing sweep output and a point of another length; the table design refuses L = 1.0 um from the model bins before any run, and `tests/test_pdk.py` refuses a missing PDK_ROOT, the kit nokit and a garbled model file | covered, in every `make test` |
 | R7 | The start-up device fails at one corner or stays on at another | the startup rows at five corners, the startup_removed fault and the study's table of start-up current (items 13 and 14) | open, rows listed |
@@ -27,7 +27,7 @@ The plan went through a design review before the first line of the project was w
 | R14 | Unit counts that cannot share a centroid | the pair tiler refuses an odd count a device (`test_counts_that_cannot_be_centred_are_refused`, `test_bad_array`), every even count up to 40 a device in one to eight rows comes out centred (`test_every_even_count_is_centred`), and the layout check measures the pair's centroids on the GDS in every `make test`; the tiler states which two counts it can centre (`centrable`, `test_tiler_centring_rule` with 7 and 9 refused in both orders), and the sizing admits no other (`test_space_turns_away_what_the_tiler_cannot_centre`); the mirror and tail arrays come with item 8 | covered for the pair and the sizing, open for the mirror arrays |
 | R15 | A refit can absorb a dropped slope factor | n comes from the tables' steepest subthreshold slope and the inversion coefficient from the drain current over the specific current, read where the tables' gm/ID falls to 0.618 of its peak, each in its own function of `src/diggmid/analysis/ekv.py`; `test_slope_factor_kept_in_the_closed_form` forces n = 1 and finds the EKV gm raised by the table's n at every corner, and `test_inversion_coefficient_does_not_call_the_slope_factor` shows that the specific current does not move with it; the slope_factor fault (`tests/faults/slope_factor.patch`, a `[[fault]]` of `signoff/ota.toml` whose command is `make check-prediction`) drops n from the formula, and the prediction check then finds the EKV gm 29 % to 44 % above ngspice at every corner against its 25 % limit (signoff's faults check on the prediction change) | covered, in every signoff run |
 | R16 | Removing one contact does not open the tail | the tail_contact_open fault removes every contact and via between the tail's drain and the pair's common source (item 9) | open, `diggmid:fault:tail_contact_open` listed |
-| R17 | A device-probe bench breaks every run after extraction | the gm and noise benches (`benches/gm.sp`, `benches/noise.sp`) read only ports and their own sources; the headroom run stays on the schematic in the project's own run layer, and the remaining benches come with item 6 | open: the gm and noise benches are written that way but have not run on an extracted netlist yet |
+| R17 | A device-probe bench breaks every run after extraction | every signoff bench (`benches/*.sp`) reads only ports and its own sources; the headroom run, which probes devices, stays on the schematic in the project's own run layer (`src/diggmid/checks/headroom.py`) | open until the benches have run on an extracted netlist |
 
 ## Second review
 

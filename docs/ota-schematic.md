@@ -14,24 +14,46 @@ The inner nets are TAIL (the pair's common source), D1 and D2 (the pair's drains
 
 ## Benches
 
-Both benches are plain ngspice decks under `benches/`. They run by hand from the project's root (`ngspice -b benches/gm.sp` after `make schematic`), where their `.lib` line loads the typical models, and under `signoff`, which drops that line and supplies the corner's models, temperature and VDD. The ideal sources of the benches (1 uA into IABC from VDD, VCM of 0.6 V, and 0.6 V holding the output) stay in the benches.
+Every bench is a plain ngspice deck under `benches/`. It runs by hand from the project's root (`ngspice -b benches/gm.sp` after `make schematic`), where its `.lib` line loads the typical models, and under `signoff`, which drops that line and supplies the corner's models, temperature and VDD. The ideal sources (I_ABC of 1 uA fed from VDD into IABC, VCM of 0.6 V, and 0.6 V holding the output) stay in the benches. The output current is the current into that 0.6 V source.
 
 | Bench | Analysis | Figure |
 |---|---|---|
-| `gm.sp` | DC sweep of INP by +-1 mV around VCM, INN at VCM, output held at 0.6 V | gm_us, the slope of the output current |
-| `noise.sp` | `.noise` of the output current, sensed by a CCVS of 1 ohm into the 0.6 V source, referred to the INP source | vn_10k_nv, at 10 kHz |
+| `gm.sp` | DC sweep of INP by +-1 mV around VCM, INN at VCM | gm_us, the slope of the output current |
+| `gm_sweep.sp` | the same slope at 21 values of I_ABC from 100 nA to 10 uA, ten a decade | ratio_db (gm at 10 uA over gm at 100 nA), monotonic (1 when gm rises at every step) |
+| `noise.sp` | `.noise` of the output current, sensed by a CCVS of 1 ohm, referred to the INP source | vn_10k_nv, at 10 kHz |
+| `offset.sp` | DC sweep of INP from -30 to 30 mV in 0.25 mV steps | vos_mv, the input at which the output current is zero |
+| `supply.sp` | operating point | idd_ua, the current from VDD, I_ABC included |
+| `ro.sp` | DC sweep of the output from 0.59 to 0.61 V | ro_mohm |
+| `psrr.sp` | AC at 1 kHz, balanced input, then VDD alone | psrr_db, differential transconductance over output current per volt on VDD |
+| `cmrr.sp` | AC at 1 kHz, balanced input, then the common mode alone | cmrr_db |
+| `icmr.sp` | gm at VCM from 0.6 V down to 0 V and up to 1.2 V in 5 mV steps | low_v and high_v, the last steps with gm within 10 % of its value at 0.6 V |
 
-ngspice prints the noise spectra as densities in V/rtHz. The benches read only ports and their own sources, so they run unchanged on the extracted netlist once the layout exists.
+ngspice prints the noise spectra as densities in V/rtHz. The benches read only ports and their own sources, so they run unchanged on the extracted netlist once the layout exists. The offset bench gives the systematic offset when run by hand. Under `signoff` the offset row draws 40 fixed-seed mismatch samples at each corner and judges their sigma.
+
+The arithmetic of every bench is tested in `tests/test_benches.py`, which runs each deck in ngspice on a behavioural stand-in of the amplifier (`tests/cases/standin_ota.spice`) whose figures follow by hand: a set gm, the thermal noise of a 1 MOhm load, an offset of +-2.5 mV, a supply draw, a 10 MOhm output, 15 nS of coupling from VDD and from the common mode, a gm that dips or stops rising over the I_ABC sweep, and a band of common mode outside which gm falls by 10.1 % or by 9.9 %.
 
 ## Results on the schematic
 
-These are the figures of `signoff run signoff/ota.toml` on the schematic, in the commit that added this page. The rows are met at every corner. They stay open in `signoff/pending` until the layout is extracted, and the schematic items (gm_tt/schematic, gm_corners/schematic, noise/schematic) gate CI meanwhile.
+These are the figures of `signoff run signoff/ota.toml` on the schematic, in the commit that added the benches of the gm sweep, offset, supply and stretch rows. Every binding row but THD, whose bench is not written yet, is met at every corner. The rows stay open in `signoff/pending` until the layout is extracted, and their schematic items gate CI meanwhile.
 
-| Row | Limit | Worst figure | Corner |
-|---|---|---|---|
-| gm_tt | 12 to 20 uS | 16.0 uS | tt_27 |
-| gm_corners | 9 to 24 uS | 13.4 uS (highest 18.1 uS at ff_m40) | ss_125 |
-| noise | at most 150 nV/rtHz | 109 nV/rtHz | ss_125 |
+| Row | Limit | Worst figure | Corner | Range over the corners |
+|---|---|---|---|---|
+| gm_tt | 12 to 20 uS | 16.0 uS | tt_27 | |
+| gm_corners | 9 to 24 uS | 13.4 uS | ss_125 | 13.4 to 18.1 uS |
+| gm_ratio | at least 34 dB | 35.4 dB | ff_m40 | 35.4 to 36.4 dB |
+| gm_monotonic | 1 | 1 | every corner | |
+| noise | at most 150 nV/rtHz | 109 nV/rtHz | ss_125 | 67.0 to 109 nV/rtHz |
+| offset | sigma at most 3 mV | 2.06 mV | ss_125 | 1.90 to 2.06 mV |
+| supply | at most 4 uA | 3.57 uA | ff_125 | 3.09 to 3.57 uA |
+| ro (stretch) | at least 20 MOhm | 4.52 MOhm, missed | ff_m40 | 4.52 to 6.14 MOhm |
+| psrr (stretch) | at least 40 dB | 73.4 dB | ff_125 | 73.4 to 90.9 dB |
+| cmrr (stretch) | at least 60 dB | 61.3 dB | ff_m40 | 61.3 to 62.9 dB |
+| icmr_low (stretch) | at most 0.5 V | 0.495 V | ss_m40 | 0.365 to 0.495 V |
+| icmr_high (stretch) | at least 0.8 V | 0.805 V | ss_m40 | 0.805 to 0.915 V |
+
+The supply current follows the tail. MT2 sits at another VDS than its diode MT1 and carries 0.83 to 1.01 times t I_ABC in the hand analysis, so the bench reads 3.09 to 3.57 uA where the sizing's figure (1 + 2t) I_ABC is 3.5 uA.
+
+The output resistance misses its stretch row by a factor of 3 to 4. The output sees MB2 (16/4) and MC2 (32/2) in parallel, each carrying 0.5 to 0.6 uA, and MC2 gives about five times the conductance of MB2. The table gds of the two at the hand analysis's bias gives 4.6 to 6.3 MOhm, within 3 % of the bench at each corner. The same finite output resistance gives a systematic offset. Mirror A's output MA2 and mirror B's output MB2 sit at other drain voltages than their diodes, and so do MC1 and MC2, so the two halves of the output current differ at zero input. Run by hand with the corner models and no mismatch, the offset bench reads 2.69 mV at tt_27, 1.85 mV at ss_m40, 3.44 mV at ss_125, 2.32 mV at ff_m40 and 3.96 mV at ff_125. The offset row judges the sigma about the mean only, so it does not see this, but a designer should. Longer output devices, or cascodes where the supply allows them, would lower both.
 
 ## Prediction check
 

@@ -91,3 +91,32 @@ The window spans the pair's W/L at L = 2 um and the tail ratio t, with the mirro
 The tail's noise and mismatch are common to both sides of the pair and leave the output, so they do not appear.
 
 ![Noise and offset shares](ota-sizing/shares.png)
+
+## Checked on the schematic
+
+At I_ABC = 10 uA and ss_m40 every device must stay saturated. The project's own ngspice operating point of the sized schematic (`src/diggmid/checks/headroom.py`, run by `make study`) reads VDS and VDSAT of the first unit finger of each device, and the hand analysis gives the same from the tables. Device probes are renumbered after extraction, so this run stays on the schematic.
+
+| Device | VDS (mV) | VDSAT (mV) | Margin (mV) | VDS, ngspice (mV) | VDSAT, ngspice (mV) | Margin, ngspice (mV) |
+|---|---|---|---|---|---|---|
+| M1 | 268 | 42 | 226 | 266 | 41 | 225 |
+| M2 | 268 | 42 | 226 | 266 | 41 | 225 |
+| MT1 | 553 | 49 | 504 | 553 | 49 | 504 |
+| MT2 | 79 | 49 | 30 | 78 | 49 | 30 |
+| MA1 | 853 | 161 | 693 | 856 | 163 | 693 |
+| MA2 | 670 | 161 | 510 | 669 | 163 | 507 |
+| MB1 | 853 | 161 | 693 | 856 | 163 | 693 |
+| MB2 | 600 | 161 | 439 | 600 | 163 | 437 |
+| MC1 | 530 | 47 | 483 | 530 | 47 | 483 |
+| MC2 | 600 | 47 | 553 | 600 | 47 | 553 |
+
+The least margin is 30 mV (MT2) by hand and 30 mV (MT2) in ngspice.
+
+The offset row asks for a sigma of at most 3 mV over 40 fixed-seed mismatch samples at each corner. The bench's sigma comes from `build/signoff/ota/spec/values.csv`, which the last `signoff run signoff/ota.toml` wrote, on the schematic. A 40-sample sigma carries about 11 % sampling error.
+
+| Corner | Predicted sigma (mV) | Bench sigma (mV) | Bench over prediction |
+|---|---|---|---|
+| tt_27 | 1.85 | 1.94 | 1.05 |
+| ss_m40 | 1.89 | 1.98 | 1.05 |
+| ss_125 | 1.98 | 2.06 | 1.04 |
+| ff_m40 | 1.81 | 1.90 | 1.05 |
+| ff_125 | 1.86 | 2.00 | 1.08 |
