@@ -57,7 +57,7 @@ def test_bad_array(pdk, tmp_path, design, message):
         main(["array", "--design", str(CASES / design), "--out", str(tmp_path)])
 
 
-def test_writes_the_amplifier(tmp_path):
+def test_writes_the_amplifier(pdk, tmp_path):
     assert main(["schematic", "--sized", str(SIZED), "--out", str(tmp_path)]) == 0
     lines = (tmp_path / "spice" / "ota.spice").read_text().splitlines()
     assert ".subckt ota VDD VSS INP INN OUT IABC" in lines
@@ -81,11 +81,11 @@ def test_writes_the_amplifier(tmp_path):
     [
         ("missing.toml", "is missing"),
         ("sized_garbled.toml", "cannot be read"),
-        ("sized_width_off.toml", "W = 32.0 um, not its 4 units"),
-        ("sized_without_unit_w.toml", "gives no unit width"),
+        ("sized_finger_off_grid.toml", "MB2 .* 4 fingers of W = 4.0005 um: .* off the 5 nm grid"),
+        ("sized_finger_too_narrow.toml", "MB2 .* 4 fingers of W = 0.3 um: .* outside the model bins"),
     ],
 )
-def test_bad_sized_design_writes_no_amplifier(tmp_path, design, message):
+def test_bad_sized_design_writes_no_amplifier(pdk, tmp_path, design, message):
     with pytest.raises(SystemExit, match=message):
         main(["schematic", "--sized", str(CASES / design), "--out", str(tmp_path)])
     assert not (tmp_path / "spice" / "ota.spice").exists()

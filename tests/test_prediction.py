@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from diggmid import netlist
-from diggmid.analysis.ota import Conditions, Corner
+from diggmid.analysis.ota import DEVICES, Conditions, Corner
 from diggmid.checks import prediction
 from diggmid.checks.prediction import Comparison, PredictionError, misses, read_figures, worst
 from diggmid.cli import main
@@ -76,7 +76,7 @@ def test_missing_or_garbled_figures_fail(log, message):
 def test_ngspice_error_fails(pdk, tmp_path):
     # a pair finger of 0.1 um lies outside every model bin, so ngspice finds no model for it
     size = sized.read(SIZED)
-    subckt = netlist.ota_subckt(size, 0.1, topology("ota"))
+    subckt = netlist.ota_subckt(size, {name: 0.1 for name, _, _ in DEVICES}, topology("ota"))
     with pytest.raises(PredictionError, match="failed"):
         prediction.simulate(subckt, Corner("tt_27", "tt", 27.0), pdk.lib_file, 1e-6, Conditions(), tmp_path)
 
@@ -91,9 +91,9 @@ def test_missing_sized_design(tmp_path):
 @pytest.mark.parametrize("case,message", [
     ("sized_garbled.toml", "cannot be read"),
     ("sized_without_mc2.toml", "has no device MC2"),
-    ("sized_width_off.toml", "not its 4 units of 4 um"),
+    ("sized_width_off.toml", "MB2 is drawn of 8 um fingers"),
 ])
-def test_garbled_sized_design(tmp_path, case, message):
+def test_garbled_sized_design(pdk, tmp_path, case, message):
     with pytest.raises(SystemExit, match=message):
         main(["check-prediction", "--sized", str(CASES / case), "--out", str(tmp_path)])
 

@@ -82,11 +82,12 @@ def build_arrays(args):
 
 def schematic(args):
     chosen = sized.read(args.sized)
-    unit_w = sized.unit_width(args.sized)
+    widths = sized.unit_widths(args.sized, Pdk())
     path = Path(args.out) / "spice" / "ota.spice"
-    netlist.write_ota(chosen, unit_w, topology("ota"), args.sized, path)
-    print(f"ota: {sum(chosen.units(name) for name, _, _ in DEVICES)} unit fingers of {unit_w:g} um, t = {chosen.t:.3g}, "
-          f"wrote {path}")
+    netlist.write_ota(chosen, widths, topology("ota"), args.sized, path)
+    fingers = ", ".join(sorted({f"{value:g}" for value in widths.values()}, key=float))
+    print(f"ota: {sum(chosen.units(name) for name, _, _ in DEVICES)} unit fingers ({fingers} um wide), "
+          f"t = {chosen.t:.3g}, wrote {path}")
 
 
 def check_layout(args):
@@ -94,12 +95,12 @@ def check_layout(args):
 
 
 def check_prediction(args):
-    chosen = sized.read(args.sized)
-    unit_w = sized.unit_width(args.sized)
     pdk = Pdk()
+    chosen = sized.read(args.sized)
+    widths = sized.unit_widths(args.sized, pdk)
     wanted = targets.read(args.design)
     kit = Kit.load(args.tables, pdk)
-    comparisons = prediction.compare(chosen, unit_w, wanted, kit, pdk.lib_file, args.out, args.jobs)
+    comparisons = prediction.compare(chosen, widths, wanted, kit, pdk.lib_file, args.out, args.jobs)
     print(f"prediction: {args.sized} at I_ABC = {wanted.iabc * 1e6:g} uA, gm in the EKV form and input noise at "
           f"10 kHz from the tables, against ngspice (runs in {args.out})")
     print(prediction.report(comparisons))
@@ -201,7 +202,7 @@ def design_window(args):
     pdk = Pdk()
     wanted = targets.read(args.design)
     chosen = sized.read(args.sized)
-    unit_w = sized.unit_width(args.sized)
+    widths = sized.unit_widths(args.sized, pdk)
     kit = Kit.load(args.tables, pdk)
     offsets = study.bench_values(args.values, "offset", [corner.name for corner in wanted.corners])
 
@@ -209,7 +210,7 @@ def design_window(args):
     corner = next((item for item in wanted.corners if item.process == "ss" and item.temp == -40), None)
     if corner is None:
         raise targets.SizingError("the specification has no ss corner at -40 C for the headroom run")
-    subckt = netlist.ota_subckt(chosen, unit_w, topology("ota"))
+    subckt = netlist.ota_subckt(chosen, widths, topology("ota"))
     predicted, simulated = headroom.compare(chosen, kit, subckt, corner, pdk.lib_file, wanted.iabc_high,
                                             wanted.conditions, Path(args.runs) / "headroom")
     study.write(chosen, kit, wanted, args.sized, sized.design_table(args.sized), args.out,

@@ -46,7 +46,7 @@ def write_array(placement, topology, path):
                     "written by diggmid.netlist\n\n" + array_subckt(placement, topology))
 
 
-def ota_subckt(size, unit_w, topology):
+def ota_subckt(size, widths, topology):
     """The amplifier as one device line per unit finger, in the order of the hand analysis."""
     lines = [f".subckt {topology.name} {' '.join(topology.ports)}"]
     for name, _, model in DEVICES:
@@ -54,12 +54,12 @@ def ota_subckt(size, unit_w, topology):
         terminals = " ".join(nets[terminal] for terminal in TERMINALS)
         for index in range(1, size.units(name) + 1):
             lines.append(f"X{name}_{index} {terminals} {device(model).model} "
-                         f"W={format_size(unit_w)} L={format_size(size.length(name))} nf=1 m=1")
+                         f"W={format_size(widths[name])} L={format_size(size.length(name))} nf=1 m=1")
     lines.append(f".ends {topology.name}")
     return "\n".join(lines) + "\n"
 
 
-def write_ota(size, unit_w, topology, source, path):
+def write_ota(size, widths, topology, source, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"* {topology.name}: the sized amplifier of {source}, one line per unit finger, "
-                    "written by diggmid.netlist\n\n" + ota_subckt(size, unit_w, topology))
+                    "written by diggmid.netlist\n\n" + ota_subckt(size, widths, topology))

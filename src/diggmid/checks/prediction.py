@@ -91,11 +91,13 @@ def misses(comparisons):
     return found
 
 
-def compare(size, unit_w, targets, kit, lib_file, out, jobs=1):
+def compare(size, widths, targets, kit, lib_file, out, jobs=1):
     """Every corner of the specification: the prediction from the tables and ngspice on the same schematic."""
-    if abs(unit_w - kit.unit_w) > 1e-9:
-        raise PredictionError(f"the sized design is drawn of {unit_w:g} um units, the tables of {kit.unit_w:g} um")
-    subckt = netlist.ota_subckt(size, unit_w, topology("ota"))
+    for name, width in widths.items():
+        if abs(width - kit.unit_w) > 1e-9:
+            raise PredictionError(f"{name} is drawn of {width:g} um fingers, which the tables of {kit.unit_w:g} um "
+                                  "fingers cannot predict")
+    subckt = netlist.ota_subckt(size, widths, topology("ota"))
 
     def one(numbered):
         seed, corner = numbered

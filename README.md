@@ -22,7 +22,7 @@ The sizing is described in `docs/ota-sizing.md`, which `make study` writes with 
 
     diggmid analyse --corner ss_m40 --iabc-ua 10
 
-The whole amplifier exists as a schematic so far, written by `make schematic` from the sized design into `build/spice/ota.spice` (ports VDD VSS INP INN OUT IABC), with one device line per unit finger. `signoff` simulates it at all five corners with the benches under `benches/`, which cover every row of the specification but THD, and `make check-prediction` compares the sizing's predicted gm and noise with its own ngspice runs of the same schematic. Both are described in `docs/ota-schematic.md`.
+The whole amplifier exists as a schematic so far, written by `make schematic` from the sized design into `build/spice/ota.spice` (ports VDD VSS INP INN OUT IABC), with one device line per unit finger. `signoff` simulates it at all five corners with the benches under `benches/`, which cover every row of the specification but the block's area, and `make check-prediction` compares the sizing's predicted gm and noise with its own ngspice runs of the same schematic. Both are described in `docs/ota-schematic.md`.
 
 The pair is described in `docs/arrays.md`. The tiler places its units in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a substrate guard ring around them. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads the pair's GDS and proves the closed guard ring and the coinciding gate centroids of M1 and M2.
 
@@ -66,6 +66,7 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/checks/layout.py` | the layout check: guard ring and gate centroids read from the GDS |
 | `src/diggmid/checks/prediction.py` | the prediction check: the sizing's gm and noise against ngspice at every corner |
 | `src/diggmid/checks/headroom.py` | the schematic's saturation margins in ngspice, for the study |
+| `src/diggmid/checks/thd.py` | the THD bench's post script: harmonics 2 to 9 of the output current |
 | `benches/` | the ngspice benches that `signoff` runs for the specification's rows |
 | `designs/` | sizes and targets of each design |
 | `signoff/` | the specification (copied from the lock), the configurations and the pending list |

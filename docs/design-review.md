@@ -23,7 +23,7 @@ The plan went through a design review before the first line of the project was w
 
 | ID | Finding | Covered by | State |
 |---|---|---|---|
-| R13 | The gm and noise faults hold on the schematic only | the mirror_1to2 and pair_min_area faults patch the committed sized design and rebuild the schematic, the arrays and the block, on the schematic first and on the extracted rows later (items 7 and 10) | open, both faults listed |
+| R13 | The gm and noise faults hold on the schematic only | `tests/faults/mirror_1to2.patch` makes MB2 twice its diode in the committed sized design, and its `[[fault]]` (build `make cells schematic`) fails gm_tt/schematic at 24.0 uS; `tests/faults/pair_min_area.patch` shrinks M1 and M2 to two fingers of 0.42/0.35 each, and its `[[fault]]` fails noise/schematic at 196 nV/rtHz (ss_125); both caught by signoff's faults check on the THD change. The minimum-area fault's build remakes only the schematic, because the pair tiler cannot draw fingers that narrow (`diggmid:miss:pair_narrow_units`); both move to the extracted rows with the block (item 10) | covered on the schematic; open for the layout and the extracted rows |
 | R14 | Unit counts that cannot share a centroid | the pair tiler refuses an odd count a device (`test_counts_that_cannot_be_centred_are_refused`, `test_bad_array`), every even count up to 40 a device in one to eight rows comes out centred (`test_every_even_count_is_centred`), and the layout check measures the pair's centroids on the GDS in every `make test`; the tiler states which two counts it can centre (`centrable`, `test_tiler_centring_rule` with 7 and 9 refused in both orders), and the sizing admits no other (`test_space_turns_away_what_the_tiler_cannot_centre`); the mirror and tail arrays come with item 8 | covered for the pair and the sizing, open for the mirror arrays |
 | R15 | A refit can absorb a dropped slope factor | n comes from the tables' steepest subthreshold slope and the inversion coefficient from the drain current over the specific current, read where the tables' gm/ID falls to 0.618 of its peak, each in its own function of `src/diggmid/analysis/ekv.py`; `test_slope_factor_kept_in_the_closed_form` forces n = 1 and finds the EKV gm raised by the table's n at every corner, and `test_inversion_coefficient_does_not_call_the_slope_factor` shows that the specific current does not move with it; the slope_factor fault (`tests/faults/slope_factor.patch`, a `[[fault]]` of `signoff/ota.toml` whose command is `make check-prediction`) drops n from the formula, and the prediction check then finds the EKV gm 29 % to 44 % above ngspice at every corner against its 25 % limit (signoff's faults check on the prediction change) | covered, in every signoff run |
 | R16 | Removing one contact does not open the tail | the tail_contact_open fault removes every contact and via between the tail's drain and the pair's common source (item 9) | open, `diggmid:fault:tail_contact_open` listed |

@@ -27,6 +27,9 @@ Every bench is a plain ngspice deck under `benches/`. It runs by hand from the p
 | `psrr.sp` | AC at 1 kHz, balanced input, then VDD alone | psrr_db, differential transconductance over output current per volt on VDD |
 | `cmrr.sp` | AC at 1 kHz, balanced input, then the common mode alone | cmrr_db |
 | `icmr.sp` | gm at VCM from 0.6 V down to 0 V and up to 1.2 V in 5 mV steps | low_v and high_v, the last steps with gm within 10 % of its value at 0.6 V |
+| `thd.sp` | transient of a 20 mV peak balanced sine at 1 kHz, one period to settle and four kept at a 1 us step | thd_pct, from the post script |
+
+The THD bench writes the output current of its four periods to `thd.txt`, resampled at a fixed 1 us step so that the record spans exactly 4 ms. Its post script, `python -m diggmid.checks.thd` (`src/diggmid/checks/thd.py`), takes one FFT over the four periods and prints thd_pct, the root sum of harmonics 2 to 9 over the fundamental. It refuses a record that is not a whole number of periods, is not sampled at one step, has too few samples a period for harmonic 9, or is missing or garbled. Its tests read a synthetic current with a 1 % third harmonic as 1 % within 2 %. At tt_27 on the schematic it reads 0.537 %, the same figure as ngspice's own `fourier` analysis of the last period to six digits, and 7 % under the hand analysis's 0.575 %, which takes the pair's large-signal transfer from the tables and the mirrors as linear (`tests/test_thd.py`, limits 10 % and 15 %).
 
 ngspice prints the noise spectra as densities in V/rtHz. The benches read only ports and their own sources, so they run unchanged on the extracted netlist once the layout exists. The offset bench gives the systematic offset when run by hand. Under `signoff` the offset row draws 40 fixed-seed mismatch samples at each corner and judges their sigma.
 
@@ -34,7 +37,7 @@ The arithmetic of every bench is tested in `tests/test_benches.py`, which runs e
 
 ## Results on the schematic
 
-These are the figures of `signoff run signoff/ota.toml` on the schematic, in the commit that added the benches of the gm sweep, offset, supply and stretch rows. Every binding row but THD, whose bench is not written yet, is met at every corner. The rows stay open in `signoff/pending` until the layout is extracted, and their schematic items gate CI meanwhile.
+These are the figures of `signoff run signoff/ota.toml` on the schematic, in the commit that added the THD bench. Every binding row is met at every corner. The rows stay open in `signoff/pending` until the layout is extracted, and their schematic items gate CI meanwhile.
 
 | Row | Limit | Worst figure | Corner | Range over the corners |
 |---|---|---|---|---|
@@ -44,6 +47,7 @@ These are the figures of `signoff run signoff/ota.toml` on the schematic, in the
 | gm_monotonic | 1 | 1 | every corner | |
 | noise | at most 150 nV/rtHz | 109 nV/rtHz | ss_125 | 67.0 to 109 nV/rtHz |
 | offset | sigma at most 3 mV | 2.06 mV | ss_125 | 1.90 to 2.06 mV |
+| thd | at most 1 % | 0.732 % | ff_m40 | 0.342 to 0.732 % |
 | supply | at most 4 uA | 3.57 uA | ff_125 | 3.09 to 3.57 uA |
 | ro (stretch) | at least 20 MOhm | 4.52 MOhm, missed | ff_m40 | 4.52 to 6.14 MOhm |
 | psrr (stretch) | at least 40 dB | 73.4 dB | ff_125 | 73.4 to 90.9 dB |
@@ -70,3 +74,14 @@ The output resistance misses its stretch row by a factor of 3 to 4. The output s
 The table noise lands within 1 % of ngspice, because both come from the same models at the same bias. The EKV form runs 7 % to 18 % high, most at -40 C. The pair sits deep in weak inversion (inversion coefficient 0.02 to 0.07), where the form is close to 1/(n UT), and the tables' gm/ID at the pair's bias lies 11 % to 20 % under 1/(n UT) with n taken from the steepest subthreshold slope (27.5 against 32.1 /V at tt_27, from the tables of the same commit). The sizing itself uses the table gm (15.8 uS at tt_27, 1.4 % under ngspice), not the closed form.
 
 The slope_factor fault (`tests/faults/slope_factor.patch`) drops n from the formula. The closed form then rises by n, about 1.2, and lands 29 % to 44 % above ngspice, so the check fails at every corner. `signoff`'s faults check applies the patch to a copy and runs `make check-prediction` there.
+
+## Faults on the schematic
+
+Two planted faults patch the committed sized design, and `signoff`'s faults check rebuilds what is drawn from it and runs the row that each must fail. Each patch says in its first lines that it is a deliberate test bug.
+
+| Fault | Patch | Build | Fails | Figure under the fault |
+|---|---|---|---|---|
+| mirror_1to2 | MB2 gets 8 units against its diode's 4, so the output carries 2 I2 - I1 | `make cells schematic` | gm_tt/schematic | 24.0 uS at tt_27 (limit 20 uS, hand prediction 23.7 uS) |
+| pair_min_area | M1 and M2 shrink to two fingers of 0.42/0.35 each | `make schematic` | noise/schematic | 196 nV/rtHz at ss_125, 125 to 196 nV/rtHz over the corners |
+
+The minimum-area fault remakes only the schematic, because the pair tiler cannot yet draw fingers under about 1.6 um of W (`diggmid:miss:pair_narrow_units` in `signoff/pending`). Under that fault gm at tt_27 also falls to 11.1 uS, under the gm_tt row.
