@@ -36,6 +36,7 @@ study: tables
 cells: $(STAMP)
 	$(DIGGMID) leaf --design designs/ota.toml --out build
 	$(DIGGMID) leaf --design designs/leaf_sizes.toml --out build
+	$(DIGGMID) pitch --design designs/leaf_sizes.toml --out build
 	$(DIGGMID) array --design designs/ota.sized.toml --out build
 
 # the whole amplifier's SPICE, one line per unit finger, from the committed sized design
@@ -43,7 +44,7 @@ schematic: $(STAMP)
 	$(DIGGMID) schematic --sized designs/ota.sized.toml --out build
 
 check-layout: cells
-	$(DIGGMID) check-layout build/gds/ota_pair.gds
+	$(DIGGMID) check-layout --sized designs/ota.sized.toml --gds-folder build/gds
 
 # the sizing's gm and noise against ngspice on the sized schematic, at every corner
 check-prediction: tables

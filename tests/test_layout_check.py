@@ -364,10 +364,10 @@ def test_several_top_cells(pdk, tmp_path):
 # mirror selected by drain
 
 
-def mirror(sketch):
-    """Gates ABBA on one gate net G, with drains D1 (A) and D2 (B) on met2."""
+def mirror(sketch, shift=0.0, mover="B"):
+    """Gates ABBA on one gate net G, with drains D1 (A) and D2 (B) on met2; `mover` units shift right."""
     for index, letter in enumerate("ABBA"):
-        x0 = 1.0 + 2 * index
+        x0 = 1.0 + 2 * index + (shift if letter == mover else 0.0)
         sketch.box("diff", x0 - 0.3, 0.0, x0 + 0.8, 2.0)
         sketch.box("poly", x0, -0.13, x0 + 0.5, 2.85)
         sketch.cut("licon1", x0 + 0.25, 2.6)
@@ -404,6 +404,17 @@ def test_mirror_devices_split_by_drain(pdk, tmp_path):
     unlabelled = check_pair(path, pdk, devices=(("M1", "G", "D1"), ("M2", "G", "D3")))
     assert "no D3 label on met1 or met2" in unlabelled.failures
     assert not unlabelled.passed
+
+
+@pytest.mark.parametrize("mover", ["A", "B"])
+@pytest.mark.parametrize("shift, passed", [(0.004, True), (0.006, False)])
+def test_mirror_centroid_limit_whichever_device_moves(pdk, tmp_path, mover, shift, passed):
+    sketch = Sketch(pdk, name="ota_mirror")
+    mirror(sketch, shift=shift, mover=mover)
+    report = check_pair(sketch.write(tmp_path / "mirror.gds"), pdk, devices=(("M1", "G", "D1"), ("M2", "G", "D2")))
+    assert report.passed is passed
+    assert report.distance_nm == pytest.approx(shift * 1000, abs=1e-6)
+    assert bool(failures(report, "centroids apart")) is not passed
 
 
 # report and entry point

@@ -11,9 +11,11 @@ from diggmid.checks import layout as layout_check
 from diggmid.checks import headroom, prediction
 from diggmid.gmid import sweep
 from diggmid.gmid.table import Table
-from diggmid.layout import leaf, tiler
+from diggmid.layout import leaf, pitch, tiler
 from diggmid.pdk import Pdk, PdkError
+from diggmid.pdk import device as pdk_device
 from diggmid.sizing import search, sized, study, targets
+from diggmid.topology import mirror as topology_mirror
 from diggmid.topology import topology
 
 
@@ -46,6 +48,48 @@ def build_leaves(args):
         print(f"{name}: {record.device} W={record.w} L={record.l} pitch {record.pitch[0]} x {record.pitch[1]} um")
 
 
+def tile_pair(name, entry, leaves, pdk):
+    for key in ("topology", "leaf", "units", "rows"):
+        if key not in entry:
+            raise SystemExit(f"diggmid: array {name} has no {key}")
+    unit = leaves.get(entry["leaf"])
+    if unit is None:
+        raise SystemExit(f"diggmid: array {name} names leaf {entry['leaf']}, which the design file does not hold")
+    circuit = topology(entry["topology"])
+    return (circuit, *tiler.tile_pair(name, circuit, unit["device"], float(unit["w"]), float(unit["l"]),
+                                      int(entry["units"]), int(entry["rows"]), pdk))
+
+
+def tile_mirror(name, entry, design, pdk):
+    """A mirror array of two devices of the sized design, at their unit counts, finger width and L."""
+    names = entry.get("devices")
+    if not isinstance(names, list) or len(names) != 2:
+        raise SystemExit(f"diggmid: array {name} must name its two devices, the diode first")
+    devices = design.get("device", {})
+    found = []
+    for device_name in names:
+        item = devices.get(device_name)
+        if not isinstance(item, dict):
+            raise SystemExit(f"diggmid: array {name} names device {device_name}, which the design file does not hold")
+        try:
+            found.append((item["model"], int(item["units"]), round(float(item["w"]) / int(item["units"]), 6),
+                          float(item["l"])))
+        except (KeyError, TypeError, ValueError, ZeroDivisionError):
+            raise SystemExit(f"diggmid: device {device_name} of array {name} needs model, units, w and l") from None
+    (model, first, w, l), (other_model, second, other_w, other_l) = found
+    if (model, w, l) != (other_model, other_w, other_l):
+        raise SystemExit(f"diggmid: array {name}: {names[0]} and {names[1]} must share model, finger width and L")
+    circuit = topology_mirror(name, names[0], names[1], pdk_device(model).polarity)
+    return (circuit, *tiler.tile_mirror(name, circuit, model, w, l, first, second, pdk))
+
+
+def build_pitch_cells(args):
+    try:
+        pitch.build(args.design, args.out)
+    except pitch.PitchError as error:
+        raise SystemExit(f"diggmid: {error}") from None
+
+
 def build_arrays(args):
     design = read_design(args.design)
     arrays = design.get("array")
@@ -57,18 +101,11 @@ def build_arrays(args):
     for name, entry in arrays.items():
         if args.cells and name not in args.cells:
             continue
-        for key in ("topology", "leaf", "units", "rows"):
-            if key not in entry:
-                raise SystemExit(f"diggmid: array {name} has no {key}")
-        unit = leaves.get(entry["leaf"])
-        if unit is None:
-            raise SystemExit(f"diggmid: array {name} names leaf {entry['leaf']}, which the design file does not hold")
         try:
-            circuit = topology(entry["topology"])
-            layout, cell, placement = tiler.tile_pair(
-                name, circuit, unit["device"], float(unit["w"]), float(unit["l"]),
-                int(entry["units"]), int(entry["rows"]), pdk,
-            )
+            if entry.get("topology") == "mirror":
+                circuit, layout, cell, placement = tile_mirror(name, entry, design, pdk)
+            else:
+                circuit, layout, cell, placement = tile_pair(name, entry, leaves, pdk)
         except KeyError as error:
             raise SystemExit(f"diggmid: array {name}: {error.args[0]}") from None
         except tiler.TilerError as error:
@@ -91,7 +128,9 @@ def schematic(args):
 
 
 def check_layout(args):
-    return layout_check.run(args.gds or ["build/gds/ota_pair.gds"], Pdk())
+    if args.gds:
+        return layout_check.run(args.gds, Pdk())
+    return layout_check.run_design(args.sized, args.gds_folder, Pdk())
 
 
 def check_prediction(args):
@@ -227,6 +266,11 @@ def main(argv=None):
     leaves.add_argument("cells", nargs="*")
     leaves.set_defaults(run=build_leaves)
 
+    pitches = commands.add_parser("pitch", help="place every leaf of a design two by two at its own pitch")
+    pitches.add_argument("--design", default="designs/leaf_sizes.toml")
+    pitches.add_argument("--out", default="build")
+    pitches.set_defaults(run=build_pitch_cells)
+
     arrays = commands.add_parser("array", help="tile the arrays of a design and write their netlists")
     arrays.add_argument("--design", default="designs/ota.toml")
     arrays.add_argument("--out", default="build")
@@ -238,8 +282,11 @@ def main(argv=None):
     schematics.add_argument("--out", default="build")
     schematics.set_defaults(run=schematic)
 
-    checks = commands.add_parser("check-layout", help="guard ring and gate centroids of the pair, read from its GDS")
-    checks.add_argument("gds", nargs="*", help="GDS files (default build/gds/ota_pair.gds)")
+    checks = commands.add_parser("check-layout",
+                                 help="guard ring, gate centroids and unit counts of every array, read from its GDS")
+    checks.add_argument("gds", nargs="*", help="GDS files of pairs to check alone (default: every array of --sized)")
+    checks.add_argument("--sized", default="designs/ota.sized.toml")
+    checks.add_argument("--gds-folder", default="build/gds")
     checks.set_defaults(run=check_layout)
 
     predictions = commands.add_parser("check-prediction",

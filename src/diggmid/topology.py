@@ -55,6 +55,21 @@ OTA = Topology(
 )
 
 TOPOLOGIES = {"pair": PAIR, "ota": OTA}
+RAILS = {"n": "VSS", "p": "VDD"}
+
+
+def mirror(name, first, second, polarity):
+    """A current mirror: the diode `first` takes IN, the output device `second` drives OUT."""
+    rail = RAILS[polarity]
+    return Topology(
+        name=name,
+        ports=("IN", "OUT", rail),
+        rail=rail,
+        devices={
+            first: {"D": "IN", "G": "IN", "S": rail, "B": rail},
+            second: {"D": "OUT", "G": "IN", "S": rail, "B": rail},
+        },
+    )
 
 
 def topology(name):

@@ -1,14 +1,16 @@
-"""Layout check of a common-centroid pair, from the drawn geometry of its GDS."""
+"""Layout check of common-centroid pairs and mirrors, from the drawn geometry of their GDS."""
 
 import math
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
 
-from diggmid.pdk import Pdk
+from diggmid.pdk import Pdk, PdkError, device
+from diggmid.topology import RAILS
 
 PAIR = (("M1", "INN", None), ("M2", "INP", None))
 LIMIT = 0.005
@@ -385,20 +387,78 @@ def print_report(report, file=None):
         print(line, file=file or sys.stdout)
 
 
-def run(paths, pdk=None):
-    if not paths:
-        print("layout check FAIL: no GDS file given")
-        return 1
-    pdk = pdk or Pdk()
-    status = 0
-    for path in paths:
+def check_array(gds_path, pdk, devices, units, ring_net, cell=None):
+    """A pair or a mirror against the unit counts that the sized design gives its two devices."""
+    report = check_pair(gds_path, pdk, cell=cell, devices=devices, ring_net=ring_net)
+    for figures, count in zip(report.devices, units):
+        if figures.centroid is not None and figures.gates != count:
+            report.failures.append(f"{figures.name} has {plural(figures.gates, 'gate')} where the sized design "
+                                   f"gives {plural(count, 'unit')}")
+    return report
+
+
+def design_arrays(sized_path):
+    """Every array of a sized design: name, devices with their gate and drain nets, unit counts, ring net."""
+    path = Path(sized_path)
+    try:
+        design = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise LayoutInputError(f"sized design {path} does not exist") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise LayoutInputError(f"sized design {path} cannot be read: {error}") from None
+    arrays = design.get("array")
+    devices = design.get("device", {})
+    if not isinstance(arrays, dict) or not arrays:
+        raise LayoutInputError(f"sized design {path} lists no [array.*] cells")
+    found = []
+    for name, entry in arrays.items():
         try:
-            report = check_pair(path, pdk)
+            if entry["topology"] == "pair":
+                found.append((name, PAIR, (entry["units"], entry["units"]), "VSS"))
+                continue
+            first, second = entry["devices"]
+            counts = (devices[first]["units"], devices[second]["units"])
+            rail = RAILS[device(devices[first]["model"]).polarity]
+        except (KeyError, TypeError, ValueError, PdkError) as error:
+            raise LayoutInputError(f"array {name} of {path} cannot be read: {error}") from None
+        found.append((name, ((first, "IN", "IN"), (second, "IN", "OUT")), counts, rail))
+    return found
+
+
+def report_each(checks):
+    """Run each (label, check) and print its report; a check that cannot read its input fails."""
+    status = 0
+    for label, check in checks:
+        try:
+            report = check()
         except LayoutInputError as error:
-            print(f"{path}: layout check FAIL: {error}")
+            print(f"{label}: layout check FAIL: {error}")
             status = 1
             continue
         print_report(report)
         if not report.passed:
             status = 1
     return status
+
+
+def run_design(sized_path, gds_folder, pdk=None):
+    """The layout check of every array that the sized design lists, each read from its GDS."""
+    pdk = pdk or Pdk()
+    try:
+        arrays = design_arrays(sized_path)
+    except LayoutInputError as error:
+        print(f"layout check FAIL: {error}")
+        return 1
+    return report_each(
+        (name, lambda name=name, devices=devices, units=units, ring_net=ring_net:
+         check_array(Path(gds_folder) / f"{name}.gds", pdk, devices, units, ring_net))
+        for name, devices, units, ring_net in arrays
+    )
+
+
+def run(paths, pdk=None):
+    if not paths:
+        print("layout check FAIL: no GDS file given")
+        return 1
+    pdk = pdk or Pdk()
+    return report_each((path, lambda path=path: check_pair(path, pdk)) for path in paths)

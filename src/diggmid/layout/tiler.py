@@ -7,7 +7,7 @@ from dataclasses import asdict, dataclass, field
 import klayout.db as db
 
 from diggmid.layout import leaf
-from diggmid.layout.leaf import CUT, TAP_CUT, Drawing, Shape, cut_row, snap
+from diggmid.layout.leaf import CUT, NWELL_DIFF, TAP_CUT, Drawing, Shape, cut_row, snap
 from diggmid.pdk import GRID, device
 
 # routing in um
@@ -87,11 +87,47 @@ def centred_pattern(units, rows):
     return ["".join(row) for row in grid]
 
 
+def mirror_pattern(first, second, rows):
+    """Rows of A and B for `first` units of A and `second` of B, invariant under a half turn.
+
+    Slots pair off under the half turn, and the pairs of the lower half are dealt to A and B in proportion
+    to their counts, so that the two devices interleave. An array with an odd number of slots has a slot on
+    its centre, which takes the device of odd count.
+    """
+    if not centrable(first, second):
+        raise TilerError(f"a mirror of {first} and {second} units cannot share one centroid: both counts must "
+                         "be even, or their sum odd")
+    total = first + second
+    if rows < 1 or total % rows:
+        raise TilerError(f"{total} units do not fill {rows} rows")
+    columns = total // rows
+    grid = [[None] * columns for _ in range(rows)]
+    left = {FIRST: first, SECOND: second}
+    if total % 2:
+        odd = FIRST if first % 2 else SECOND
+        grid[rows // 2][columns // 2] = odd
+        left[odd] -= 1
+    wanted = {letter: count // 2 for letter, count in left.items()}
+    dealt = dict.fromkeys(wanted, 0)
+    for row in range(rows):
+        for column in range(columns):
+            if grid[row][column] is not None:
+                continue
+            letter = min((letter for letter in wanted if dealt[letter] < wanted[letter]),
+                         key=lambda letter: ((dealt[letter] + 0.5) / wanted[letter], letter))
+            dealt[letter] += 1
+            grid[row][column] = letter
+            grid[rows - 1 - row][columns - 1 - column] = letter
+    return ["".join(row) for row in grid]
+
+
 class Leaf:
     """The leaf record's terminals, as boxes relative to the unit's origin."""
 
     def __init__(self, record):
         self.record = record
+        self.polarity = device(record.device).polarity
+        self.tap_implant_layer = "psdm" if self.polarity == "n" else "nsdm"
 
         def first(layer, net):
             for shape in record.shapes:
@@ -108,7 +144,8 @@ class Leaf:
         # a leaf with tap columns has taller psdm boxes over its columns, so take the lowest box over the tap
         self.tap_implant = min(
             (shape.box for shape in record.shapes
-             if shape.layer == "psdm.drawing" and shape.box[1] <= self.tap[1] and shape.box[3] >= self.tap[3]),
+             if shape.layer == f"{self.tap_implant_layer}.drawing" and shape.box[1] <= self.tap[1]
+             and shape.box[3] >= self.tap[3]),
             key=lambda box: box[3],
         )
         self.diffusion = next(shape.box for shape in record.shapes if shape.layer == "diff.drawing")
@@ -119,12 +156,13 @@ class Leaf:
         return (box[0] + box[2]) / 2
 
 
-class PairTiler:
-    def __init__(self, name, topology, leaf_record, leaf_layout, leaf_cell, units, rows, pdk):
-        if set(topology.devices) != {"M1", "M2"}:
-            raise TilerError(f"the pair tiler places M1 and M2, not {', '.join(topology.devices)}")
-        if device(leaf_record.device).polarity != "n":
-            raise TilerError(f"the pair tiler draws a substrate ring around NMOS units, not {leaf_record.device}")
+class ArrayTiler:
+    """Units of one leaf on a grid of rows, a dummy at each row end, a guard ring and pins.
+
+    A subclass sets the track heights and the pitch, and routes the units to its met1 columns.
+    """
+
+    def __init__(self, name, topology, leaf_record, leaf_layout, leaf_cell, pattern, roles, pdk):
         self.name = name
         self.topology = topology
         self.leaf = Leaf(leaf_record)
@@ -132,41 +170,24 @@ class PairTiler:
         self.layout = leaf_layout
         self.unit_cell = leaf_cell
         self.pdk = pdk
-        self.pattern = centred_pattern(units, rows)
-        self.rows = rows
+        self.pattern = pattern
+        self.roles = dict(roles, D="dummy")
+        self.rows = len(pattern)
         self.columns = len(self.pattern[0]) + 2
         self.top = self.layout.create_cell(name)
         self.pen = Drawing(pdk, self.layout, self.top)
         self.units = []
         self.unit_shapes = []
-
-        # source and drain tracks over the diffusion, gate tracks on and above the strap
-        leaf = self.leaf
-        w = leaf.diffusion[3] - leaf.diffusion[1]
-        lane = w / 3
-        if lane < TRACK + TRACK_GAP:
-            needed = 3 * (TRACK + TRACK_GAP)
-            raise TilerError(f"W = {w} um leaves no room for three source and drain tracks ({needed:.2f} um needed)")
-        bottom = leaf.diffusion[1]
-        self.track_y = {
-            "D2": snap(bottom + lane / 2),
-            "TAIL": snap(bottom + 3 * lane / 2),
-            "D1": snap(bottom + 5 * lane / 2),
-            "INN": snap((leaf.strap[1] + leaf.strap[3]) / 2),
-        }
-        self.track_y["INP"] = snap(self.track_y["INN"] + TRACK + TRACK_GAP)
-        stub_top = self.track_y["INP"] + TRACK / 2
         self.pitch_x = leaf_record.pitch[0]
-        self.pitch_y = max(leaf_record.pitch[1], snap_up(stub_top + CHANNEL_GAP - leaf.body_metal[1]))
-        self.array_right = snap((self.columns - 1) * self.pitch_x + leaf.diffusion[2])
+        self.array_right = snap((self.columns - 1) * self.pitch_x + self.leaf.diffusion[2])
 
     # placement
     def place(self):
-        counts = {"M1": 0, "M2": 0, "dummy": 0}
+        counts = dict.fromkeys(self.roles.values(), 0)
         for row in range(self.rows):
             letters = "D" + self.pattern[row] + "D"
             for column, letter in enumerate(letters):
-                role = {"A": "M1", "B": "M2", "D": "dummy"}[letter]
+                role = self.roles[letter]
                 counts[role] += 1
                 origin = (snap(column * self.pitch_x), snap(row * self.pitch_y))
                 unit = Unit(f"{role.upper()}_{counts[role]}", role, self.topology.nets(role), row, column, origin)
@@ -185,6 +206,107 @@ class PairTiler:
     def pad(self, x, y, net):
         self.pen.box("met1.drawing", x - PAD / 2, y - TRACK / 2, x + PAD / 2, y + TRACK / 2, net)
         self.via(x, y, net)
+
+    # guard ring and the body rungs that tie every row's taps to it
+    def ring(self):
+        leaf = self.leaf
+        rail = self.topology.rail
+        implant = f"{leaf.tap_implant_layer}.drawing"
+        left = min([0.0] + [box[0] for box in self.column_boxes.values()]) - RING_GAP
+        right = max([self.array_right] + [box[2] for box in self.column_boxes.values()]) + RING_GAP
+        bottom = leaf.tap[1] - RING_GAP
+        top = (self.rows - 1) * self.pitch_y + self.top_track + TRACK / 2 + RING_GAP
+        top = max(top, (self.rows - 1) * self.pitch_y + leaf.record.bbox[3] + RING_GAP)
+        left, bottom, right, top = (snap(value) for value in (left, bottom, right, top))
+
+        for row in range(self.rows):
+            y0 = row * self.pitch_y
+            self.pen.box("tap.drawing", left, y0 + leaf.tap[1], right, y0 + leaf.tap[3], rail)
+            self.pen.box("li1.drawing", left, y0 + leaf.body_li[1], right, y0 + leaf.body_li[3], rail)
+            self.pen.box("met1.drawing", 0.0, y0 + leaf.body_metal[1], self.array_right, y0 + leaf.body_metal[3], rail)
+            self.pen.box(implant, left, y0 + leaf.tap_implant[1], right, y0 + leaf.tap_implant[3])
+
+        sides = {
+            "left": (left - RING, bottom - RING, left, top + RING),
+            "right": (right, bottom - RING, right + RING, top + RING),
+            "bottom": (left, bottom - RING, right, bottom),
+            "top": (left, top, right, top + RING),
+        }
+        for side, box in sides.items():
+            for layer in ("tap.drawing", "li1.drawing", "met1.drawing"):
+                self.pen.box(layer, *box, net=rail)
+            # the bottom side's implant runs up to the first row's, to leave no gap under the implant space
+            implant_top = leaf.tap_implant[1] if side == "bottom" else box[3] + IMPLANT_TAP
+            self.pen.box(implant, box[0] - IMPLANT_TAP, box[1] - IMPLANT_TAP, box[2] + IMPLANT_TAP, implant_top)
+            if side in ("left", "right"):
+                xs = [(box[0] + box[2]) / 2]
+                ys = cut_row(box[1] + TAP_CUT, box[3] - TAP_CUT)
+            else:
+                xs = cut_row(left + RING_GAP, right - RING_GAP)
+                ys = [(box[1] + box[3]) / 2]
+            for layer in ("licon1.drawing", "mcon.drawing"):
+                self.pen.cuts(layer, xs, ys, rail)
+        self.ring_box = sides["bottom"]
+        self.ring_bounds = (left, bottom, right, top)
+
+        # one well under the PMOS units and their n-tap ring
+        if leaf.polarity == "p":
+            self.pen.box("nwell.drawing", left - RING - NWELL_DIFF, bottom - RING - NWELL_DIFF,
+                         right + RING + NWELL_DIFF, top + RING + NWELL_DIFF, rail)
+
+    # pins on metal in the top cell
+    def pins(self):
+        for net, box in self.column_boxes.items():
+            self.pen.pin(net, box)
+        self.pen.pin(self.topology.rail, self.ring_box)
+
+    def build(self):
+        self.place()
+        self.route()
+        self.ring()
+        self.pins()
+        bbox = self.top.dbbox()
+        return Placement(
+            name=self.name,
+            topology=self.topology.name,
+            leaf=self.record.name,
+            model=self.record.device,
+            w=self.record.w,
+            l=self.record.l,
+            ports=self.topology.ports,
+            pattern=self.pattern,
+            units=self.units,
+            shapes=self.unit_shapes + self.pen.shapes,
+            bbox=(bbox.left, bbox.bottom, bbox.right, bbox.top),
+        )
+
+
+class PairTiler(ArrayTiler):
+    def __init__(self, name, topology, leaf_record, leaf_layout, leaf_cell, units, rows, pdk):
+        if set(topology.devices) != {"M1", "M2"}:
+            raise TilerError(f"the pair tiler places M1 and M2, not {', '.join(topology.devices)}")
+        if device(leaf_record.device).polarity != "n":
+            raise TilerError(f"the pair tiler draws a substrate ring around NMOS units, not {leaf_record.device}")
+        super().__init__(name, topology, leaf_record, leaf_layout, leaf_cell, centred_pattern(units, rows),
+                         {FIRST: "M1", SECOND: "M2"}, pdk)
+
+        # source and drain tracks over the diffusion, gate tracks on and above the strap
+        leaf = self.leaf
+        w = leaf.diffusion[3] - leaf.diffusion[1]
+        lane = w / 3
+        if lane < TRACK + TRACK_GAP:
+            needed = 3 * (TRACK + TRACK_GAP)
+            raise TilerError(f"W = {w} um leaves no room for three source and drain tracks ({needed:.2f} um needed)")
+        bottom = leaf.diffusion[1]
+        self.track_y = {
+            "D2": snap(bottom + lane / 2),
+            "TAIL": snap(bottom + 3 * lane / 2),
+            "D1": snap(bottom + 5 * lane / 2),
+            "INN": snap((leaf.strap[1] + leaf.strap[3]) / 2),
+        }
+        self.track_y["INP"] = snap(self.track_y["INN"] + TRACK + TRACK_GAP)
+        self.top_track = self.track_y["INP"]
+        self.pitch_y = max(leaf_record.pitch[1], snap_up(self.top_track + TRACK / 2 + CHANNEL_GAP - leaf.body_metal[1]))
 
     def route(self):
         leaf = self.leaf
@@ -230,71 +352,101 @@ class PairTiler:
                     x0, x1 = centre - VIA / 2 - VIA_END, self.array_right
                 self.pen.box("met2.drawing", x0, y - TRACK / 2, x1, y + TRACK / 2, net)
 
-    # guard ring and the body rungs that tie every row's taps to it
-    def ring(self):
+
+class MirrorTiler(ArrayTiler):
+    """A current mirror: drains of the diode and the output on two tracks over the diffusion, the shared
+    gate on the strap, sources dropped straight onto the row's tap metal, all columns on the left.
+    """
+
+    def __init__(self, name, topology, leaf_record, leaf_layout, leaf_cell, first, second, rows, pdk):
+        names = list(topology.devices)
+        if len(names) != 2:
+            raise TilerError(f"a mirror has two devices, not {', '.join(names)}")
+        super().__init__(name, topology, leaf_record, leaf_layout, leaf_cell, mirror_pattern(first, second, rows),
+                         {FIRST: names[0], SECOND: names[1]}, pdk)
+        leaf = self.leaf
+        w = leaf.diffusion[3] - leaf.diffusion[1]
+        lane = w / 2
+        if lane < TRACK + TRACK_GAP:
+            raise TilerError(f"W = {w} um leaves no room for two drain tracks ({2 * (TRACK + TRACK_GAP):.2f} um needed)")
+        bottom = leaf.diffusion[1]
+        self.track_y = {
+            "OUT": snap(bottom + lane / 2),
+            "IN": snap(bottom + 3 * lane / 2),
+            "GATE": snap((leaf.strap[1] + leaf.strap[3]) / 2),
+        }
+        self.top_track = self.track_y["GATE"]
+        self.pitch_y = max(leaf_record.pitch[1], snap_up(self.top_track + TRACK / 2 + CHANNEL_GAP - leaf.body_metal[1]))
+
+    def route(self):
         leaf = self.leaf
         rail = self.topology.rail
-        left = min(box[0] for box in self.column_boxes.values()) - RING_GAP
-        right = max(box[2] for box in self.column_boxes.values()) + RING_GAP
-        bottom = leaf.tap[1] - RING_GAP
-        top = (self.rows - 1) * self.pitch_y + self.track_y["INP"] + TRACK / 2 + RING_GAP
-        top = max(top, (self.rows - 1) * self.pitch_y + leaf.record.bbox[3] + RING_GAP)
-        left, bottom, right, top = (snap(value) for value in (left, bottom, right, top))
+        for unit in self.units:
+            x0, y0 = unit.origin
+            if unit.device == "dummy":
+                for strip in (leaf.source, leaf.drain):
+                    self.pen.box("met1.drawing", x0 + strip[0], y0 + leaf.body_metal[1],
+                                 x0 + strip[2], y0 + leaf.strap[3], rail)
+                continue
+            nets = unit.nets
+            self.pen.box("met1.drawing", x0 + leaf.source[0], y0 + leaf.body_metal[1], x0 + leaf.source[2],
+                         y0 + leaf.source[3], rail)
+            self.pad(x0 + leaf.centre_x(leaf.drain), y0 + self.track_y[nets["D"]], nets["D"])
+            self.via(x0 + leaf.gate_x, y0 + self.track_y["GATE"], "IN")
 
+        # met1 columns on the left, OUT nearest the array
+        self.column_boxes = {}
+        for index, net in enumerate(("OUT", "IN")):
+            right = -COLUMN_GAP - index * (COLUMN + COLUMN_GAP)
+            left = snap(right - COLUMN)
+            right = snap(right)
+            tracks = ("OUT",) if net == "OUT" else ("IN", "GATE")
+            ys = sorted(row * self.pitch_y + self.track_y[track] for row in range(self.rows) for track in tracks)
+            self.column_boxes[net] = self.pen.box("met1.drawing", left, ys[0] - TRACK / 2, right, ys[-1] + TRACK / 2, net)
+            centre = (left + right) / 2
+            for y in ys:
+                self.via(centre, y, net)
+                self.pen.box("met2.drawing", centre - VIA / 2 - VIA_END, y - TRACK / 2, self.array_right,
+                             y + TRACK / 2, net)
+
+
+    def ring(self):
+        super().ring()
+
+        # Every row's tap metal runs on to the right side of the ring, because the sources sit on it and
+        # the tap's li1 alone would drop millivolts along the row.
+        leaf = self.leaf
         for row in range(self.rows):
             y0 = row * self.pitch_y
-            self.pen.box("tap.drawing", left, y0 + leaf.tap[1], right, y0 + leaf.tap[3], rail)
-            self.pen.box("li1.drawing", left, y0 + leaf.body_li[1], right, y0 + leaf.body_li[3], rail)
-            self.pen.box("met1.drawing", 0.0, y0 + leaf.body_metal[1], self.array_right, y0 + leaf.body_metal[3], rail)
-            self.pen.box("psdm.drawing", left, y0 + leaf.tap_implant[1], right, y0 + leaf.tap_implant[3])
+            self.pen.box("met1.drawing", self.array_right, y0 + leaf.body_metal[1], self.ring_bounds[2],
+                         y0 + leaf.body_metal[3], self.topology.rail)
 
-        sides = {
-            "left": (left - RING, bottom - RING, left, top + RING),
-            "right": (right, bottom - RING, right + RING, top + RING),
-            "bottom": (left, bottom - RING, right, bottom),
-            "top": (left, top, right, top + RING),
-        }
-        for side, box in sides.items():
-            for layer in ("tap.drawing", "li1.drawing", "met1.drawing"):
-                self.pen.box(layer, *box, net=rail)
-            # the bottom side's implant runs up to the first row's, to leave no gap under the psdm space
-            implant_top = leaf.tap_implant[1] if side == "bottom" else box[3] + IMPLANT_TAP
-            self.pen.box("psdm.drawing", box[0] - IMPLANT_TAP, box[1] - IMPLANT_TAP, box[2] + IMPLANT_TAP, implant_top)
-            if side in ("left", "right"):
-                xs = [(box[0] + box[2]) / 2]
-                ys = cut_row(box[1] + TAP_CUT, box[3] - TAP_CUT)
-            else:
-                xs = cut_row(left + RING_GAP, right - RING_GAP)
-                ys = [(box[1] + box[3]) / 2]
-            for layer in ("licon1.drawing", "mcon.drawing"):
-                self.pen.cuts(layer, xs, ys, rail)
-        self.ring_box = sides["bottom"]
 
-    # pins on metal in the top cell
-    def pins(self):
-        for net, box in self.column_boxes.items():
-            self.pen.pin(net, box)
-        self.pen.pin(self.topology.rail, self.ring_box)
+def mirror_rows(total, pitch_x, pitch_y, most_aspect=4.0):
+    """The row count that gives the smallest array no more than `most_aspect` times as wide as tall."""
+    best = None
+    for rows in range(1, total + 1):
+        if total % rows:
+            continue
+        width = (total // rows + 2) * pitch_x
+        height = rows * pitch_y
+        aspect = max(width / height, height / width)
+        key = (aspect > most_aspect, width * height if aspect <= most_aspect else aspect)
+        if best is None or key < best[0]:
+            best = (key, rows)
+    return best[1]
 
-    def build(self):
-        self.place()
-        self.route()
-        self.ring()
-        self.pins()
-        bbox = self.top.dbbox()
-        return Placement(
-            name=self.name,
-            topology=self.topology.name,
-            leaf=self.record.name,
-            model=self.record.device,
-            w=self.record.w,
-            l=self.record.l,
-            ports=self.topology.ports,
-            pattern=self.pattern,
-            units=self.units,
-            shapes=self.unit_shapes + self.pen.shapes,
-            bbox=(bbox.left, bbox.bottom, bbox.right, bbox.top),
-        )
+
+def tile_mirror(name, topology, device, w, l, first, second, pdk, rows=None):
+    """Draw a mirror of `first` diode units and `second` output units on one centroid."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    _, unit_cell, record = leaf.draw(f"{name}_unit", device, w, l, pdk, layout=layout, pins=False)
+    if rows is None:
+        rows = mirror_rows(first + second, record.pitch[0], record.pitch[1])
+    tiler = MirrorTiler(name, topology, record, layout, unit_cell, first, second, rows, pdk)
+    placement = tiler.build()
+    return layout, tiler.top, placement
 
 
 def tile_pair(name, topology, device, w, l, units, rows, pdk):

@@ -1,0 +1,4 @@
+[leaf.size_nlvt_min]
+device = "nfet_01v8_lvt
+w = 0.42
+l = 0.35

@@ -9,8 +9,11 @@ Today the repository builds the gm/ID tables of every device that the two blocks
 | unit_nlvt | nfet_01v8_lvt | 4 | 2 | D G S B |
 | unit_plvt | pfet_01v8_lvt | 4 | 2 | D G S B |
 | ota_pair | nfet_01v8_lvt, M1 and M2 of 16 units each | 4 a unit | 2 | INN INP D1 D2 TAIL VSS |
+| ota_mirror_a, ota_mirror_b | pfet_01v8_lvt, MA1 and MA2 (MB1 and MB2) of 4 units each | 4 a unit | 4 | IN OUT VDD |
+| ota_mirror_c | nfet_01v8_lvt, MC1 and MC2 of 8 units each | 4 a unit | 2 | IN OUT VSS |
+| ota_bias | nfet_01v8_lvt, MT1 of 8 units and MT2 of 10 | 4 a unit | 1 | IN OUT VSS |
 
-The same leaf drawing is also signed off at the edges of its range (`designs/leaf_sizes.toml`): the smallest lvt finger of 0.42/0.35, sizes off the contact pitch, and fingers of 20 um and 30 um width, which get tap columns at both sides to keep every diffusion within 15 um of a tap.
+The same leaf drawing is also signed off at the edges of its range (`designs/leaf_sizes.toml`): the smallest lvt finger of 0.42/0.35, sizes off the contact pitch, and fingers of 20 um and 30 um width, which get tap columns at both sides to keep every diffusion within 15 um of a tap. `make cells` also places each of these sizes two by two at the leaf's own recorded pitch (cells `size_nlvt_min_2x2` to `size_plvt_tall_2x2`, `src/diggmid/layout/pitch.py`), so that signoff's DRC and LVS judge copies side by side and one above the other. Each pitch cell keeps the drain, gate and source of its four fingers apart (ports D1 G1 S1 to D4 G4 S4) and has one body port B, because the NMOS taps share the substrate and the PMOS wells merge at the pitch.
 
 Each leaf holds the diffusion, the poly gate with its contact on a head above the channel, source and drain contacts through li1 to met1, the implants, lvtn, an nwell for the PMOS and its own body tap, so it is clean in DRC alone. The ports are labelled on met1 in the top cell. The builder also writes the reference SPICE of each cell (`build/spice/`) and a record of its pitch and shapes (`build/cells/`).
 
@@ -24,7 +27,7 @@ The sizing is described in `docs/ota-sizing.md`, which `make study` writes with 
 
 The whole amplifier exists as a schematic so far, written by `make schematic` from the sized design into `build/spice/ota.spice` (ports VDD VSS INP INN OUT IABC), with one device line per unit finger. `signoff` simulates it at all five corners with the benches under `benches/`, which cover every row of the specification but the block's area, and `make check-prediction` compares the sizing's predicted gm and noise with its own ngspice runs of the same schematic. Both are described in `docs/ota-schematic.md`.
 
-The pair is described in `docs/arrays.md`. The tiler places its units in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a substrate guard ring around them. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads the pair's GDS and proves the closed guard ring and the coinciding gate centroids of M1 and M2.
+The arrays are described in `docs/arrays.md`. The tiler places the units of each in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a guard ring around them, of substrate taps around the NMOS arrays and of n-taps in one nwell around the PMOS mirrors. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads every array's GDS and proves its closed guard ring, the coinciding gate centroids of its two devices and their unit counts against the sized design.
 
 ## Getting started
 
@@ -60,10 +63,11 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/analysis/` | hand analysis of the OTA from the tables, and gm in the EKV form |
 | `src/diggmid/sizing/` | the sizing targets, the search, the sized design file and the design-window study |
 | `src/diggmid/layout/leaf.py` | the unit-finger leaf cell |
+| `src/diggmid/layout/pitch.py` | each leaf size placed two by two at its own pitch |
 | `src/diggmid/layout/tiler.py` | arrays of leaf units: common-centroid pattern, dummies, routing, guard ring |
 | `src/diggmid/topology.py` | the circuit connections of each array |
 | `src/diggmid/netlist.py` | reference SPICE from the topology: leaf cells, arrays and the whole amplifier |
-| `src/diggmid/checks/layout.py` | the layout check: guard ring and gate centroids read from the GDS |
+| `src/diggmid/checks/layout.py` | the layout check: guard ring, gate centroids and unit counts of every array, read from the GDS |
 | `src/diggmid/checks/prediction.py` | the prediction check: the sizing's gm and noise against ngspice at every corner |
 | `src/diggmid/checks/headroom.py` | the schematic's saturation margins in ngspice, for the study |
 | `src/diggmid/checks/thd.py` | the THD bench's post script: harmonics 2 to 9 of the output current |

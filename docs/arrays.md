@@ -36,14 +36,40 @@ The three source and drain tracks need a third of the unit's W each, so a unit u
 
 A ring of substrate tap, li1 and met1, 0.41 um wide with licon and mcon on every side, surrounds the pair at 0.5 um from the columns and the rows. It carries the VSS pin. Each row's body taps are joined into one strip of tap and li1 that runs into the ring on both sides. The met1 columns cross these strips, so their met1 stays inside the array.
 
+## Mirrors
+
+The amplifier's three current mirrors and its bias mirror are arrays of one topology, a diode device whose drain and gate are IN and an output device whose drain is OUT, both with their gates on IN and their sources and bodies on the rail. The sized design lists each array under `[array.NAME]` with its two devices, diode first, and the tiler takes their unit counts, finger width and L from the devices' own entries, so a changed count in the sized design changes the array with it.
+
+| Cell | Devices | Type | Units | Finger W/L (um) | Rows | Rail |
+|---|---|---|---|---|---|---|
+| ota_mirror_a | MA1 (diode on D1), MA2 (output to DC) | pfet_01v8_lvt | 4 and 4 | 4/4 | ABAB / BABA | VDD |
+| ota_mirror_b | MB1 (diode on D2), MB2 (output to OUT) | pfet_01v8_lvt | 4 and 4 | 4/4 | ABAB / BABA | VDD |
+| ota_mirror_c | MC1 (diode on DC), MC2 (output to OUT) | nfet_01v8_lvt | 8 and 8 | 4/2 | ABABABAB / BABABABA | VSS |
+| ota_bias | MT1 (I_ABC diode), MT2 (tail) | nfet_01v8_lvt | 8 and 10 | 4/1 | BABABABAB / BABABABAB | VSS |
+
+The ports of each mirror are IN, OUT and its rail. In the amplifier IN and OUT of mirror A are D1 and DC, of mirror B D2 and OUT, of mirror C DC and OUT, and of the bias mirror IABC and TAIL.
+
+### Pattern
+
+The pattern is again invariant under a half turn, so both gate centroids fall on the array's centre, but the two counts may differ. Slots pair off under the half turn, and the pairs of the lower half are dealt to A (the diode) and B (the output) in proportion to their counts, which interleaves the two devices. An array with an odd number of slots has one slot on its centre, and that slot takes the device with the odd count. The tiler therefore centres two counts that are both even, or whose sum is odd (`centrable`), and refuses any other pair of counts, such as 3 and 5, with an error. The tail's ratio t = 1.25 is 10 units of MT2 over 8 of MT1.
+
+The row count is chosen by the tiler: the one that gives the smallest array no more than four times as wide as tall, counting the dummy at each row end. Both mirror C and the bias mirror come out in two rows.
+
+### Routing, ring and well
+
+Over each row's diffusion run two met2 tracks, OUT at the bottom and IN at the top, and a third runs over the gate straps for the shared gate. Each unit's drain strip reaches its own track through a via on a met1 pad, and each gate strap reaches the gate track through a via. The sources do not need a track. Each source strip runs straight down in met1 onto the row's tap metal, which is on the rail, and that tap metal runs on to the ring's right side in met1, so the sources do not depend on the tap's li1 along the row. Two met1 columns on the left, OUT next to the array and IN outside it, join the tracks of every row and carry the pins. The IN column joins both the drain track and the gate track, which makes the diode connection.
+
+The NMOS mirrors have a substrate tap ring on VSS, as the pair has. The PMOS mirrors have an n-tap ring (tap under nsdm) on VDD, and one nwell covers every unit, every row tap and the ring with 0.18 um to spare, so the whole array sits in a single well tied to VDD. Dummies have all four terminals on the rail.
+
 ## Layout check
 
-`make check-layout` (`diggmid check-layout`) reads the pair's GDS with KLayout and finds both devices by connectivity from the labelled pins. M1 is every gate (poly over diffusion) whose poly is on the net of INN, and M2 every gate on INP. It then proves two things:
+`make check-layout` (`diggmid check-layout`) reads every array that the sized design lists from its GDS with KLayout and finds both devices by connectivity from the labelled pins. In the pair, M1 is every gate (poly over diffusion) whose poly is on the net of INN, and M2 every gate on INP. In a mirror both devices share the gate net IN, so the diode is every gate on IN whose diffusion touches the drain net IN, and the output every gate on IN whose diffusion touches OUT. For each array it then proves three things:
 
-- the gate-area centroids of M1 and M2 lie at most 5 nm apart;
-- tap, li1 and met1 each form a closed ring whose holes hold every gate of both devices, the three rings overlap, licon and mcon cuts sit on all four sides, and the met1 ring is on VSS.
+- the gate-area centroids of the two devices lie at most 5 nm apart;
+- each device has as many gates as the sized design gives it units;
+- tap, li1 and met1 each form a closed ring whose holes hold every gate of both devices, the three rings overlap, licon and mcon cuts sit on all four sides, and the met1 ring is on the array's rail (VSS, or VDD for the PMOS mirrors).
 
-It prints what it measured and fails on a missing or open ring, centroids apart, a missing or unreadable GDS, or a GDS without the pair. Two planted faults in `tests/faults/` show that it catches a deleted ring and a pattern in which the first two units of the lowest row trade places after the half turn. signoff's faults check runs both on every run.
+It prints what it measured and fails on a missing or open ring, centroids apart, a count that differs from the sized design, a missing or unreadable GDS or sized design, or a GDS without the array. Two planted faults in `tests/faults/` show that it catches a deleted ring and a pattern in which the first two units of the lowest row trade places after the half turn. signoff's faults check runs both on every run.
 
 ## Figures
 
@@ -60,3 +86,14 @@ The trial's column is from `make check-layout` and `signoff run signoff/ota.toml
 | drc, lvs, pex | pass | pass |
 
 The centroids agree with a hand calculation. In the trial the active units sit in columns 1 to 10 at a pitch of 2.89 um, so both devices centre on column 5.5 (15.895 um), and the gate centre lies 1.31 um into the unit, which gives 17.205 um. Across the rows, half the row pitch (3.0625 um) plus the middle of the 4 um gate gives 5.0625 um. In the sized pair the columns run from 1 to 8, so the centre is column 4.5 (13.005 um) plus 1.31 um, 14.315 um, and one and a half row pitches (9.1875 um) plus 2 um give 11.1875 um.
+
+The mirrors' figures are from `make check-layout` and `signoff run signoff/ota.toml` on the change that added them (2026-12-25).
+
+| Cell | Units (diode and output, with dummies) | Bounding box (um) | Area, signoff (um2) | Gate area a device (um2) | Centroid (um) | Distance |
+|---|---|---|---|---|---|---|
+| ota_mirror_a | 4 and 4, 12 in all | 32.45 x 13.37 | 433.86 | 64 | (14.535, 4.820) | 0.0 nm |
+| ota_mirror_b | 4 and 4, 12 in all | 32.45 x 13.37 | 433.86 | 64 | (14.535, 4.820) | 0.0 nm |
+| ota_mirror_c | 8 and 8, 20 in all | 31.90 x 13.10 | 417.89 | 64 | (14.315, 4.820) | 0.0 nm |
+| ota_bias | 8 and 10, 22 in all | 23.79 x 13.10 | 311.65 | 32 and 40 | (10.260, 4.820) | 0.0 nm |
+
+All four pass drc, lvs and pex. The centroids agree with a hand calculation. The PMOS unit of 4/4 is 4.62 um wide and sits at a pitch of 4.89 um, so the active columns 1 to 4 centre on column 2.5 (12.225 um), and the gate centre lies 2.31 um into the unit, which gives 14.535 um. The rows sit at the leaf's own pitch of 5.64 um, so half of it plus the middle of the 4 um gate gives 4.82 um. For the bias mirror the 4/1 unit sits at 1.89 um, its active columns 1 to 9 centre on column 5 (9.45 um), and the gate centre lies 0.81 um in, 10.26 um.

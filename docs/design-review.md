@@ -14,7 +14,7 @@ The plan went through a design review before the first line of the project was w
 | R6 | A failed ngspice point is read as data | the runner fails a run on error text whatever the exit code (`tests/test_sweep.py`): a control block that exits 0 after an error, the native device at L = 1.0 um in a sweep deck ("could not find a valid modelname"; ngspice 45 exits 1 here), a garbled deck, short, garbled or missing sweep output and a point of another length; the table design refuses L = 1.0 um from the model bins before any run, and `tests/test_pdk.py` refuses a missing PDK_ROOT, the kit nokit and a garbled model file | covered, in every `make test` |
 | R7 | The start-up device fails at one corner or stays on at another | the startup rows at five corners, the startup_removed fault and the study's table of start-up current (items 13 and 14) | open, rows listed |
 | R8 | The reference spreads beyond 30 %, and its start-up current cannot be probed after extraction | the iout stretch row and the study's record (item 13) | open |
-| R9 | The LEF writer has no geometry, and dummies are not in the topology | the tiler's placement record keeps every unit and every drawn shape with its layer and net, and `tests/test_tiler.py` compares the recorded shapes with the GDS layer by layer; the pair's dummies are topology devices with every terminal on VSS (`test_netlist_follows_the_topology`), and signoff's lvs of ota_pair matches with them dropped as shorted dummies; the LEF writer comes with item 9 | partly covered, `diggmid:views:lef` listed |
+| R9 | The LEF writer has no geometry, and dummies are not in the topology | the tiler's placement record keeps every unit and every drawn shape with its layer and net, and `tests/test_tiler.py` compares the recorded shapes with the GDS layer by layer; the pair's dummies are topology devices with every terminal on VSS (`test_netlist_follows_the_topology`), and signoff's lvs of ota_pair matches with them dropped as shorted dummies; the mirror arrays' dummies sit on their own rail, VDD or VSS (`tests/test_mirror.py::test_mirror_netlist_follows_the_topology`), and signoff's lvs of the four mirror arrays matches the same way; the LEF writer comes with item 9 | partly covered, `diggmid:views:lef` listed |
 | R10 | The datasheet is built before the report it reads | a datasheet target after `signoff run` that fails on a missing report (item 17) | open, `diggmid:views:datasheet` listed |
 | R11 | A wildcard pending row hides a regression | `signoff/pending` keeps each spec row on a line of its own, and the row for our own misses is split into named rows; `signoff run` fails a row under which nothing fails | holds in every CI run |
 | R12 | Work items are several times the three-hour budget | the issues follow the seventeen items | no test in the project |
@@ -24,7 +24,7 @@ The plan went through a design review before the first line of the project was w
 | ID | Finding | Covered by | State |
 |---|---|---|---|
 | R13 | The gm and noise faults hold on the schematic only | `tests/faults/mirror_1to2.patch` makes MB2 twice its diode in the committed sized design, and its `[[fault]]` (build `make cells schematic`) fails gm_tt/schematic at 24.0 uS; `tests/faults/pair_min_area.patch` shrinks M1 and M2 to two fingers of 0.42/0.35 each, and its `[[fault]]` fails noise/schematic at 196 nV/rtHz (ss_125); both caught by signoff's faults check on the THD change. The minimum-area fault's build remakes only the schematic, because the pair tiler cannot draw fingers that narrow (`diggmid:miss:pair_narrow_units`); both move to the extracted rows with the block (item 10) | covered on the schematic; open for the layout and the extracted rows |
-| R14 | Unit counts that cannot share a centroid | the pair tiler refuses an odd count a device (`test_counts_that_cannot_be_centred_are_refused`, `test_bad_array`), every even count up to 40 a device in one to eight rows comes out centred (`test_every_even_count_is_centred`), and the layout check measures the pair's centroids on the GDS in every `make test`; the tiler states which two counts it can centre (`centrable`, `test_tiler_centring_rule` with 7 and 9 refused in both orders), and the sizing admits no other (`test_space_turns_away_what_the_tiler_cannot_centre`); the mirror and tail arrays come with item 8 | covered for the pair and the sizing, open for the mirror arrays |
+| R14 | Unit counts that cannot share a centroid | the pair tiler refuses an odd count a device (`test_counts_that_cannot_be_centred_are_refused`, `test_bad_array`), every even count up to 40 a device in one to eight rows comes out centred (`test_every_even_count_is_centred`); the tiler states which two counts it can centre (`centrable`, `test_tiler_centring_rule` with 7 and 9 refused in both orders), and the sizing admits no other (`test_space_turns_away_what_the_tiler_cannot_centre`); the mirror tiler centres unequal counts, both even or of odd sum, in every row count that divides them (`tests/test_mirror.py::test_every_centrable_count_is_centred`), refuses 3 and 5, 5 and 3, 7 and 9 and a count of 0 (`test_counts_that_cannot_be_centred_are_refused`, `test_odd_count_is_refused_before_drawing`); `make check-layout` measures the centroids, the unit counts against the sized design and the ring of the pair and of all four mirror arrays on their GDS in every `make test`, and its tests fail a mirror whose counts differ from the sized design (`test_counts_other_than_the_sized_design_fail`), a mirror centroid 6 nm off whichever device moves (`test_mirror_centroid_limit_whichever_device_moves`) and a missing array (`test_missing_array_fails`) | covered for the pair, the mirrors and the sizing |
 | R15 | A refit can absorb a dropped slope factor | n comes from the tables' steepest subthreshold slope and the inversion coefficient from the drain current over the specific current, read where the tables' gm/ID falls to 0.618 of its peak, each in its own function of `src/diggmid/analysis/ekv.py`; `test_slope_factor_kept_in_the_closed_form` forces n = 1 and finds the EKV gm raised by the table's n at every corner, and `test_inversion_coefficient_does_not_call_the_slope_factor` shows that the specific current does not move with it; the slope_factor fault (`tests/faults/slope_factor.patch`, a `[[fault]]` of `signoff/ota.toml` whose command is `make check-prediction`) drops n from the formula, and the prediction check then finds the EKV gm 29 % to 44 % above ngspice at every corner against its 25 % limit (signoff's faults check on the prediction change) | covered, in every signoff run |
 | R16 | Removing one contact does not open the tail | the tail_contact_open fault removes every contact and via between the tail's drain and the pair's common source (item 9) | open, `diggmid:fault:tail_contact_open` listed |
 | R17 | A device-probe bench breaks every run after extraction | every signoff bench (`benches/*.sp`) reads only ports and its own sources; the headroom run, which probes devices, stays on the schematic in the project's own run layer (`src/diggmid/checks/headroom.py`) | open until the benches have run on an extracted netlist |
