@@ -9,7 +9,7 @@ CONFIGS := ota bias_ref
 # signoff's faults patch a copy of the project and the copy must run its own code.
 DIGGMID := PYTHONPATH=src $(BIN)/python -m diggmid.cli
 
-.PHONY: all tables sized study cells schematic check-layout check-prediction signoff test clean
+.PHONY: all tables sized study cells picture check-layout check-prediction signoff test clean
 
 all: tables sized signoff
 
@@ -38,10 +38,11 @@ cells: $(STAMP)
 	$(DIGGMID) leaf --design designs/leaf_sizes.toml --out build
 	$(DIGGMID) pitch --design designs/leaf_sizes.toml --out build
 	$(DIGGMID) array --design designs/ota.sized.toml --out build
+	$(DIGGMID) block --design designs/ota.sized.toml --out build
 
-# the whole amplifier's SPICE, one line per unit finger, from the committed sized design
-schematic: $(STAMP)
-	$(DIGGMID) schematic --sized designs/ota.sized.toml --out build
+# the block's picture in docs/arrays.md, drawn from its GDS; not part of CI
+picture: cells
+	$(DIGGMID) picture --gds build/gds/ota.gds --out docs/arrays/ota.png
 
 check-layout: cells
 	$(DIGGMID) check-layout --sized designs/ota.sized.toml --gds-folder build/gds
@@ -52,7 +53,7 @@ check-prediction: tables
 		--out build/prediction
 
 # every configuration runs even when an earlier one fails
-signoff: cells schematic sized
+signoff: cells sized
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || status=1; done; exit $$status
 
 test: tables

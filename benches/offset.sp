@@ -12,10 +12,23 @@ vinn inn cm dc 0
 vout out 0 dc 0.6
 
 * Run by hand, the typical models give the systematic offset only; signoff draws the mismatch samples.
-* The sweep spans about ten sigma of the sized design's offset.
+* The offset is found by Newton steps on the slope at zero input rather than by a fine sweep, because
+* the extracted netlist needs gmin stepping at every sweep point and a fine sweep takes a minute a sample.
 .control
-dc vinp -30m 30m 0.25m
-meas dc vos when i(vout)=0
+let slope = 0
+let vos = 0
+dc vinp -1m 1m 1m
+let slope = (i(vout)[2] - i(vout)[0]) / 2e-3
+let vos = -i(vout)[1] / slope
+destroy all
+let step = 0
+while step < 3
+  alter vinp dc = $&vos
+  op
+  let vos = vos - i(vout) / slope
+  destroy all
+  let step = step + 1
+end
 let vos_mv = vos * 1e3
 print vos_mv
 .endc

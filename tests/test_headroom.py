@@ -72,13 +72,20 @@ def test_ngspice_error_fails(pdk, tmp_path):
 
 # the offset bench's sigma, read from signoff's values file
 
-def test_bench_values_take_the_schematic_rows():
-    found = bench_values(CASES / "values_offset.csv", "offset", ["tt_27", "ss_m40"])
+def test_bench_values_take_the_schematic_rows_without_a_layout():
+    found, netlist = bench_values(CASES / "values_offset.csv", "offset", ["tt_27", "ss_m40"])
+    assert netlist == "schematic"
     assert found == {"tt_27": pytest.approx(1.94035, rel=1e-5), "ss_m40": pytest.approx(1.97824, rel=1e-5)}
 
 
+def test_bench_values_take_the_layout_rows_first():
+    found, netlist = bench_values(CASES / "values_offset_layout.csv", "offset", ["tt_27", "ss_m40"])
+    assert netlist == "layout"
+    assert found == {"tt_27": pytest.approx(1.6048, rel=1e-4), "ss_m40": pytest.approx(1.6511, rel=1e-4)}
+
+
 @pytest.mark.parametrize("case,corners,message", [
-    ("values_offset.csv", ["tt_27", "ff_125"], "no offset on the schematic at ff_125"),
+    ("values_offset.csv", ["tt_27", "ff_125"], "no offset at every one of tt_27, ff_125"),
     ("values_garbled.csv", ["tt_27"], "reads '1.94 mV'"),
     ("values_missing.csv", ["tt_27"], "is missing; make signoff writes it"),
 ])

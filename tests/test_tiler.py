@@ -4,6 +4,7 @@ import pytest
 from diggmid import netlist
 from diggmid.checks.layout import check_pair
 from diggmid.layout import leaf, tiler
+from diggmid.pdk import PdkError
 from diggmid.topology import PAIR
 
 TRIAL = dict(device="nfet_01v8_lvt", w=4.0, l=2.0, units=10, rows=2)
@@ -130,9 +131,23 @@ def test_pmos_units_are_refused(pdk):
         tiler.tile_pair("ota_pair", PAIR, "pfet_01v8_lvt", 4.0, 2.0, 10, 2, pdk)
 
 
-def test_narrow_units_leave_no_room_for_tracks(pdk):
-    with pytest.raises(tiler.TilerError, match="no room for three source and drain tracks"):
-        tiler.tile_pair("ota_pair", PAIR, "nfet_01v8_lvt", 1.0, 2.0, 10, 2, pdk)
+def test_widths_under_the_model_bins_are_refused(pdk):
+    with pytest.raises(PdkError, match="outside the model bins"):
+        tiler.tile_pair("ota_pair", PAIR, "nfet_01v8_lvt", 0.36, 2.0, 10, 2, pdk)
+
+
+def test_wide_units_keep_their_tracks_on_met2(pair):
+    *_, placement, _ = pair
+    assert not [shape for shape in placement.shapes if shape.layer in ("via2.drawing", "met3.drawing")]
+
+
+def test_one_micron_units_pass_the_layout_check(pdk, tmp_path):
+    layout, cell, placement = tiler.tile_pair("ota_pair", PAIR, "nfet_01v8_lvt", 1.0, 2.0, 10, 2, pdk)
+    leaf.write(placement, layout, cell, tmp_path / "ota_pair.gds")
+    report = check_pair(tmp_path / "ota_pair.gds", pdk)
+    assert report.passed, report.failures
+    assert [figures.gates for figures in report.devices] == [10, 10]
+    assert any(shape.layer == "met3.drawing" for shape in placement.shapes)
 
 
 def test_drawn_pair_passes_the_layout_check(pair, pdk):
@@ -171,7 +186,31 @@ def test_rungs_keep_their_implant_off_the_diffusion(pdk):
     assert (implant & flat_region(layout, cell, pdk, "diff.drawing")).is_empty()
     assert (flat_region(layout, cell, pdk, "tap.drawing") - implant).is_empty()
 
-@pytest.mark.xfail(strict=True, reason="diggmid:miss:pair_narrow_units, the source and drain tracks run over the "
-                   "diffusion and need about 1.6 um of W, so the minimum-area pair cannot be tiled yet")
-def test_minimum_area_units_can_be_tiled(pdk):
-    tiler.tile_pair("ota_pair", PAIR, "nfet_01v8_lvt", 0.42, 0.35, 2, 2, pdk)
+def test_minimum_area_units_can_be_tiled(pdk, tmp_path):
+    layout, cell, placement = tiler.tile_pair("ota_pair", PAIR, "nfet_01v8_lvt", 0.42, 0.35, 2, 2, pdk)
+    leaf.write(placement, layout, cell, tmp_path / "ota_pair.gds")
+    devices = [unit.device for unit in placement.units]
+    assert (devices.count("M1"), devices.count("M2"), devices.count("dummy")) == (2, 2, 4)
+
+    # source and drain on met3, every via2 and met3 shape in the record with its net
+    read = db.Layout()
+    read.read(str(tmp_path / "ota_pair.gds"))
+    for name in ("via2.drawing", "met3.drawing", "met2.drawing"):
+        recorded = db.Region()
+        for shape in placement.shapes:
+            if shape.layer == name:
+                assert shape.net in ("D1", "D2", "TAIL", "INN", "INP"), shape
+                recorded.insert(db.DBox(*shape.box).to_itype(read.dbu))
+        drawn = flat_region(read, read.top_cell(), pdk, name)
+        assert not drawn.is_empty(), name
+        assert (recorded.merged() ^ drawn).is_empty(), name
+    tracks = {shape.net for shape in placement.shapes if shape.layer == "met3.drawing"}
+    assert tracks == {"D1", "D2", "TAIL"}
+
+    # The row pitch is the INP track's top (1.435 um), a track gap of 0.2 um and the D2 stub's reach under the
+    # next row's origin (1.235 um), 2.87 um.
+    assert sorted({unit.origin[1] for unit in placement.units}) == [0.0, 2.87]
+
+    report = check_pair(tmp_path / "ota_pair.gds", pdk)
+    assert report.passed, report.failures
+    assert [figures.gates for figures in report.devices] == [2, 2]

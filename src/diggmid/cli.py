@@ -11,7 +11,7 @@ from diggmid.checks import layout as layout_check
 from diggmid.checks import headroom, prediction
 from diggmid.gmid import sweep
 from diggmid.gmid.table import Table
-from diggmid.layout import leaf, pitch, tiler
+from diggmid.layout import block, leaf, pitch, tiler
 from diggmid.pdk import Pdk, PdkError
 from diggmid.pdk import device as pdk_device
 from diggmid.sizing import search, sized, study, targets
@@ -115,6 +115,27 @@ def build_arrays(args):
         x0, y0, x1, y1 = placement.bbox
         print(f"{name}: {len(placement.units)} units of {placement.model} W={placement.w} L={placement.l}, "
               f"rows {' / '.join(placement.pattern)}, {x1 - x0:.3f} x {y1 - y0:.3f} um")
+
+
+def build_block(args):
+    design = read_design(args.design)
+    try:
+        drawn, record = block.draw(design, Pdk())
+    except KeyError as error:
+        raise SystemExit(f"diggmid: the sized design {args.design} has no {error.args[0]}") from None
+    except tiler.TilerError as error:
+        raise SystemExit(f"diggmid: block: {error}") from None
+    block.write(drawn, record, Path(args.out), args.design)
+    x0, y0, x1, y1 = record.bbox
+    placed = ", ".join(f"{name} at ({x:.2f}, {y:.2f})" for name, (x, y) in record.arrays.items())
+    print(f"ota: {x1 - x0:.3f} x {y1 - y0:.3f} um, {(x1 - x0) * (y1 - y0):.0f} um2; {placed}")
+
+
+def draw_picture(args):
+    if not Path(args.gds).is_file():
+        raise SystemExit(f"diggmid: GDS file {args.gds} is missing; make cells writes it")
+    block.picture(Path(args.gds), Path(args.out))
+    print(f"picture: wrote {args.out}")
 
 
 def schematic(args):
@@ -243,7 +264,7 @@ def design_window(args):
     chosen = sized.read(args.sized)
     widths = sized.unit_widths(args.sized, pdk)
     kit = Kit.load(args.tables, pdk)
-    offsets = study.bench_values(args.values, "offset", [corner.name for corner in wanted.corners])
+    offsets, measured_on = study.bench_values(args.values, "offset", [corner.name for corner in wanted.corners])
 
     # the top of the gm sweep at the cold slow corner, where the tail has the least room
     corner = next((item for item in wanted.corners if item.process == "ss" and item.temp == -40), None)
@@ -253,7 +274,7 @@ def design_window(args):
     predicted, simulated = headroom.compare(chosen, kit, subckt, corner, pdk.lib_file, wanted.iabc_high,
                                             wanted.conditions, Path(args.runs) / "headroom")
     study.write(chosen, kit, wanted, args.sized, sized.design_table(args.sized), args.out,
-                (corner, predicted, simulated), offsets, args.values)
+                (corner, predicted, simulated), offsets, args.values, measured_on)
 
 
 def main(argv=None):
@@ -276,6 +297,16 @@ def main(argv=None):
     arrays.add_argument("--out", default="build")
     arrays.add_argument("cells", nargs="*")
     arrays.set_defaults(run=build_arrays)
+
+    blocks = commands.add_parser("block", help="place and route the whole amplifier from the sized design's arrays")
+    blocks.add_argument("--design", default="designs/ota.sized.toml")
+    blocks.add_argument("--out", default="build")
+    blocks.set_defaults(run=build_block)
+
+    pictures = commands.add_parser("picture", help="draw a cell's GDS as a PNG for the documents")
+    pictures.add_argument("--gds", default="build/gds/ota.gds")
+    pictures.add_argument("--out", default="docs/arrays/ota.png")
+    pictures.set_defaults(run=draw_picture)
 
     schematics = commands.add_parser("schematic", help="write the amplifier's SPICE from the sized design")
     schematics.add_argument("--sized", default="designs/ota.sized.toml")

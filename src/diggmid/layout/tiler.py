@@ -24,6 +24,15 @@ RING = CUT + 2 * TAP_CUT    # tap ring width, as the leaf's tap
 RING_GAP = 0.5              # difftap.3, li.3 and m1.2 ask 0.27 at most
 IMPLANT_TAP = 0.125         # psdm.5a
 
+# met3 source and drain tracks of narrow pair units
+VIA2 = 0.2                  # via2.1a
+VIA2_END = 0.085            # via2.5, on the ends of every landing
+VIA2_SIDE = 0.04            # via2.4
+LANDING = VIA2 + 2 * VIA2_SIDE      # met2 stub and landing width
+MET3_END = 0.065            # m3.4
+MET3_TRACK = VIA2 + 2 * MET3_END    # met3 track height, wider than m3.1 asks
+MET3_PITCH = MET3_TRACK + 0.3       # m3.2
+
 # pattern letters of the two devices of a pair
 FIRST, SECOND = "A", "B"
 
@@ -282,6 +291,14 @@ class ArrayTiler:
 
 
 class PairTiler(ArrayTiler):
+    """The input pair: M1 and M2 on one centroid, gates on met2 tracks on and above the strap.
+
+    A unit wide enough for three met2 tracks over its diffusion takes its source and drain there. A narrower
+    unit takes them on met2 stubs down to three met3 tracks that run from its strips over the row's tap, and
+    the row pitch grows where the stubs reach below the tap. The stubs are met2 because the leaf's met1 tap
+    spans the whole unit.
+    """
+
     def __init__(self, name, topology, leaf_record, leaf_layout, leaf_cell, units, rows, pdk):
         if set(topology.devices) != {"M1", "M2"}:
             raise TilerError(f"the pair tiler places M1 and M2, not {', '.join(topology.devices)}")
@@ -290,23 +307,50 @@ class PairTiler(ArrayTiler):
         super().__init__(name, topology, leaf_record, leaf_layout, leaf_cell, centred_pattern(units, rows),
                          {FIRST: "M1", SECOND: "M2"}, pdk)
 
-        # source and drain tracks over the diffusion, gate tracks on and above the strap
+        # gate tracks on and above the strap
         leaf = self.leaf
-        w = leaf.diffusion[3] - leaf.diffusion[1]
-        lane = w / 3
-        if lane < TRACK + TRACK_GAP:
-            needed = 3 * (TRACK + TRACK_GAP)
-            raise TilerError(f"W = {w} um leaves no room for three source and drain tracks ({needed:.2f} um needed)")
-        bottom = leaf.diffusion[1]
-        self.track_y = {
-            "D2": snap(bottom + lane / 2),
-            "TAIL": snap(bottom + 3 * lane / 2),
-            "D1": snap(bottom + 5 * lane / 2),
-            "INN": snap((leaf.strap[1] + leaf.strap[3]) / 2),
-        }
+        self.track_y = {"INN": snap((leaf.strap[1] + leaf.strap[3]) / 2)}
         self.track_y["INP"] = snap(self.track_y["INN"] + TRACK + TRACK_GAP)
         self.top_track = self.track_y["INP"]
         self.pitch_y = max(leaf_record.pitch[1], snap_up(self.top_track + TRACK / 2 + CHANNEL_GAP - leaf.body_metal[1]))
+
+        # source and drain tracks, over the diffusion when a third of W holds one
+        w = leaf.diffusion[3] - leaf.diffusion[1]
+        lane = w / 3
+        self.narrow = lane < TRACK + TRACK_GAP
+        if self.narrow:
+            self.lift_tracks()
+        else:
+            bottom = leaf.diffusion[1]
+            self.track_y["D2"] = snap(bottom + lane / 2)
+            self.track_y["TAIL"] = snap(bottom + 3 * lane / 2)
+            self.track_y["D1"] = snap(bottom + 5 * lane / 2)
+
+    def lift_tracks(self):
+        # The strip vias sit as high as the INN track lets their stubs start, and TAIL's via2 stacks on them.
+        # The ring's bottom side stays 0.5 um under the tap whatever the pitch, and starting high keeps D2's
+        # column 0.16 um clear of it at W = 0.42 um (m1.2 asks 0.14).
+        leaf = self.leaf
+        stub_top = self.track_y["INN"] - TRACK / 2 - TRACK_GAP
+        strip_top = min(leaf.source[3], leaf.drain[3]) - TRACK / 2
+        self.strip_y = snap(min(strip_top, stub_top - VIA2_END - VIA2 / 2))
+        for index, net in enumerate(("TAIL", "D1", "D2")):
+            self.track_y[net] = snap(self.strip_y - index * MET3_PITCH)
+
+        # the next row's deepest stub stays a track gap over this row's INP track
+        deepest = self.track_y["D2"] - VIA2 / 2 - VIA2_END
+        self.pitch_y = max(self.pitch_y, snap_up(self.top_track + TRACK / 2 + TRACK_GAP - deepest))
+
+    # met2 under a via2, run up to a strip's via at top
+    def landing(self, x, y, net, top=None):
+        top = y if top is None else top
+        self.pen.box("met2.drawing", x - LANDING / 2, y - VIA2 / 2 - VIA2_END, x + LANDING / 2,
+                     top + VIA2 / 2 + VIA2_END, net)
+        self.pen.box("via2.drawing", x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2, net)
+
+    def stub(self, x, y0, net):
+        self.pad(x, y0 + self.strip_y, net)
+        self.landing(x, y0 + self.track_y[net], net, top=y0 + self.strip_y)
 
     def route(self):
         leaf = self.leaf
@@ -319,8 +363,12 @@ class PairTiler(ArrayTiler):
                                  x0 + strip[2], y0 + leaf.strap[3], self.topology.rail)
                 continue
             nets = unit.nets
-            self.pad(x0 + leaf.centre_x(leaf.source), y0 + self.track_y[nets["S"]], nets["S"])
-            self.pad(x0 + leaf.centre_x(leaf.drain), y0 + self.track_y[nets["D"]], nets["D"])
+            if self.narrow:
+                self.stub(x0 + leaf.centre_x(leaf.source), y0, nets["S"])
+                self.stub(x0 + leaf.centre_x(leaf.drain), y0, nets["D"])
+            else:
+                self.pad(x0 + leaf.centre_x(leaf.source), y0 + self.track_y[nets["S"]], nets["S"])
+                self.pad(x0 + leaf.centre_x(leaf.drain), y0 + self.track_y[nets["D"]], nets["D"])
             gate_x = x0 + leaf.gate_x
             gate_y = y0 + self.track_y[nets["G"]]
             if nets["G"] == "INN":
@@ -347,10 +395,14 @@ class PairTiler(ArrayTiler):
             for y in ys:
                 self.via(centre, y, net)
                 if net in ("INN", "INP"):
-                    x0, x1 = 0.0, centre + VIA / 2 + VIA_END
+                    self.pen.box("met2.drawing", 0.0, y - TRACK / 2, centre + VIA / 2 + VIA_END, y + TRACK / 2, net)
+                elif self.narrow:
+                    self.landing(centre, y, net)
+                    self.pen.box("met3.drawing", centre - VIA2 / 2 - MET3_END, y - MET3_TRACK / 2,
+                                 self.array_right, y + MET3_TRACK / 2, net)
                 else:
-                    x0, x1 = centre - VIA / 2 - VIA_END, self.array_right
-                self.pen.box("met2.drawing", x0, y - TRACK / 2, x1, y + TRACK / 2, net)
+                    self.pen.box("met2.drawing", centre - VIA / 2 - VIA_END, y - TRACK / 2, self.array_right,
+                                 y + TRACK / 2, net)
 
 
 class MirrorTiler(ArrayTiler):

@@ -166,8 +166,9 @@ def margin_text(name, figures, targets):
     return shown(name, slack(figures, name, targets, margins=False), targets)
 
 
-def bench_values(path, row, corners, netlist="schematic"):
-    """One row's figure at each corner, from the values file that signoff run leaves beside its report."""
+def bench_values(path, row, corners, netlists=("layout", "schematic")):
+    """One row's figure at each corner from the values file that signoff run leaves beside its report, on the
+    first of `netlists` that has every corner, and the netlist it came from."""
     try:
         with open(path, newline="") as handle:
             records = list(csv.DictReader(handle))
@@ -175,7 +176,7 @@ def bench_values(path, row, corners, netlist="schematic"):
         raise TableError(f"{path} is missing; make signoff writes it") from None
     found = {}
     for number, record in enumerate(records, 2):
-        if record.get("row") != row or record.get("netlist") != netlist:
+        if record.get("row") != row:
             continue
         corner = (record.get("where") or "").split(",")[0].strip()
         try:
@@ -184,18 +185,19 @@ def bench_values(path, row, corners, netlist="schematic"):
             raise TableError(f"{path} line {number}: {row} at {corner} reads '{record.get('value')}'") from None
         if not math.isfinite(value):
             raise TableError(f"{path} line {number}: {row} at {corner} is not a number")
-        found[corner] = value
-    missing = [corner for corner in corners if corner not in found]
-    if missing:
-        raise TableError(f"{path} holds no {row} on the {netlist} at {', '.join(missing)}")
-    return {corner: found[corner] for corner in corners}
+        found.setdefault(record.get("netlist"), {})[corner] = value
+    for netlist in netlists:
+        values = found.get(netlist, {})
+        if all(corner in values for corner in corners):
+            return {corner: values[corner] for corner in corners}, netlist
+    raise TableError(f"{path} holds no {row} at every one of {', '.join(corners)} on the {' or the '.join(netlists)}")
 
 
-def schematic_lines(headroom, offsets, figures, targets, values_path):
+def schematic_lines(headroom, offsets, figures, targets, values_path, netlist):
     """The schematic's own runs beside the predictions: headroom at the top of the sweep, and offset."""
     corner, predicted, simulated = headroom
     lines = [
-        "## Checked on the schematic",
+        "## Checked in ngspice",
         "",
         f"At I_ABC = {targets.iabc_high * 1e6:g} uA and {corner.name} every device must stay saturated. The "
         "project's own ngspice operating point of the sized schematic (`src/diggmid/checks/headroom.py`, run by "
@@ -219,8 +221,8 @@ def schematic_lines(headroom, offsets, figures, targets, values_path):
         "",
         f"The offset row asks for a sigma of at most {targets.rows['offset'].high:g} mV over 40 fixed-seed "
         f"mismatch samples at each corner. The bench's sigma comes from `{values_path}`, which the last "
-        "`signoff run signoff/ota.toml` wrote, on the schematic. A 40-sample sigma carries about 11 % sampling "
-        "error.",
+        f"`signoff run signoff/ota.toml` wrote, {'on the extracted block' if netlist == 'layout' else 'on the schematic'}. "
+        "A 40-sample sigma carries about 11 % sampling error.",
         "",
         "| Corner | Predicted sigma (mV) | Bench sigma (mV) | Bench over prediction |",
         "|---|---|---|---|",
@@ -231,7 +233,7 @@ def schematic_lines(headroom, offsets, figures, targets, values_path):
     return lines + [""]
 
 
-def write(size, kit, targets, sized_path, design, out, headroom, offsets, values_path, log=print):
+def write(size, kit, targets, sized_path, design, out, headroom, offsets, values_path, netlist, log=print):
     out = Path(out)
     plots = out.with_suffix("")
     plots.mkdir(parents=True, exist_ok=True)
@@ -380,7 +382,7 @@ def write(size, kit, targets, sized_path, design, out, headroom, offsets, values
         "![Noise and offset shares](ota-sizing/shares.png)",
         "",
     ]
-    lines += schematic_lines(headroom, offsets, figures, targets, values_path)
+    lines += schematic_lines(headroom, offsets, figures, targets, values_path, netlist)
     if found:
         lines += ["## Rows outside their margins", ""] + [f"- {item}" for item in found] + [""]
     out.write_text("\n".join(lines))

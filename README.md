@@ -2,7 +2,7 @@
 
 diggmid designs a current-programmed transconductance amplifier for low-noise sensor front ends on SKY130. The amplifier is a MOS port of the LM13600 core: an nfet_01v8_lvt input pair in weak inversion, a tail mirror that takes the bias current I_ABC, and three long-channel mirrors that turn the two pair currents into one balanced output current, so gm follows I_ABC. A self-biased beta-multiplier reference supplies I_ABC. The tool sizes both blocks by gm/ID from ngspice sweeps and draws them with its own array compiler (a klayout.db leaf cell, a tiler and a netlister).
 
-Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, writes its schematic and simulates it with the specification's benches, and draws the unit-finger leaf cells from which every array of the amplifier is tiled and the first array, the input pair. The leaf cells come from `designs/ota.toml`, and the pair and the schematic from the sized design, `designs/ota.sized.toml`.
+Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, and draws it: the unit-finger leaf cells, the input pair and the four mirror arrays tiled from them, and the whole amplifier placed and routed from those arrays, with its reference SPICE and its LEF. `signoff` runs the specification's benches on the block's extracted netlist. The leaf cells come from `designs/ota.toml`, and the arrays and the block from the sized design, `designs/ota.sized.toml`. The bias reference is not built yet.
 
 | Cell | Device | W (um) | L (um) | Ports |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ The sizing is described in `docs/ota-sizing.md`, which `make study` writes with 
 
     diggmid analyse --corner ss_m40 --iabc-ua 10
 
-The whole amplifier exists as a schematic so far, written by `make schematic` from the sized design into `build/spice/ota.spice` (ports VDD VSS INP INN OUT IABC), with one device line per unit finger. `signoff` simulates it at all five corners with the benches under `benches/`, which cover every row of the specification but the block's area, and `make check-prediction` compares the sizing's predicted gm and noise with its own ngspice runs of the same schematic. Both are described in `docs/ota-schematic.md`.
+The whole amplifier is cell `ota` (ports VDD VSS INP INN OUT IABC), drawn by `make cells` into `build/gds/ota.gds` with its netlist `build/spice/ota.spice` (one line per unit finger, with the arrays' dummies) and its abstract `build/lef/ota.lef`. `signoff` extracts it with resistance and capacitance and simulates it at all five corners with the benches under `benches/`, which cover every row of the specification but the block's area. `make check-prediction` compares the sizing's predicted gm and noise with its own ngspice runs of the sized schematic. The benches, the prediction check and the figures are described in `docs/ota-schematic.md`, the block's floorplan in `docs/arrays.md`.
 
 The arrays are described in `docs/arrays.md`. The tiler places the units of each in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a guard ring around them, of substrate taps around the NMOS arrays and of n-taps in one nwell around the PMOS mirrors. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads every array's GDS and proves its closed guard ring, the coinciding gate centroids of its two devices and their unit counts against the sized design.
 
@@ -33,7 +33,7 @@ The arrays are described in `docs/arrays.md`. The tiler places the units of each
 
 On a fresh machine of the `chip` kind these two commands do all the set-up:
 
-    make          # installs the package into .venv, builds the tables and the sized design, draws the cells, writes the schematic and runs signoff on every configuration
+    make          # installs the package into .venv, builds the tables and the sized design, draws the cells and the block and runs signoff on every configuration
     make test     # installs the package into .venv if needed, builds the tables, runs the tests, the layout check and the prediction check
 
 `.ci/run` does both, in that order, and then prints `signoff/pending`.
@@ -63,6 +63,8 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/analysis/` | hand analysis of the OTA from the tables, and gm in the EKV form |
 | `src/diggmid/sizing/` | the sizing targets, the search, the sized design file and the design-window study |
 | `src/diggmid/layout/leaf.py` | the unit-finger leaf cell |
+| `src/diggmid/layout/block.py` | the whole amplifier: floorplan, routing, pins, reference SPICE and picture |
+| `src/diggmid/layout/lef.py` | the LEF abstract of a cell, from its placement record |
 | `src/diggmid/layout/pitch.py` | each leaf size placed two by two at its own pitch |
 | `src/diggmid/layout/tiler.py` | arrays of leaf units: common-centroid pattern, dummies, routing, guard ring |
 | `src/diggmid/topology.py` | the circuit connections of each array |

@@ -30,7 +30,7 @@ Each leaf has vertical met1 strips on its source and drain and a horizontal met1
 
 Every terminal of a dummy is tied to VSS in met1: its source and drain strips run down to its tap metal and up to its gate strap.
 
-The three source and drain tracks need a third of the unit's W each, so a unit under about 1.6 um of W is refused. A narrower unit will need its tracks moved out of the diffusion.
+The three source and drain tracks need a third of the unit's W each, which holds from about 1.56 um of W up. A narrower unit, down to the kit's 0.42 um, takes its source and drain off each strip through a via1 and a short met2 stub that runs down over the row's tap metal to three met3 tracks (TAIL, D1, D2), because the leaf's own met1 tap strip spans the whole unit. The tracks reach the met1 columns through stacked via1 and via2. The minimum-area fault's pair of 0.42/0.35 fingers is drawn that way.
 
 ### Guard ring and body ties
 
@@ -60,6 +60,26 @@ The row count is chosen by the tiler: the one that gives the smallest array no m
 Over each row's diffusion run two met2 tracks, OUT at the bottom and IN at the top, and a third runs over the gate straps for the shared gate. Each unit's drain strip reaches its own track through a via on a met1 pad, and each gate strap reaches the gate track through a via. The sources do not need a track. Each source strip runs straight down in met1 onto the row's tap metal, which is on the rail, and that tap metal runs on to the ring's right side in met1, so the sources do not depend on the tap's li1 along the row. Two met1 columns on the left, OUT next to the array and IN outside it, join the tracks of every row and carry the pins. The IN column joins both the drain track and the gate track, which makes the diode connection.
 
 The NMOS mirrors have a substrate tap ring on VSS, as the pair has. The PMOS mirrors have an n-tap ring (tap under nsdm) on VDD, and one nwell covers every unit, every row tap and the ring with 0.18 um to spare, so the whole array sits in a single well tied to VDD. Dummies have all four terminals on the rail.
+
+## Block
+
+`make cells` also draws the whole amplifier, cell `ota` (`src/diggmid/layout/block.py`), from the same sized design. The block tiler draws every array again, places them by a floorplan of two rows and routes them, and the netlister writes the block's reference SPICE (`build/spice/ota.spice`) from the arrays' units and the amplifier's topology, with every dummy on its rail. It is the schematic that the benches simulate, with the dummies added. The LEF writer (`src/diggmid/layout/lef.py`) writes `build/lef/ota.lef` from the block's record: the full bounding box, each pin on its labelled shape and every other shape of li1 and the metals under OBS.
+
+![The ota block, drawn from its GDS by make picture](arrays/ota.png)
+
+The NMOS arrays sit in the bottom row with the bottoms of their rings on one line, and a VSS rail of met1 runs along that line over every ring's bottom side. The PMOS mirrors sit in the top row, each in its own nwell with its own n-tap ring, with the tops of their rings on one line under the VDD rail. Each array keeps its ring whole. Between the rows runs a channel of met2 tracks, one for each net that joins two arrays (D1, D2, DC, OUT and TAIL).
+
+Every signal port of an array is one of its met1 columns, inside its ring. The block leaves each column on met2, from the lowest via on the column, out over the ring into the gap beside the array, where a via2 lands on a met3 vertical. The vertical runs to the net's channel track, or, for a port with a single terminal (INN, INP and IABC), down to the block's bottom edge, where its pin sits on met3. OUT has its pin on met2 at the left end of its channel track, and VDD and VSS on met1 at the left ends of the rails. The gaps between arrays grow with the number of terminals in them, the channel with the number of shared nets and the rows with the arrays, so a patched sized design still places and routes. If two met3 verticals come closer than 0.3 um, the top row moves right in steps of 0.5 um until they clear.
+
+| Cell | Row | Ring, lower left in the block (um) | Ring size (um) |
+|---|---|---|---|
+| ota_mirror_c | bottom | (3.00, 0.00) | 31.65 x 12.85 |
+| ota_pair | bottom | (39.65, 0.00) | 33.45 x 26.08 |
+| ota_bias | bottom | (80.10, 0.00) | 23.54 x 12.85 |
+| ota_mirror_a | top | (5.50, 33.39) | 32.09 x 13.01 |
+| ota_mirror_b | top | (41.59, 33.39) | 32.09 x 13.01 |
+
+The block measures 105.77 x 49.60 um (5245 um2, aspect ratio 2.13), from `make cells` on the change that added it. The arrays alone take 2485 um2 by signoff's figures, so the block is twice that. The rest lies in the channel, beside the shorter arrays of the bottom row and to the right of the top row. The area stretch row (2500 um2) is out of reach with arrays of this size.
 
 ## Layout check
 

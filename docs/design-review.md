@@ -6,10 +6,10 @@ The plan went through a design review before the first line of the project was w
 
 | ID | Finding | Covered by | State |
 |---|---|---|---|
-| R1 | No headroom at I_ABC = 10 uA | the sizing keeps every device's VDS at least 25 mV above its VDSAT at I_ABC = 10 uA at all five corners, with the tail's current solved at its own VDS, and refuses a size just past that (`test_band_edges[saturation_high-...]`, `test_headroom_error_when_the_pair_cannot_carry_its_tail`); `make study` runs its own ngspice operating point of the sized schematic at 10 uA and ss_m40 (`src/diggmid/checks/headroom.py`, tested in `tests/test_headroom.py`) and prints every device's VDS - VDSAT beside the prediction in `docs/ota-sizing.md` (least 30 mV, MT2, both ways); signoff's gm_ratio and gm_monotonic rows pass on the schematic at all five corners (gm_sweep bench, least ratio 35.4 dB at ff_m40) | covered on the schematic; the rows' extracted items stay listed until the layout exists |
-| R2 | Offset grows once the mirrors leave strong inversion | the sizing sums the threshold mismatch of the pair and of mirrors A, B and C, each scaled by its gm/ID over the pair's, at every corner, holds it under 2.5 mV (`test_band_edges[offset-...]`, `test_offset_share_of_the_pair_by_hand`), and keeps each PMOS mirror device at 40 um2 or more (`test_space_turns_away_small_pmos_and_large_area`); `docs/ota-sizing.md` gives every device's share and, beside the prediction, the offset bench's 40-sample sigma at each corner from the last signoff run (1.90 to 2.06 mV on the schematic, 1.04 to 1.08 times the prediction) | covered on the schematic; the extracted item stays listed |
+| R1 | No headroom at I_ABC = 10 uA | the sizing keeps every device's VDS at least 25 mV above its VDSAT at I_ABC = 10 uA at all five corners, with the tail's current solved at its own VDS, and refuses a size just past that (`test_band_edges[saturation_high-...]`, `test_headroom_error_when_the_pair_cannot_carry_its_tail`); `make study` runs its own ngspice operating point of the sized schematic at 10 uA and ss_m40 (`src/diggmid/checks/headroom.py`, tested in `tests/test_headroom.py`) and prints every device's VDS - VDSAT beside the prediction in `docs/ota-sizing.md` (least 30 mV, MT2, both ways); signoff's gm_ratio and gm_monotonic rows pass on the schematic and on the extracted block at all five corners (gm_sweep bench, least ratio 35.4 dB at ff_m40) | covered on the schematic and on the extracted block |
+| R2 | Offset grows once the mirrors leave strong inversion | the sizing sums the threshold mismatch of the pair and of mirrors A, B and C, each scaled by its gm/ID over the pair's, at every corner, holds it under 2.5 mV (`test_band_edges[offset-...]`, `test_offset_share_of_the_pair_by_hand`), and keeps each PMOS mirror device at 40 um2 or more (`test_space_turns_away_small_pmos_and_large_area`); `docs/ota-sizing.md` gives every device's share and, beside the prediction, the offset bench's 40-sample sigma at each corner from the last signoff run (1.90 to 2.06 mV on the schematic, 1.04 to 1.08 times the prediction; 1.58 to 1.72 mV on the extracted block, 0.87 to 0.89 times the prediction) | covered on the extracted block |
 | R3 | At t = 1 the 1:2 mirror fault is not caught | the sizing keeps 1.5 times the predicted gm at tt_27 above 21 uS, the gm_tt row's top with a 5 % margin, and refuses a size just under it (`test_band_edges[fault-...]`); the sized design reads 23.7 uS there with t = 1.25, and the design window of `docs/ota-sizing.md` draws the boundary; the mirror_1to2 fault entry with fails = "spec:gm_tt" comes with item 7 | sizing covered; fault open, `diggmid:fault:mirror_1to2` listed |
-| R4 | Offset was judged at the typical corner only | the offset row of `signoff/ota.limits.toml`, which names all five corners and is included by `signoff/ota.toml`; the offset bench (`benches/offset.sp`) runs there with 40 fixed-seed samples at each corner | covered on the schematic; the extracted item stays listed |
+| R4 | Offset was judged at the typical corner only | the offset row of `signoff/ota.limits.toml`, which names all five corners and is included by `signoff/ota.toml`; the offset bench (`benches/offset.sp`) runs there with 40 fixed-seed samples at each corner, on the extracted block since it has a layout | covered on the extracted block |
 | R5 | `alter` of L writes wrong tables | the sweeps step L with `alterparam` and `reset` (`docs/tables.md`); `test_every_length_against_a_fresh_deck` compares ID and gm at every L of each device with a deck of one instance per L within 0.5 %, and every sweep point echoes its L and W, which `test_point_of_another_length_is_refused` shows is checked | covered, in every `make test` |
 | R6 | A failed ngspice point is read as data | the runner fails a run on error text whatever the exit code (`tests/test_sweep.py`): a control block that exits 0 after an error, the native device at L = 1.0 um in a sweep deck ("could not find a valid modelname"; ngspice 45 exits 1 here), a garbled deck, short, garbled or missing sweep output and a point of another length; the table design refuses L = 1.0 um from the model bins before any run, and `tests/test_pdk.py` refuses a missing PDK_ROOT, the kit nokit and a garbled model file | covered, in every `make test` |
 | R7 | The start-up device fails at one corner or stays on at another | the startup rows at five corners, the startup_removed fault and the study's table of start-up current (items 13 and 14) | open, rows listed |
@@ -23,11 +23,14 @@ The plan went through a design review before the first line of the project was w
 
 | ID | Finding | Covered by | State |
 |---|---|---|---|
-| R13 | The gm and noise faults hold on the schematic only | `tests/faults/mirror_1to2.patch` makes MB2 twice its diode in the committed sized design, and its `[[fault]]` (build `make cells schematic`) fails gm_tt/schematic at 24.0 uS; `tests/faults/pair_min_area.patch` shrinks M1 and M2 to two fingers of 0.42/0.35 each, and its `[[fault]]` fails noise/schematic at 196 nV/rtHz (ss_125); both caught by signoff's faults check on the THD change. The minimum-area fault's build remakes only the schematic, because the pair tiler cannot draw fingers that narrow (`diggmid:miss:pair_narrow_units`); both move to the extracted rows with the block (item 10) | covered on the schematic; open for the layout and the extracted rows |
+| R13 | The gm and noise faults hold on the schematic only | `tests/faults/mirror_1to2.patch` makes MB2 twice its diode in the committed sized design and `tests/faults/pair_min_area.patch` shrinks M1 and M2 to two fingers of 0.42/0.35 each; each `[[fault]]` has the build `make cells`, which draws the arrays and the block again from the patched file, and names the extracted row (spec:gm_tt, spec:noise); the block's floorplan grows with the counts (`tests/test_block.py::test_floorplan_grows_with_a_patched_count`) | covered on the extracted block, in every signoff run |
 | R14 | Unit counts that cannot share a centroid | the pair tiler refuses an odd count a device (`test_counts_that_cannot_be_centred_are_refused`, `test_bad_array`), every even count up to 40 a device in one to eight rows comes out centred (`test_every_even_count_is_centred`); the tiler states which two counts it can centre (`centrable`, `test_tiler_centring_rule` with 7 and 9 refused in both orders), and the sizing admits no other (`test_space_turns_away_what_the_tiler_cannot_centre`); the mirror tiler centres unequal counts, both even or of odd sum, in every row count that divides them (`tests/test_mirror.py::test_every_centrable_count_is_centred`), refuses 3 and 5, 5 and 3, 7 and 9 and a count of 0 (`test_counts_that_cannot_be_centred_are_refused`, `test_odd_count_is_refused_before_drawing`); `make check-layout` measures the centroids, the unit counts against the sized design and the ring of the pair and of all four mirror arrays on their GDS in every `make test`, and its tests fail a mirror whose counts differ from the sized design (`test_counts_other_than_the_sized_design_fail`), a mirror centroid 6 nm off whichever device moves (`test_mirror_centroid_limit_whichever_device_moves`) and a missing array (`test_missing_array_fails`) | covered for the pair, the mirrors and the sizing |
 | R15 | A refit can absorb a dropped slope factor | n comes from the tables' steepest subthreshold slope and the inversion coefficient from the drain current over the specific current, read where the tables' gm/ID falls to 0.618 of its peak, each in its own function of `src/diggmid/analysis/ekv.py`; `test_slope_factor_kept_in_the_closed_form` forces n = 1 and finds the EKV gm raised by the table's n at every corner, and `test_inversion_coefficient_does_not_call_the_slope_factor` shows that the specific current does not move with it; the slope_factor fault (`tests/faults/slope_factor.patch`, a `[[fault]]` of `signoff/ota.toml` whose command is `make check-prediction`) drops n from the formula, and the prediction check then finds the EKV gm 29 % to 44 % above ngspice at every corner against its 25 % limit (signoff's faults check on the prediction change) | covered, in every signoff run |
-| R16 | Removing one contact does not open the tail | the tail_contact_open fault removes every contact and via between the tail's drain and the pair's common source (item 9) | open, `diggmid:fault:tail_contact_open` listed |
-| R17 | A device-probe bench breaks every run after extraction | every signoff bench (`benches/*.sp`) reads only ports and its own sources; the headroom run, which probes devices, stays on the schematic in the project's own run layer (`src/diggmid/checks/headroom.py`) | open until the benches have run on an extracted netlist |
+| R16 | Removing one contact does not open the tail | `tests/faults/tail_contact_open.patch` leaves out every via2 of the block's TAIL route between the bias mirror's OUT column and the pair's TAIL column, so the tail's drain no longer reaches the pair's common source, and its `[[fault]]` names lvs:ota; the design keeps its full via arrays | covered, in every signoff run |
+| R17 | A device-probe bench breaks every run after extraction | every signoff bench (`benches/*.sp`) reads only ports and its own sources; the headroom run, which probes devices, stays on the schematic in the project's own run layer (`src/diggmid/checks/headroom.py`) | covered: every bench ran on the rc-extracted block in the commit that added it |
+| R18 | The row faults break the moment the layout lands | the commit that adds the block points mirror_1to2 at spec:gm_tt and pair_min_area at spec:noise, each with the build `make cells`, and the clean block meets both rows after extraction (gm 16.0 uS at tt_27, noise at most 109 nV/rtHz) | covered, in every signoff run |
+| R19 | The minimum-area pair cannot be drawn | the pair tiler draws narrow units down to 0.42 um, with the source and drain tracks on met3 under the strips (`tests/test_tiler.py::test_minimum_area_units_can_be_tiled`, the former strict xfail, and `test_one_micron_units_pass_the_layout_check`); the pair_min_area fault's build draws the block with them; `diggmid:miss:pair_narrow_units` is gone from `signoff/pending` | covered |
+| R20 | Switching from c to rc moves the netlist under gating rows | the `ota` cell of `signoff/ota.toml` has `parasitics = "rc"` from the commit that gave it a layout | covered by the configuration |
 
 ## Second review
 

@@ -1,6 +1,6 @@
 # OTA schematic and benches
 
-The amplifier's schematic is written by `make schematic` from the committed sized design, `designs/ota.sized.toml`, into `build/spice/ota.spice`. The netlister takes every connection from the `ota` topology in `src/diggmid/topology.py` and writes one device line per unit finger (4 um wide), so the schematic has the same 82 fingers that the arrays will have and the same finger width as the gm/ID tables. The schematic holds only kit devices.
+The amplifier's netlist, `build/spice/ota.spice`, is written by `make cells` with the block (`src/diggmid/layout/block.py`) from the committed sized design, `designs/ota.sized.toml`. It takes every connection from the `ota` topology in `src/diggmid/topology.py` and holds one device line per unit finger (4 um wide), the same 82 fingers that the arrays hold and the same finger width as the gm/ID tables, plus the arrays' 24 dummies with every terminal on their rail. `signoff` compares it with the block's layout in LVS and simulates the extracted layout. `diggmid schematic` writes the same circuit without the dummies, and the prediction check builds its own copy of that. The netlist holds only kit devices.
 
 | Port | Net inside |
 |---|---|
@@ -14,7 +14,7 @@ The inner nets are TAIL (the pair's common source), D1 and D2 (the pair's drains
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/`. It runs by hand from the project's root (`ngspice -b benches/gm.sp` after `make schematic`), where its `.lib` line loads the typical models, and under `signoff`, which drops that line and supplies the corner's models, temperature and VDD. The ideal sources (I_ABC of 1 uA fed from VDD into IABC, VCM of 0.6 V, and 0.6 V holding the output) stay in the benches. The output current is the current into that 0.6 V source.
+Every bench is a plain ngspice deck under `benches/`. It runs by hand from the project's root (`ngspice -b benches/gm.sp` after `make cells`), where its `.lib` line loads the typical models, and under `signoff`, which drops that line and supplies the corner's models, temperature and VDD. The ideal sources (I_ABC of 1 uA fed from VDD into IABC, VCM of 0.6 V, and 0.6 V holding the output) stay in the benches. The output current is the current into that 0.6 V source.
 
 | Bench | Analysis | Figure |
 |---|---|---|
@@ -35,25 +35,28 @@ ngspice prints the noise spectra as densities in V/rtHz. The benches read only p
 
 The arithmetic of every bench is tested in `tests/test_benches.py`, which runs each deck in ngspice on a behavioural stand-in of the amplifier (`tests/cases/standin_ota.spice`) whose figures follow by hand: a set gm, the thermal noise of a 1 MOhm load, an offset of +-2.5 mV, a supply draw, a 10 MOhm output, 15 nS of coupling from VDD and from the common mode, a gm that dips or stops rising over the I_ABC sweep, and a band of common mode outside which gm falls by 10.1 % or by 9.9 %.
 
-## Results on the schematic
+## Results
 
-These are the figures of `signoff run signoff/ota.toml` on the schematic, in the commit that added the THD bench. Every binding row is met at every corner. The rows stay open in `signoff/pending` until the layout is extracted, and their schematic items gate CI meanwhile.
+The schematic column is from `signoff run signoff/ota.toml` on the commit that added the THD bench, before the block had a layout. The extracted column is from the same command on the commit that added the block, which extracts it with resistance and capacitance (449.6 fF and 7567 resistors of wiring). Every binding row is met at every corner on both, so no row of the amplifier stays in `signoff/pending` and the configuration ends SIGNOFF PASS.
 
-| Row | Limit | Worst figure | Corner | Range over the corners |
-|---|---|---|---|---|
-| gm_tt | 12 to 20 uS | 16.0 uS | tt_27 | |
-| gm_corners | 9 to 24 uS | 13.4 uS | ss_125 | 13.4 to 18.1 uS |
-| gm_ratio | at least 34 dB | 35.4 dB | ff_m40 | 35.4 to 36.4 dB |
-| gm_monotonic | 1 | 1 | every corner | |
-| noise | at most 150 nV/rtHz | 109 nV/rtHz | ss_125 | 67.0 to 109 nV/rtHz |
-| offset | sigma at most 3 mV | 2.06 mV | ss_125 | 1.90 to 2.06 mV |
-| thd | at most 1 % | 0.732 % | ff_m40 | 0.342 to 0.732 % |
-| supply | at most 4 uA | 3.57 uA | ff_125 | 3.09 to 3.57 uA |
-| ro (stretch) | at least 20 MOhm | 4.52 MOhm, missed | ff_m40 | 4.52 to 6.14 MOhm |
-| psrr (stretch) | at least 40 dB | 73.4 dB | ff_125 | 73.4 to 90.9 dB |
-| cmrr (stretch) | at least 60 dB | 61.3 dB | ff_m40 | 61.3 to 62.9 dB |
-| icmr_low (stretch) | at most 0.5 V | 0.495 V | ss_m40 | 0.365 to 0.495 V |
-| icmr_high (stretch) | at least 0.8 V | 0.805 V | ss_m40 | 0.805 to 0.915 V |
+| Row | Limit | Schematic, worst | Extracted, worst | Corner | Extracted, over the corners |
+|---|---|---|---|---|---|
+| gm_tt | 12 to 20 uS | 16.02 uS | 16.02 uS | tt_27 | |
+| gm_corners | 9 to 24 uS | 13.38 uS | 13.39 uS | ss_125 | 13.39 to 18.06 uS |
+| gm_ratio | at least 34 dB | 35.44 dB | 35.43 dB | ff_m40 | 35.43 to 36.28 dB |
+| gm_monotonic | 1 | 1 | 1 | every corner | |
+| noise | at most 150 nV/rtHz | 109.4 nV/rtHz | 109.4 nV/rtHz | ss_125 | 67.1 to 109.4 nV/rtHz |
+| offset | sigma at most 3 mV | 2.06 mV | 1.72 mV | ss_125 | 1.58 to 1.72 mV |
+| thd | at most 1 % | 0.732 % | 0.732 % | ff_m40 | 0.342 to 0.732 % |
+| supply | at most 4 uA | 3.57 uA | 3.57 uA | ff_125 | 3.09 to 3.57 uA |
+| ro (stretch) | at least 20 MOhm | 4.52 MOhm, missed | 4.52 MOhm, missed | ff_m40 | 4.52 to 6.13 MOhm |
+| psrr (stretch) | at least 40 dB | 73.4 dB | 73.3 dB | ff_125 | 73.3 to 90.8 dB |
+| cmrr (stretch) | at least 60 dB | 61.3 dB | 61.4 dB | ff_m40 | 61.4 to 62.9 dB |
+| icmr_low (stretch) | at most 0.5 V | 0.495 V | 0.495 V | ss_m40 | 0.365 to 0.495 V |
+| icmr_high (stretch) | at least 0.8 V | 0.805 V | 0.805 V | ss_m40 | 0.805 to 0.915 V |
+| area (stretch) | at most 2500 um2 | not drawn | 5245 um2, missed | | |
+
+The wiring moves no row by more than a few tenths of a per cent, because the amplifier runs at microamps and its nodes see femtofarads. The offset sigma differs between the columns by more than that. Both are 40-sample estimates, which carry about 11 % sampling error each, and the extracted netlist lists its devices in another order than the schematic, so each device draws other mismatch values. The offset bench also changed between the two runs, from a fine DC sweep to Newton steps on the slope (the extracted netlist needs gmin stepping at every sweep point, and a 241-point sweep took about a minute a sample); on one sample the two give the same offset to 7 digits.
 
 The supply current follows the tail. MT2 sits at another VDS than its diode MT1 and carries 0.83 to 1.01 times t I_ABC in the hand analysis, so the bench reads 3.09 to 3.57 uA where the sizing's figure (1 + 2t) I_ABC is 3.5 uA.
 
@@ -75,13 +78,13 @@ The table noise lands within 1 % of ngspice, because both come from the same mod
 
 The slope_factor fault (`tests/faults/slope_factor.patch`) drops n from the formula. The closed form then rises by n, about 1.2, and lands 29 % to 44 % above ngspice, so the check fails at every corner. `signoff`'s faults check applies the patch to a copy and runs `make check-prediction` there.
 
-## Faults on the schematic
+## Faults
 
-Two planted faults patch the committed sized design, and `signoff`'s faults check rebuilds what is drawn from it and runs the row that each must fail. Each patch says in its first lines that it is a deliberate test bug.
+Two planted faults patch the committed sized design, and `signoff`'s faults check draws the block again from the patched file and runs the row that each must fail on the extracted netlist. Each patch says in its first lines that it is a deliberate test bug. The figures are from `signoff run signoff/ota.toml` on the commit that added the block.
 
 | Fault | Patch | Build | Fails | Figure under the fault |
 |---|---|---|---|---|
-| mirror_1to2 | MB2 gets 8 units against its diode's 4, so the output carries 2 I2 - I1 | `make cells schematic` | gm_tt/schematic | 24.0 uS at tt_27 (limit 20 uS, hand prediction 23.7 uS) |
-| pair_min_area | M1 and M2 shrink to two fingers of 0.42/0.35 each | `make schematic` | noise/schematic | 196 nV/rtHz at ss_125, 125 to 196 nV/rtHz over the corners |
+| mirror_1to2 | MB2 gets 8 units against its diode's 4, so the output carries 2 I2 - I1 | `make cells` | spec:gm_tt | 23.95 uS at tt_27 (limit 20 uS, hand prediction 23.7 uS) |
+| pair_min_area | M1 and M2 shrink to two fingers of 0.42/0.35 each | `make cells` | spec:noise | 195.8 nV/rtHz at ss_125, 125.6 to 195.8 nV/rtHz over the corners |
 
-The minimum-area fault remakes only the schematic, because the pair tiler cannot yet draw fingers under about 1.6 um of W (`diggmid:miss:pair_narrow_units` in `signoff/pending`). Under that fault gm at tt_27 also falls to 11.1 uS, under the gm_tt row.
+On the schematic, before the layout, the same faults read 24.0 uS and 196 nV/rtHz. Under the minimum-area fault gm at tt_27 also falls to 11.1 uS (schematic), under the gm_tt row.

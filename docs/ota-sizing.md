@@ -92,7 +92,7 @@ The tail's noise and mismatch are common to both sides of the pair and leave the
 
 ![Noise and offset shares](ota-sizing/shares.png)
 
-## Checked on the schematic
+## Checked in ngspice
 
 At I_ABC = 10 uA and ss_m40 every device must stay saturated. The project's own ngspice operating point of the sized schematic (`src/diggmid/checks/headroom.py`, run by `make study`) reads VDS and VDSAT of the first unit finger of each device, and the hand analysis gives the same from the tables. Device probes are renumbered after extraction, so this run stays on the schematic.
 
@@ -111,12 +111,12 @@ At I_ABC = 10 uA and ss_m40 every device must stay saturated. The project's own 
 
 The least margin is 30 mV (MT2) by hand and 30 mV (MT2) in ngspice.
 
-The offset row asks for a sigma of at most 3 mV over 40 fixed-seed mismatch samples at each corner. The bench's sigma comes from `build/signoff/ota/spec/values.csv`, which the last `signoff run signoff/ota.toml` wrote, on the schematic. A 40-sample sigma carries about 11 % sampling error.
+The offset row asks for a sigma of at most 3 mV over 40 fixed-seed mismatch samples at each corner. The bench's sigma comes from `build/signoff/ota/spec/values.csv`, which the last `signoff run signoff/ota.toml` wrote, on the extracted block. A 40-sample sigma carries about 11 % sampling error.
 
 | Corner | Predicted sigma (mV) | Bench sigma (mV) | Bench over prediction |
 |---|---|---|---|
-| tt_27 | 1.85 | 1.94 | 1.05 |
-| ss_m40 | 1.89 | 1.98 | 1.05 |
-| ss_125 | 1.98 | 2.06 | 1.04 |
-| ff_m40 | 1.81 | 1.90 | 1.05 |
-| ff_125 | 1.86 | 2.00 | 1.08 |
+| tt_27 | 1.85 | 1.60 | 0.87 |
+| ss_m40 | 1.89 | 1.65 | 0.87 |
+| ss_125 | 1.98 | 1.72 | 0.87 |
+| ff_m40 | 1.81 | 1.58 | 0.87 |
+| ff_125 | 1.86 | 1.66 | 0.89 |
