@@ -143,10 +143,19 @@ def test_sources_reach_the_ring_on_metal(bias, pdk):
 def test_every_array_of_the_sized_design_is_checked(pdk, tmp_path, capsys):
     sized = "designs/ota.sized.toml"
     assert main(["array", "--design", sized, "--out", str(tmp_path)]) == 0
-    assert run_design(sized, tmp_path / "gds", pdk) == 0
+    assert main(["block", "--design", sized, "--out", str(tmp_path)]) == 0
+    assert run_design(sized, tmp_path / "gds", pdk, cells_folder=tmp_path / "cells") == 0
     text = capsys.readouterr().out
     for name in ("ota_pair", "ota_mirror_a", "ota_mirror_b", "ota_mirror_c", "ota_bias"):
-        assert f"{name}: layout check PASS" in text
+        assert f"\n{name}: layout check PASS" in "\n" + text
+        assert f"ota/{name}: layout check PASS" in text
+
+
+def test_missing_block_fails(pdk, tmp_path, capsys):
+    sized = "designs/ota.sized.toml"
+    assert main(["array", "--design", sized, "--out", str(tmp_path)]) == 0
+    assert run_design(sized, tmp_path / "gds", pdk, cells_folder=tmp_path / "cells") == 1
+    assert "ota/ota_pair: layout check FAIL: GDS file" in capsys.readouterr().out
 
 
 def test_missing_array_fails(pdk, tmp_path, capsys):

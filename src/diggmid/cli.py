@@ -151,7 +151,7 @@ def schematic(args):
 def check_layout(args):
     if args.gds:
         return layout_check.run(args.gds, Pdk())
-    return layout_check.run_design(args.sized, args.gds_folder, Pdk())
+    return layout_check.run_design(args.sized, args.gds_folder, Pdk(), cells_folder=args.cells_folder)
 
 
 def check_prediction(args):
@@ -318,6 +318,7 @@ def main(argv=None):
     checks.add_argument("gds", nargs="*", help="GDS files of pairs to check alone (default: every array of --sized)")
     checks.add_argument("--sized", default="designs/ota.sized.toml")
     checks.add_argument("--gds-folder", default="build/gds")
+    checks.add_argument("--cells-folder", default="build/cells", help="placement records of the arrays")
     checks.set_defaults(run=check_layout)
 
     predictions = commands.add_parser("check-prediction",

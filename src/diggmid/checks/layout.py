@@ -1,7 +1,9 @@
 """Layout check of common-centroid pairs and mirrors, from the drawn geometry of their GDS."""
 
+import json
 import math
 import sys
+import tempfile
 import tomllib
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -19,6 +21,8 @@ RING_CUTS = (("licon1", "tap", "li1"), ("mcon", "li1", "met1"))
 SIDES = ("left", "right", "bottom", "top")
 LABEL_LAYERS = ("met1", "met2")
 CONDUCTORS = ("poly", "diff", "tap", "licon1", "li1", "mcon", "met1", "via", "met2")
+RECORD_CUTS = ("licon1", "mcon", "via", "via2")
+RECORD_METALS = ("li1", "met1", "met2", "met3")
 
 
 class LayoutInputError(Exception):
@@ -387,14 +391,65 @@ def print_report(report, file=None):
         print(line, file=file or sys.stdout)
 
 
-def check_array(gds_path, pdk, devices, units, ring_net, cell=None):
-    """A pair or a mirror against the unit counts that the sized design gives its two devices."""
+def check_array(gds_path, pdk, devices, units, ring_net, cell=None, record=None):
+    """A pair or a mirror against the unit counts that the sized design gives its two devices and, with a
+    placement record, against every cut and metal shape that the record holds."""
     report = check_pair(gds_path, pdk, cell=cell, devices=devices, ring_net=ring_net)
     for figures, count in zip(report.devices, units):
         if figures.centroid is not None and figures.gates != count:
             report.failures.append(f"{figures.name} has {plural(figures.gates, 'gate')} where the sized design "
                                    f"gives {plural(count, 'unit')}")
+    if record is not None:
+        layout, top = read(gds_path, cell)
+        report.failures += against_record(layout, top, read_shapes(record), pdk)
     return report
+
+
+def read_shapes(path, nets=False):
+    """The (layer, box) pairs, or (layer, box, net) triples, of a placement record written by the tiler."""
+    path = Path(path)
+    try:
+        shapes = json.loads(path.read_text())["shapes"]
+        found = [(shape["layer"], tuple(float(value) for value in shape["box"]), shape.get("net")) for shape in shapes]
+        if any(len(box) != 4 for _, box, _ in found):
+            raise ValueError("a box that is not four numbers")
+        return found if nets else [(layer, box) for layer, box, _ in found]
+    except FileNotFoundError:
+        raise LayoutInputError(f"placement record {path} does not exist") from None
+    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
+        raise LayoutInputError(f"placement record {path} cannot be read: {error}") from None
+
+
+def against_record(layout, top, shapes, pdk):
+    """Every cut where the record puts one, none elsewhere, and every metal layer as the record draws it."""
+    dbu = layout.dbu
+    failures = []
+
+    def drawn(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(*pdk.layer(f"{layer}.drawing"))))
+
+    def where(box):
+        return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um"
+
+    for layer in RECORD_CUTS:
+        wanted = {db.DBox(*box).to_itype(dbu) for name, box in shapes if name == f"{layer}.drawing"}
+        found = {polygon.bbox() for polygon in drawn(layer).each_merged()}
+        missing, extra = sorted(wanted - found, key=str), sorted(found - wanted, key=str)
+        if missing:
+            failures.append(f"{plural(len(missing), f'{layer} cut')} of the placement record missing, "
+                            f"first at {where(missing[0])}")
+        if extra:
+            failures.append(f"{plural(len(extra), f'{layer} cut')} where the placement record has none, "
+                            f"first at {where(extra[0])}")
+    for layer in RECORD_METALS:
+        wanted = db.Region()
+        for name, box in shapes:
+            if name == f"{layer}.drawing":
+                wanted.insert(db.DBox(*box).to_itype(dbu))
+        differs = (wanted.merged() ^ drawn(layer).merged())
+        if not differs.is_empty():
+            failures.append(f"{layer} differs from the placement record at {where(differs.bbox())}")
+    return failures
 
 
 def design_arrays(sized_path):
@@ -441,19 +496,51 @@ def report_each(checks):
     return status
 
 
-def run_design(sized_path, gds_folder, pdk=None):
-    """The layout check of every array that the sized design lists, each read from its GDS."""
+def check_in_block(block_gds, name, pdk, devices, units, ring_net, record):
+    """An array as it sits in the block: its own cell's tree, apart from the block's rails and neighbours, with
+    its ports labelled where its placement record has its pins, so that only its own ring can close."""
+    layout, top = read(block_gds)
+    cell = layout.cell(name)
+    if cell is None or cell.cell_index() not in set(top.each_child_cell()):
+        raise LayoutInputError(f"block {top.name} in {block_gds} holds no cell {name}")
+    alone = db.Layout()
+    alone.dbu = layout.dbu
+    copy = alone.create_cell(name)
+    copy.copy_tree(cell)
+    labels = alone.layer(*pdk.layer("met1.label"))
+    for layer, box, net in read_shapes(record, nets=True):
+        if layer == "met1.pin" and net:
+            copy.shapes(labels).insert(db.DText(net, db.DTrans(db.DVector((box[0] + box[2]) / 2, (box[1] + box[3]) / 2))))
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / f"{name}.gds"
+        alone.write(str(path))
+        report = check_array(path, pdk, devices, units, ring_net, record=record)
+    report.path = str(block_gds)
+    report.cell = f"{top.name}/{name}"
+    return report
+
+
+def run_design(sized_path, gds_folder, pdk=None, cells_folder=None, block="ota"):
+    """The layout check of every array that the sized design lists, from its own GDS and from the block's."""
     pdk = pdk or Pdk()
     try:
         arrays = design_arrays(sized_path)
     except LayoutInputError as error:
         print(f"layout check FAIL: {error}")
         return 1
-    return report_each(
-        (name, lambda name=name, devices=devices, units=units, ring_net=ring_net:
-         check_array(Path(gds_folder) / f"{name}.gds", pdk, devices, units, ring_net))
-        for name, devices, units, ring_net in arrays
-    )
+    checks = []
+    for name, devices, units, ring_net in arrays:
+        record = Path(cells_folder) / f"{name}.json" if cells_folder else None
+        checks.append((name, lambda name=name, devices=devices, units=units, ring_net=ring_net, record=record:
+                       check_array(Path(gds_folder) / f"{name}.gds", pdk, devices, units, ring_net, record=record)))
+    if block:
+        for name, devices, units, ring_net in arrays:
+            record = Path(cells_folder or gds_folder) / f"{name}.json"
+            checks.append((f"{block}/{name}",
+                           lambda name=name, devices=devices, units=units, ring_net=ring_net, record=record:
+                           check_in_block(Path(gds_folder) / f"{block}.gds", name, pdk, devices, units, ring_net,
+                                          record)))
+    return report_each(checks)
 
 
 def run(paths, pdk=None):

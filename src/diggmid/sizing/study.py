@@ -2,14 +2,17 @@
 
 import csv
 import math
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from diggmid.analysis.ota import DEVICES, DIFFERENTIAL, Mirror
+from diggmid.analysis import ekv
+from diggmid.analysis.ota import DEVICES, DIFFERENTIAL, NFET, PFET, HeadroomError, Mirror, analyse, operating_point
 from diggmid.gmid.sweep import TableError
-from diggmid.sizing.search import bounds, predict, worst
+from diggmid.layout.tiler import centrable
+from diggmid.sizing.search import admitted, bounds, gate_area, predict, worst
+from diggmid.sizing.targets import SizingError
 
 # rows drawn in the window
 WINDOW_ROWS = ("gm_tt", "gm_corners", "fault", "gm_ratio", "noise", "offset", "thd", "supply", "saturation",
@@ -20,6 +23,19 @@ COLOURS = {
     "saturation_high": "tab:orange",
 }
 NOISE_LEVELS = (60, 70, 80, 90, 100, 110, 120, 140)
+
+# inversion regions by IC, and the region that the use case asks of each role (the tail's is left open)
+WEAK_BELOW = 0.1
+STRONG_ABOVE = 10.0
+WANTED = {"pair": "weak", "mirror_a": "strong", "mirror_b": "strong", "mirror_c": "strong"}
+
+# figures set side by side for the chosen and the deepest mirrors: label, key, unit, worst sense
+COMPARED = (
+    ("Input noise at 10 kHz", "noise_nv", "nV/rtHz", "max"),
+    ("Offset sigma", "offset_mv", "mV", "max"),
+    ("gm ratio 10 uA / 100 nA", "gm_ratio_db", "dB", "min"),
+    ("Least saturation margin at 10 uA", "margin_high_v", "mV", "min"),
+)
 
 
 def slack(figures, name, targets, margins=True):
@@ -233,6 +249,309 @@ def schematic_lines(headroom, offsets, figures, targets, values_path, netlist):
     return lines + [""]
 
 
+# inversion level
+
+def region(ic):
+    if ic < WEAK_BELOW:
+        return "weak"
+    if ic > STRONG_ABOVE:
+        return "strong"
+    return "moderate"
+
+
+def specific_current(kit, corner, bias):
+    """Specific current of one unit finger of a biased device, at the device's own L, VDS and VSB."""
+    table = kit.tables[bias.device]
+    # A drain below the table's lowest VDS is read at that VDS, as Kit.bias reads it, because the table's
+    # own lookup does not extrapolate. Only a device at the edge of saturation sits there.
+    vds = max(bias.vds, float(table.vds[0]))
+    return ekv.specific_current(table, corner.process, corner.temp, bias.l, vds, bias.vsb)
+
+
+def inversion(kit, corner, bias):
+    return ekv.inversion_coefficient(bias.id / bias.units, specific_current(kit, corner, bias))
+
+
+def inversion_levels(size, kit, targets, iabc):
+    """IC of every device at every corner at one I_ABC, by corner name and then device."""
+    levels = {}
+    for corner in targets.corners:
+        bias = operating_point(size, kit, corner, iabc, targets.conditions)
+        levels[corner.name] = {name: inversion(kit, corner, item) for name, item in bias.items()}
+    return levels
+
+
+def farthest(levels, name, role):
+    """The corner where a device sits farthest from the region that its role wants, and its IC there.
+
+    Mirrors that want strong inversion are worst at their lowest IC, every other device at its highest.
+    """
+    values = {corner: found[name] for corner, found in levels.items()}
+    pick = min if WANTED.get(role) == "strong" else max
+    corner = pick(values, key=values.get)
+    return corner, values[corner]
+
+
+def deepest_mirror(units, lengths, flavour):
+    counts = sorted(count for count in units if centrable(count, count))
+    if not counts:
+        raise SizingError(f"the search space holds no {flavour} unit count that the tiler can centre")
+    return Mirror(counts[0], counts[0], max(lengths))
+
+
+def deepest(size, space):
+    """The size with mirrors A, B and C at the least W/L of the search space: fewest centrable units, longest L."""
+    pmos = deepest_mirror(space.pmos_units, space.pmos_lengths, "PMOS")
+    nmos = deepest_mirror(space.nmos_units, space.nmos_lengths, "NMOS")
+    return replace(size, mirror_a=pmos, mirror_b=pmos, mirror_c=nmos)
+
+
+@dataclass(frozen=True)
+class Unbiased:
+    """A bias point that the analysis cannot find, standing in for the figures that need it."""
+
+    corner: str
+    iabc: float
+    headroom: bool
+    message: str
+
+    def __str__(self):
+        reason = "no headroom" if self.headroom else "no bias inside the tables"
+        return f"{reason} at {self.iabc * 1e6:g} uA"
+
+
+def biased(size, kit, corner, iabc, conditions):
+    try:
+        return analyse(size, kit, corner, iabc, conditions)
+    except TableError as error:
+        return Unbiased(corner.name, iabc, isinstance(error, HeadroomError), str(error))
+
+
+def corner_figures(size, kit, targets):
+    """Noise, offset, gm ratio and the least margin at the top of the sweep, for one size at every corner.
+
+    A figure whose bias cannot be found holds the Unbiased record in place of a number.
+    """
+    found = {}
+    for corner in targets.corners:
+        nominal, high, low = (biased(size, kit, corner, iabc, targets.conditions)
+                              for iabc in (targets.iabc, targets.iabc_high, targets.iabc_low))
+        figures = {"margin_high_device": ""}
+        if isinstance(nominal, Unbiased):
+            figures["noise_nv"] = figures["offset_mv"] = nominal
+        else:
+            figures["noise_nv"], figures["offset_mv"] = nominal.noise * 1e9, nominal.offset * 1e3
+        if isinstance(high, Unbiased):
+            figures["gm_ratio_db"] = figures["margin_high_v"] = high
+        else:
+            figures["margin_high_v"], figures["margin_high_device"] = high.margin
+            figures["gm_ratio_db"] = low if isinstance(low, Unbiased) else 20 * math.log10(high.gm / low.gm)
+        found[corner.name] = figures
+    return found
+
+
+def worst_text(figures, key, sense):
+    """One figure of corner_figures at its worst corner as a table cell. A missing bias is the worst of all."""
+    missing = {}
+    for corner, item in figures.items():
+        if isinstance(item[key], Unbiased):
+            missing.setdefault(str(item[key]), []).append(corner)
+    if missing:
+        return ", ".join(f"{reason} ({', '.join(corners)})" for reason, corners in missing.items())
+    values = {corner: item[key] for corner, item in figures.items()}
+    pick = max if sense == "max" else min
+    corner = pick(values, key=values.get)
+    value = values[corner]
+    if key == "margin_high_v":
+        text = f"{value * 1e3:.0f} ({figures[corner]['margin_high_device']}, {corner})"
+        return f"{text}, out of saturation" if value < 0 else text
+    return f"{value:.3g} ({corner})"
+
+
+def drain_noise(kit, corner, device, mirror, current):
+    """Drain noise at 10 kHz (A/rtHz) and IC of the diode of a mirror that carries `current`."""
+    vgs = kit.diode(device, corner, mirror.l, current / mirror.first)
+    item = kit.bias("diode", device, corner, mirror.l, mirror.first, vgs, vgs, 0.0)
+    return math.sqrt(item.noise), inversion(kit, corner, item)
+
+
+def listed(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def roles_named(roles):
+    names = [f"the {role}" for role in roles if not role.startswith("mirror_")]
+    letters = [role[-1].upper() for role in roles if role.startswith("mirror_")]
+    if len(letters) == 1:
+        names.append(f"mirror {letters[0]}")
+    elif letters:
+        names.append(f"mirrors {listed(letters)}")
+    return listed(names)
+
+
+def ic_text(value, corner=None):
+    text = f"{value:.3g} {region(value)}"
+    return f"{text} ({corner})" if corner else text
+
+
+def inversion_lines(size, kit, targets):
+    """The inversion level of every device, the chosen size against the deepest mirrors, and the drain noise
+    of mirror C at both levels."""
+    typical = next(corner for corner in targets.corners if corner.name == targets.gm_tt.corners[0])
+    low, high = targets.iabc, targets.iabc_high
+    levels = {iabc: inversion_levels(size, kit, targets, iabc) for iabc in (low, high)}
+    at = {iabc: f"{iabc * 1e6:g} uA" for iabc in (low, high)}
+
+    lines = [
+        "## Inversion level",
+        "",
+        "The use case asks for the input pair in weak inversion and the mirrors in strong inversion. We judge "
+        "the level by the inversion coefficient IC, the drain current of one unit finger over the specific "
+        "current of that finger. The specific current is where gm/ID has fallen to "
+        f"{ekv.AT_SPECIFIC_CURRENT:.3f} of its weak-inversion peak, read from the tables at the device's own L, VDS and VSB (`ekv.specific_current`). IC under "
+        f"{WEAK_BELOW:g} is weak inversion, {WEAK_BELOW:g} to {STRONG_ABOVE:g} moderate and over {STRONG_ABOVE:g} "
+        "strong. The worst corner is the one farthest from the wanted region. That is the lowest IC for mirrors "
+        "A, B and C and the highest for the pair. The use case leaves the tail open, and its highest IC is shown.",
+        "",
+        f"| Device | Role | Wanted | IC at {at[low]}, {typical.name} | IC at {at[low]}, worst corner | "
+        f"IC at {at[high]}, {typical.name} | IC at {at[high]}, worst corner |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for name, role, _ in DEVICES:
+        cells = []
+        for iabc in (low, high):
+            cells.append(ic_text(levels[iabc][typical.name][name]))
+            corner, value = farthest(levels[iabc], name, role)
+            cells.append(ic_text(value, corner))
+        lines.append(f"| {name} | {role} | {WANTED.get(role, '-')} | {' | '.join(cells)} |")
+
+    # regions at the typical corner, roles that read alike in one sentence
+    def regions(iabc, role):
+        found = []
+        for name, item, _ in DEVICES:
+            word = region(levels[iabc][typical.name][name])
+            if item == role and word not in found:
+                found.append(word)
+        return " and ".join(found)
+
+    groups = {}
+    for role in ("pair", "tail", "mirror_a", "mirror_b", "mirror_c"):
+        first, second = regions(low, role), regions(high, role)
+        phrase = (f"in {first} inversion at both currents" if first == second else
+                  f"in {first} inversion at {at[low]} and {second} at {at[high]}")
+        groups.setdefault(phrase, []).append(role)
+    sentences = []
+    for phrase, roles in groups.items():
+        subject = roles_named(roles)
+        subject = f"At {typical.name} {subject}" if not sentences else f"{subject[0].upper()}{subject[1:]}"
+        sentences.append(f"{subject} {'is' if len(roles) == 1 else 'are'} {phrase}.")
+    lines += ["", " ".join(sentences)]
+
+    # the widest spread over the corners, split into drain current and specific current
+    spreads = {name: max(values) / min(values) for name, values in
+               ((name, [levels[low][corner][name] for corner in levels[low]]) for name, _, _ in DEVICES)}
+    name = max(spreads, key=spreads.get)
+    corners = {corner.name: corner for corner in targets.corners}
+    by_ic = sorted(levels[low], key=lambda corner: levels[low][corner][name])
+    ends = []
+    for corner in (by_ic[0], by_ic[-1]):
+        item = operating_point(size, kit, corners[corner], low, targets.conditions)[name]
+        ends.append((corner, item.id / item.units, specific_current(kit, corners[corner], item)))
+    (corner_least, current_least, specific_least), (corner_most, current_most, specific_most) = ends
+    source = ("specific current" if abs(math.log(specific_least / specific_most)) >
+              abs(math.log(current_most / current_least)) else "drain current")
+    lines += [
+        "",
+        f"IC spreads most over the corners in {name}, from {levels[low][corner_least][name]:.3g} at "
+        f"{corner_least} to {levels[low][corner_most][name]:.3g} at {corner_most} at {at[low]}. One finger "
+        f"carries {current_least * 1e9:.3g} nA and {current_most * 1e9:.3g} nA there, and its specific current "
+        f"is {specific_least * 1e9:.3g} nA and {specific_most * 1e9:.3g} nA, so most of the spread comes from "
+        f"the {source}.",
+        "",
+    ]
+
+    deep = deepest(size, targets.space)
+    if deep == size:
+        return lines + ["The chosen mirrors already have the fewest units that the tiler can centre at the "
+                        "longest length of the search space, which is the deepest inversion it holds.", ""]
+
+    joined = admitted(deep, targets, kit.unit_w)
+    lines += [
+        "The deepest inversion that the search space holds for the mirrors is the least W/L, that is the fewest "
+        "units that the tiler can centre at the longest length. Mirrors A and B then take "
+        f"{deep.mirror_a.first} units at L = {deep.mirror_a.l:g} um and mirror C {deep.mirror_c.first} units at "
+        f"L = {deep.mirror_c.l:g} um, with the pair and the tail as chosen. "
+        + ("It is one of the sizes that the search judged. " if joined else
+           "The search turns this size away before judging it. ")
+        + "The table sets it against the chosen size, each figure at its own worst corner (in parentheses).",
+        "",
+        "| Figure | Unit | Chosen | Deepest mirrors |",
+        "|---|---|---|---|",
+        f"| Mirrors A and B | units at L (um) | {size.mirror_a.first} at {size.mirror_a.l:g} | "
+        f"{deep.mirror_a.first} at {deep.mirror_a.l:g} |",
+        f"| Mirror C | units at L (um) | {size.mirror_c.first} at {size.mirror_c.l:g} | "
+        f"{deep.mirror_c.first} at {deep.mirror_c.l:g} |",
+        f"| Gate area of the ten devices | um2 | {gate_area(size, kit.unit_w):.0f} | "
+        f"{gate_area(deep, kit.unit_w):.0f} |",
+    ]
+    nominal = {label: biased(item, kit, typical, low, targets.conditions)
+               for label, item in (("chosen", size), ("deep", deep))}
+    for name in ("MA1", "MC1"):
+        cells = [str(found) if isinstance(found, Unbiased) else ic_text(inversion(kit, typical, found.bias[name]))
+                 for found in nominal.values()]
+        lines.append(f"| IC of {name} at {at[low]}, {typical.name} | - | {cells[0]} | {cells[1]} |")
+    figures = {"chosen": corner_figures(size, kit, targets), "deep": corner_figures(deep, kit, targets)}
+    for label, key, unit, sense in COMPARED:
+        lines.append(f"| {label} | {unit} | {worst_text(figures['chosen'], key, sense)} | "
+                     f"{worst_text(figures['deep'], key, sense)} |")
+    lines.append("")
+
+    # why a bias is missing, in the analysis's own words
+    notes = []
+    for label, found in figures.items():
+        missing = {}
+        for item in found.values():
+            for value in item.values():
+                if isinstance(value, Unbiased):
+                    missing[(value.corner, value.iabc)] = value
+        for value in missing.values():
+            mirrors = "the deepest mirrors" if label == "deep" else "the chosen size"
+            notes.append(f"With {mirrors} the hand analysis finds no bias at {value.corner} and "
+                         f"{value.iabc * 1e6:g} uA. It reports that {value.message}.")
+            if label != "deep":
+                continue
+            try:
+                half = size.t * value.iabc / 2
+                drops = [kit.diode(PFET, corners[value.corner], item.mirror_a.l, half / item.mirror_a.first)
+                         for item in (deep, size)]
+            except TableError:
+                continue
+            vdd = targets.conditions.vdd
+            notes.append(f"Carrying half of t I_ABC there, the diode MA1 needs a VSG of {drops[0] * 1e3:.0f} mV "
+                         f"against {drops[1] * 1e3:.0f} mV as chosen, which puts the pair's drains at "
+                         f"{(vdd - drops[0]) * 1e3:.0f} mV instead of {(vdd - drops[1]) * 1e3:.0f} mV.")
+    if not notes:
+        notes.append("Both sizes find every bias at every corner.")
+    lines += [" ".join(notes), ""]
+
+    # drain noise of mirror C's diode at one current, at both inversion levels
+    current = nominal["chosen"].bias["MC1"].id
+    try:
+        chosen_noise, chosen_ic = drain_noise(kit, typical, NFET, size.mirror_c, current)
+        deep_noise, deep_ic = drain_noise(kit, typical, NFET, deep.mirror_c, current)
+    except TableError as error:
+        return lines + [f"The drain noise of MC1 at both levels cannot be read at {typical.name} ({error}).", ""]
+    lines += [
+        f"At {typical.name} and I_ABC = {at[low]} MC1 carries {current * 1e9:.0f} nA. Carrying that current as a "
+        f"diode of {size.mirror_c.first} units at L = {size.mirror_c.l:g} um (IC = {chosen_ic:.3g}, "
+        f"{region(chosen_ic)}), {NFET} has a drain noise of {chosen_noise * 1e15:.4g} fA/rtHz at 10 kHz. As "
+        f"{deep.mirror_c.first} units at L = {deep.mirror_c.l:g} um (IC = {deep_ic:.3g}, {region(deep_ic)}) it "
+        f"has {deep_noise * 1e15:.4g} fA/rtHz. The ratio, deep over chosen, is {deep_noise / chosen_noise:.3f}.",
+        "",
+    ]
+    return lines
+
+
 def write(size, kit, targets, sized_path, design, out, headroom, offsets, values_path, netlist, log=print):
     out = Path(out)
     plots = out.with_suffix("")
@@ -383,6 +702,8 @@ def write(size, kit, targets, sized_path, design, out, headroom, offsets, values
         "",
     ]
     lines += schematic_lines(headroom, offsets, figures, targets, values_path, netlist)
+    log("study: inversion level of every device and the deepest mirrors")
+    lines += inversion_lines(size, kit, targets)
     if found:
         lines += ["## Rows outside their margins", ""] + [f"- {item}" for item in found] + [""]
     out.write_text("\n".join(lines))

@@ -25,9 +25,9 @@ The sizing is described in `docs/ota-sizing.md`, which `make study` writes with 
 
     diggmid analyse --corner ss_m40 --iabc-ua 10
 
-The whole amplifier is cell `ota` (ports VDD VSS INP INN OUT IABC), drawn by `make cells` into `build/gds/ota.gds` with its netlist `build/spice/ota.spice` (one line per unit finger, with the arrays' dummies) and its abstract `build/lef/ota.lef`. `signoff` extracts it with resistance and capacitance and simulates it at all five corners with the benches under `benches/`, which cover every row of the specification but the block's area. `make check-prediction` compares the sizing's predicted gm and noise with its own ngspice runs of the sized schematic. The benches, the prediction check and the figures are described in `docs/ota-schematic.md`, the block's floorplan in `docs/arrays.md`.
+The whole amplifier is cell `ota` (ports VDD VSS INP INN OUT IABC), drawn by `make cells` into `build/gds/ota.gds` with its netlist `build/spice/ota.spice` (one line per unit finger, with the arrays' dummies) and its abstract `build/lef/ota.lef`. `signoff` extracts it with resistance and capacitance and simulates it at all five corners with the benches under `benches/`, which cover every row of the specification but the block's area. `make check-prediction` compares the sizing's predicted gm and noise with its own ngspice runs of the sized schematic. The benches, the prediction check and the faults are described in `docs/ota-schematic.md`, the block's floorplan in `docs/arrays.md`, and the figures of every row on the schematic and after extraction in `docs/ota-results.md`.
 
-The arrays are described in `docs/arrays.md`. The tiler places the units of each in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a guard ring around them, of substrate taps around the NMOS arrays and of n-taps in one nwell around the PMOS mirrors. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads every array's GDS and proves its closed guard ring, the coinciding gate centroids of its two devices and their unit counts against the sized design.
+The arrays are described in `docs/arrays.md`. The tiler places the units of each in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a guard ring around them, of substrate taps around the NMOS arrays and of n-taps in one nwell around the PMOS mirrors. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads every array's GDS, alone and as it sits in the block, and proves its closed guard ring, the coinciding gate centroids of its two devices, their unit counts against the sized design, and every cut and metal shape against the array's placement record.
 
 ## Getting started
 

@@ -89,7 +89,11 @@ The block measures 105.77 x 49.60 um (5245 um2, aspect ratio 2.13), from `make c
 - each device has as many gates as the sized design gives it units;
 - tap, li1 and met1 each form a closed ring whose holes hold every gate of both devices, the three rings overlap, licon and mcon cuts sit on all four sides, and the met1 ring is on the array's rail (VSS, or VDD for the PMOS mirrors).
 
-It prints what it measured and fails on a missing or open ring, centroids apart, a count that differs from the sized design, a missing or unreadable GDS or sized design, or a GDS without the array. Two planted faults in `tests/faults/` show that it catches a deleted ring and a pattern in which the first two units of the lowest row trade places after the half turn. signoff's faults check runs both on every run.
+It also compares the GDS with the array's placement record (`build/cells/NAME.json`): every licon1, mcon, via and via2 cut must sit exactly where the record puts one, with none elsewhere, and li1, met1, met2 and met3 must cover exactly what the record draws. A cut deleted from a strip that keeps others, or a cut or metal shape moved within the rules, passes DRC and LVS but fails here.
+
+Each array is then checked a second time as it sits in the block. The check copies the array's own cell tree out of `build/gds/ota.gds`, without the block's rails, routes and neighbouring arrays, labels its ports where its record has its pins, and runs the same checks on it. A neighbouring ring or the VSS rail therefore cannot stand in for a ring that is broken inside the block. These lines name the cell as `ota/ota_pair` and so on.
+
+It prints what it measured and fails on a missing or open ring, centroids apart, a count that differs from the sized design, a cut or metal shape that differs from the record, a missing or unreadable GDS, record or sized design, or a GDS without the array. Three planted faults in `tests/faults/` show that it catches a deleted ring, a pattern in which the first two units of the lowest row trade places after the half turn, and a gap cut through the pair's ring inside the block only. signoff's faults check runs all three on every run.
 
 ## Figures
 

@@ -31,6 +31,8 @@ The plan went through a design review before the first line of the project was w
 | R18 | The row faults break the moment the layout lands | the commit that adds the block points mirror_1to2 at spec:gm_tt and pair_min_area at spec:noise, each with the build `make cells`, and the clean block meets both rows after extraction (gm 16.0 uS at tt_27, noise at most 109 nV/rtHz) | covered, in every signoff run |
 | R19 | The minimum-area pair cannot be drawn | the pair tiler draws narrow units down to 0.42 um, with the source and drain tracks on met3 under the strips (`tests/test_tiler.py::test_minimum_area_units_can_be_tiled`, the former strict xfail, and `test_one_micron_units_pass_the_layout_check`); the pair_min_area fault's build draws the block with them; `diggmid:miss:pair_narrow_units` is gone from `signoff/pending` | covered |
 | R20 | Switching from c to rc moves the netlist under gating rows | the `ota` cell of `signoff/ota.toml` has `parasitics = "rc"` from the commit that gave it a layout | covered by the configuration |
+| R21 | A measurement that cannot fail would retire a listed miss | the layout check compares every licon1, mcon, via and via2 cut of each array with the count and positions of its placement record, and li1 to met3 with the record's shapes (`against_record` in `src/diggmid/checks/layout.py`); `tests/test_record_check.py` fails one mcon deleted from a D1 drain strip, one TAIL licon moved by 5 nm and by 150 nm, and a met2 shape moved by 0.1 um, and every mutation of a draw of 40 (seeds 7301 to 7340, our own generator of single-shape deletes, moves and resizes on the cut and metal layers) that changes its layer's merged geometry; the review's own twelve survivors are not in the project, so they were not rerun | covered for cuts and metal against the record |
+| R22 | No fault reaches the layout check inside the block | `make check-layout` also checks each array as it sits in `ota`, from the array's own cell tree in the block's GDS, apart from the rails and neighbours, and names the cell as ota/NAME in every line; the pair_ring_cut_in_block fault cuts the pair's ring in the block only and its `says` is 'ota/ota_pair: layout check FAIL: no closed guard ring' | covered, in every signoff run |
 
 ## Second review
 

@@ -120,3 +120,42 @@ The offset row asks for a sigma of at most 3 mV over 40 fixed-seed mismatch samp
 | ss_125 | 1.98 | 1.72 | 0.87 |
 | ff_m40 | 1.81 | 1.58 | 0.87 |
 | ff_125 | 1.86 | 1.66 | 0.89 |
+
+## Inversion level
+
+The use case asks for the input pair in weak inversion and the mirrors in strong inversion. We judge the level by the inversion coefficient IC, the drain current of one unit finger over the specific current of that finger. The specific current is where gm/ID has fallen to 0.618 of its weak-inversion peak, read from the tables at the device's own L, VDS and VSB (`ekv.specific_current`). IC under 0.1 is weak inversion, 0.1 to 10 moderate and over 10 strong. The worst corner is the one farthest from the wanted region. That is the lowest IC for mirrors A, B and C and the highest for the pair. The use case leaves the tail open, and its highest IC is shown.
+
+| Device | Role | Wanted | IC at 1 uA, tt_27 | IC at 1 uA, worst corner | IC at 10 uA, tt_27 | IC at 10 uA, worst corner |
+|---|---|---|---|---|---|---|
+| M1 | pair | weak | 0.0325 weak | 0.0645 weak (ss_m40) | 0.311 moderate | 0.616 moderate (ff_m40) |
+| M2 | pair | weak | 0.0325 weak | 0.0645 weak (ss_m40) | 0.311 moderate | 0.616 moderate (ff_m40) |
+| MT1 | tail | - | 0.0463 weak | 0.0953 weak (ss_m40) | 0.466 moderate | 0.972 moderate (ss_m40) |
+| MT2 | tail | - | 0.0466 weak | 0.0791 weak (ss_m40) | 0.476 moderate | 0.912 moderate (ss_m40) |
+| MA1 | mirror_a | strong | 2.27 moderate | 0.777 moderate (ff_125) | 21.8 strong | 5.82 moderate (ff_125) |
+| MA2 | mirror_a | strong | 2.37 moderate | 0.677 moderate (ff_125) | 21.9 strong | 5.87 moderate (ff_125) |
+| MB1 | mirror_b | strong | 2.27 moderate | 0.777 moderate (ff_125) | 21.8 strong | 5.82 moderate (ff_125) |
+| MB2 | mirror_b | strong | 2.3 moderate | 0.673 moderate (ff_125) | 21.5 strong | 5.86 moderate (ff_125) |
+| MC1 | mirror_c | strong | 0.0625 weak | 0.0416 weak (ss_125) | 0.595 moderate | 0.371 moderate (ff_125) |
+| MC2 | mirror_c | strong | 0.0673 weak | 0.0433 weak (ff_125) | 0.615 moderate | 0.382 moderate (ff_125) |
+
+At tt_27 the pair, the tail and mirror C are in weak inversion at 1 uA and moderate at 10 uA. Mirrors A and B are in moderate inversion at 1 uA and strong at 10 uA.
+
+IC spreads most over the corners in MA2, from 0.677 at ff_125 to 23 at ff_m40 at 1 uA. One finger carries 172 nA and 138 nA there, and its specific current is 254 nA and 6.01 nA, so most of the spread comes from the specific current.
+
+The deepest inversion that the search space holds for the mirrors is the least W/L, that is the fewest units that the tiler can centre at the longest length. Mirrors A and B then take 2 units at L = 8 um and mirror C 2 units at L = 8 um, with the pair and the tail as chosen. It is one of the sizes that the search judged. The table sets it against the chosen size, each figure at its own worst corner (in parentheses).
+
+| Figure | Unit | Chosen | Deepest mirrors |
+|---|---|---|---|
+| Mirrors A and B | units at L (um) | 4 at 4 | 2 at 8 |
+| Mirror C | units at L (um) | 8 at 2 | 2 at 8 |
+| Gate area of the ten devices | um2 | 712 | 712 |
+| IC of MA1 at 1 uA, tt_27 | - | 2.27 moderate | 8.81 moderate |
+| IC of MC1 at 1 uA, tt_27 | - | 0.0625 weak | 1.31 moderate |
+| Input noise at 10 kHz | nV/rtHz | 109 (ss_125) | 106 (ss_125) |
+| Offset sigma | mV | 1.98 (ss_125) | 1.49 (ss_125) |
+| gm ratio 10 uA / 100 nA | dB | 35.9 (ss_m40) | no bias inside the tables at 10 uA (ss_m40) |
+| Least saturation margin at 10 uA | mV | 30 (MT2, ss_m40) | no bias inside the tables at 10 uA (ss_m40) |
+
+With the deepest mirrors the hand analysis finds no bias at ss_m40 and 10 uA. It reports that the pair of 16 units at L = 2 um needs its source above 0.0548 V, outside the table (ss -40 C). Carrying half of t I_ABC there, the diode MA1 needs a VSG of 1095 mV against 881 mV as chosen, which puts the pair's drains at 105 mV instead of 319 mV.
+
+At tt_27 and I_ABC = 1 uA MC1 carries 574 nA. Carrying that current as a diode of 8 units at L = 2 um (IC = 0.0625, weak), nfet_01v8_lvt has a drain noise of 543.3 fA/rtHz at 10 kHz. As 2 units at L = 8 um (IC = 1.31, moderate) it has 543.2 fA/rtHz. The ratio, deep over chosen, is 1.000.
