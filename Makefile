@@ -9,7 +9,7 @@ CONFIGS := ota bias_ref
 # signoff's faults patch a copy of the project and the copy must run its own code.
 DIGGMID := PYTHONPATH=src $(BIN)/python -m diggmid.cli
 
-.PHONY: all tables sized study cells picture check-layout check-prediction signoff test clean
+.PHONY: all tables sized study cells picture check-layout check-prediction check-equations signoff test clean
 
 all: tables sized signoff
 
@@ -52,6 +52,10 @@ check-prediction: tables
 	$(DIGGMID) check-prediction --design designs/ota.toml --sized designs/ota.sized.toml --tables build/tables \
 		--out build/prediction
 
+# the bipolar hand analysis against the OTA notes' worked example and distortion table
+check-equations: $(STAMP)
+	$(DIGGMID) check-equations tests/fixtures/ota_notes_example.toml
+
 # every configuration runs even when an earlier one fails
 signoff: cells sized
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || status=1; done; exit $$status
@@ -61,6 +65,7 @@ test: tables
 	PYTHONPATH=src $(BIN)/python -m pytest -q --junitxml=build/pytest.xml
 	$(MAKE) --no-print-directory check-layout
 	$(MAKE) --no-print-directory check-prediction
+	$(MAKE) --no-print-directory check-equations
 
 clean:
 	rm -rf build spec

@@ -113,3 +113,11 @@ def test_lookup_outside_the_grid_stops(pdk):
 def test_tables_from_a_garbled_design(pdk, tmp_path):
     with pytest.raises(SystemExit, match="cannot be read"):
         main(["tables", "--design", str(CASES / "tables_garbled.toml"), "--out", str(tmp_path)])
+
+
+def test_bipolar_commands_pass_their_arguments_on(capsys):
+    fixture = Path(__file__).parent / "fixtures" / "ota_notes_example.toml"
+    assert main(["check-equations", str(fixture)]) == 0
+    assert main(["analyse-bjt", str(fixture), "--iabc-ua", "100"]) == 0
+    assert "I_ABC = 100 uA" in capsys.readouterr().out
+    assert main(["check-equations", str(CASES / "equations_without_pnp.toml")]) == 1

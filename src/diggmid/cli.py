@@ -8,7 +8,7 @@ from pathlib import Path
 from diggmid import netlist
 from diggmid.analysis.ota import DEVICES, Kit, analyse
 from diggmid.checks import layout as layout_check
-from diggmid.checks import headroom, prediction
+from diggmid.checks import equations, headroom, prediction
 from diggmid.gmid import sweep
 from diggmid.gmid.table import Table
 from diggmid.layout import block, leaf, pitch, tiler
@@ -277,6 +277,9 @@ def design_window(args):
                 (corner, predicted, simulated), offsets, args.values, measured_on)
 
 
+BIPOLAR = {"check-equations": equations.main, "analyse-bjt": equations.analyse_main}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="diggmid")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -302,6 +305,10 @@ def main(argv=None):
     blocks.add_argument("--design", default="designs/ota.sized.toml")
     blocks.add_argument("--out", default="build")
     blocks.set_defaults(run=build_block)
+
+    commands.add_parser("check-equations", help="the bipolar hand analysis against the OTA notes' worked example",
+                        add_help=False)
+    commands.add_parser("analyse-bjt", help="the bipolar LM13600 core's model from a device file", add_help=False)
 
     pictures = commands.add_parser("picture", help="draw a cell's GDS as a PNG for the documents")
     pictures.add_argument("--gds", default="build/gds/ota.gds")
@@ -372,6 +379,11 @@ def main(argv=None):
                          help="the figures of the last signoff run, for the offset bench's sigma")
     studies.add_argument("--runs", default="build/study", help="folder of the study's own ngspice runs")
     studies.set_defaults(run=design_window)
+
+    # the bipolar example has its own argument parsers, so their commands pass the rest on untouched
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] in BIPOLAR:
+        return BIPOLAR[argv[0]](argv[1:])
 
     args = parser.parse_args(argv)
     try:

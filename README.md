@@ -21,6 +21,8 @@ The tables are described in `docs/tables.md`. `make tables` sweeps nfet_01v8_lvt
 
     diggmid lookup nfet_01v8_lvt --l 2 --w 40 --id 0.5e-6 --vds 0.6 --vsb 0.2
 
+The hand analysis also reproduces the bipolar original. `diggmid analyse-bjt FILE` gives gm, Ri, Ci, Ro and Co of the LM13600 core from its transistor data, and `make check-equations` (run by `make test`) holds them and the tanh distortion against the worked example and table 1 of the OTA notes ('Transconductance amplifiers'), from `tests/fixtures/ota_notes_example.toml`.
+
 The sizing is described in `docs/ota-sizing.md`, which `make study` writes with its plots. The study also runs the sized schematic at the top of the gm sweep for its headroom, and reads the offset bench's sigma from the last `make signoff`, which must come first. `make sized` searches the amplifier's sizes (the pair's units and L, the tail's unit ratio t and L, and the units and L of the mirrors) against the specification's binding rows at all five corners, with the margins and the search space of `designs/ota.toml`, and writes the size with the least input noise at its worst corner to `build/ota.sized.toml`. The committed copy, `designs/ota.sized.toml`, is the source from which the arrays are drawn, and `signoff` checks that it equals the rebuilt one. `diggmid analyse` prints the hand analysis of the sized amplifier at one corner, every device's bias and saturation margin and the predicted gm, noise, offset, THD and supply, for example
 
     diggmid analyse --corner ss_m40 --iabc-ua 10
@@ -50,7 +52,7 @@ On a fresh machine of the `chip` kind these two commands do all the set-up:
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means a design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
 
-The package imports klayout (the `klayout.db` module), matplotlib (the study's plots), numpy, scipy and spicelib, all from PyPI, and its tests import pytest.
+The package imports klayout (the `klayout.db` module), matplotlib (the study's plots), numpy, scipy, spicelib and sympy (the bipolar analysis's derivations), all from PyPI, and its tests import pytest.
 
 ## Layout of the repository
 
@@ -60,7 +62,7 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/spice.py` | ngspice batch runs through spicelib, each in its own folder, failed on any error text |
 | `src/diggmid/gmid/sweep.py` | the sweep decks, their parsing and the table build |
 | `src/diggmid/gmid/table.py` | lookups in the tables |
-| `src/diggmid/analysis/` | hand analysis of the OTA from the tables, and gm in the EKV form |
+| `src/diggmid/analysis/` | hand analysis of the OTA from the tables, gm in the EKV form, and the bipolar LM13600 core with its tanh distortion |
 | `src/diggmid/sizing/` | the sizing targets, the search, the sized design file and the design-window study |
 | `src/diggmid/layout/leaf.py` | the unit-finger leaf cell |
 | `src/diggmid/layout/block.py` | the whole amplifier: floorplan, routing, pins, reference SPICE and picture |
@@ -72,6 +74,7 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/checks/layout.py` | the layout check: guard ring, gate centroids and unit counts of every array, read from the GDS |
 | `src/diggmid/checks/prediction.py` | the prediction check: the sizing's gm and noise against ngspice at every corner |
 | `src/diggmid/checks/headroom.py` | the schematic's saturation margins in ngspice, for the study |
+| `src/diggmid/checks/equations.py` | the bipolar analysis against the OTA notes' worked example and distortion table |
 | `src/diggmid/checks/thd.py` | the THD bench's post script: harmonics 2 to 9 of the output current |
 | `benches/` | the ngspice benches that `signoff` runs for the specification's rows |
 | `designs/` | sizes and targets of each design |

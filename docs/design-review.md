@@ -45,3 +45,13 @@ The second review was done by reading the plan and the specification, without si
 For S1 we redid the case's arithmetic by hand, with the plan's mismatch figures and no simulation. With 4 um2 devices, the PMOS output mirror has a threshold sigma of 10.9 mV um / 2 um x 1.41 = 7.7 mV, which at gm/ID = 12 moves the current by 9.2 %. The NMOS core pair has 5.46 mV um / 2 um x 1.41 = 3.9 mV against n UT ln(8) = 1.3 x 20.1 mV x 2.08 = 54 mV at -40 C, which is 7.1 %. Together that is 11.6 % a sigma, so a part 1 sigma low at a corner that sits at 0.72 uA gives 0.64 uA, and one 3 sigma low falls under the 0.5 uA start-up limit. The case holds for the plan.
 
 The rule for the reference follows from it. Its dc and startup benches run with 40 fixed-seed mismatch samples at each of the five corners, and the core, the mirrors and the start-up device are sized so that every sample keeps the startup rows and the mean minus three sigma stays above 0.5 uA at the worst corner. With the case's 0.72 uA at the worst corner, three sigma must stay under 0.22 uA, which is a sigma of 10 % of the mean. We aim at 5 %, which still holds for a worst corner as low as 0.59 uA. Going from 11.6 % to 5 % takes about 5.4 times the case's device areas, because the spread scales as one over the square root of the area.
+
+## The plan's equation checks
+
+The plan ties the MOS sizing to a published result, the worked example of the OTA notes ('Transconductance amplifiers', section 1.7) and the distortion column of their table 1 (section 1.3.2).
+
+| Item | Check | Covered by | State |
+|---|---|---|---|
+| E1 | The bipolar example: gm, Ri, Ci, Ro and Co within 5 % of the notes | `make check-equations` (run by `make test`) reads `tests/fixtures/ota_notes_example.toml`; `tests/test_equations.py` fails a figure 5.1 % off above and below and passes 4.9 %, finds the worst figure in both orders, and fails a missing file, a garbled file and a file without the PNP; gm against I_ABC / (2 VT) by hand | covered, in every `make test` |
+| E2 | The distortion column: 0.02, 0.25, 0.53 and 2.2 % within 10 % | the same check, with the 9.9 % and 10.1 % cases in `tests/test_equations.py`; the series at 2.6 mV agrees with a numpy FFT of the tanh transfer within 0.06 % | covered, in every `make test` |
+
