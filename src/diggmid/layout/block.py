@@ -32,6 +32,7 @@ RAIL = 1.6                  # width of the VDD and VSS rails beyond the rings th
 PIN_LENGTH = 1.0
 SHIFT = 0.5                 # top row steps right by this until no two met3 verticals clash
 M3_SPACE = 0.3
+METALS = ("li1", "met1", "met2", "met3")
 METAL_SPACE = {"met2.drawing": 0.14, "met3.drawing": 0.3}
 
 
@@ -207,9 +208,9 @@ class BlockTiler:
         for array in self.arrays.values():
             cell = self.layout.create_cell(array.name)
             cell.copy_tree(array.cell)
-            for index in self.layout.layer_indexes():
-                info = self.layout.get_info(index)
-                if info.datatype in (5, 16) and info.layer in (67, 68, 69, 70, 71):
+            for name in (f"{metal}.{purpose}" for metal in METALS for purpose in ("label", "pin")):
+                index = self.layout.find_layer(*self.pdk.layer(name))
+                if index is not None:
                     for child in [cell] + [self.layout.cell(c) for c in cell.called_cells()]:
                         child.shapes(index).clear()
             self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(*array.offset))))
