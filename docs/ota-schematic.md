@@ -21,7 +21,7 @@ Every bench is a plain ngspice deck under `benches/`. It runs by hand from the p
 | `gm.sp` | DC sweep of INP by +-1 mV around VCM, INN at VCM | gm_us, the slope of the output current |
 | `gm_sweep.sp` | the same slope at 21 values of I_ABC from 100 nA to 10 uA, ten a decade | ratio_db (gm at 10 uA over gm at 100 nA), monotonic (1 when gm rises at every step) |
 | `noise.sp` | `.noise` of the output current, sensed by a CCVS of 1 ohm, referred to the INP source | vn_10k_nv, at 10 kHz |
-| `offset.sp` | DC sweep of INP from -30 to 30 mV in 0.25 mV steps | vos_mv, the input at which the output current is zero |
+| `offset.sp` | DC slope at zero input (INP by +-1 mV), then three Newton steps of operating points | vos_mv, the input at which the output current is zero |
 | `supply.sp` | operating point | idd_ua, the current from VDD, I_ABC included |
 | `ro.sp` | DC sweep of the output from 0.59 to 0.61 V | ro_mohm |
 | `psrr.sp` | AC at 1 kHz, balanced input, then VDD alone | psrr_db, differential transconductance over output current per volt on VDD |
