@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
 
 
 @pytest.fixture(scope="session")
@@ -28,3 +29,23 @@ def fake_kit(tmp_path):
         return tmp_path / "pdk"
 
     return make
+
+
+@pytest.fixture(scope="session")
+def kit(pdk):
+    """The gm/ID tables of both lvt flavours, as make tables writes them."""
+    from diggmid.analysis.ota import Kit
+    from diggmid.gmid.sweep import TableError
+
+    try:
+        return Kit.load(ROOT / "build" / "tables", pdk)
+    except TableError as error:
+        pytest.fail(f"{error}; these tests read the tables that make tables writes")
+
+
+@pytest.fixture(scope="session")
+def size():
+    """The committed sized design."""
+    from diggmid.sizing import sized
+
+    return sized.read(ROOT / "designs" / "ota.sized.toml")

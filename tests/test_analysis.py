@@ -6,28 +6,14 @@ import numpy as np
 import pytest
 
 from diggmid.analysis import ekv
-from diggmid.analysis.ota import NFET, HeadroomError, Kit, analyse, pair_thd
+from diggmid.analysis.ota import NFET, HeadroomError, analyse, pair_thd
 from diggmid.gmid.sweep import TableError
 from diggmid.gmid.table import thermal_voltage
-from diggmid.sizing import sized, targets
+from diggmid.sizing import targets
 
 ROOT = Path(__file__).parent.parent
-TABLES = ROOT / "build" / "tables"
 CORNERS = targets.read(ROOT / "designs" / "ota.toml", root=ROOT).corners
 TYPICAL = CORNERS[0]
-
-
-@pytest.fixture(scope="module")
-def kit(pdk):
-    try:
-        return Kit.load(TABLES, pdk)
-    except TableError as error:
-        pytest.fail(f"{error}; the analysis tests read the tables that make tables writes")
-
-
-@pytest.fixture(scope="module")
-def size():
-    return sized.read(ROOT / "designs" / "ota.sized.toml")
 
 
 # hand calculations at one point

@@ -4,31 +4,16 @@ from pathlib import Path
 import pytest
 
 from diggmid.analysis import ekv
-from diggmid.analysis.ota import NFET, Kit, Mirror, operating_point
-from diggmid.gmid.sweep import TableError
-from diggmid.sizing import sized, study, targets
+from diggmid.analysis.ota import NFET, Mirror, operating_point
+from diggmid.sizing import study, targets
 from diggmid.sizing.targets import SizingError, Space
 
 ROOT = Path(__file__).parent.parent
-TABLES = ROOT / "build" / "tables"
-
-
-@pytest.fixture(scope="module")
-def kit(pdk):
-    try:
-        return Kit.load(TABLES, pdk)
-    except TableError as error:
-        pytest.fail(f"{error}; the inversion tests read the tables that make tables writes")
 
 
 @pytest.fixture(scope="module")
 def wanted():
     return targets.read(ROOT / "designs" / "ota.toml", root=ROOT)
-
-
-@pytest.fixture(scope="module")
-def size():
-    return sized.read(ROOT / "designs" / "ota.sized.toml")
 
 
 def corner(wanted, name):
