@@ -1,6 +1,5 @@
 """Layout check of common-centroid pairs and mirrors, from the drawn geometry of their GDS."""
 
-import json
 import math
 import sys
 import tempfile
@@ -11,6 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from diggmid.layout import lef
 from diggmid.pdk import Pdk, PdkError, device
 from diggmid.topology import RAILS
 
@@ -408,16 +408,14 @@ def check_array(gds_path, pdk, devices, units, ring_net, cell=None, record=None)
 def read_shapes(path, nets=False):
     """The (layer, box) pairs, or (layer, box, net) triples, of a placement record written by the tiler."""
     path = Path(path)
+    if not path.is_file():
+        raise LayoutInputError(f"placement record {path} does not exist")
     try:
-        shapes = json.loads(path.read_text())["shapes"]
-        found = [(shape["layer"], tuple(float(value) for value in shape["box"]), shape.get("net")) for shape in shapes]
-        if any(len(box) != 4 for _, box, _ in found):
-            raise ValueError("a box that is not four numbers")
-        return found if nets else [(layer, box) for layer, box, _ in found]
-    except FileNotFoundError:
-        raise LayoutInputError(f"placement record {path} does not exist") from None
-    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
+        record = lef.read_record(path)
+    except lef.LefError as error:
         raise LayoutInputError(f"placement record {path} cannot be read: {error}") from None
+    found = [(shape.layer, tuple(shape.box), shape.net) for shape in record.shapes]
+    return found if nets else [(layer, box) for layer, box, _ in found]
 
 
 def against_record(layout, top, shapes, pdk):
