@@ -101,21 +101,25 @@ def test_slope_factor_kept_in_the_closed_form(kit, size, monkeypatch):
 
 def test_inversion_coefficient_does_not_call_the_slope_factor(kit, monkeypatch):
     table = kit.tables[NFET]
-    before = ekv.specific_current(table, "tt", 27.0, 2.0, 0.4, 0.2)
+    before = ekv.specific_current(table, "tt", 27.0, 2.0, 0.2)
     monkeypatch.setattr(ekv, "slope_factor", lambda *args: 1.0)
-    assert ekv.specific_current(table, "tt", 27.0, 2.0, 0.4, 0.2) == before
+    monkeypatch.setattr(type(table), "slope_factor", lambda *args: 1.0)
+    assert ekv.specific_current(table, "tt", 27.0, 2.0, 0.2) == before
     assert ekv.inversion_coefficient(2e-7, 1e-7) == 2.0
 
 
 def test_closed_form_at_the_specific_current(kit):
-    """At IC = 1 the EKV form gives gm/ID at 0.618 of its weak-inversion value, as the tables do there."""
+    """At IC = 1 the EKV form gives gm/ID at 0.618 of its weak-inversion value, and the tables come within the
+    fit's own error of it there."""
     table = kit.tables[NFET]
-    specific = ekv.specific_current(table, "tt", 27.0, 2.0, 0.4, 0.2)
-    n = ekv.slope_factor(table, "tt", 27.0, 2.0, 0.4, 0.2)
-    gm = ekv.gm(table, "tt", 27.0, 2.0, 1, 0.4, 0.2, specific)
+    specific = ekv.specific_current(table, "tt", 27.0, 2.0, 0.2)
+    n = ekv.slope_factor(table, "tt", 27.0, 2.0, ekv.FIT_VDS, 0.2)
+    gm = ekv.gm(table, "tt", 27.0, 2.0, 1, ekv.FIT_VDS, 0.2, specific)
     assert gm * n * thermal_voltage(27.0) / specific == pytest.approx(ekv.AT_SPECIFIC_CURRENT, rel=1e-12, abs=0)
-    point = table.by_current_density(specific / table.w, "tt", 27.0, 2.0, 0.4, 0.2)
-    assert point.gmid * n * thermal_voltage(27.0) == pytest.approx(ekv.AT_SPECIFIC_CURRENT, rel=0.02, abs=0)
+    _, rms = ekv.fit_specific_current(table.curve("id", "tt", 27.0, 2.0, ekv.FIT_VDS, 0.2),
+                                      table.gmid_curve("tt", 27.0, 2.0, ekv.FIT_VDS, 0.2))
+    point = table.by_current_density(specific / table.w, "tt", 27.0, 2.0, ekv.FIT_VDS, 0.2)
+    assert abs(math.log(point.gmid * n * thermal_voltage(27.0) / ekv.AT_SPECIFIC_CURRENT)) < 2 * rms
 
 
 def test_closed_form_near_the_table_at_the_pair(kit, size):
@@ -139,3 +143,9 @@ def test_gm_ratio_and_headroom_by_hand(kit, size):
     assert 20 * math.log10(high.gm / low.gm) == pytest.approx(ratio, abs=0.1)
     # a hundredfold current with gm/ID falling less than twofold
     assert 34 < ratio < 40
+
+
+@pytest.mark.parametrize("current", [0.0, -3e-6, math.nan])
+def test_diode_refuses_a_current_that_is_not_above_zero(kit, current):
+    with pytest.raises(TableError, match="must be above zero"):
+        kit.slice(NFET, TYPICAL, 2.0).diode(current)

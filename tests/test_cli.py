@@ -1,8 +1,13 @@
+import os
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from diggmid.cli import main
+from diggmid.gmid.table import Table
 
 CASES = Path(__file__).parent / "cases"
 DESIGN = Path(__file__).parents[1] / "designs" / "ota.toml"
@@ -121,3 +126,105 @@ def test_bipolar_commands_pass_their_arguments_on(capsys):
     assert main(["analyse-bjt", str(fixture), "--iabc-ua", "100"]) == 0
     assert "I_ABC = 100 uA" in capsys.readouterr().out
     assert main(["check-equations", str(CASES / "equations_without_pnp.toml")]) == 1
+
+
+# bad numbers on the command line
+
+ANALYSE = ["analyse", "--design", str(DESIGN), "--sized", str(SIZED), "--tables", str(TABLES)]
+LOOKUP = {"--l": "2", "--vds": "0.6", "--gmid": "15"}
+
+
+def lookup_args(changes):
+    options = dict(LOOKUP)
+    if "--id" in changes:
+        del options["--gmid"]
+    options.update(changes)
+    # the = form, because argparse takes a value such as -1e-6 for an option name
+    return ["lookup", "nfet_01v8_lvt", "--tables", str(TABLES)] + [f"{name}={value}" for name, value in options.items()]
+
+
+@pytest.mark.parametrize("value", ["0", "-3", "nan"])
+def test_analyse_refuses_a_bias_current_not_above_zero(capsys, value):
+    with pytest.raises(SystemExit, match=f"^diggmid: --iabc-ua must be a number above zero, not {value}$"):
+        main(ANALYSE + ["--iabc-ua", value])
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "Traceback" not in printed.err
+
+
+def test_analyse_at_zero_current_ends_in_one_line():
+    source = Path(__file__).parents[1] / "src"
+    finished = subprocess.run([sys.executable, "-m", "diggmid.cli"] + ANALYSE + ["--iabc-ua", "0"],
+                              capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(source)))
+    assert finished.returncode != 0
+    assert finished.stderr.splitlines() == ["diggmid: --iabc-ua must be a number above zero, not 0"]
+
+
+def test_analyse_refuses_a_corner_before_loading_the_tables(pdk, tmp_path):
+    args = ["analyse", "--design", str(DESIGN), "--sized", str(SIZED), "--tables", str(tmp_path / "none")]
+    with pytest.raises(SystemExit, match="corner nokit is not in the specification \\(tt_27, "):
+        main(args + ["--corner", "nokit"])
+
+
+def test_analyse_outside_the_tables_names_the_current(pdk):
+    with pytest.raises(SystemExit, match="^diggmid: at I_ABC = 1000 uA, a diode of pfet_01v8_lvt .* cannot carry"):
+        main(ANALYSE + ["--iabc-ua", "1000"])
+
+
+@pytest.mark.parametrize(
+    "changes, message",
+    [
+        ({"--l": "nan"}, "L = nan um is outside the table of nfet_01v8_lvt \\(0.35 to 8 um\\)"),
+        ({"--vsb": "-0.1"}, "VSB = -0.1 V is outside the table of nfet_01v8_lvt \\(0 to 0.6 V\\)"),
+        ({"--w": "0"}, "--w must be a number above zero, not 0"),
+        ({"--id": "-1e-6"}, "--id must be a number above zero, not -1e-6"),
+        ({"--gmid": "inf"}, "--gmid must be a number above zero, not inf"),
+    ],
+    ids=["l", "vsb", "w", "id", "gmid"],
+)
+def test_lookup_refuses_a_bad_number(pdk, capsys, changes, message):
+    with pytest.raises(SystemExit, match=f"^diggmid: {message}"):
+        main(lookup_args(changes))
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("edge, step", [(0, -1e-3), (-1, 1e-3)], ids=["below", "above"])
+def test_lookup_refuses_a_drain_voltage_just_past_the_table(pdk, capsys, edge, step):
+    grid = Table.load("nfet_01v8_lvt", TABLES, pdk).vds
+    value = grid[edge] + step
+    with pytest.raises(SystemExit, match=f"^diggmid: VDS = {value:g} V is outside the table of nfet_01v8_lvt "
+                                         f"\\({grid[0]:g} to {grid[-1]:g} V\\)"):
+        main(lookup_args({"--vds": f"{value:g}"}))
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize(
+    "command, value",
+    [("tables", "0"), ("tables", "1.5"), ("check-prediction", "-2"), ("check-prediction", "nan")],
+)
+def test_job_count_of_at_least_one(tmp_path, command, value):
+    # missing input files, so that a count let through stops at once instead of starting ngspice
+    missing = str(tmp_path / "missing.toml")
+    args = [command, "--design", missing, "--out", str(tmp_path / "out"), "--jobs", value]
+    if command == "check-prediction":
+        args += ["--sized", missing]
+    with pytest.raises(SystemExit, match=f"^diggmid: --jobs must be a whole number of at least 1, not {value}$"):
+        main(args)
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize(
+    "value, message",
+    [
+        ("0", "--iabc-ua must be a number above zero, not 0"),
+        ("nan", "--iabc-ua must be a number above zero, not nan"),
+        ("1e300", "the model overflows at I_ABC = 1e\\+300 uA"),
+    ],
+    ids=["zero", "nan", "huge"],
+)
+def test_bipolar_model_refuses_a_bad_bias_current(capsys, value, message):
+    fixture = Path(__file__).parent / "fixtures" / "ota_notes_example.toml"
+    assert main(["analyse-bjt", str(fixture), "--iabc-ua", value]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert re.fullmatch(f"analyse-bjt: {message}\n", printed.err)

@@ -27,7 +27,7 @@ def test_inversion_coefficient_of_the_pair_by_hand(kit, wanted, size):
     m1 = operating_point(size, kit, typical, wanted.iabc, wanted.conditions)["M1"]
     table = kit.tables[NFET]
     current = table.point("tt", 27.0, m1.l, m1.vds, m1.vsb, m1.vgs).id
-    specific = ekv.specific_current(table, "tt", 27.0, m1.l, m1.vds, m1.vsb)
+    specific = ekv.specific_current(table, "tt", 27.0, m1.l, m1.vsb)
     assert study.inversion(kit, typical, m1) == pytest.approx(current / specific, rel=0.01, abs=0)
     assert m1.id / m1.units == pytest.approx(current, rel=0.01, abs=0)
 

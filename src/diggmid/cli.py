@@ -8,7 +8,7 @@ from pathlib import Path
 from diggmid import netlist
 from diggmid.analysis.ota import DEVICES, Kit, analyse
 from diggmid.checks import layout as layout_check
-from diggmid.checks import equations, headroom, prediction
+from diggmid.checks import equations, headroom, offset, prediction
 from diggmid.gmid import sweep
 from diggmid.gmid.table import Table
 from diggmid.layout import block, leaf, pitch, tiler
@@ -17,6 +17,37 @@ from diggmid.pdk import device as pdk_device
 from diggmid.sizing import search, sized, study, targets
 from diggmid.topology import mirror as topology_mirror
 from diggmid.topology import topology
+
+
+# argument checks
+# These raise SystemExit themselves rather than ArgumentTypeError, so that a bad value ends in the same
+# one-line "diggmid: ..." message as every other refusal, without argparse's usage block.
+def above_zero(option):
+    # A subnormal value is refused as well. Scaled to amperes it can round to zero, and the diode lookup then
+    # takes the logarithm of zero.
+    def convert(text):
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not (math.isfinite(value) and value >= sys.float_info.min):
+            raise SystemExit(f"diggmid: {option} must be a number above zero, not {text}")
+        return value
+
+    return convert
+
+
+def at_least_one(option):
+    def convert(text):
+        try:
+            value = int(text)
+        except ValueError:
+            value = 0
+        if value < 1:
+            raise SystemExit(f"diggmid: {option} must be a whole number of at least 1, not {text}")
+        return value
+
+    return convert
 
 
 def read_design(path):
@@ -185,6 +216,13 @@ def lookup(args):
         table = Table.load(args.device, args.tables, pdk)
     except sweep.TableError as error:
         raise SystemExit(f"diggmid: {error}") from None
+    try:
+        for name, value, axis, unit in (("L", args.l, table.lengths, "um"), ("VDS", args.vds, table.vds, "V"),
+                                         ("VSB", args.vsb, table.vsb, "V")):
+            table.inside(name, value, axis, unit)
+    except sweep.TableError as error:
+        raise SystemExit(f"diggmid: {error}") from None
+
     w = args.w if args.w is not None else table.w
     units = w / table.w
     target = f"ID = {args.id * 1e6:g} uA" if args.id is not None else f"gm/ID = {args.gmid:g} /V"
@@ -233,14 +271,18 @@ def size(args):
 def hand_analysis(args):
     pdk = Pdk()
     wanted = targets.read(args.design)
-    chosen = sized.read(args.sized)
-    kit = Kit.load(args.tables, pdk)
     corner = next((item for item in wanted.corners if item.name == args.corner), None)
     if corner is None:
         raise targets.SizingError(f"corner {args.corner} is not in the specification "
                                   f"({', '.join(item.name for item in wanted.corners)})")
+    chosen = sized.read(args.sized)
+    kit = Kit.load(args.tables, pdk)
+
     iabc = args.iabc_ua * 1e-6 if args.iabc_ua is not None else wanted.iabc
-    result = analyse(chosen, kit, corner, iabc, wanted.conditions, amplitude=wanted.amplitude, closed_form=True)
+    try:
+        result = analyse(chosen, kit, corner, iabc, wanted.conditions, amplitude=wanted.amplitude, closed_form=True)
+    except sweep.TableError as error:
+        raise SystemExit(f"diggmid: at I_ABC = {iabc * 1e6:g} uA, {error}") from None
     print(f"OTA of {args.sized} at {corner.name} ({corner.process}, {corner.temp:g} C), I_ABC = {iabc * 1e6:g} uA, "
           f"t = {chosen.t:.3g}")
     print(f"{'device':<7}{'W':>7}{'L':>6}{'VGS':>7}{'VDS':>7}{'VSB':>7}{'ID':>8}{'gm/ID':>7}{'VDSAT':>7}"
@@ -253,7 +295,8 @@ def hand_analysis(args):
               f"{item.gmid:7.1f}{item.vdsat:7.3f}{item.margin:8.3f}"
               + (f"{share * 100:7.1f}" if share is not None else f"{'-':>7}"))
     print(f"gm {result.gm * 1e6:.2f} uS (EKV form {result.gm_closed * 1e6:.2f} uS), input noise at 10 kHz "
-          f"{result.noise * 1e9:.1f} nV/rtHz, offset sigma {result.offset * 1e3:.2f} mV, THD at "
+          f"{result.noise * 1e9:.1f} nV/rtHz, offset sigma {result.offset * 1e3:.2f} mV (systematic "
+          f"{result.systematic_offset * 1e3:.2f} mV), THD at "
           f"{wanted.amplitude * 1e3:g} mV peak {result.thd:.3f} %, supply {result.supply * 1e6:.2f} uA")
     print("offset shares: " + ", ".join(f"{role} {value * 100:.0f} %" for role, value in result.offset_shares.items()))
 
@@ -264,7 +307,9 @@ def design_window(args):
     chosen = sized.read(args.sized)
     widths = sized.unit_widths(args.sized, pdk)
     kit = Kit.load(args.tables, pdk)
-    offsets, measured_on = study.bench_values(args.values, "offset", [corner.name for corner in wanted.corners])
+    names = [corner.name for corner in wanted.corners]
+    sigmas, measured_on = study.bench_values(args.values, "offset", names)
+    samples = offset.summary(Path(args.values).parent / "offset", names, wanted.rows["offset"].samples, sigmas)
 
     # the top of the gm sweep at the cold slow corner, where the tail has the least room
     corner = next((item for item in wanted.corners if item.process == "ss" and item.temp == -40), None)
@@ -273,6 +318,10 @@ def design_window(args):
     subckt = netlist.ota_subckt(chosen, widths, topology("ota"))
     predicted, simulated = headroom.compare(chosen, kit, subckt, corner, pdk.lib_file, wanted.iabc_high,
                                             wanted.conditions, Path(args.runs) / "headroom")
+    systematic = offset.systematic(subckt, wanted.corners, pdk.lib_file, wanted.iabc, wanted.conditions,
+                                   Path(args.runs) / "offset", jobs=os.cpu_count() or 1)
+    offsets = {name: study.OffsetFigures(sigma=samples[name][1], mean=samples[name][0], systematic=systematic[name])
+               for name in names}
     study.write(chosen, kit, wanted, args.sized, sized.design_table(args.sized), args.out,
                 (corner, predicted, simulated), offsets, args.values, measured_on)
 
@@ -334,25 +383,27 @@ def main(argv=None):
     predictions.add_argument("--sized", default="designs/ota.sized.toml")
     predictions.add_argument("--tables", default="build/tables")
     predictions.add_argument("--out", default="build/prediction")
-    predictions.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    predictions.add_argument("--jobs", type=at_least_one("--jobs"), default=os.cpu_count() or 1,
+                                help="ngspice processes at once")
     predictions.set_defaults(run=check_prediction)
 
     tables = commands.add_parser("tables", help="sweep the devices in ngspice and write the gm/ID tables")
     tables.add_argument("--design", default="designs/tables.toml")
     tables.add_argument("--out", default="build/tables")
-    tables.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    tables.add_argument("--jobs", type=at_least_one("--jobs"), default=os.cpu_count() or 1,
+                           help="ngspice processes at once")
     tables.add_argument("--force", action="store_true", help="sweep again even when the tables are current")
     tables.set_defaults(run=build_tables)
 
     looks = commands.add_parser("lookup", help="a device's operating point at every corner, from the gm/ID tables")
     looks.add_argument("device")
     looks.add_argument("--l", type=float, required=True, help="length in um")
-    looks.add_argument("--w", type=float, help="width in um (default the table's unit width)")
+    looks.add_argument("--w", type=above_zero("--w"), help="width in um (default the table's unit width)")
     looks.add_argument("--vds", type=float, required=True)
     looks.add_argument("--vsb", type=float, default=0.0)
     target = looks.add_mutually_exclusive_group(required=True)
-    target.add_argument("--id", type=float, help="drain current in A")
-    target.add_argument("--gmid", type=float, help="gm/ID in 1/V")
+    target.add_argument("--id", type=above_zero("--id"), help="drain current in A")
+    target.add_argument("--gmid", type=above_zero("--gmid"), help="gm/ID in 1/V")
     looks.add_argument("--tables", default="build/tables")
     looks.set_defaults(run=lookup)
 
@@ -367,7 +418,7 @@ def main(argv=None):
     hands.add_argument("--sized", default="designs/ota.sized.toml")
     hands.add_argument("--tables", default="build/tables")
     hands.add_argument("--corner", default="tt_27")
-    hands.add_argument("--iabc-ua", type=float, help="bias current in uA (default the design's)")
+    hands.add_argument("--iabc-ua", type=above_zero("--iabc-ua"), help="bias current in uA (default the design's)")
     hands.set_defaults(run=hand_analysis)
 
     studies = commands.add_parser("study", help="the design-window study of the sized OTA, as a document with plots")
@@ -391,7 +442,8 @@ def main(argv=None):
     except PdkError as error:
         print(f"diggmid: {error}", file=sys.stderr)
         return 1
-    except (targets.SizingError, sweep.TableError, prediction.PredictionError, headroom.HeadroomError) as error:
+    except (targets.SizingError, sweep.TableError, prediction.PredictionError, headroom.HeadroomError,
+            offset.OffsetError) as error:
         raise SystemExit(f"diggmid: {error}") from None
 
 

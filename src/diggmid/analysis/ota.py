@@ -126,6 +126,22 @@ class Analysis:
         name = min(self.bias, key=lambda key: self.bias[key].margin)
         return self.bias[name].margin, name
 
+    @property
+    def systematic_offset(self):
+        """Input offset from the mirrors' unequal drain voltages, with the pair balanced.
+
+        Each mirror's copy ratio is its output device's current at its own VDS over its diode's current, both at
+        the diode's gate voltage. Mirror C's diode carries mirror A's copy, so the two ratios multiply on the
+        sinking side. The offset is the input that cancels the output current I_B2 - I_C2.
+        """
+        def ratio(output, diode):
+            return self.bias[output].id / self.bias[diode].id
+
+        half = (self.bias["M1"].id + self.bias["M2"].id) / 2
+        sourced = half * ratio("MB2", "MB1")
+        sunk = half * ratio("MA2", "MA1") * ratio("MC2", "MC1")
+        return (sunk - sourced) / self.gm
+
 
 class Kit:
     """The gm/ID tables of both lvt flavours and the kit's threshold mismatch, with cached slices."""

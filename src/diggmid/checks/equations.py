@@ -180,6 +180,9 @@ def main(argv=None):
     except EquationError as error:
         print(f"check-equations: {error}", file=sys.stderr)
         return 1
+    except OverflowError:
+        print(f"check-equations: the model of {args.file} overflows at its I_ABC", file=sys.stderr)
+        return 1
 
     print(f"equations: {args.file} at I_ABC = {notes.devices.iabc * 1e6:g} uA, VT = {notes.devices.vt * 1e3:g} mV")
     print(report(rows))
@@ -212,12 +215,18 @@ def analyse_main(argv=None):
     parser.add_argument("file")
     parser.add_argument("--iabc-ua", type=float, help="bias current in uA (default the file's)")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    if args.iabc_ua is not None and not (math.isfinite(args.iabc_ua) and args.iabc_ua > 0):
+        print(f"analyse-bjt: --iabc-ua must be a number above zero, not {args.iabc_ua:g}", file=sys.stderr)
+        return 1
     try:
         devices = bjt.read(args.file)
-        iabc = None if args.iabc_ua is None else args.iabc_ua * 1e-6
+        iabc = devices.iabc if args.iabc_ua is None else args.iabc_ua * 1e-6
         model = bjt.analyse(devices, iabc)
     except EquationError as error:
         print(f"analyse-bjt: {error}", file=sys.stderr)
+        return 1
+    except OverflowError:
+        print(f"analyse-bjt: the model overflows at I_ABC = {iabc * 1e6:g} uA", file=sys.stderr)
         return 1
     print(f"LM13600 core from {args.file} at I_ABC = {model.iabc * 1e6:g} uA, VT = {model.vt * 1e3:g} mV")
     print(describe(model))

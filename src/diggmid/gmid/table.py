@@ -129,7 +129,7 @@ class Table:
                              f"({', '.join(f'{value:g}' for value in self.temperatures)} C)")
         return self.corners.index(corner), matches[0]
 
-    def _inside(self, name, value, axis, unit):
+    def inside(self, name, value, axis, unit):
         if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
             raise TableError(f"{name} = {value:g} {unit} is outside the table of {self.device} "
                              f"({axis[0]:g} to {axis[-1]:g} {unit}); the lookup does not extrapolate")
@@ -151,15 +151,15 @@ class Table:
         """Values of a quantity over the VGS grid at one L, VDS and VSB."""
         if quantity not in QUANTITIES:
             raise TableError(f"{quantity} is not a table quantity ({', '.join(QUANTITIES)})")
-        l = self._inside("L", l, self.lengths, "um")
-        vds = self._inside("VDS", vds, self.vds, "V")
-        vsb = self._inside("VSB", vsb, self.vsb, "V")
+        l = self.inside("L", l, self.lengths, "um")
+        vds = self.inside("VDS", vds, self.vds, "V")
+        vsb = self.inside("VSB", vsb, self.vsb, "V")
         interpolator, logarithmic = self._interpolator(quantity, corner, temp)
         values = interpolator([[math.log(l), vds, vsb]])[0]
         return np.exp(values) if logarithmic else values
 
     def point(self, corner, temp, l, vds, vsb, vgs):
-        vgs = self._inside("VGS", vgs, self.vgs, "V")
+        vgs = self.inside("VGS", vgs, self.vgs, "V")
         values = {}
         for name in ("id", "gm", "gds", "gmbs", "cgg", "vth", "vdsat") + NOISE:
             curve = self.curve(name, corner, temp, l, vds, vsb)
@@ -302,6 +302,8 @@ class Slice:
                 raise TableError(f"the diode current of {self.device} does not rise steadily with VGS")
             self._diodes[vsb] = (vgs, log_current)
         vgs, log_current = self._diodes[vsb]
+        if not (math.isfinite(current) and current > 0):
+            raise TableError(f"a diode of {self.device} cannot carry {current:g} A; the current must be above zero")
         target = math.log(current)
         if not log_current[0] <= target <= log_current[-1]:
             raise TableError(f"a diode of {self.device} at L = {self.l:g} um cannot carry {current * 1e6:.4g} uA "

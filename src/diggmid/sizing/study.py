@@ -1,6 +1,7 @@
 """Design-window study of the sized OTA: docs/ota-sizing.md and its plots."""
 
 import csv
+import json
 import math
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -209,7 +210,29 @@ def bench_values(path, row, corners, netlists=("layout", "schematic")):
     raise TableError(f"{path} holds no {row} at every one of {', '.join(corners)} on the {' or the '.join(netlists)}")
 
 
-def schematic_lines(headroom, offsets, figures, targets, values_path, netlist):
+def run_label(values_path, cell="ota"):
+    """The signoff run that wrote a values file, named by its report: version, verdict and the block's GDS hash."""
+    path = Path(values_path).parent.parent / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        digest = next(value for key, value in report["inputs"].items() if key.endswith(f"/{cell}.gds"))
+        return f"signoff {report['version']}, {report['verdict']}, {cell}.gds sha256 {digest[:12]}"
+    except FileNotFoundError:
+        raise TableError(f"{path} is missing; the values file has no report of its run beside it") from None
+    except (json.JSONDecodeError, KeyError, TypeError, StopIteration, AttributeError):
+        raise TableError(f"{path} does not name the run's version, verdict and {cell}.gds") from None
+
+
+@dataclass(frozen=True)
+class OffsetFigures:
+    """The offset bench at one corner, with the schematic's own run beside it (mV)."""
+
+    sigma: float
+    mean: float
+    systematic: float
+
+
+def schematic_lines(headroom, offsets, figures, analyses, targets, values_path, netlist):
     """The schematic's own runs beside the predictions: headroom at the top of the sweep, and offset."""
     corner, predicted, simulated = headroom
     lines = [
@@ -237,15 +260,33 @@ def schematic_lines(headroom, offsets, figures, targets, values_path, netlist):
         "",
         f"The offset row asks for a sigma of at most {targets.rows['offset'].high:g} mV over 40 fixed-seed "
         f"mismatch samples at each corner. The bench's sigma comes from `{values_path}`, which the last "
-        f"`signoff run signoff/ota.toml` wrote, {'on the extracted block' if netlist == 'layout' else 'on the schematic'}. "
-        "A 40-sample sigma carries about 11 % sampling error.",
+        f"`signoff run signoff/ota.toml` wrote ({run_label(values_path)}), "
+        f"{'on the extracted block' if netlist == 'layout' else 'on the schematic'}, "
+        "and its mean from the same run's sample logs, whose sigma must equal the reported one "
+        "(`src/diggmid/checks/offset.py`). A 40-sample sigma carries about 11 % sampling error.",
         "",
         "| Corner | Predicted sigma (mV) | Bench sigma (mV) | Bench over prediction |",
         "|---|---|---|---|",
     ]
     for name, bench in offsets.items():
         hand = figures[name].offset_mv
-        lines.append(f"| {name} | {hand:.2f} | {bench:.2f} | {bench / hand:.2f} |")
+        lines.append(f"| {name} | {hand:.2f} | {bench.sigma:.2f} | {bench.sigma / hand:.2f} |")
+    lines += [
+        "",
+        "The bench's mean estimates the systematic offset. Each mirror copies at unequal drain voltages, its diode at one "
+        "gate-source drop and its output device at the drain that the next stage or the output sets, so each "
+        "copy ratio differs from one by the output conductance. The hand analysis chains the three copy ratios "
+        "at their own VDS (`Analysis.systematic_offset`), and the project's own ngspice run gives the bench's "
+        "Newton steps on the schematic at each corner with no mismatch (`make study`). The samples of one index "
+        "share their seed at every corner, so the bench's mean carries one sampling error, of about "
+        "sigma / sqrt(40), common to all five corners.",
+        "",
+        "| Corner | Systematic offset by hand (mV) | Systematic offset, ngspice (mV) | Bench mean (mV) |",
+        "|---|---|---|---|",
+    ]
+    for name, bench in offsets.items():
+        hand = analyses[name][0].systematic_offset * 1e3
+        lines.append(f"| {name} | {hand:.2f} | {bench.systematic:.2f} | {bench.mean:.2f} |")
     return lines + [""]
 
 
@@ -260,12 +301,8 @@ def region(ic):
 
 
 def specific_current(kit, corner, bias):
-    """Specific current of one unit finger of a biased device, at the device's own L, VDS and VSB."""
-    table = kit.tables[bias.device]
-    # A drain below the table's lowest VDS is read at that VDS, as Kit.bias reads it, because the table's
-    # own lookup does not extrapolate. Only a device at the edge of saturation sits there.
-    vds = max(bias.vds, float(table.vds[0]))
-    return ekv.specific_current(table, corner.process, corner.temp, bias.l, vds, bias.vsb)
+    """Specific current of one unit finger of a biased device, at the device's own L and VSB."""
+    return ekv.specific_current(kit.tables[bias.device], corner.process, corner.temp, bias.l, bias.vsb)
 
 
 def inversion(kit, corner, bias):
@@ -407,23 +444,22 @@ def inversion_lines(size, kit, targets):
         "",
         "The use case asks for the input pair in weak inversion and the mirrors in strong inversion. We judge "
         "the level by the inversion coefficient IC, the drain current of one unit finger over the specific "
-        "current of that finger. The specific current is where gm/ID has fallen to "
-        f"{ekv.AT_SPECIFIC_CURRENT:.3f} of its weak-inversion peak, read from the tables at the device's own L, VDS and VSB (`ekv.specific_current`). IC under "
-        f"{WEAK_BELOW:g} is weak inversion, {WEAK_BELOW:g} to {STRONG_ABOVE:g} moderate and over {STRONG_ABOVE:g} "
-        "strong. The worst corner is the one farthest from the wanted region. That is the lowest IC for mirrors "
-        "A, B and C and the highest for the pair. The use case leaves the tail open, and its highest IC is shown.",
+        "current of that finger. The specific current is fitted to the tables at the device's own L and VSB "
+        "(`ekv.specific_current`). The EKV form of gm/ID, 2 / (1 + sqrt(1 + 4 IC)) times its weak-inversion "
+        f"plateau, is fitted in the least squares of ln(gm/ID) to every saturated point of the VGS sweep at "
+        f"VDS = {ekv.FIT_VDS:g} V. IC under {WEAK_BELOW:g} is weak inversion, {WEAK_BELOW:g} to "
+        f"{STRONG_ABOVE:g} moderate and over {STRONG_ABOVE:g} strong.",
         "",
-        f"| Device | Role | Wanted | IC at {at[low]}, {typical.name} | IC at {at[low]}, worst corner | "
-        f"IC at {at[high]}, {typical.name} | IC at {at[high]}, worst corner |",
-        "|---|---|---|---|---|---|---|",
     ]
-    for name, role, _ in DEVICES:
-        cells = []
-        for iabc in (low, high):
-            cells.append(ic_text(levels[iabc][typical.name][name]))
-            corner, value = farthest(levels[iabc], name, role)
-            cells.append(ic_text(value, corner))
-        lines.append(f"| {name} | {role} | {WANTED.get(role, '-')} | {' | '.join(cells)} |")
+    for iabc in (low, high):
+        lines += [
+            f"| IC at {at[iabc]} | Role | Wanted | {' | '.join(corner.name for corner in targets.corners)} |",
+            "|---|---|---|" + "---|" * len(targets.corners),
+        ]
+        for name, role, _ in DEVICES:
+            cells = [ic_text(levels[iabc][corner.name][name]) for corner in targets.corners]
+            lines.append(f"| {name} | {role} | {WANTED.get(role, '-')} | {' | '.join(cells)} |")
+        lines.append("")
 
     # regions at the typical corner, roles that read alike in one sentence
     def regions(iabc, role):
@@ -445,7 +481,40 @@ def inversion_lines(size, kit, targets):
         subject = roles_named(roles)
         subject = f"At {typical.name} {subject}" if not sentences else f"{subject[0].upper()}{subject[1:]}"
         sentences.append(f"{subject} {'is' if len(roles) == 1 else 'are'} {phrase}.")
-    lines += ["", " ".join(sentences)]
+    lines.append(" ".join(sentences))
+
+    # each role's worst corner against the region that it wants
+    missed = []
+    for role, wanted in WANTED.items():
+        names = [name for name, item, _ in DEVICES if item == role]
+        found = [(name, *farthest(levels[low], name, role)) for name in names]
+        name, corner, value = (min if wanted == "strong" else max)(found, key=lambda item: item[2])
+        if region(value) != wanted:
+            missed.append(f"{name} at {corner} ({ic_text(value)})")
+    lines += [
+        "",
+        "The worst corner is the one farthest from the wanted region, the lowest IC for mirrors A, B and C and "
+        "the highest for the pair. The use case leaves the tail open. "
+        + (f"At {at[low]} the worst corners miss the wanted region in {listed(missed)}." if missed else
+           f"At {at[low]} every device is in its wanted region at its worst corner."),
+        "",
+        "The specific current of one finger is 2 n mu Cox (W/L) UT^2 in the EKV model, so it rises with UT^2 "
+        "and falls with the mobility as the temperature rises. The fit gives it at each corner for the first "
+        "device of each role, at its bias at "
+        f"{at[low]}.",
+        "",
+        f"| Specific current (nA) | Type | L (um) | {' | '.join(corner.name for corner in targets.corners)} |",
+        "|---|---|---|" + "---|" * len(targets.corners),
+    ]
+    biases = {corner.name: operating_point(size, kit, corner, low, targets.conditions) for corner in targets.corners}
+    shown = []
+    for name, role, device in DEVICES:
+        if role in shown:
+            continue
+        shown.append(role)
+        cells = [f"{specific_current(kit, corner, biases[corner.name][name]) * 1e9:.0f}"
+                 for corner in targets.corners]
+        lines.append(f"| {name} | {device} | {size.length(name):g} | {' | '.join(cells)} |")
 
     # the widest spread over the corners, split into drain current and specific current
     spreads = {name: max(values) / min(values) for name, values in
@@ -582,7 +651,7 @@ def write(size, kit, targets, sized_path, design, out, headroom, offsets, values
         "",
         f"Generated by `make study` (diggmid study) from `{sized_path}`, `designs/ota.toml` and the gm/ID tables "
         f"(model file hash {design.get('model_hash', 'unknown')}). Every figure here is a prediction of the hand analysis from those "
-        "tables, not a simulation. The benches of the specification judge the same size in ngspice.",
+        "tables, except in the section Checked in ngspice. The benches of the specification judge the same size in ngspice.",
         "",
         "## The sized amplifier",
         "",
@@ -701,7 +770,7 @@ def write(size, kit, targets, sized_path, design, out, headroom, offsets, values
         "![Noise and offset shares](ota-sizing/shares.png)",
         "",
     ]
-    lines += schematic_lines(headroom, offsets, figures, targets, values_path, netlist)
+    lines += schematic_lines(headroom, offsets, figures, analyses, targets, values_path, netlist)
     log("study: inversion level of every device and the deepest mirrors")
     lines += inversion_lines(size, kit, targets)
     if found:

@@ -35,6 +35,7 @@ class Row:
     low: float
     high: float
     corners: tuple
+    samples: int = 0
 
 
 @dataclass(frozen=True)
@@ -142,7 +143,7 @@ def read_spec(path):
         if unknown:
             raise SizingError(f"row {name} of {path} names corner {unknown[0]}, which the file does not define")
         rows[name] = Row(name, ROWS[name], float(entry.get("min", -math.inf)), float(entry.get("max", math.inf)),
-                         tuple(entry.get("corners", names)))
+                         tuple(entry.get("corners", names)), int(entry.get("samples", 0)))
     missing = [name for name in ROWS if name not in rows]
     if missing:
         raise SizingError(f"specification {path} has no row {', '.join(missing)}")

@@ -23,7 +23,7 @@ The tables are described in `docs/tables.md`. `make tables` sweeps nfet_01v8_lvt
 
 The hand analysis also reproduces the bipolar original. `diggmid analyse-bjt FILE` gives gm, Ri, Ci, Ro and Co of the LM13600 core from its transistor data, and `make check-equations` (run by `make test`) holds them and the tanh distortion against the worked example and table 1 of the OTA notes ('Transconductance amplifiers'), from `tests/fixtures/ota_notes_example.toml`.
 
-The sizing is described in `docs/ota-sizing.md`, which `make study` writes with its plots. The study also runs the sized schematic at the top of the gm sweep for its headroom, and reads the offset bench's sigma from the last `make signoff`, which must come first. `make sized` searches the amplifier's sizes (the pair's units and L, the tail's unit ratio t and L, and the units and L of the mirrors) against the specification's binding rows at all five corners, with the margins and the search space of `designs/ota.toml`, and writes the size with the least input noise at its worst corner to `build/ota.sized.toml`. The committed copy, `designs/ota.sized.toml`, is the source from which the arrays are drawn, and `signoff` checks that it equals the rebuilt one. `diggmid analyse` prints the hand analysis of the sized amplifier at one corner, every device's bias and saturation margin and the predicted gm, noise, offset, THD and supply, for example
+The sizing is described in `docs/ota-sizing.md`, which `make study` writes with its plots. The study also runs the sized schematic at the top of the gm sweep for its headroom and at every corner without mismatch for its systematic offset, and reads the offset bench's sigma and mean from the last `make signoff`, which must come first. It gives every device's inversion coefficient at every corner, from a specific current fitted to the tables in the EKV form. `make sized` searches the amplifier's sizes (the pair's units and L, the tail's unit ratio t and L, and the units and L of the mirrors) against the specification's binding rows at all five corners, with the margins and the search space of `designs/ota.toml`, and writes the size with the least input noise at its worst corner to `build/ota.sized.toml`. The committed copy, `designs/ota.sized.toml`, is the source from which the arrays are drawn, and `signoff` checks that it equals the rebuilt one. `diggmid analyse` prints the hand analysis of the sized amplifier at one corner, every device's bias and saturation margin and the predicted gm, noise, offset, THD and supply, for example
 
     diggmid analyse --corner ss_m40 --iabc-ua 10
 

@@ -1,6 +1,6 @@
 # Design review findings
 
-The plan went through a design review before the first line of the project was written, and a second review added cases later. This table tracks each finding to the test or run that covers it in the project, or to the work item that will deliver it. A finding stays open until that test or run exists and passes. The work items are the seventeen of the plan's order of work (diggmid architecture, section Order of work), numbered as there.
+The plan went through a design review before the first line of the project was written, and a second review added cases later. This table tracks each finding to the test or run that covers it in the project, or to the work item that will deliver it. A finding stays open until that test or run exists and passes. The work items are the twenty-four of the plan's order of work (diggmid architecture, section Order of work), numbered as there.
 
 ## First review
 
@@ -8,16 +8,16 @@ The plan went through a design review before the first line of the project was w
 |---|---|---|---|
 | R1 | No headroom at I_ABC = 10 uA | the sizing keeps every device's VDS at least 25 mV above its VDSAT at I_ABC = 10 uA at all five corners, with the tail's current solved at its own VDS, and refuses a size just past that (`test_band_edges[saturation_high-...]`, `test_headroom_error_when_the_pair_cannot_carry_its_tail`); `make study` runs its own ngspice operating point of the sized schematic at 10 uA and ss_m40 (`src/diggmid/checks/headroom.py`, tested in `tests/test_headroom.py`) and prints every device's VDS - VDSAT beside the prediction in `docs/ota-sizing.md` (least 30 mV, MT2, both ways); signoff's gm_ratio and gm_monotonic rows pass on the schematic and on the extracted block at all five corners (gm_sweep bench, least ratio 35.4 dB at ff_m40) | covered on the schematic and on the extracted block |
 | R2 | Offset grows once the mirrors leave strong inversion | the sizing sums the threshold mismatch of the pair and of mirrors A, B and C, each scaled by its gm/ID over the pair's, at every corner, holds it under 2.5 mV (`test_band_edges[offset-...]`, `test_offset_share_of_the_pair_by_hand`), and keeps each PMOS mirror device at 40 um2 or more (`test_space_turns_away_small_pmos_and_large_area`); `docs/ota-sizing.md` gives every device's share and, beside the prediction, the offset bench's 40-sample sigma at each corner from the last signoff run (1.90 to 2.06 mV on the schematic, 1.04 to 1.08 times the prediction; 1.58 to 1.72 mV on the extracted block, 0.87 to 0.89 times the prediction) | covered on the extracted block |
-| R3 | At t = 1 the 1:2 mirror fault is not caught | the sizing keeps 1.5 times the predicted gm at tt_27 above 21 uS, the gm_tt row's top with a 5 % margin, and refuses a size just under it (`test_band_edges[fault-...]`); the sized design reads 23.7 uS there with t = 1.25, and the design window of `docs/ota-sizing.md` draws the boundary; the mirror_1to2 fault entry with fails = "spec:gm_tt" comes with item 7 | sizing covered; fault open, `diggmid:fault:mirror_1to2` listed |
+| R3 | At t = 1 the 1:2 mirror fault is not caught | the sizing keeps 1.5 times the predicted gm at tt_27 above 21 uS, the gm_tt row's top with a 5 % margin, and refuses a size just under it (`test_band_edges[fault-...]`); the sized design reads 23.7 uS there with t = 1.25, and the design window of `docs/ota-sizing.md` draws the boundary; the mirror_1to2 fault entry of `signoff/ota.toml` (fails = "spec:gm_tt") rebuilds the block from the patched sized design and fails the extracted row | covered, in every signoff run |
 | R4 | Offset was judged at the typical corner only | the offset row of `signoff/ota.limits.toml`, which names all five corners and is included by `signoff/ota.toml`; the offset bench (`benches/offset.sp`) runs there with 40 fixed-seed samples at each corner, on the extracted block since it has a layout | covered on the extracted block |
 | R5 | `alter` of L writes wrong tables | the sweeps step L with `alterparam` and `reset` (`docs/tables.md`); `test_every_length_against_a_fresh_deck` compares ID and gm at every L of each device with a deck of one instance per L within 0.5 %, and every sweep point echoes its L and W, which `test_point_of_another_length_is_refused` shows is checked | covered, in every `make test` |
 | R6 | A failed ngspice point is read as data | the runner fails a run on error text whatever the exit code (`tests/test_sweep.py`): a control block that exits 0 after an error, the native device at L = 1.0 um in a sweep deck ("could not find a valid modelname"; ngspice 45 exits 1 here), a garbled deck, short, garbled or missing sweep output and a point of another length; the table design refuses L = 1.0 um from the model bins before any run, and `tests/test_pdk.py` refuses a missing PDK_ROOT, the kit nokit and a garbled model file | covered, in every `make test` |
-| R7 | The start-up device fails at one corner or stays on at another | the startup rows at five corners, the startup_removed fault and the study's table of start-up current (items 13 and 14) | open, rows listed |
-| R8 | The reference spreads beyond 30 %, and its start-up current cannot be probed after extraction | the iout stretch row and the study's record (item 13) | open |
-| R9 | The LEF writer has no geometry, and dummies are not in the topology | the tiler's placement record keeps every unit and every drawn shape with its layer and net, and `tests/test_tiler.py` compares the recorded shapes with the GDS layer by layer; the pair's dummies are topology devices with every terminal on VSS (`test_netlist_follows_the_topology`), and signoff's lvs of ota_pair matches with them dropped as shorted dummies; the mirror arrays' dummies sit on their own rail, VDD or VSS (`tests/test_mirror.py::test_mirror_netlist_follows_the_topology`), and signoff's lvs of the four mirror arrays matches the same way; the LEF writer comes with item 9 | partly covered, `diggmid:views:lef` listed |
-| R10 | The datasheet is built before the report it reads | a datasheet target after `signoff run` that fails on a missing report (item 17) | open, `diggmid:views:datasheet` listed |
+| R7 | The start-up device fails at one corner or stays on at another | the startup rows at five corners, the startup_removed fault and the study's table of start-up current (items 14 and 17) | open, rows listed |
+| R8 | The reference spreads beyond 30 %, and its start-up current cannot be probed after extraction | the iout stretch row and the study's record (items 14 and 17) | open |
+| R9 | The LEF writer has no geometry, and dummies are not in the topology | the tiler's placement record keeps every unit and every drawn shape with its layer and net, and `tests/test_tiler.py` compares the recorded shapes with the GDS layer by layer; the pair's dummies are topology devices with every terminal on VSS (`test_netlist_follows_the_topology`), and signoff's lvs of ota_pair matches with them dropped as shorted dummies; the mirror arrays' dummies sit on their own rail, VDD or VSS (`tests/test_mirror.py::test_mirror_netlist_follows_the_topology`), and signoff's lvs of the four mirror arrays matches the same way; the LEF writer (`src/diggmid/layout/lef.py`) reads the placement record's shapes, and signoff's lef check passes on `build/lef/ota.lef` | covered for the amplifier, in every signoff run |
+| R10 | The datasheet is built before the report it reads | a datasheet target after `signoff run` that fails on a missing report (item 22) | open, `diggmid:views:datasheet` listed |
 | R11 | A wildcard pending row hides a regression | `signoff/pending` keeps each spec row on a line of its own, and the row for our own misses is split into named rows; `signoff run` fails a row under which nothing fails | holds in every CI run |
-| R12 | Work items are several times the three-hour budget | the issues follow the seventeen items | no test in the project |
+| R12 | Work items are several times the three-hour budget | the issues follow the plan's order of work | no test in the project |
 
 ## Review of the OTA work items
 
@@ -25,7 +25,7 @@ The plan went through a design review before the first line of the project was w
 |---|---|---|---|
 | R13 | The gm and noise faults hold on the schematic only | `tests/faults/mirror_1to2.patch` makes MB2 twice its diode in the committed sized design and `tests/faults/pair_min_area.patch` shrinks M1 and M2 to two fingers of 0.42/0.35 each; each `[[fault]]` has the build `make cells`, which draws the arrays and the block again from the patched file, and names the extracted row (spec:gm_tt, spec:noise); the block's floorplan grows with the counts (`tests/test_block.py::test_floorplan_grows_with_a_patched_count`) | covered on the extracted block, in every signoff run |
 | R14 | Unit counts that cannot share a centroid | the pair tiler refuses an odd count a device (`test_counts_that_cannot_be_centred_are_refused`, `test_bad_array`), every even count up to 40 a device in one to eight rows comes out centred (`test_every_even_count_is_centred`); the tiler states which two counts it can centre (`centrable`, `test_tiler_centring_rule` with 7 and 9 refused in both orders), and the sizing admits no other (`test_space_turns_away_what_the_tiler_cannot_centre`); the mirror tiler centres unequal counts, both even or of odd sum, in every row count that divides them (`tests/test_mirror.py::test_every_centrable_count_is_centred`), refuses 3 and 5, 5 and 3, 7 and 9 and a count of 0 (`test_counts_that_cannot_be_centred_are_refused`, `test_odd_count_is_refused_before_drawing`); `make check-layout` measures the centroids, the unit counts against the sized design and the ring of the pair and of all four mirror arrays on their GDS in every `make test`, and its tests fail a mirror whose counts differ from the sized design (`test_counts_other_than_the_sized_design_fail`), a mirror centroid 6 nm off whichever device moves (`test_mirror_centroid_limit_whichever_device_moves`) and a missing array (`test_missing_array_fails`) | covered for the pair, the mirrors and the sizing |
-| R15 | A refit can absorb a dropped slope factor | n comes from the tables' steepest subthreshold slope and the inversion coefficient from the drain current over the specific current, read where the tables' gm/ID falls to 0.618 of its peak, each in its own function of `src/diggmid/analysis/ekv.py`; `test_slope_factor_kept_in_the_closed_form` forces n = 1 and finds the EKV gm raised by the table's n at every corner, and `test_inversion_coefficient_does_not_call_the_slope_factor` shows that the specific current does not move with it; the slope_factor fault (`tests/faults/slope_factor.patch`, a `[[fault]]` of `signoff/ota.toml` whose command is `make check-prediction`) drops n from the formula, and the prediction check then finds the EKV gm 29 % to 44 % above ngspice at every corner against its 25 % limit (signoff's faults check on the prediction change) | covered, in every signoff run |
+| R15 | A refit can absorb a dropped slope factor | n comes from the tables' steepest subthreshold slope and the inversion coefficient from the drain current over the specific current, each in its own function of `src/diggmid/analysis/ekv.py`. The specific current is a least-squares fit of the EKV gm/ID, normalised to the curve's own peak, to the saturated part of the VGS sweep at VDS = 0.6 V, so it reads neither the slope factor nor the gm formula; `test_slope_factor_kept_in_the_closed_form` forces n = 1 and finds the EKV gm raised by the table's n at every corner, and `test_inversion_coefficient_does_not_call_the_slope_factor` forces both slope-factor functions to 1 and finds the specific current unchanged; the slope_factor fault (`tests/faults/slope_factor.patch`, a `[[fault]]` of `signoff/ota.toml` whose command is `make check-prediction`) drops n from the formula, and the prediction check then finds the EKV gm 27 % to 47 % above ngspice at every corner against its 25 % limit (a run of the patched copy by hand beside the commit that moved the specific current to the fit; signoff's faults check repeats it in every run) | covered, in every signoff run |
 | R16 | Removing one contact does not open the tail | `tests/faults/tail_contact_open.patch` leaves out every via2 of the block's TAIL route between the bias mirror's OUT column and the pair's TAIL column, so the tail's drain no longer reaches the pair's common source, and its `[[fault]]` names lvs:ota; the design keeps its full via arrays | covered, in every signoff run |
 | R17 | A device-probe bench breaks every run after extraction | every signoff bench (`benches/*.sp`) reads only ports and its own sources; the headroom run, which probes devices, stays on the schematic in the project's own run layer (`src/diggmid/checks/headroom.py`) | covered: every bench ran on the rc-extracted block in the commit that added it |
 | R18 | The row faults break the moment the layout lands | the commit that adds the block points mirror_1to2 at spec:gm_tt and pair_min_area at spec:noise, each with the build `make cells`, and the clean block meets both rows after extraction (gm 16.0 uS at tt_27, noise at most 109 nV/rtHz) | covered, in every signoff run |
@@ -40,11 +40,22 @@ The second review was done by reading the plan and the specification, without si
 
 | Case | Finding | Covered by | State |
 |---|---|---|---|
-| S1 | The reference is never sized or simulated for mismatch, so it can pass every row while many parts miss its limits | the locked startup_1us and startup_1ms rows (40 fixed-seed samples at each corner) and the iout_spread stretch row, run on the reference's dc and startup benches (item 13) | rows locked, reference not built yet, `diggmid:miss:bias_ref_mismatch` listed |
+| S1 | The reference is never sized or simulated for mismatch, so it can pass every row while many parts miss its limits | the locked startup_1us and startup_1ms rows (40 fixed-seed samples at each corner) and the iout_spread stretch row, run on the reference's dc and startup benches (item 14) | rows locked, reference not built yet, `diggmid:miss:bias_ref_mismatch` listed |
 
 For S1 we redid the case's arithmetic by hand, with the plan's mismatch figures and no simulation. With 4 um2 devices, the PMOS output mirror has a threshold sigma of 10.9 mV um / 2 um x 1.41 = 7.7 mV, which at gm/ID = 12 moves the current by 9.2 %. The NMOS core pair has 5.46 mV um / 2 um x 1.41 = 3.9 mV against n UT ln(8) = 1.3 x 20.1 mV x 2.08 = 54 mV at -40 C, which is 7.1 %. Together that is 11.6 % a sigma, so a part 1 sigma low at a corner that sits at 0.72 uA gives 0.64 uA, and one 3 sigma low falls under the 0.5 uA start-up limit. The case holds for the plan.
 
 The rule for the reference follows from it. Its dc and startup benches run with 40 fixed-seed mismatch samples at each of the five corners, and the core, the mirrors and the start-up device are sized so that every sample keeps the startup rows and the mean minus three sigma stays above 0.5 uA at the worst corner. With the case's 0.72 uA at the worst corner, three sigma must stay under 0.22 uA, which is a sigma of 10 % of the mean. We aim at 5 %, which still holds for a worst corner as low as 0.59 uA. Going from 11.6 % to 5 % takes about 5.4 times the case's device areas, because the spread scales as one over the square root of the area.
+
+## Review of the reference, cascode and view items
+
+| ID | Finding | Covered by | State |
+|---|---|---|---|
+| R23 | The resistor flavours do not simulate as their model cards say | each resistor flavour simulated at the reference's bias and three temperatures before its leaf is drawn, a leaf check that uses the coefficient that ngspice applies, and the reference study's current against temperature for each attempt (items 13 and 14) | open, `diggmid:sizing:bias_ref` and `diggmid:layout:bias_ref` listed |
+| R24 | The reference's prediction would break the amplifier's slope-factor fault | the reference's prediction gets its own target, `make check-prediction-ref`, and the amplifier's target and slope_factor fault stay as they are (item 14) | open; today `make check-prediction` holds the amplifier alone |
+| R25 | Crossing figures cannot sit in a datasheet that CI rebuilds from signoff | the crossing figures stay in `docs/crossings.md` and the datasheets point to it (items 22 and 23) | open, `diggmid:views:datasheet` and `diggmid:study:crossings` listed |
+| R26 | A model check that cannot see a flipped distortion | the Verilog-A check compares the DC transfer at plus and minus 20, 40 and 60 mV and THD at two amplitudes, with a limit test on a sinh-like transfer (item 21) | open, `diggmid:views:veriloga` listed |
+| R27 | The cascode bias was to be judged at its easiest corner | the cascode sizing's table of every device's saturation margin at 1 uA and 10 uA at all five corners (item 18) | open; no cascode is sized yet, and `diggmid:miss:ro` names cascoded outputs as not tried |
+| R28 | The reference layout and the cascode items were three items' work each | the split into items 15 to 19, and the CI wall time in each closing note | no test in the project |
 
 ## The plan's equation checks
 
