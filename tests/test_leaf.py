@@ -1,3 +1,5 @@
+import time
+
 import klayout.db as db
 import pytest
 
@@ -108,6 +110,16 @@ def test_netlist_port_order_matches_layout(drawn, pdk, tmp_path, name, device):
     assert device_line.split()[1:5] == ports
     assert f"sky130_fd_pr__{device}" in device_line
     assert "W=4 L=2" in device_line
+
+
+def test_same_drawing_writes_same_bytes(pdk, tmp_path):
+    # the header's time has whole seconds, so the second copy is written in a later second
+    paths = [tmp_path / "first.gds", tmp_path / "second.gds"]
+    for path in paths:
+        layout, cell, record = leaf.draw("unit_nlvt", "nfet_01v8_lvt", 4.0, 2.0, pdk)
+        leaf.write(record, layout, cell, path)
+        time.sleep(1.1)
+    assert paths[0].read_bytes() == paths[1].read_bytes()
 
 
 def test_native_device_refused(pdk):

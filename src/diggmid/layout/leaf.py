@@ -215,7 +215,12 @@ def draw(name, device_name, w, l, pdk=None, layout=None, pins=True):
 
 def write(record, layout, cell, gds_path, json_path=None):
     gds_path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds_path))
+
+    # GDS headers carry the time of writing by default; without it the same drawing hashes the same,
+    # and the study names a signoff run by its block's hash
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(gds_path), options)
     if json_path is not None:
         json_path.parent.mkdir(parents=True, exist_ok=True)
         json_path.write_text(record.to_json() + "\n")

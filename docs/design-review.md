@@ -7,7 +7,7 @@ The plan went through a design review before the first line of the project was w
 | ID | Finding | Covered by | State |
 |---|---|---|---|
 | R1 | No headroom at I_ABC = 10 uA | the sizing keeps every device's VDS at least 25 mV above its VDSAT at I_ABC = 10 uA at all five corners, with the tail's current solved at its own VDS, and refuses a size just past that (`test_band_edges[saturation_high-...]`, `test_headroom_error_when_the_pair_cannot_carry_its_tail`); `make study` runs its own ngspice operating point of the sized schematic at 10 uA and ss_m40 (`src/diggmid/checks/headroom.py`, tested in `tests/test_headroom.py`) and prints every device's VDS - VDSAT beside the prediction in `docs/ota-sizing.md` (least 30 mV, MT2, both ways); signoff's gm_ratio and gm_monotonic rows pass on the schematic and on the extracted block at all five corners (gm_sweep bench, least ratio 35.4 dB at ff_m40) | covered on the schematic and on the extracted block |
-| R2 | Offset grows once the mirrors leave strong inversion | the sizing sums the threshold mismatch of the pair and of mirrors A, B and C, each scaled by its gm/ID over the pair's, at every corner, holds it under 2.5 mV (`test_band_edges[offset-...]`, `test_offset_share_of_the_pair_by_hand`), and keeps each PMOS mirror device at 40 um2 or more (`test_space_turns_away_small_pmos_and_large_area`); `docs/ota-sizing.md` gives every device's share and, beside the prediction, the offset bench's 40-sample sigma at each corner from the last signoff run (1.90 to 2.06 mV on the schematic, 1.04 to 1.08 times the prediction; 1.58 to 1.72 mV on the extracted block, 0.87 to 0.89 times the prediction) | covered on the extracted block |
+| R2 | Offset grows once the mirrors leave strong inversion | the sizing sums the threshold mismatch of the pair and of mirrors A, B and C, each scaled by its gm/ID over the pair's, at every corner, holds it under 2.5 mV (`test_band_edges[offset-...]`, `test_offset_share_of_the_pair_by_hand`), and keeps each PMOS mirror device at 40 um2 or more (`test_space_turns_away_small_pmos_and_large_area`); `docs/ota-sizing.md` gives every device's share and, beside the prediction, the offset bench's 40-sample sigma at each corner from the last signoff run (1.90 to 2.06 mV on the schematic, 1.04 to 1.08 times the prediction; 1.58 to 1.72 mV on the extracted block, 0.87 to 0.89 times the prediction); the offset section of `docs/ota-results.md` gives the samples' mean beside the sigma at each corner (1.21 to 3.30 mV on the extracted block) with the systematic offset by hand and of the schematic in ngspice without mismatch (1.85 to 3.96 mV, `offset.systematic`, tested in `tests/test_offset.py`) | covered on the extracted block |
 | R3 | At t = 1 the 1:2 mirror fault is not caught | the sizing keeps 1.5 times the predicted gm at tt_27 above 21 uS, the gm_tt row's top with a 5 % margin, and refuses a size just under it (`test_band_edges[fault-...]`); the sized design reads 23.7 uS there with t = 1.25, and the design window of `docs/ota-sizing.md` draws the boundary; the mirror_1to2 fault entry of `signoff/ota.toml` (fails = "spec:gm_tt") rebuilds the block from the patched sized design and fails the extracted row | covered, in every signoff run |
 | R4 | Offset was judged at the typical corner only | the offset row of `signoff/ota.limits.toml`, which names all five corners and is included by `signoff/ota.toml`; the offset bench (`benches/offset.sp`) runs there with 40 fixed-seed samples at each corner, on the extracted block since it has a layout | covered on the extracted block |
 | R5 | `alter` of L writes wrong tables | the sweeps step L with `alterparam` and `reset` (`docs/tables.md`); `test_every_length_against_a_fresh_deck` compares ID and gm at every L of each device with a deck of one instance per L within 0.5 %, and every sweep point echoes its L and W, which `test_point_of_another_length_is_refused` shows is checked | covered, in every `make test` |

@@ -25,13 +25,29 @@ The amplifier of `designs/ota.sized.toml` meets every binding row of its specifi
 | icmr_high (stretch) | at least 0.8 V | 0.805 V, ss_m40 | 0.805 V, ss_m40 | 0.805 V, ss_m40 |
 | area (stretch) | at most 2500 um2 | not drawn | 5245 um2, missed | 5245 um2, missed |
 
-No row lost a fifth of its margin to the layout. The largest loss is the supply row's, 6 nA of its 433 nA margin at ff_125. The extracted devices carry their drawn source and drain areas (ad, as, pd, ps), which the schematic's devices leave at zero, so their junctions leak at 125 C. The arrays' dummies are not the cause: the block's own netlist, dummies included, draws the same 3.5668 uA as the schematic in a hand run of the supply bench at ff_125. The amplifier runs at microamps through nodes of femtofarads, so neither the capacitance nor the few ohms of the rc netlist move gm, noise or THD by more than 0.1 %. The offset sigma is lower after extraction, but both figures are 40-sample estimates with about 11 % sampling error each, and the extracted netlist lists its devices in another order than the schematic, so each device draws other mismatch values. The schematic run also found the offset by a fine DC sweep, and the extracted runs by Newton steps on the slope; on one sample the two give the same figure to seven digits.
+No row lost a fifth of its margin to the layout. The largest loss is the supply row's, 6 nA of its 433 nA margin at ff_125. The extracted devices carry their drawn source and drain areas (ad, as, pd, ps), which the schematic's devices leave at zero, so their junctions leak at 125 C. The arrays' dummies are not the cause: the block's own netlist, dummies included, draws the same 3.5668 uA as the schematic in a separate run of the supply bench at ff_125. The amplifier runs at microamps through nodes of femtofarads, so neither the capacitance nor the few ohms of the rc netlist move gm, noise or THD by more than 0.1 %. The offset sigma is lower after extraction, but both figures are 40-sample estimates with about 11 % sampling error each, and the extracted netlist lists its devices in another order than the schematic, so each device draws other mismatch values. The schematic run also found the offset by a fine DC sweep, and the extracted runs by Newton steps on the slope; on one sample the two give the same figure to seven digits.
 
 The icmr rows pass by one 5 mV step of their benches at ss_m40.
 
-## Stretch rows out of reach
+## Offset over the corners
 
-Two stretch rows are missed. They gate nothing, and neither can be met by a change of size inside the search space.
+The offset row binds only the sigma of the 40 mismatch samples at each corner. Their mean is the systematic offset, which the specification does not bind. The table gives both from `signoff run signoff/ota.toml` on commit 2fa8174 (run by `.ci/run` on a fresh clone, on the rc-extracted block), the mean read from the same run's sample logs by `make study`, whose sigma equals the reported one at every corner. Beside them stand the systematic offset of the hand analysis and of the project's own ngspice run of the schematic without mismatch, both from `docs/ota-sizing.md`.
+
+| Corner | Sigma (mV) | Mean (mV) | Systematic by hand (mV) | Systematic, schematic in ngspice (mV) |
+|---|---|---|---|---|
+| tt_27 | 1.605 | 2.044 | 2.77 | 2.69 |
+| ss_m40 | 1.651 | 1.206 | 1.89 | 1.85 |
+| ss_125 | 1.725 | 2.782 | 3.53 | 3.44 |
+| ff_m40 | 1.575 | 1.672 | 2.39 | 2.31 |
+| ff_125 | 1.661 | 3.303 | 4.43 | 3.96 |
+
+The offset comes from the mirrors, which copy at unequal drain voltages. Each diode sits at one gate-source drop, while MA2 drives the diode of mirror C and MB2 and MC2 sit at the output's 0.6 V. At tt_27 the hand analysis puts the PMOS diodes at 0.49 V, MA2 at 0.83 V and MB2 at 0.60 V, and MC1 at 0.37 V against MC2 at 0.60 V. Every output device therefore sits above its diode, and each copies more than its diode carries. Mirror C's copy of a copy adds the errors of A and C, where the output's own side has only B's, so the output sinks current at zero input, and the pair needs a positive input of a few millivolts to balance it. The offset grows at 125 C, where the diodes' gate-source drops are lowest (MA1 at 0.25 V at ff_125 by hand) and the drain voltages differ most.
+
+The mean sits 0.64 to 0.66 mV below the schematic's systematic offset at every corner. The samples of one index draw their mismatch with the same seed at every corner (`.option seed` of each sample's deck), and their offsets correlate at 0.998 or more between corners, so the five means share one sampling error. Its standard error is about 0.26 mV (sigma over the square root of 40), so the shift is about 2.5 standard errors. The extraction does not cause it. The tt_27 deck of sample 1 from the same run, run again in ngspice with the mismatch switched off (`MC_MM_SWITCH=0`) on that run's extracted netlist, gives 2.693 mV, as the schematic does. The wide-swing cascodes of the plan's next step hold every mirror device at one drain voltage, and a schematic trial in the plan put the systematic offset under 0.1 mV with them (diggmid architecture, section The amplifier).
+
+## Stretch rows missed
+
+Two stretch rows are missed, each listed in `signoff/pending` (`diggmid:miss:ro`, `diggmid:miss:area`) with its figure. Neither can be met by a change of size inside the search space.
 
 The output resistance is the parallel of MB2 and MC2, each carrying 0.5 to 0.6 uA. The table gds of both at the hand analysis's bias gives 4.59 MOhm at ff_m40 for the chosen size, within 2 % of the bench. Three sizes were tried in the same hand analysis, with everything else as chosen:
 
@@ -41,10 +57,18 @@ The output resistance is the parallel of MB2 and MC2, each carrying 0.5 to 0.6 u
 | 2 | C at L = 8 um | 6.44 MOhm |
 | 3 | A, B and C at L = 8 um, the longest length of the tables | 7.26 MOhm |
 
-At the longest length the tables hold, each output device still has an Early voltage near 8 V at this current (about 14.5 MOhm at 0.54 uA), where 20 MOhm in parallel needs about 22 V from each, so it would take cascoded outputs. The 1.2 V supply has no room for a cascode at I_ABC = 10 uA, where the PMOS diode already needs over 0.8 V at ss_m40 (the headroom table of `docs/ota-sizing.md`).
+At the longest length the tables hold, each output device still has an Early voltage near 8 V at this current (about 14.5 MOhm at 0.54 uA), where 20 MOhm in parallel needs about 22 V from each, so the row needs cascoded outputs. They have not been tried in this project yet. The plan's wide-swing cascode keeps each diode side at one gate-source drop, so that the pair's headroom at I_ABC = 10 uA does not change, where the PMOS diode already needs over 0.8 V at ss_m40 (the headroom table of `docs/ota-sizing.md`).
 
-The block's bounding box is 5245 um2. Its five arrays alone measure 2485 um2 by signoff's figures, and their devices hold 712 um2 of gate. Dummies, rings and routing make each array 3.4 to 4.3 times its gate area, and the floorplan doubles the sum again, so a block under 2500 um2 would need both less gate and a tighter floorplan. Less gate area raises the offset, which the pair and mirrors are sized for.
+The block's bounding box is 5245 um2. Its five arrays alone measure 2485 um2 by signoff's figures, and their devices hold 712 um2 of gate. Dummies, rings and routing make each array 3.4 to 4.3 times its gate area, and the floorplan doubles the sum again, so a block under 2500 um2 would need both less gate and a tighter floorplan. Less gate area raises the offset, which the pair and mirrors are sized for. No smaller floorplan or array has been tried yet.
 
 ## Inversion level
 
-The use case asks for the pair in weak inversion and the mirrors in strong inversion. The study (`make study`, section "Inversion level" of `docs/ota-sizing.md`) gives every device's inversion coefficient. The pair is in weak inversion at 1 uA (IC near 0.03 at tt_27), and the PMOS mirrors are in moderate inversion (IC near 2.3), but mirror C is in weak inversion (IC near 0.06). The mirrors that the search space allows at their deepest (two units at L = 8 um) cannot carry 10 uA at ss_m40, because the PMOS diode then needs a source-gate drop of about 1.1 V, which leaves the pair no room. They would lower the offset sigma and leave the noise as it is, because the tables' drain noise at a fixed current is the same at both inversion levels to three digits. The chosen size therefore keeps the mirrors as deep as the gm sweep allows, which is short of strong inversion at 1 uA.
+The use case asks for the pair in weak inversion and the mirrors in strong inversion. `make study` gives every device's inversion coefficient at every corner at 1 uA and 10 uA (section "Inversion level" of `docs/ota-sizing.md`). The specific current is fitted in the EKV form to each device's saturated gm/ID curve in the tables. It rises from -40 C to 125 C with UT^2 and falls with the mobility, by 1.4 to 1.5 times for nfet_01v8_lvt at L = 1 and 2 um and 2.3 times for pfet_01v8_lvt at L = 4 um over the five corners. The former reading, the current where gm/ID falls to 0.618 of its peak, moved the PMOS by about 40 times (MA2 at 6.0 nA at ff_m40 and 254 nA at ff_125), because the pfet_01v8_lvt curve at -40 C falls early to a shoulder near 0.6 of its peak, so that reading put the PMOS mirrors in strong inversion at -40 C.
+
+| Device | IC at 1 uA, tt_27 | IC at 1 uA, worst corner | IC at 10 uA, tt_27 | IC at 10 uA, worst corner |
+|---|---|---|---|---|
+| M1, M2 (pair, wanted weak) | 0.036 | 0.039 (ff_m40) | 0.34 | 0.38 (ff_m40) |
+| MA1, MB1 (PMOS mirrors, wanted strong) | 0.89 | 0.56 (ff_125) | 8.4 | 5.2 (ff_125) |
+| MC1 (NMOS mirror, wanted strong) | 0.070 | 0.065 (ss_125) | 0.66 | 0.60 (ff_125) |
+
+The pair is in weak inversion at 1 uA at every corner. The PMOS mirrors are in moderate inversion at 1 uA and reach strong inversion only at 10 uA and ff_m40, and mirror C stays in weak inversion at 1 uA and moderate at 10 uA. The mirrors therefore miss the use case, which `signoff/pending` lists as `diggmid:miss:mirror_inversion`. The mirrors that the search space allows at their deepest (two units at L = 8 um) cannot carry 10 uA at ss_m40, because the PMOS diode then needs a source-gate drop of about 1.1 V, which leaves the pair no room. They would lower the offset sigma and leave the noise as it is, because the tables' drain noise at a fixed current is the same at both inversion levels to three digits. The chosen size therefore keeps the mirrors as deep as the gm sweep allows, which is short of strong inversion at 1 uA.

@@ -111,7 +111,7 @@ At I_ABC = 10 uA and ss_m40 every device must stay saturated. The project's own 
 
 The least margin is 30 mV (MT2) by hand and 30 mV (MT2) in ngspice.
 
-The offset row asks for a sigma of at most 3 mV over 40 fixed-seed mismatch samples at each corner. The bench's sigma comes from `build/signoff/ota/spec/values.csv`, which the last `signoff run signoff/ota.toml` wrote (signoff 1.6c, PASS, ota.gds sha256 b2105d19d15e), on the extracted block, and its mean from the same run's sample logs, whose sigma must equal the reported one (`src/diggmid/checks/offset.py`). A 40-sample sigma carries about 11 % sampling error.
+The offset row asks for a sigma of at most 3 mV over 40 fixed-seed mismatch samples at each corner. The bench's sigma comes from `build/signoff/ota/spec/values.csv`, which the last `signoff run signoff/ota.toml` wrote (signoff 1.6c, PASS, ota.gds sha256 c3082aa64aea), on the extracted block, and its mean from the same run's sample logs, whose sigma must equal the reported one (`src/diggmid/checks/offset.py`). A 40-sample sigma carries about 11 % sampling error.
 
 | Corner | Predicted sigma (mV) | Bench sigma (mV) | Bench over prediction |
 |---|---|---|---|
