@@ -35,6 +35,7 @@ study: tables
 
 cells: $(STAMP)
 	$(DIGGMID) leaf --design designs/ota.toml --out build
+	$(DIGGMID) leaf --design designs/bias_ref.toml --out build
 	$(DIGGMID) leaf --design designs/leaf_sizes.toml --out build
 	$(DIGGMID) pitch --design designs/leaf_sizes.toml --out build
 	$(DIGGMID) array --design designs/ota.sized.toml --out build

@@ -122,9 +122,43 @@ def test_same_drawing_writes_same_bytes(pdk, tmp_path):
     assert paths[0].read_bytes() == paths[1].read_bytes()
 
 
-def test_native_device_refused(pdk):
-    with pytest.raises(ValueError, match="nfet_03v3_nvt"):
-        leaf.draw("unit_nvt", "nfet_03v3_nvt", 1.0, 0.5, pdk)
+@pytest.mark.parametrize("l", [0.5, 0.9])
+def test_native_layers(drawn, pdk, l):
+    layout, cell, _ = drawn("unit_nnvt", "nfet_03v3_nvt", 0.42, l)
+    dbu = layout.dbu
+    diffusion = region(layout, cell, pdk, "diff.drawing")
+    tap = region(layout, cell, pdk, "tap.drawing")
+    gate = region(layout, cell, pdk, "poly.drawing") & diffusion
+    assert gate.area() * dbu * dbu == pytest.approx(0.42 * l, abs=1e-6)
+    for name in ("lvtn.drawing", "areaid.lvNative", "hvi.drawing", "hvntm.drawing"):
+        assert (gate - region(layout, cell, pdk, name)).is_empty(), name
+
+    # thick oxide 0.18 um round every diffusion, the tip implant 0.185 um round the n+ diffusion only
+    margin = round(0.18 / dbu)
+    assert ((diffusion + tap).sized(margin) - region(layout, cell, pdk, "hvi.drawing")).is_empty()
+    tip = region(layout, cell, pdk, "hvntm.drawing")
+    assert (diffusion.sized(round(0.185 / dbu)) - tip).is_empty()
+    assert (tip & tap.sized(round(0.185 / dbu))).is_empty()
+    assert region(layout, cell, pdk, "nwell.drawing").is_empty()
+
+
+def test_thin_oxide_leaf_has_no_native_layers(drawn, pdk):
+    layout, cell, _ = drawn("unit_nlvt", "nfet_01v8_lvt", 4.0, 2.0)
+    for name in ("areaid.lvNative", "hvi.drawing", "hvntm.drawing"):
+        assert region(layout, cell, pdk, name).is_empty(), name
+
+
+def test_native_pitch_by_hand(drawn):
+    # as the lvt finger, with 0.30 um between thick-oxide diffusions instead of 0.27 um
+    *_, record = drawn("unit_nnvt", "nfet_03v3_nvt", 0.42, 0.9)
+    assert record.pitch[0] == pytest.approx(2 * 0.31 + 0.9 + 0.30)
+    assert record.pitch[1] == pytest.approx(0.41 + 0.46 + 0.42 + 0.5 + 0.30)
+
+
+@pytest.mark.parametrize("l", [0.45, 0.95])
+def test_native_outside_its_bins_refused(pdk, l):
+    with pytest.raises(PdkError, match="outside the model bins"):
+        leaf.draw("unit_nnvt", "nfet_03v3_nvt", 0.42, l, pdk)
 
 
 def test_short_lvt_refused(pdk):

@@ -27,6 +27,9 @@ M1_CUT_END = 0.06           # m1.5
 IMPLANT_DIFF = 0.125        # nsd.5a, psd.5a
 DIFF_TAP_SPACE = 0.46       # difftap.3 asks 0.27, the implant edges and the poly end take the rest
 LVTN_GATE = 0.18            # lvtn.4b
+HV_DIFF_SPACE = 0.30        # difftap.15a, between thick-oxide diffusions
+HV_ENCLOSURE = 0.185        # hvi and hvntm around thick-oxide diffusion, as Magic writes them
+NATIVE_ID_GATE = 0.10       # areaid.lvNative around the gate, as Magic writes it
 NWELL_DIFF = 0.18           # difftap.8, difftap.10
 DIFF_SPACE = 0.27           # difftap.3
 LATCHUP = 14.0              # LU.2 and LU.3 allow 15 um from diffusion to a tap
@@ -108,9 +111,11 @@ def draw(name, device_name, w, l, pdk=None, layout=None, pins=True):
     """
     pdk = pdk or Pdk()
     dev = device(device_name)
-    if dev.flavour != "lvt":
-        raise ValueError(f"the leaf cell draws lvt devices only, not {device_name}")
+    if dev.flavour not in ("lvt", "nvt"):
+        raise ValueError(f"the leaf cell draws lvt and native devices only, not {device_name}")
     pdk.check_size(device_name, w, l)
+    native = dev.flavour == "nvt"
+    space = HV_DIFF_SPACE if native else DIFF_SPACE
 
     layout = layout or db.Layout()
     layout.dbu = 0.001
@@ -179,7 +184,7 @@ def draw(name, device_name, w, l, pdk=None, layout=None, pins=True):
     # abut there instead of leaving a gap under the 0.38 um nsdm and psdm space.
     left, right = min(tap_x0, 0), max(tap_x1, width)
     top = max(head_top, gate_metal[3])
-    edge = DIFF_SPACE / 2
+    edge = space / 2
     if columns:
         pen.box(f"{diff_implant}.drawing", -IMPLANT_DIFF, -IMPLANT_DIFF, width + IMPLANT_DIFF, w + IMPLANT_DIFF)
         pen.box(f"{tap_implant}.drawing", left - edge, tap_bottom - IMPLANT_DIFF,
@@ -190,6 +195,15 @@ def draw(name, device_name, w, l, pdk=None, layout=None, pins=True):
         pen.box(f"{diff_implant}.drawing", left - edge, -IMPLANT_DIFF, right + edge, w + IMPLANT_DIFF)
     pen.box(f"{tap_implant}.drawing", left - edge, tap_bottom - IMPLANT_DIFF, right + edge, tap_top + IMPLANT_DIFF)
     pen.box("lvtn.drawing", -LVTN_GATE, -LVTN_GATE, width + LVTN_GATE, w + LVTN_GATE)
+    if native:
+        # Thick oxide over the whole finger, tap included, so that no diffusion crosses its edge; hvi and hvntm
+        # of copies at the pitch overlap at the sides, and lvNative makes Magic read the 3.3 V native device
+        # rather than the 5 V one.
+        pen.box("hvi.drawing", left - HV_ENCLOSURE, tap_bottom - HV_ENCLOSURE, right + HV_ENCLOSURE,
+                top + HV_ENCLOSURE)
+        pen.box("hvntm.drawing", -HV_ENCLOSURE, -HV_ENCLOSURE, width + HV_ENCLOSURE, w + HV_ENCLOSURE)
+        pen.box("areaid.lvNative", gate_x0 - NATIVE_ID_GATE, -POLY_ENDCAP - NATIVE_ID_GATE,
+                gate_x1 + NATIVE_ID_GATE, w + NATIVE_ID_GATE)
     if dev.polarity == "p":
         # the well covers the gate head too, so that copies stacked at the pitch share one well
         pen.box("nwell.drawing", left - NWELL_DIFF, tap_bottom - NWELL_DIFF, right + NWELL_DIFF, top + NWELL_DIFF, "B")
@@ -205,7 +219,7 @@ def draw(name, device_name, w, l, pdk=None, layout=None, pins=True):
         device=device_name,
         w=w,
         l=l,
-        pitch=(snap(right - left + DIFF_SPACE), snap(top - tap_bottom + DIFF_SPACE)),
+        pitch=(snap(right - left + space), snap(top - tap_bottom + space)),
         bbox=(bbox.left, bbox.bottom, bbox.right, bbox.top),
         gate=(snap(gate_x0), 0.0, snap(gate_x1), snap(w)),
         shapes=pen.shapes,
