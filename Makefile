@@ -37,6 +37,7 @@ cells: $(STAMP)
 	$(DIGGMID) leaf --design designs/ota.toml --out build
 	$(DIGGMID) leaf --design designs/leaf_sizes.toml --out build
 	$(DIGGMID) pitch --design designs/leaf_sizes.toml --out build
+	$(DIGGMID) resistor --design designs/bias_ref.toml --out build
 	$(DIGGMID) array --design designs/ota.sized.toml --out build
 	$(DIGGMID) block --design designs/ota.sized.toml --out build
 

@@ -11,7 +11,7 @@ from diggmid.checks import layout as layout_check
 from diggmid.checks import equations, headroom, offset, prediction
 from diggmid.gmid import sweep
 from diggmid.gmid.table import Table
-from diggmid.layout import block, leaf, pitch, tiler
+from diggmid.layout import block, leaf, pitch, resistor, tiler
 from diggmid.pdk import Pdk, PdkError
 from diggmid.pdk import device as pdk_device
 from diggmid.sizing import search, sized, study, targets
@@ -118,6 +118,13 @@ def build_pitch_cells(args):
     try:
         pitch.build(args.design, args.out)
     except pitch.PitchError as error:
+        raise SystemExit(f"diggmid: {error}") from None
+
+
+def build_resistors(args):
+    try:
+        resistor.build(args.design, args.out)
+    except resistor.ResistorError as error:
         raise SystemExit(f"diggmid: {error}") from None
 
 
@@ -343,6 +350,11 @@ def main(argv=None):
     pitches.add_argument("--design", default="designs/leaf_sizes.toml")
     pitches.add_argument("--out", default="build")
     pitches.set_defaults(run=build_pitch_cells)
+
+    resistors = commands.add_parser("resistor", help="draw every resistor segment of a design, alone and two in series")
+    resistors.add_argument("--design", default="designs/bias_ref.toml")
+    resistors.add_argument("--out", default="build")
+    resistors.set_defaults(run=build_resistors)
 
     arrays = commands.add_parser("array", help="tile the arrays of a design and write their netlists")
     arrays.add_argument("--design", default="designs/ota.toml")

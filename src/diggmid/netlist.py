@@ -1,7 +1,7 @@
 """Reference SPICE written from the topology, never from drawn geometry."""
 
 from diggmid.analysis.ota import DEVICES
-from diggmid.pdk import device
+from diggmid.pdk import device, resistor
 from diggmid.topology import TERMINALS
 
 
@@ -63,3 +63,42 @@ def write_ota(size, widths, topology, source, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"* {topology.name}: the sized amplifier of {source}, one line per unit finger, "
                     "written by diggmid.netlist\n\n" + ota_subckt(size, widths, topology))
+
+
+def format_um(value):
+    """A size on the 5 nm grid, without the rounding of format_size (L = 12.345 stays 12.345)."""
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def resistor_size(record):
+    """The sizes that the kit's LVS set-up compares: L alone where the model's name fixes W."""
+    if resistor(record.model).widths:
+        return f"L={format_um(record.l)}"
+    return f"W={format_um(record.w)} L={format_um(record.l)}"
+
+
+def series_nodes(segments):
+    """R1, the nodes between segments in order, and R2."""
+    inner = ["MID"] if segments == 2 else [f"MID{index}" for index in range(1, segments)]
+    return ["R1", *inner, "R2"]
+
+
+def resistor_subckt(record):
+    """One device line per segment, from R1 through the inner nodes to R2."""
+    names = series_nodes(record.segments)
+    body = record.ports[-1]
+    lines = [f".subckt {record.name} {' '.join(record.ports)}"]
+    for index in range(1, record.segments + 1):
+        lines.append(f"XR{index} {names[index - 1]} {names[index]} {body} {resistor(record.model).model(record.w)} "
+                     f"{resistor_size(record)}")
+    lines.append(f".ends {record.name}")
+    return "\n".join(lines) + "\n"
+
+
+def write_resistor(record, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if record.segments == 1:
+        title = f"* {record.name}: one segment of {record.model}"
+    else:
+        title = f"* {record.name}: {record.segments} segments of {record.model} in series, {record.pitch:g} um apart"
+    path.write_text(f"{title}, written by diggmid.netlist\n\n" + resistor_subckt(record))

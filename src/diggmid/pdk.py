@@ -53,6 +53,52 @@ def device(name):
         raise PdkError(f"unknown device '{name}' (known: {', '.join(DEVICES)})") from None
 
 
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    material: str
+    min_width: float
+    min_length: float
+    widths: tuple = ()
+
+    def model(self, w):
+        """The kit's subcircuit that Magic extracts for a body of width w."""
+        if self.widths:
+            return f"sky130_fd_pr__{self.name}_{w:.2f}".replace(".", "p")
+        return f"sky130_fd_pr__{self.name}"
+
+
+# The least W and L are those of Magic's device generator (sky130A.tcl), but for res_xhigh_po's L. Magic sees
+# that body as 0.16 um shorter than poly.res and holds it to the 0.35 um of P+ poly.1a both ways, so the
+# generator's 0.5 um fails Magic's DRC. Magic extracts res_xhigh_po only at the kit's fixed widths.
+RESISTORS = {
+    "res_xhigh_po": Resistor("res_xhigh_po", "poly", 0.35, 0.51, (0.35, 0.69, 1.41, 2.85, 5.73)),
+    "res_generic_nd": Resistor("res_generic_nd", "diff", 0.42, 2.1),
+}
+
+
+def resistor(name):
+    try:
+        return RESISTORS[name]
+    except KeyError:
+        raise PdkError(f"unknown resistor model '{name}' (known: {', '.join(RESISTORS)})") from None
+
+
+def check_resistor(name, w, l):
+    model = resistor(name)
+    for label, value in (("W", w), ("L", l)):
+        if not on_grid(value):
+            raise PdkError(f"{name} {label} = {value} um is off the {GRID * 1000:.0f} nm grid")
+    if model.widths and not any(abs(w - width) < 1e-9 for width in model.widths):
+        raise PdkError(f"{name} W = {w} um is none of the kit's fixed widths "
+                       f"({', '.join(f'{width:g}' for width in model.widths)} um)")
+    if w < model.min_width:
+        raise PdkError(f"{name} W = {w} um is under the kit's least width of {model.min_width} um")
+    if l < model.min_length:
+        raise PdkError(f"{name} L = {l} um is under the kit's least length of {model.min_length} um")
+    return model
+
+
 def on_grid(value, grid=GRID):
     steps = round(value / grid)
     return abs(steps * grid - value) < 1e-9

@@ -1,0 +1,4 @@
+[resistor.unit_rpo]
+model = "res_nokit_po"
+w = 0.35
+l = 4.0

@@ -1,0 +1,4 @@
+[resistor.unit_rxpo]
+model = "res_xhigh_po"
+w = 0.5
+l = 4.0

@@ -2,7 +2,7 @@
 
 diggmid designs a current-programmed transconductance amplifier for low-noise sensor front ends on SKY130. The amplifier is a MOS port of the LM13600 core: an nfet_01v8_lvt input pair in weak inversion, a tail mirror that takes the bias current I_ABC, and three long-channel mirrors that turn the two pair currents into one balanced output current, so gm follows I_ABC. A self-biased beta-multiplier reference supplies I_ABC. The tool sizes both blocks by gm/ID from ngspice sweeps and draws them with its own array compiler (a klayout.db leaf cell, a tiler and a netlister).
 
-Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, and draws it: the unit-finger leaf cells, the input pair and the four mirror arrays tiled from them, and the whole amplifier placed and routed from those arrays, with its reference SPICE and its LEF. `signoff` runs the specification's benches on the block's extracted netlist. The leaf cells come from `designs/ota.toml`, and the arrays and the block from the sized design, `designs/ota.sized.toml`. The bias reference is not built yet.
+Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, and draws it: the unit-finger leaf cells, the input pair and the four mirror arrays tiled from them, and the whole amplifier placed and routed from those arrays, with its reference SPICE and its LEF. `signoff` runs the specification's benches on the block's extracted netlist. The leaf cells come from `designs/ota.toml`, and the arrays and the block from the sized design, `designs/ota.sized.toml`. The bias reference is not built yet, but its resistor segments are drawn (`docs/resistors.md`).
 
 | Cell | Device | W (um) | L (um) | Ports |
 |---|---|---|---|---|
@@ -16,6 +16,8 @@ Today the repository builds the gm/ID tables of every device that the two blocks
 The same leaf drawing is also signed off at the edges of its range (`designs/leaf_sizes.toml`): the smallest lvt finger of 0.42/0.35, sizes off the contact pitch, and fingers of 20 um and 30 um width, which get tap columns at both sides to keep every diffusion within 15 um of a tap. `make cells` also places each of these sizes two by two at the leaf's own recorded pitch (cells `size_nlvt_min_2x2` to `size_plvt_tall_2x2`, `src/diggmid/layout/pitch.py`), so that signoff's DRC and LVS judge copies side by side and one above the other. Each pitch cell keeps the drain, gate and source of its four fingers apart (ports D1 G1 S1 to D4 G4 S4) and has one body port B, because the NMOS taps share the substrate and the PMOS wells merge at the pitch.
 
 Each leaf holds the diffusion, the poly gate with its contact on a head above the channel, source and drain contacts through li1 to met1, the implants, lvtn, an nwell for the PMOS and its own body tap, so it is clean in DRC alone. The ports are labelled on met1 in the top cell. The builder also writes the reference SPICE of each cell (`build/spice/`) and a record of its pitch and shapes (`build/cells/`).
+
+The reference's resistors are strings of segments. `make cells` draws one segment of res_xhigh_po (W = 0.35 um, L = 4 um, cell `unit_rxpo`) and one of res_generic_nd (W = 0.42 um, L = 20 um, cell `unit_rnd`) from `designs/bias_ref.toml`, each with its own substrate tap and ports R1 R2 B, and two of each in series at the segment's pitch (`unit_rxpo_series`, `unit_rnd_series`). `signoff run signoff/bias_ref.toml` judges all four. `docs/resistors.md` describes their drawing, pitch and SPICE.
 
 The tables are described in `docs/tables.md`. `make tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt in ngspice over VGS, L, VDS and VSB at three corners and three temperatures, one process for each device, corner and temperature, and stores ID, gm, gds, gmb, the capacitances and the drain noise of each point. `diggmid lookup` prints a device's operating point at every corner for a given current or gm/ID, for example
 
@@ -68,9 +70,10 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/layout/block.py` | the whole amplifier: floorplan, routing, pins, reference SPICE and picture |
 | `src/diggmid/layout/lef.py` | the LEF abstract of a cell, from its placement record |
 | `src/diggmid/layout/pitch.py` | each leaf size placed two by two at its own pitch |
+| `src/diggmid/layout/resistor.py` | resistor segments of res_xhigh_po and res_generic_nd, alone and two in series |
 | `src/diggmid/layout/tiler.py` | arrays of leaf units: common-centroid pattern, dummies, routing, guard ring |
 | `src/diggmid/topology.py` | the circuit connections of each array |
-| `src/diggmid/netlist.py` | reference SPICE from the topology: leaf cells, arrays and the whole amplifier |
+| `src/diggmid/netlist.py` | reference SPICE from the topology: leaf cells, resistor segments, arrays and the whole amplifier |
 | `src/diggmid/checks/layout.py` | the layout check: guard ring, gate centroids and unit counts of every array, read from the GDS |
 | `src/diggmid/checks/prediction.py` | the prediction check: the sizing's gm and noise against ngspice at every corner |
 | `src/diggmid/checks/headroom.py` | the schematic's saturation margins in ngspice, for the study |
