@@ -9,7 +9,7 @@ CONFIGS := ota bias_ref
 # signoff's faults patch a copy of the project and the copy must run its own code.
 DIGGMID := PYTHONPATH=src $(BIN)/python -m diggmid.cli
 
-.PHONY: all tables sized study cells picture check-layout check-prediction check-equations signoff test clean
+.PHONY: all tables sized study cells picture check-layout check-prediction check-equations check-resistance signoff test clean
 
 all: tables sized signoff
 
@@ -56,6 +56,13 @@ check-prediction: tables
 check-equations: $(STAMP)
 	$(DIGGMID) check-equations tests/fixtures/ota_notes_example.toml
 
+# the bias reference's resistor segments against the hand calculation, at tt and -40, 27 and 125 C; both run
+# when the first fails
+check-resistance: cells
+	status=0; for cell in unit_rxpo unit_rnd; do \
+		$(DIGGMID) check-resistance --spice build/spice/$$cell.spice --cell $$cell --out build/resistance || status=1; \
+	done; exit $$status
+
 # every configuration runs even when an earlier one fails
 signoff: cells sized
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || status=1; done; exit $$status
@@ -66,6 +73,7 @@ test: tables
 	$(MAKE) --no-print-directory check-layout
 	$(MAKE) --no-print-directory check-prediction
 	$(MAKE) --no-print-directory check-equations
+	$(MAKE) --no-print-directory check-resistance
 
 clean:
 	rm -rf build spec

@@ -228,3 +228,32 @@ def test_bipolar_model_refuses_a_bad_bias_current(capsys, value, message):
     printed = capsys.readouterr()
     assert printed.out == ""
     assert re.fullmatch(f"analyse-bjt: {message}\n", printed.err)
+
+
+@pytest.mark.parametrize("spice, cell, message", [
+    ("missing.spice", "unit_rxpo", "missing.spice is missing"),
+    ("resistance_unit_rxpo.spice", "unit_rnd", "holds no cell unit_rnd"),
+    ("resistance_garbled_file.spice", "unit_rxpo", "'.include models.spice' is not understood"),
+])
+def test_resistance_check_of_a_bad_cell_ends_in_one_line(pdk, tmp_path, capsys, spice, cell, message):
+    out = tmp_path / "runs"
+    with pytest.raises(SystemExit, match=f"^diggmid: .*{re.escape(message)}"):
+        main(["check-resistance", "--spice", str(CASES / spice), "--cell", cell, "--out", str(out)])
+    assert capsys.readouterr().out == ""
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("args", [["--cell", "unit_rxpo"], ["--spice", str(CASES / "resistance_unit_rxpo.spice")]])
+def test_resistance_check_needs_a_file_and_a_cell(capsys, args):
+    with pytest.raises(SystemExit) as stop:
+        main(["check-resistance"] + args)
+    assert stop.value.code == 2
+    assert "required" in capsys.readouterr().err
+
+
+def test_resistance_check_at_three_temperatures(pdk, tmp_path, capsys):
+    args = ["check-resistance", "--spice", str(CASES / "resistance_unit_rnd.spice"), "--cell", "unit_rnd"]
+    assert main(args + ["--out", str(tmp_path)]) == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines() if line.startswith("unit_rnd")]
+    assert [row[1] for row in rows] == ["27", "-40", "125"]
+    assert float(rows[2][2]) == pytest.approx(6292.0, abs=0.1)

@@ -8,7 +8,7 @@ from pathlib import Path
 from diggmid import netlist
 from diggmid.analysis.ota import DEVICES, Kit, analyse
 from diggmid.checks import layout as layout_check
-from diggmid.checks import equations, headroom, offset, prediction
+from diggmid.checks import equations, headroom, offset, prediction, resistance
 from diggmid.gmid import sweep
 from diggmid.gmid.table import Table
 from diggmid.layout import block, leaf, pitch, tiler
@@ -201,6 +201,18 @@ def check_prediction(args):
     print("prediction: every corner inside the limits")
 
 
+def check_resistance(args):
+    rows = resistance.check(args.spice, args.cell, Pdk(), Path(args.out))
+    print(f"resistance: {args.cell} of {args.spice} at {resistance.CORNER}, "
+          f"{resistance.CURRENT * 1e6:g} uA from R1 to R2 with B at 0 V, against the hand calculation "
+          f"(runs in {args.out})")
+    print(resistance.report(rows))
+    missed = resistance.misses(rows)
+    if missed:
+        raise SystemExit("diggmid: " + "\ndiggmid: ".join(missed))
+    print(f"resistance: every temperature within {resistance.LIMIT * 100:g} %")
+
+
 def build_tables(args):
     pdk = Pdk()
     try:
@@ -387,6 +399,13 @@ def main(argv=None):
                                 help="ngspice processes at once")
     predictions.set_defaults(run=check_prediction)
 
+    resistors = commands.add_parser("check-resistance",
+                                    help="a leaf resistor in ngspice against the hand calculation at three temperatures")
+    resistors.add_argument("--spice", required=True, help="the cell's reference SPICE")
+    resistors.add_argument("--cell", required=True)
+    resistors.add_argument("--out", default="build/resistance", help="folder of the ngspice runs")
+    resistors.set_defaults(run=check_resistance)
+
     tables = commands.add_parser("tables", help="sweep the devices in ngspice and write the gm/ID tables")
     tables.add_argument("--design", default="designs/tables.toml")
     tables.add_argument("--out", default="build/tables")
@@ -443,7 +462,7 @@ def main(argv=None):
         print(f"diggmid: {error}", file=sys.stderr)
         return 1
     except (targets.SizingError, sweep.TableError, prediction.PredictionError, headroom.HeadroomError,
-            offset.OffsetError) as error:
+            offset.OffsetError, resistance.ResistanceError) as error:
         raise SystemExit(f"diggmid: {error}") from None
 
 

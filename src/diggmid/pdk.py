@@ -86,6 +86,15 @@ class Pdk:
         return self._existing(self.path / "libs.tech/combined/continuous/models_global.spice")
 
     @property
+    def resistor_file(self):
+        return self._existing(self.path / "libs.tech/combined/continuous/models_resistors.spice")
+
+    # the fixed-width wrappers, such as sky130_fd_pr__res_xhigh_po_0p35
+    @property
+    def resistor_size_file(self):
+        return self._existing(self.path / "libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice")
+
+    @property
     def layer_file(self):
         return self._existing(self.path / "libs.tech/klayout/tech/sky130A.lyp")
 

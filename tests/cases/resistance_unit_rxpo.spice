@@ -1,0 +1,5 @@
+* unit_rxpo: one segment of res_xhigh_po, written by diggmid.netlist
+
+.subckt unit_rxpo R1 R2 B
+XR1 R1 R2 B sky130_fd_pr__res_xhigh_po_0p35 L=4
+.ends unit_rxpo
