@@ -61,7 +61,7 @@ check-equations: $(STAMP)
 # the bias reference's resistor segments against the hand calculation, at tt and -40, 27 and 125 C; both run
 # when the first fails
 check-resistance: cells
-	status=0; for cell in unit_rxpo unit_rnd; do \
+	status=0; for cell in unit_rxpo unit_rnd unit_rxpo_series unit_rnd_series; do \
 		$(DIGGMID) check-resistance --spice build/spice/$$cell.spice --cell $$cell --out build/resistance || status=1; \
 	done; exit $$status
 

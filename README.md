@@ -2,7 +2,7 @@
 
 diggmid designs a current-programmed transconductance amplifier for low-noise sensor front ends on SKY130. The amplifier is a MOS port of the LM13600 core: an nfet_01v8_lvt input pair in weak inversion, a tail mirror that takes the bias current I_ABC, and three long-channel mirrors that turn the two pair currents into one balanced output current, so gm follows I_ABC. A self-biased beta-multiplier reference supplies I_ABC. The tool sizes both blocks by gm/ID from ngspice sweeps and draws them with its own array compiler (a klayout.db leaf cell, a tiler and a netlister).
 
-Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, and draws it: the unit-finger leaf cells, the input pair and the four mirror arrays tiled from them, and the whole amplifier placed and routed from those arrays, with its reference SPICE and its LEF. `signoff` runs the specification's benches on the block's extracted netlist. The leaf cells come from `designs/ota.toml`, and the arrays and the block from the sized design, `designs/ota.sized.toml`. The bias reference is not built yet, but its resistor segments are drawn (`docs/resistors.md`).
+Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, and draws it: the unit-finger leaf cells, the input pair and the four mirror arrays tiled from them, and the whole amplifier placed and routed from those arrays, with its reference SPICE and its LEF. `signoff` runs the specification's benches on the block's extracted netlist. The leaf cells come from `designs/ota.toml`, and the arrays and the block from the sized design, `designs/ota.sized.toml`. The bias reference is not built yet, but its leaf cells are drawn (`docs/leaf-cells.md`).
 
 | Cell | Device | W (um) | L (um) | Ports |
 |---|---|---|---|---|
@@ -17,7 +17,7 @@ The same leaf drawing is also signed off at the edges of its range (`designs/lea
 
 Each leaf holds the diffusion, the poly gate with its contact on a head above the channel, source and drain contacts through li1 to met1, the implants, lvtn, an nwell for the PMOS and its own body tap, so it is clean in DRC alone. The ports are labelled on met1 in the top cell. The builder also writes the reference SPICE of each cell (`build/spice/`) and a record of its pitch and shapes (`build/cells/`).
 
-The reference's resistors are strings of segments. `make cells` draws one segment of res_xhigh_po (W = 0.35 um, L = 4 um, cell `unit_rxpo`) and one of res_generic_nd (W = 0.42 um, L = 20 um, cell `unit_rnd`) from `designs/bias_ref.toml`, each with its own substrate tap and ports R1 R2 B, and two of each in series at the segment's pitch (`unit_rxpo_series`, `unit_rnd_series`). `signoff run signoff/bias_ref.toml` judges all four. `docs/resistors.md` describes their drawing, pitch and SPICE.
+The reference's leaf cells come from `designs/bias_ref.toml`. `make cells` draws the native start-up finger `unit_nnvt` (nfet_03v3_nvt, 0.42/0.9, with thick oxide and the native marker) and, from `designs/leaf_sizes.toml`, its two ends of L alone and two by two at their pitch. It also draws one segment of res_xhigh_po (W = 0.35 um, L = 4 um, cell `unit_rxpo`) and one of res_generic_nd (W = 0.42 um, L = 20 um, cell `unit_rnd`), each with its own substrate tap and ports R1 R2 B, and two of each in series at the segment's pitch (`unit_rxpo_series`, `unit_rnd_series`). `signoff run signoff/bias_ref.toml` judges all of them. `make check-resistance` (run by `make test`) compares each resistor cell's resistance in ngspice with a hand calculation from the kit's constants at 27, -40 and 125 C. `docs/leaf-cells.md` describes the cells and gives both resistor flavours over temperature as ngspice simulates them, beside their model cards.
 
 The tables are described in `docs/tables.md`. `make tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt in ngspice over VGS, L, VDS and VSB at three corners and three temperatures, one process for each device, corner and temperature, and stores ID, gm, gds, gmb, the capacitances and the drain noise of each point. `diggmid lookup` prints a device's operating point at every corner for a given current or gm/ID, for example
 
@@ -79,7 +79,9 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/checks/headroom.py` | the schematic's saturation margins in ngspice, for the study |
 | `src/diggmid/checks/equations.py` | the bipolar analysis against the OTA notes' worked example and distortion table |
 | `src/diggmid/checks/thd.py` | the THD bench's post script: harmonics 2 to 9 of the output current |
-| `benches/` | the ngspice benches that `signoff` runs for the specification's rows |
+| `src/diggmid/checks/offset.py` | the offset bench's samples: their mean and sigma, and the schematic's systematic offset |
+| `src/diggmid/checks/resistance.py` | the resistance check: each resistor cell in ngspice against a hand calculation from the kit's constants |
+| `benches/` | the ngspice benches that `signoff` runs for the specification's rows, and `resistor_temp.sp`, the resistor flavours over temperature (`docs/leaf-cells.md`, run by `tests/test_resistance.py`) |
 | `designs/` | sizes and targets of each design |
 | `signoff/` | the specification (copied from the lock), the configurations and the pending list |
 | `tests/` | pytest, with our own inputs in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -50,7 +50,7 @@ The rule for the reference follows from it. Its dc and startup benches run with 
 
 | ID | Finding | Covered by | State |
 |---|---|---|---|
-| R23 | The resistor flavours do not simulate as their model cards say | each resistor flavour simulated at the reference's bias and three temperatures before its leaf is drawn, a leaf check that uses the coefficient that ngspice applies, and the reference study's current against temperature for each attempt (items 13 and 14) | open, `diggmid:sizing:bias_ref` and `diggmid:layout:bias_ref` listed |
+| R23 | The resistor flavours do not simulate as their model cards say | `benches/resistor_temp.sp` runs res_xhigh_po and res_generic_nd at about 70 kOhm and 1 uA at -40, 27 and 125 C, and `tests/test_resistance.py` holds the flat xhigh_po body and the diffusion's card coefficients to its figures; the resistance check (`make check-resistance`, `src/diggmid/checks/resistance.py`) compares every resistor cell in ngspice with a hand calculation from the kit's constants within 5 %, with no coefficient on the xhigh_po body and the card's on generic_nd, and refuses 6 % off both ways; `docs/leaf-cells.md` gives both flavours beside their cards and the hand estimate of the current with the card's coefficient (item 13) | covered for the leaf cells; the reference study's current against temperature for each attempt is open (item 14), `diggmid:sizing:bias_ref` listed |
 | R24 | The reference's prediction would break the amplifier's slope-factor fault | the reference's prediction gets its own target, `make check-prediction-ref`, and the amplifier's target and slope_factor fault stay as they are (item 14) | open; today `make check-prediction` holds the amplifier alone |
 | R25 | Crossing figures cannot sit in a datasheet that CI rebuilds from signoff | the crossing figures stay in `docs/crossings.md` and the datasheets point to it (items 22 and 23) | open, `diggmid:views:datasheet` and `diggmid:study:crossings` listed |
 | R26 | A model check that cannot see a flipped distortion | the Verilog-A check compares the DC transfer at plus and minus 20, 40 and 60 mV and THD at two amplitudes, with a limit test on a sinh-like transfer (item 21) | open, `diggmid:views:veriloga` listed |

@@ -1,6 +1,33 @@
 # Leaf cells of the bias reference
 
-The bias reference is a beta multiplier. Its current is I = n UT ln(K) / R, about 1 uA with about 70 mV across the resistor, so the resistor sets both the current and the way it moves with temperature. The leaf cells are listed in `designs/bias_ref.toml`: the start-up device `unit_nnvt` and two resistor segments, `unit_rxpo` (res_xhigh_po, W = 0.35 um, L = 4 um) and `unit_rnd` (res_generic_nd, W = 0.42 um, L = 20 um). The reference itself is sized later, from these cells.
+The bias reference is a beta multiplier. Its current is I = n UT ln(K) / R, about 1 uA with about 70 mV across the resistor, so the resistor sets both the current and the way it moves with temperature. The reference needs two devices that the amplifier does not use: the native start-up device nfet_03v3_nvt and a resistor. `designs/bias_ref.toml` lists their leaf cells, and `make cells` draws them into `build/gds/` with their reference SPICE in `build/spice/` and their records in `build/cells/`. The reference itself is sized later, from these cells.
+
+| Cell | Device | W (um) | L (um) | Ports | Pitch (um) | Size (um) |
+|---|---|---|---|---|---|---|
+| unit_nnvt | nfet_03v3_nvt | 0.42 | 0.9 | D G S B | 1.82 x 2.09 | 1.89 x 2.16 |
+| size_nnvt_min | nfet_03v3_nvt | 0.42 | 0.5 | D G S B | 1.42 x 2.09 | 1.49 x 2.16 |
+| size_nnvt_max | nfet_03v3_nvt | 0.42 | 0.9 | D G S B | 1.82 x 2.09 | 1.89 x 2.16 |
+| unit_rxpo | res_xhigh_po, one segment | 0.35 | 4 | R1 R2 B | 2.11 across | 1.825 x 8.56 |
+| unit_rxpo_series | res_xhigh_po, two segments | 0.35 | 4 | R1 R2 B | 2.11 across | 3.935 x 8.56 |
+| unit_rnd | res_generic_nd, one segment | 0.42 | 20 | R1 R2 B | 1.37 across | 1.37 x 21.55 |
+| unit_rnd_series | res_generic_nd, two segments | 0.42 | 20 | R1 R2 B | 1.37 across | 2.74 x 21.55 |
+
+The native sizes come from `designs/leaf_sizes.toml`, where `make cells` also places each of them two by two at its pitch (`size_nnvt_min_2x2`, `size_nnvt_max_2x2`, ports D1 G1 S1 to D4 G4 S4 and B). `signoff run signoff/bias_ref.toml --only drc,lvs,pex` passes all nine cells, with the kit's KLayout deck and Magic's full rules both clean.
+
+## Native start-up device
+
+The start-up finger is drawn by the same code as the amplifier's lvt fingers (`src/diggmid/layout/leaf.py`), with the same diffusion, gate head, contacts, met1 strips and substrate tap below the device. A 3.3 V native device needs thick oxide and no threshold implant, and Magic tells it from the 5 V native device by one marker, so the finger carries four more layers.
+
+| Layer | GDS | Drawn over | Margin (um) |
+|---|---|---|---|
+| hvi | 75/20 | the whole finger, tap included | 0.185 |
+| hvntm | 125/20 | the n+ diffusion | 0.185 |
+| lvtn | 125/44 | the diffusion, as for the lvt finger | 0.18 |
+| areaid.lvNative | 81/60 | the gate | 0.10 |
+
+The margins of hvi, hvntm and areaid.lvNative are the ones that Magic writes round its own native device. Magic reads a native device where hvi, lvtn, nsdm, poly and diffusion meet, and areaid.lvNative makes it nfet_03v3_nvt instead of nfet_05v0_nvt. The extracted unit_nnvt reads `sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9`. The tap sits inside hvi as well, so that no diffusion crosses the oxide's edge, and hvntm stays 0.275 um off the p+ tap. Thick-oxide diffusions keep 0.30 um apart instead of 0.27 um, which makes the pitch 0.03 um wider than an lvt finger of the same L. At the pitch the hvi of neighbours overlaps both ways. Their hvntm overlaps across and stays 1.3 um apart up, where the next row's tap sits between them.
+
+The tables cover W = 0.42 um and L from 0.5 to 0.9 um, and the model bins end at L = 0.908 um. `size_nnvt_min` and `size_nnvt_max` are the two ends of that range, and `size_nnvt_max` has the size of `unit_nnvt`. The drawing refuses a native size outside the model bins (L = 0.45 um and 0.95 um in `tests/test_leaf.py`).
 
 ## Resistor flavours
 
@@ -42,6 +69,62 @@ sky130_fd_pr__res_iso_pw is not used, because at about 70 kOhm (W = 2.65 um, L =
 
 These figures come from `benches/resistor_temp.sp` at commit 960dee4, run as `ngspice -b ../../benches/resistor_temp.sp` in `build/resistor_temp/` with the project's `.spiceinit` (one thread). `tests/test_resistance.py` runs the same bench and holds the body's sheet resistances, the flat body, the diffusion's tc1 and tc2 and the iso_pw current to these values. The hand estimate of the current is the arithmetic above on the card's coefficients.
 
+## Resistor segments
+
+The reference takes its resistance from strings of identical segments, so we draw one segment of each resistor model and place copies at a fixed pitch. `src/diggmid/layout/resistor.py` draws a segment from the model, W and L of its `[resistor.NAME]` entry in `designs/bias_ref.toml`, and a cell of two segments in series, and `diggmid resistor --design designs/bias_ref.toml --out build` (run by `make cells`) writes them.
+
+### The segment
+
+The body runs up the cell from y = 0 to y = L, with a contact head below it (R1) and above it (R2). A p-tap in psdm runs beside the body on its left over the body's length, so the substrate is the port B. Each port is a met1 pin with its label. L is the length of the resistor marker between the heads (poly.res for res_xhigh_po, diff.res for res_generic_nd), and that is the L that the kit's extraction reports.
+
+For res_xhigh_po the poly is 0.35 um wide, covered by npc and psdm, and urpm is 1.27 um wide (its least width) around the whole resistor. There is no rpm. Each head is 2.08 um of poly past the marker with a licon slot of 0.19 x 2 um. This size is set by Magic. Magic reads all poly under urpm and outside poly.res as one contact (xpc) and grows it 0.08 um into the marker, so the body it sees is L - 0.16 um long. Its rule licon.1c + li.5 then asks the contact to reach 2.16 um past that body, and its extraction adds the 0.16 um back (`l=l+0.16`). The tap keeps 0.48 um from the poly (poly.9).
+
+For res_generic_nd the diffusion is in nsdm, and diff.res marks the body. Each head holds two rows of cuts through li1 to met1, because a single row gives less met1 than the 0.083 um2 of m1.6. The tap sits one diffusion space (0.27 um) from the body, and nsdm and psdm meet halfway between them.
+
+### Pitch and the series cell
+
+The pitch is the distance from one segment to the next across the bodies, with each segment's own tap between them. It is kept in the record as `pitch`.
+
+| Model | Pitch | Set by |
+|---|---|---|
+| res_xhigh_po | 1.27 + 0.84 um | two urpm of their least width at the urpm space (urpm.2) |
+| res_generic_nd | 0.42 + 0.27 + 0.41 + 0.27 um | the body, a diffusion space, the next tap and another diffusion space |
+
+We keep the urpm of neighbours apart instead of merging it, so that it never covers the next segment's tap. Merged urpm would allow 1.72 um for res_xhigh_po.
+
+The series cell places its segments at that pitch from the left and joins them into a meander. The first segment runs from R1 at its lower head to MID at its upper head, the second from MID at its upper head down to R2. A met1 bar of 0.29 um across the outer end of both upper heads is the node MID, which is no port. B is labelled once, on the first segment's tap. The second tap reaches B through the substrate, as in the leaf's pitch cells.
+
+### Reference SPICE
+
+The netlister writes each segment as the kit's subcircuit with the sizes that the kit's LVS set-up compares. res_xhigh_po's width is fixed by the model's name, so only L is written. res_generic_nd is written with W and L.
+
+```
+* unit_rxpo: one segment of res_xhigh_po, written by diggmid.netlist
+
+.subckt unit_rxpo R1 R2 B
+XR1 R1 R2 B sky130_fd_pr__res_xhigh_po_0p35 L=4
+.ends unit_rxpo
+```
+
+```
+.subckt unit_rnd R1 R2 B
+XR1 R1 R2 B sky130_fd_pr__res_generic_nd W=0.42 L=20
+.ends unit_rnd
+```
+
+A series cell has one line per segment, `XR1 R1 MID B ...` and `XR2 MID R2 B ...`. Lengths are written to the 5 nm grid without rounding.
+
+### Sizes refused
+
+The drawing refuses a size before it draws anything. The limits are those of Magic's device generator for each model, except for the shortest res_xhigh_po.
+
+| Model | W | L |
+|---|---|---|
+| res_xhigh_po | exactly 0.35, 0.69, 1.41, 2.85 or 5.73 um, the widths that Magic extracts | at least 0.51 um |
+| res_generic_nd | at least 0.42 um | at least 2.1 um |
+
+Note that a res_xhigh_po of the generator's least L, 0.5 um, fails Magic's DRC. Magic sees a body of 0.34 um, under the 0.35 um that P+ poly.1a asks, so we start at 0.51 um. Every W and L must lie on the 5 nm grid, and a model other than these two is refused.
+
 ## Resistance check
 
 `diggmid check-resistance --spice FILE --cell NAME [--out DIR]` reads a resistor cell from its reference SPICE and compares ngspice with a hand calculation at tt and at 27, -40 and 125 C. The cell must have the ports R1 R2 B and hold one device line per segment, in series from R1 to R2, with every body on B. For example:
@@ -74,7 +157,10 @@ Here rs is sw_sky130_fd_pr__res_xhigh_po_rs, and every number in the table is re
 | unit_rxpo_series | 27 | 58581.6 | 58581.1 | -0.0009 |
 | unit_rxpo_series | -40 | 58569.9 | 58569.4 | -0.0009 |
 | unit_rxpo_series | 125 | 58504.5 | 58504.0 | -0.0009 |
+| unit_rnd_series | 27 | 10984.0 | 10984.0 | 0.0000 |
+| unit_rnd_series | -40 | 9969.9 | 9969.9 | 0.0000 |
+| unit_rnd_series | 125 | 12584.0 | 12584.5 | +0.0045 |
 
-These come from `diggmid check-resistance --spice tests/cases/resistance_<cell>.spice --cell <cell> --out build/resistance_doc` at commit 960dee4. The cases have the form of the leaves' reference SPICE, because `make cells` does not write `build/spice/unit_rxpo.spice` and `build/spice/unit_rnd.spice` yet, and `make check-resistance` fails on the missing files until it does. The error of -1.1e-6 on unit_rxpo is the body's voltage coefficient at 29 mV, which the hand calculation leaves out, and unit_rnd agrees to the seven digits that ngspice prints. In the series cell the upper segment sits 29 mV above B, and its substrate term lowers that segment by 1.5e-5, which brings the cell to -8.8e-6.
+These come from `make check-resistance`, which runs the check on the four cells that `make cells` writes, on the tree of the commit that added this table. The figures of the first three cells came out the same from the test cases `tests/cases/resistance_<cell>.spice`, which have the leaves' form, at commit 960dee4. The error of -1.1e-6 on unit_rxpo is the body's voltage coefficient at 29 mV, which the hand calculation leaves out, and unit_rnd agrees to the seven digits that ngspice prints. In the series cell of res_xhigh_po the upper segment sits 29 mV above B, and its substrate term lowers that segment by 1.5e-5, which brings the cell to -8.8e-6. In that of res_generic_nd at 125 C the diode of the inner node leaks as well, and the cell reads 4.5e-5 high.
 
 Note that the 5 % limit is wide next to these errors. It catches a body that follows the card's coefficient (-22 % at 125 C, +18 % at -40 C) or a factor of two, but not the diffusion's width correction (4 % at W = 0.42 um) or the heads of a 4 um segment (0.8 %). The tests in `tests/test_resistance.py` hold the hand calculation itself to the sheet resistance within 1e-4.
