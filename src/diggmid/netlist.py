@@ -102,3 +102,53 @@ def write_resistor(record, path):
     else:
         title = f"* {record.name}: {record.segments} segments of {record.model} in series, {record.pitch:g} um apart"
     path.write_text(f"{title}, written by diggmid.netlist\n\n" + resistor_subckt(record))
+
+
+REFERENCE_MODELS = {"MN1": "nfet_01v8_lvt", "MN2": "nfet_01v8_lvt", "MP1": "pfet_01v8_lvt", "MP2": "pfet_01v8_lvt",
+                    "MP3": "pfet_01v8_lvt", "MS": "nfet_03v3_nvt"}
+
+
+def reference_subckt(size, unit_w, topology, resistor_nets):
+    """The bias reference as one line per unit finger and per resistor segment."""
+    lengths = {"MN1": size.core_l, "MN2": size.core_l, "MP1": size.mirror_l, "MP2": size.mirror_l,
+               "MP3": size.mirror_l, "MS": size.startup_l}
+    widths = {name: unit_w for name in lengths}
+    widths["MS"] = size.startup_w
+    lines = [f".subckt {topology.name} {' '.join(topology.ports)}"]
+    for name, model in REFERENCE_MODELS.items():
+        nets = topology.nets(name)
+        terminals = " ".join(nets[terminal] for terminal in TERMINALS)
+        for index in range(1, size.units(name) + 1):
+            lines.append(f"X{name}_{index} {terminals} {device(model).model} "
+                         f"W={format_size(widths[name])} L={format_size(lengths[name])} nf=1 m=1")
+    top, bottom, body = resistor_nets
+    nodes = [top, *(f"R{index}" for index in range(1, size.segments)), bottom]
+    model = resistor(size.resistor)
+    sizes = (f"L={format_um(size.segment_l)}" if model.widths
+             else f"W={format_um(size.segment_w)} L={format_um(size.segment_l)}")
+    for index in range(1, size.segments + 1):
+        lines.append(f"XR{index} {nodes[index - 1]} {nodes[index]} {body} {model.model(size.segment_w)} {sizes}")
+    lines.append(f".ends {topology.name}")
+    return "\n".join(lines) + "\n"
+
+
+def load_subckt(units, w, l):
+    """The bench load of the reference's output: the amplifier's MT1 diode at its sized units."""
+    lines = [".subckt bias_ref_load IABC VSS"]
+    for index in range(1, units + 1):
+        lines.append(f"XMT1_{index} IABC IABC VSS VSS {device('nfet_01v8_lvt').model} "
+                     f"W={format_size(w)} L={format_size(l)} nf=1 m=1")
+    lines.append(".ends bias_ref_load")
+    return "\n".join(lines) + "\n"
+
+
+def write_reference(size, unit_w, topology, resistor_nets, source, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {topology.name}: the sized reference of {source}, one line per unit finger and resistor "
+                    "segment, written by diggmid.netlist\n\n" + reference_subckt(size, unit_w, topology, resistor_nets))
+
+
+def write_load(units, w, l, source, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* bias_ref_load: MT1 of {source}, {units} fingers of {w:g}/{l:g}, written by diggmid.netlist\n\n"
+                    + load_subckt(units, w, l))

@@ -54,7 +54,25 @@ OTA = Topology(
     },
 )
 
-TOPOLOGIES = {"pair": PAIR, "ota": OTA}
+# bias reference: MN1 and MN2 share the gate line NG, MN2 of k times the units sits on the resistor, MP1 is the
+# PMOS diode on PG, MP2 feeds MN1 and MP3 sources the output; the native MS pulls PG towards NG until the core runs
+BIAS_REF = Topology(
+    name="bias_ref",
+    ports=("VDD", "VSS", "IABC"),
+    rail=None,
+    devices={
+        "MN1": {"D": "NG", "G": "NG", "S": "VSS", "B": "VSS"},
+        "MN2": {"D": "PG", "G": "NG", "S": "NR", "B": "VSS"},
+        "MP1": {"D": "PG", "G": "PG", "S": "VDD", "B": "VDD"},
+        "MP2": {"D": "NG", "G": "PG", "S": "VDD", "B": "VDD"},
+        "MP3": {"D": "IABC", "G": "PG", "S": "VDD", "B": "VDD"},
+        "MS": {"D": "PG", "G": "VSS", "S": "NG", "B": "VSS"},
+    },
+)
+# the resistor runs from NR down to VSS, its bodies on VSS
+BIAS_REF_RESISTOR = ("NR", "VSS", "VSS")
+
+TOPOLOGIES = {"pair": PAIR, "ota": OTA, "bias_ref": BIAS_REF}
 RAILS = {"n": "VSS", "p": "VDD"}
 
 
