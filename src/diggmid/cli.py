@@ -2,6 +2,7 @@ import argparse
 import math
 import os
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -14,7 +15,7 @@ from diggmid.gmid.table import Table
 from diggmid.layout import block, leaf, pitch, resistor, tiler
 from diggmid.pdk import Pdk, PdkError
 from diggmid.pdk import device as pdk_device
-from diggmid.sizing import search, sized, study, targets
+from diggmid.sizing import search, sized, startup, study, targets
 from diggmid.topology import mirror as topology_mirror
 from diggmid.topology import topology
 
@@ -345,6 +346,27 @@ def design_window(args):
                 (corner, predicted, simulated), offsets, args.values, measured_on)
 
 
+def startup_study(args):
+    pdk = Pdk()
+    size, unit_w = startup.read_size(args.sized)
+    widths = sized.unit_widths(args.ota, pdk)
+    diode = read_design(args.ota)["device"]["MT1"]
+    load = startup.Load(diode["units"], widths["MT1"], float(diode["l"]), args.ota)
+
+    began = time.monotonic()
+    results = startup.study(size, unit_w, load, pdk.lib_file, args.out, jobs=args.jobs)
+    elapsed = time.monotonic() - began
+
+    command = f"diggmid startup-study --sized {args.sized} --ota {args.ota} --out {args.out}"
+    text = startup.report(results, args.sized, load, command, elapsed)
+    path = Path(args.out) / "startup_study.md"
+    path.write_text(text)
+    print(text, end="")
+    failed = sum(result.reading is None for result in results)
+    if failed:
+        raise SystemExit(f"diggmid: {failed} of {len(results)} start-up runs failed to simulate; see {path}")
+
+
 BIPOLAR = {"check-equations": equations.main, "analyse-bjt": equations.analyse_main}
 
 
@@ -462,6 +484,16 @@ def main(argv=None):
     studies.add_argument("--runs", default="build/study", help="folder of the study's own ngspice runs")
     studies.set_defaults(run=design_window)
 
+    starts = commands.add_parser("startup-study",
+                                 help="start-up transients of the reference over a sweep of native start-up sizes")
+    starts.add_argument("--sized", required=True, help="the sized reference")
+    starts.add_argument("--ota", default="designs/ota.sized.toml",
+                        help="the sized amplifier, whose MT1 diode loads the output")
+    starts.add_argument("--out", default="build/startup", help="folder of the runs and of startup_study.md")
+    starts.add_argument("--jobs", type=at_least_one("--jobs"), default=os.cpu_count() or 1,
+                        help="ngspice processes at once")
+    starts.set_defaults(run=startup_study)
+
     # the bipolar example has its own argument parsers, so their commands pass the rest on untouched
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv and argv[0] in BIPOLAR:
@@ -474,7 +506,7 @@ def main(argv=None):
         print(f"diggmid: {error}", file=sys.stderr)
         return 1
     except (targets.SizingError, sweep.TableError, prediction.PredictionError, headroom.HeadroomError,
-            offset.OffsetError, resistance.ResistanceError) as error:
+            offset.OffsetError, resistance.ResistanceError, startup.StartupError) as error:
         raise SystemExit(f"diggmid: {error}") from None
 
 

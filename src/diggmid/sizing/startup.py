@@ -1,0 +1,429 @@
+"""Start-up study of the bias reference: each native start-up size against start-up and its current once up."""
+
+import math
+import re
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from diggmid import netlist, spice
+from diggmid.analysis.reference import Corner, Size
+from diggmid.pdk import PdkError, device, resistor
+from diggmid.topology import BIAS_REF, BIAS_REF_RESISTOR
+
+# sweep of the native device
+LENGTHS = (0.5, 0.6, 0.7, 0.8, 0.9)
+UNITS = (1, 2, 4)
+NATIVE_W = 0.42
+
+# limits
+STARTED_UA = 0.5  # min of the specification's startup rows
+SHARE_LIMIT = 0.01  # of the core's current, at ff_125
+
+VDD = 1.2
+# A transient that hangs is stopped and counted as a failed run.
+TIMEOUT = 900.0
+
+# The specification pairs the capacitor corner with the resistor corner, as signoff's decks do.
+SS_M40 = Corner("ss_m40", "ss", -40.0, "high")
+FF_125 = Corner("ff_125", "ff", 125.0, "low")
+RESCAP = {"nom": "typical", "high": "high", "low": "low"}
+
+
+class StartupError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Ramp:
+    name: str
+    rise: float
+    settle: float
+
+    @property
+    def stop(self):
+        return self.rise + self.settle
+
+
+FAST = Ramp("1 us", 1e-6, 200e-6)
+SLOW = Ramp("1 ms", 1e-3, 1e-3)
+
+# both ramps at the cold slow corner, the fast one at the hot fast corner
+RUNS = ((SS_M40, FAST), (FF_125, FAST), (SS_M40, SLOW))
+
+
+@dataclass(frozen=True)
+class Native:
+    units: int
+    l: float
+    w: float = NATIVE_W
+
+    @property
+    def label(self):
+        return f"{self.units} x {self.w:g}/{self.l:g}"
+
+    @property
+    def folder(self):
+        return f"ms_{self.units}x{self.w:g}x{self.l:g}".replace(".", "p")
+
+
+def sweep():
+    return [Native(units, l) for units in UNITS for l in LENGTHS]
+
+
+@dataclass(frozen=True)
+class Load:
+    """The amplifier's MT1 diode, which takes the reference's output on the bench."""
+
+    units: int
+    w: float
+    l: float
+    source: str
+
+
+@dataclass(frozen=True)
+class Reading:
+    """Currents in A at the end of one transient, each device summed over its fingers."""
+
+    output: float
+    startup: float
+    core: float
+
+    @property
+    def started(self):
+        return started(self.output)
+
+    @property
+    def share(self):
+        return share(self.startup, self.core)
+
+
+@dataclass(frozen=True)
+class Result:
+    native: Native
+    corner: Corner
+    ramp: Ramp
+    reading: Reading | None = None
+    error: str | None = None
+
+
+# decisions
+def started(output):
+    return output * 1e6 >= STARTED_UA
+
+
+def share(startup, core):
+    """The start-up device's current over the core's, as magnitudes; a core at zero gives infinity."""
+    if core == 0:
+        return math.inf
+    return abs(startup) / abs(core)
+
+
+def turned_off(reading):
+    return reading.share < SHARE_LIMIT
+
+
+def passing(results):
+    """The native sizes that start the core in every run and stay under the share limit at ff_125.
+
+    A size with a run that failed, or with a run missing, does not pass.
+    """
+    runs = {}
+    for result in results:
+        runs.setdefault(result.native, {})[(result.corner.name, result.ramp.name)] = result
+    found = []
+    for native, by_run in runs.items():
+        wanted = [by_run.get((corner.name, ramp.name)) for corner, ramp in RUNS]
+        if any(item is None or item.reading is None for item in wanted):
+            continue
+        if all(item.reading.started for item in wanted) and turned_off(by_run[(FF_125.name, FAST.name)].reading):
+            found.append(native)
+    return sorted(found, key=lambda item: (item.units, item.l, item.w))
+
+
+# sized reference file
+def read_size(path):
+    """The Size and the core's finger width in um of a sized reference file.
+
+    Widths in the file are totals over the device's units.
+    """
+    try:
+        with open(path, "rb") as handle:
+            design = tomllib.load(handle)
+    except FileNotFoundError:
+        raise StartupError(f"sized reference {path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise StartupError(f"sized reference {path} cannot be read: {error}") from None
+
+    for table in ("design", "device", "resistor"):
+        if not isinstance(design.get(table), dict):
+            raise StartupError(f"sized reference {path} has no [{table}] table")
+    k = whole(design["design"].get("k"), f"[design] k of {path}", least=1)
+
+    devices = {}
+    for name, model in netlist.REFERENCE_MODELS.items():
+        devices[name] = read_device(design["device"].get(name), name, model, path)
+
+    finger = devices["MN1"][1]
+    for name in ("MN2", "MP1", "MP2", "MP3"):
+        if not math.isclose(devices[name][1], finger, rel_tol=1e-9):
+            raise StartupError(f"{name} of {path} has fingers of {devices[name][1]:g} um, where MN1 has {finger:g} "
+                               "um; the core's devices share one finger")
+    if devices["MN2"][0] != k * devices["MN1"][0]:
+        raise StartupError(f"MN2 of {path} has {devices['MN2'][0]} units, not k = {k} times MN1's "
+                           f"{devices['MN1'][0]}")
+    if devices["MN2"][2] != devices["MN1"][2]:
+        raise StartupError(f"MN1 and MN2 of {path} must share L")
+    if devices["MP2"][0] != devices["MP1"][0]:
+        raise StartupError(f"MP1 and MP2 of {path} must have the same units")
+    if not devices["MP1"][2] == devices["MP2"][2] == devices["MP3"][2]:
+        raise StartupError(f"MP1, MP2 and MP3 of {path} share a gate line and must share L")
+
+    entry = design["resistor"].get("R")
+    if not isinstance(entry, dict):
+        raise StartupError(f"sized reference {path} has no [resistor.R] table")
+    try:
+        resistor(entry.get("model"))
+    except PdkError as error:
+        raise StartupError(f"resistor R of {path}: {error}") from None
+    segments = whole(entry.get("segments"), f"segments of resistor R of {path}", least=1)
+    segment_w = length(entry.get("w"), f"w of resistor R of {path}")
+    segment_l = length(entry.get("l"), f"l of resistor R of {path}")
+
+    startup_units, startup_w, startup_l = devices["MS"]
+    size = Size(k=k, core_units=devices["MN1"][0], core_l=devices["MN1"][2], mirror_units=devices["MP1"][0],
+                mirror_l=devices["MP1"][2], output_units=devices["MP3"][0], resistor=entry["model"],
+                segments=segments, segment_w=segment_w, segment_l=segment_l, startup_units=startup_units,
+                startup_w=startup_w, startup_l=startup_l)
+    return size, finger
+
+
+def read_device(entry, name, model, path):
+    """Units, finger width and L of one device."""
+    if not isinstance(entry, dict):
+        raise StartupError(f"sized reference {path} has no [device.{name}] table")
+    if entry.get("model") != model:
+        raise StartupError(f"device {name} of {path} must be {model}, not {entry.get('model')!r}")
+    units = whole(entry.get("units"), f"units of device {name} of {path}", least=1)
+    w = length(entry.get("w"), f"w of device {name} of {path}")
+    l = length(entry.get("l"), f"l of device {name} of {path}")
+    return units, round(w / units, 6), l
+
+
+def whole(value, what, least):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise StartupError(f"{what} is {value!r}, not a whole number of at least {least}")
+    return value
+
+
+def length(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+        raise StartupError(f"{what} is {value!r}, not a size in um")
+    return float(value)
+
+
+# corner models
+def corner_lines(lib_file, corner):
+    """The .param and .include lines of the kit's .lib section of the corner's process, with the resistor
+    and capacitor files of its own resistor corner.
+
+    The kit's ss and ff sections hold the nominal resistors, so their parameter and rescap files are swapped
+    here, as signoff writes its decks.
+    """
+    lib_file = Path(lib_file)
+    text = lib_file.read_text()
+    section = re.search(rf"(?ms)^\.lib\s+{corner.process}\s*$(.*?)^\.endl\s+{corner.process}\s*$", text)
+    if section is None:
+        raise StartupError(f"{lib_file} has no section {corner.process}")
+
+    swaps = {
+        "continuous/parameters_res_nom.spice": f"continuous/parameters_res_{corner.res}.spice",
+        "continuous/parameters_cap_nom.spice": f"continuous/parameters_cap_{corner.res}.spice",
+        "rescap/res_typical__cap_typical.spice":
+            f"rescap/res_{RESCAP[corner.res]}__cap_{RESCAP[corner.res]}.spice",
+        "rescap/res_typical__cap_typical__lin.spice":
+            f"rescap/res_{RESCAP[corner.res]}__cap_{RESCAP[corner.res]}__lin.spice",
+    }
+    lines, included = [], []
+    for line in section.group(1).splitlines():
+        line = line.strip()
+        if re.match(r"(?i)\.param\s", line):
+            if re.match(r"(?i)\.param\s+MC_MM_SWITCH\s*=\s*(?!0\b)", line):
+                raise StartupError(f"{lib_file} .lib {corner.process} turns mismatch on")
+            lines.append(line)
+        elif match := re.match(r"(?i)\.include\s+(\S+)$", line):
+            included.append(match[1])
+    missing = [name for name in swaps if name not in included]
+    if missing:
+        raise StartupError(f"{lib_file} .lib {corner.process} does not include {', '.join(missing)}")
+
+    for name in included:
+        path = lib_file.parent / swaps.get(name, name)
+        if not path.is_file():
+            raise StartupError(f"kit file {path} of corner {corner.name} is missing")
+        lines.append(f".include {path}")
+    return lines
+
+
+# deck and reading
+def fingers(size, name):
+    return [f"@m.xdut.x{name.lower()}_{index}.m{device(netlist.REFERENCE_MODELS[name]).model}[id]"
+            for index in range(1, size.units(name) + 1)]
+
+
+def deck(size, corner, ramp, models, reference, load):
+    """A transient from every node at 0 V through the VDD ramp, read at its end."""
+    startup, core = fingers(size, "MS"), fingers(size, "MN1")
+    probes = [f"meas tran iout find i(vsense) at={ramp.stop:g}"]
+    probes += [f"meas tran ms_id_{index} find {probe} at={ramp.stop:g}" for index, probe in enumerate(startup, 1)]
+    probes += [f"meas tran mn1_id_{index} find {probe} at={ramp.stop:g}" for index, probe in enumerate(core, 1)]
+    lines = [
+        f"* start-up of bias_ref at {corner.name} ({corner.process}, {corner.temp:g} C, resistors {corner.res}), "
+        f"VDD ramp of {ramp.name}, {size.startup_units} x {size.startup_w:g}/{size.startup_l:g} native",
+        *models,
+        f".temp {corner.temp:g}",
+        f".include {Path(reference).resolve()}",
+        f".include {Path(load).resolve()}",
+        "xdut vdd 0 iabc bias_ref",
+        "vsense iabc iload dc 0",
+        "xload iload 0 bias_ref_load",
+        f"vdd vdd 0 pwl(0 0 {ramp.rise:g} {VDD:g})",
+        "",
+        ".control",
+        # Device currents are not kept in a transient unless they are saved by name.
+        f"save all {' '.join(startup + core)}",
+        f"tran {ramp.stop / 2000:g} {ramp.stop:g} 0 {min(ramp.rise / 10, ramp.stop / 500):g} uic",
+        *probes,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_run(log, units, core_units, where):
+    """The reading of one run's log; failure text, a missing value or a garbled one fails it."""
+    found = spice.failures(log)
+    if found:
+        raise StartupError(f"{where}: ngspice reported {found[0]}")
+    try:
+        output = spice.printed(log, "iout")
+        startup = sum(spice.printed(log, f"ms_id_{index}") for index in range(1, units + 1))
+        core = sum(spice.printed(log, f"mn1_id_{index}") for index in range(1, core_units + 1))
+    except spice.SpiceError as error:
+        raise StartupError(f"{where}: {error}") from None
+    return Reading(output=output, startup=startup, core=core)
+
+
+def simulate(size, corner, ramp, models, reference, load, folder, timeout=TIMEOUT):
+    try:
+        run = spice.run(deck(size, corner, ramp, models, reference, load), folder, name="startup", timeout=timeout)
+    except spice.SpiceError as error:
+        raise StartupError(f"{corner.name}, ramp of {ramp.name}: {error}") from None
+    return read_run(run.log, size.startup_units, size.core_units, f"{corner.name}, ramp of {ramp.name} ({folder})")
+
+
+def ramp_folder(ramp):
+    return f"ramp_{ramp.name.replace(' ', '')}"
+
+
+def study(size, unit_w, load, lib_file, folder, natives=None, runs=RUNS, jobs=1, timeout=TIMEOUT):
+    """Every native size at every run; a run that fails is kept with its error."""
+    folder = Path(folder)
+    natives = sweep() if natives is None else natives
+    load_path = folder / "bias_ref_load.spice"
+    netlist.write_load(load.units, load.w, load.l, load.source, load_path)
+    models = {corner.name: corner_lines(lib_file, corner) for corner, _ in runs}
+
+    work = []
+    for native in natives:
+        sized = replace(size, startup_units=native.units, startup_w=native.w, startup_l=native.l)
+        reference = folder / native.folder / "bias_ref.spice"
+        netlist.write_reference(sized, unit_w, BIAS_REF, BIAS_REF_RESISTOR, f"{native.label} native", reference)
+        for corner, ramp in runs:
+            work.append((native, sized, reference, corner, ramp))
+
+    def one(item):
+        native, sized, reference, corner, ramp = item
+        place = folder / native.folder / f"{corner.name}_{ramp_folder(ramp)}"
+        try:
+            reading = simulate(sized, corner, ramp, models[corner.name], reference, load_path, place, timeout)
+        except StartupError as error:
+            return Result(native, corner, ramp, error=str(error))
+        return Result(native, corner, ramp, reading=reading)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(one, work))
+
+
+# report
+def revision():
+    """The commit of this code's checkout, marked when it holds uncommitted changes."""
+    here = Path(__file__).parent
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
+                                check=True, cwd=here).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, check=True, cwd=here).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside a git checkout"
+    return f"commit {commit}" + (" with uncommitted changes" if changes else "")
+
+
+def table(results):
+    lines = [
+        "| Native MS | Corner | Ramp | Output (uA) | Started | MS (nA) | MS (% of core) |",
+        "|---|---|---|---:|---|---:|---:|",
+    ]
+    for result in results:
+        head = f"| {result.native.label} | {result.corner.name} | {result.ramp.name} |"
+        if result.reading is None:
+            lines.append(f"{head} failed | - | - | - |")
+            continue
+        reading = result.reading
+        if reading.started:
+            percent = f"{reading.share * 100:.3g}"
+        else:
+            percent = "-"
+        lines.append(f"{head} {reading.output * 1e6:.3f} | {'yes' if reading.started else 'no'} | "
+                     f"{reading.startup * 1e9:.3g} | {percent} |")
+    return "\n".join(lines)
+
+
+def verdict(results):
+    found = passing(results)
+    if found:
+        return ("These sizes start the core at ss_m40 on both ramps and stay under "
+                f"{SHARE_LIMIT * 100:g} % of the core's current at ff_125: "
+                + ", ".join(native.label for native in found) + ".")
+    return ("No single size both starts the core at ss_m40 on both ramps and stays under "
+            f"{SHARE_LIMIT * 100:g} % of the core's current at ff_125. A branch that turns the native device off "
+            "once the core runs would be needed.")
+
+
+def report(results, source, load, command, elapsed=None):
+    failed = [result for result in results if result.reading is None]
+    lines = [
+        "# Start-up of the bias reference",
+        "",
+        f"Generated by `{command}` at {revision()}.",
+        "",
+        f"Each native start-up size was placed in the schematic of {source} (no mismatch), with the output into "
+        f"the amplifier's MT1 diode ({load.units} fingers of {load.w:g}/{load.l:g} from {load.source}). Every "
+        f"transient starts with every node at 0 V (`uic`), VDD is ramped from 0 to {VDD:g} V, and the currents "
+        f"are read {FAST.settle * 1e6:g} us after a {FAST.name} ramp or {SLOW.settle * 1e3:g} ms after a "
+        f"{SLOW.name} ramp. The core counts as started when the output reaches {STARTED_UA:g} uA, the min of the "
+        "startup rows. MS is the drain current of every start-up finger, and the core's current is MN1's. The "
+        "share is left out where the core did not start.",
+        "",
+        table(results),
+        "",
+        verdict(results),
+    ]
+    if failed:
+        lines += ["", "These runs failed to simulate:", ""]
+        lines += [f"- {result.native.label}, {result.error}" for result in failed]
+    if elapsed is not None:
+        lines += ["", f"The {len(results)} runs took {elapsed:.0f} s."]
+    return "\n".join(lines) + "\n"

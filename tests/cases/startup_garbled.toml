@@ -1,0 +1,2 @@
+[design
+k = 8

@@ -1,0 +1,41 @@
+# The provisional reference without its resistor table.
+
+[design]
+k = 8
+
+[device.MN1]
+model = "nfet_01v8_lvt"
+units = 6
+w = 24.0
+l = 1.0
+
+[device.MN2]
+model = "nfet_01v8_lvt"
+units = 48
+w = 192.0
+l = 1.0
+
+[device.MP1]
+model = "pfet_01v8_lvt"
+units = 2
+w = 8.0
+l = 8.0
+
+[device.MP2]
+model = "pfet_01v8_lvt"
+units = 2
+w = 8.0
+l = 8.0
+
+[device.MP3]
+model = "pfet_01v8_lvt"
+units = 2
+w = 8.0
+l = 8.0
+
+[device.MS]
+model = "nfet_03v3_nvt"
+units = 1
+w = 0.42
+l = 0.9
+

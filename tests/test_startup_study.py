@@ -1,0 +1,200 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from diggmid.analysis.reference import Size
+from diggmid.cli import main
+from diggmid.sizing import startup
+from diggmid.sizing.startup import (FAST, FF_125, RUNS, SLOW, SS_M40, Load, Native, Reading, Result, StartupError,
+                                    passing, read_run, read_size, report, share, started, turned_off)
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+PROVISIONAL = Size(k=8, core_units=6, core_l=1.0, mirror_units=2, mirror_l=8.0, output_units=2,
+                   resistor="res_generic_nd", segments=10, segment_w=0.42, segment_l=20.0)
+LOAD = Load(8, 4.0, 1.0, "designs/ota.sized.toml")
+
+
+def log_of(output=1.2e-6, startup_ids=(1e-12,), core_ids=(2e-7, 2e-7)):
+    lines = [f"iout                =  {output:e}"]
+    lines += [f"ms_id_{index}             =  {value:e}" for index, value in enumerate(startup_ids, 1)]
+    lines += [f"mn1_id_{index}            =  {value:e}" for index, value in enumerate(core_ids, 1)]
+    return "\n".join(lines) + "\n"
+
+
+def results_of(native, ss_output=1.0e-6, ff_share=0.001):
+    """The three runs of one size, the core at 1 uA and the start-up device at ff_share of it at ff_125."""
+    found = []
+    for corner, ramp in RUNS:
+        output = ss_output if corner is SS_M40 else 1.4e-6
+        startup_id = ff_share * 1e-6 if corner is FF_125 else 1e-15
+        found.append(Result(native, corner, ramp, Reading(output=output, startup=startup_id, core=1e-6)))
+    return found
+
+
+# reading of a run's log
+
+def test_reading_sums_every_finger():
+    reading = read_run(log_of(startup_ids=(1e-9, 3e-9), core_ids=(2e-7, 3e-7)), 2, 2, "case")
+    assert reading.output == pytest.approx(1.2e-6, rel=1e-9)
+    assert reading.startup == pytest.approx(4e-9, rel=1e-9)
+    assert reading.core == pytest.approx(5e-7, rel=1e-9)
+    assert reading.share == pytest.approx(0.008, rel=1e-9)
+
+
+@pytest.mark.parametrize("log,message", [
+    (log_of().replace("mn1_id_2            =  2.000000e-07\n", ""), "mn1_id_2 0 times"),
+    (log_of().replace("iout                =  1.200000e-06", "iout = garbled"), "cannot read 'iout"),
+    (log_of().replace("ms_id_1             =  1.000000e-12", "ms_id_1 = nan"), "is not a number"),
+    (log_of() + log_of(), "iout 2 times"),
+    ("", "iout 0 times"),
+])
+def test_missing_or_garbled_value_fails(log, message):
+    with pytest.raises(StartupError, match=message):
+        read_run(log, 1, 2, "case")
+
+
+def test_a_run_that_ngspice_reports_as_failed_fails():
+    log = log_of() + "Error: no such vector iout\nngspice.exe: simulation(s) aborted\n"
+    with pytest.raises(StartupError, match="ngspice reported"):
+        read_run(log, 1, 2, "case")
+
+
+# decisions
+
+@pytest.mark.parametrize("output,expected", [(0.5001e-6, True), (0.4999e-6, False)])
+def test_started_either_side_of_the_limit(output, expected):
+    assert started(output) is expected
+    assert Reading(output=output, startup=0.0, core=1e-6).started is expected
+
+
+@pytest.mark.parametrize("fraction,expected", [(0.0099, True), (0.0101, False)])
+def test_share_either_side_of_one_percent(fraction, expected):
+    assert turned_off(Reading(output=1.4e-6, startup=fraction * 1.4e-6, core=1.4e-6)) is expected
+
+
+def test_share_is_taken_as_magnitudes_and_a_dead_core_is_infinite():
+    assert share(-2e-9, 1e-6) == pytest.approx(2e-3, rel=1e-9)
+    assert share(1e-12, 0.0) == math.inf
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pick_of_two_sizes_in_both_orders(reverse):
+    good, leaky = Native(1, 0.9), Native(1, 0.5)
+    results = results_of(good, ff_share=0.0099) + results_of(leaky, ff_share=0.0101)
+    assert passing(results[::-1] if reverse else results) == [good]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pick_of_a_size_that_does_not_start_in_both_orders(reverse):
+    good, slow = Native(2, 0.6), Native(2, 0.9)
+    results = results_of(good, ss_output=0.5001e-6) + results_of(slow, ss_output=0.4999e-6)
+    assert passing(results[::-1] if reverse else results) == [good]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_two_passing_sizes_come_out_in_sweep_order(reverse):
+    short, long = Native(1, 0.6), Native(1, 0.8)
+    results = results_of(short) + results_of(long)
+    assert passing(results[::-1] if reverse else results) == [short, long]
+
+
+def test_a_failed_or_missing_run_never_passes():
+    failed, missing = Native(1, 0.6), Native(1, 0.7)
+    results = results_of(failed)
+    results[2] = Result(failed, SS_M40, SLOW, error="ngspice run failed")
+    results += results_of(missing)[:2]
+    assert passing(results) == []
+
+
+def test_report_marks_failed_runs_and_says_when_no_size_passes():
+    native = Native(1, 0.9)
+    results = [Result(native, SS_M40, FAST, Reading(output=2e-12, startup=1e-12, core=1e-13)),
+               Result(native, FF_125, FAST, Reading(output=1.4e-6, startup=2.8e-10, core=1.4e-6)),
+               Result(native, SS_M40, SLOW, error="ngspice run failed")]
+    text = report(results, "case.toml", LOAD, "diggmid startup-study --sized case.toml")
+    assert "| 1 x 0.42/0.9 | ss_m40 | 1 us | 0.000 | no | 0.001 | - |" in text
+    assert "| 1 x 0.42/0.9 | ss_m40 | 1 ms | failed | - | - | - |" in text
+    assert "No single size" in text
+    assert "Generated by `diggmid startup-study --sized case.toml`" in text
+
+
+def test_report_names_the_passing_sizes():
+    text = report(results_of(Native(2, 0.7)), "case.toml", LOAD, "case")
+    assert "at ff_125: 2 x 0.42/0.7." in text
+
+
+# sized reference file
+
+def test_reads_the_provisional_size():
+    size, unit_w = read_size(CASES / "startup_provisional.toml")
+    assert size == PROVISIONAL
+    assert unit_w == 4.0
+
+
+@pytest.mark.parametrize("case,message", [
+    ("missing.toml", "is missing"),
+    ("startup_garbled.toml", "cannot be read"),
+    ("startup_mn2_units.toml", "not k = 8 times"),
+    ("startup_without_resistor.toml", "no \\[resistor\\] table"),
+    ("startup_units_text.toml", "units of device MP3"),
+])
+def test_bad_sized_reference_fails(case, message):
+    with pytest.raises(StartupError, match=message):
+        read_size(CASES / case)
+
+
+# corner models
+
+def test_corners_take_their_own_resistor_files(pdk):
+    slow = "\n".join(startup.corner_lines(pdk.lib_file, SS_M40))
+    fast = "\n".join(startup.corner_lines(pdk.lib_file, FF_125))
+    assert "parameters_fet_ss.spice" in slow and "parameters_fet_ff.spice" in fast
+    assert "parameters_res_high.spice" in slow and "rescap/res_high__cap_high.spice" in slow
+    assert "parameters_res_low.spice" in fast and "rescap/res_low__cap_low.spice" in fast
+    assert "_nom" not in slow + fast and "typical" not in slow + fast
+    assert ".param MC_MM_SWITCH=0" in slow
+
+
+def test_kit_section_without_resistor_files_fails():
+    with pytest.raises(StartupError, match="does not include continuous/parameters_res_nom.spice"):
+        startup.corner_lines(CASES / "startup_lib_without_rescap.spice", SS_M40)
+
+
+# ngspice
+
+def test_one_short_native_starts_the_core_at_ss_m40(pdk, tmp_path):
+    results = startup.study(PROVISIONAL, 4.0, LOAD, pdk.lib_file, tmp_path, natives=[Native(1, 0.5)],
+                            runs=((SS_M40, FAST),))
+    assert [result.error for result in results] == [None]
+    reading = results[0].reading
+    assert reading.started
+    assert 0.7e-6 < reading.output < 1.5e-6
+    assert 0 < reading.startup < 1e-9
+    assert reading.share < 0.01
+
+
+def test_a_run_outside_the_model_bins_is_kept_as_failed(pdk, tmp_path):
+    native = Native(1, 1.0)
+    results = startup.study(PROVISIONAL, 4.0, LOAD, pdk.lib_file, tmp_path, natives=[native], runs=((SS_M40, FAST),))
+    assert results[0].reading is None
+    assert "failed" in results[0].error
+    assert passing(results) == []
+
+
+def test_a_run_that_takes_too_long_fails(pdk, tmp_path):
+    models = startup.corner_lines(pdk.lib_file, SS_M40)
+    reference, load = tmp_path / "bias_ref.spice", tmp_path / "bias_ref_load.spice"
+    startup.netlist.write_reference(PROVISIONAL, 4.0, startup.BIAS_REF, startup.BIAS_REF_RESISTOR, "case", reference)
+    startup.netlist.write_load(8, 4.0, 1.0, "case", load)
+    with pytest.raises(StartupError, match="took longer than"):
+        startup.simulate(PROVISIONAL, SS_M40, SLOW, models, reference, load, tmp_path / "run", timeout=0.01)
+
+
+def test_command_exits_non_zero_when_runs_fail(pdk, tmp_path, capsys):
+    out = tmp_path / "study"
+    with pytest.raises(SystemExit, match="45 of 45 start-up runs failed"):
+        main(["startup-study", "--sized", str(CASES / "startup_outside_bins.toml"),
+              "--ota", str(ROOT / "designs" / "ota.sized.toml"), "--out", str(out)])
+    assert "These runs failed to simulate" in (out / "startup_study.md").read_text()

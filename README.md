@@ -19,6 +19,8 @@ Each leaf holds the diffusion, the poly gate with its contact on a head above th
 
 The reference's leaf cells come from `designs/bias_ref.toml`. `make cells` draws the native start-up finger `unit_nnvt` (nfet_03v3_nvt, 0.42/0.9, with thick oxide and the native marker) and, from `designs/leaf_sizes.toml`, its two ends of L alone and two by two at their pitch. It also draws one segment of res_xhigh_po (W = 0.35 um, L = 4 um, cell `unit_rxpo`) and one of res_generic_nd (W = 0.42 um, L = 20 um, cell `unit_rnd`), each with its own substrate tap and ports R1 R2 B, and two of each in series at the segment's pitch (`unit_rxpo_series`, `unit_rnd_series`). `signoff run signoff/bias_ref.toml` judges all of them. `make check-resistance` (run by `make test`) compares each resistor cell's resistance in ngspice with a hand calculation from the kit's constants at 27, -40 and 125 C. `docs/leaf-cells.md` describes the cells and gives both resistor flavours over temperature as ngspice simulates them, beside their model cards.
 
+`diggmid startup-study --sized FILE --out DIR` sweeps the reference's native start-up device (1, 2 or 4 fingers of 0.42 um, L from 0.5 to 0.9 um) through start-up transients of the schematic from the zero state, with a 1 us supply ramp at ss_m40 and ff_125 and a 1 ms ramp at ss_m40. For each run it writes the output current, whether the core started and the native device's current beside the core's to `DIR/startup_study.md`, and it says whether any size starts the core at ss_m40 and stays under 1 % of the core's current at ff_125. The output is loaded by the amplifier's MT1 diode, taken from `designs/ota.sized.toml`. Until the reference is sized, `tests/cases/startup_provisional.toml` holds a provisional size in the sized file's format.
+
 The tables are described in `docs/tables.md`. `make tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt in ngspice over VGS, L, VDS and VSB at three corners and three temperatures, one process for each device, corner and temperature, and stores ID, gm, gds, gmb, the capacitances and the drain noise of each point. `diggmid lookup` prints a device's operating point at every corner for a given current or gm/ID, for example
 
     diggmid lookup nfet_01v8_lvt --l 2 --w 40 --id 0.5e-6 --vds 0.6 --vsb 0.2
@@ -65,7 +67,7 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/gmid/sweep.py` | the sweep decks, their parsing and the table build |
 | `src/diggmid/gmid/table.py` | lookups in the tables |
 | `src/diggmid/analysis/` | hand analysis of the OTA from the tables, gm in the EKV form, and the bipolar LM13600 core with its tanh distortion |
-| `src/diggmid/sizing/` | the sizing targets, the search, the sized design file and the design-window study |
+| `src/diggmid/sizing/` | the sizing targets, the search, the sized design file, the design-window study and the reference's start-up study |
 | `src/diggmid/layout/leaf.py` | the unit-finger leaf cell |
 | `src/diggmid/layout/block.py` | the whole amplifier: floorplan, routing, pins, reference SPICE and picture |
 | `src/diggmid/layout/lef.py` | the LEF abstract of a cell, from its placement record |
