@@ -9,7 +9,7 @@ CONFIGS := ota bias_ref
 # signoff's faults patch a copy of the project and the copy must run its own code.
 DIGGMID := PYTHONPATH=src $(BIN)/python -m diggmid.cli
 
-.PHONY: all tables sized study cells picture check-layout check-prediction check-equations check-resistance signoff test clean
+.PHONY: all tables sized study cells picture check-layout check-prediction check-prediction-ref check-equations check-resistance signoff test clean
 
 all: tables sized signoff
 
@@ -27,6 +27,7 @@ tables: $(STAMP)
 # which every later step reads, so that a fault patched into it reaches the arrays.
 sized: tables
 	$(DIGGMID) size --design designs/ota.toml --tables build/tables --out build/ota.sized.toml
+	$(DIGGMID) size --design designs/bias_ref.toml --tables build/tables --out build/bias_ref.sized.toml
 
 # The study reads the offset bench's sigma from the last signoff run, and runs the headroom on the schematic itself.
 study: tables
@@ -39,6 +40,7 @@ cells: $(STAMP)
 	$(DIGGMID) leaf --design designs/leaf_sizes.toml --out build
 	$(DIGGMID) pitch --design designs/leaf_sizes.toml --out build
 	$(DIGGMID) resistor --design designs/bias_ref.toml --out build
+	$(DIGGMID) schematic --sized designs/bias_ref.sized.toml --design designs/bias_ref.toml --out build
 	$(DIGGMID) array --design designs/ota.sized.toml --out build
 	$(DIGGMID) block --design designs/ota.sized.toml --out build
 
@@ -53,6 +55,11 @@ check-layout: cells
 check-prediction: tables
 	$(DIGGMID) check-prediction --design designs/ota.toml --sized designs/ota.sized.toml --tables build/tables \
 		--out build/prediction
+
+# the reference's predicted output current and noise against ngspice on its sized schematic, at every corner
+check-prediction-ref: tables
+	$(DIGGMID) check-prediction-ref --design designs/bias_ref.toml --sized designs/bias_ref.sized.toml \
+		--tables build/tables --out build/prediction_ref
 
 # the bipolar hand analysis against the OTA notes' worked example and distortion table
 check-equations: $(STAMP)
@@ -74,6 +81,7 @@ test: tables
 	PYTHONPATH=src $(BIN)/python -m pytest -q --junitxml=build/pytest.xml
 	$(MAKE) --no-print-directory check-layout
 	$(MAKE) --no-print-directory check-prediction
+	$(MAKE) --no-print-directory check-prediction-ref
 	$(MAKE) --no-print-directory check-equations
 	$(MAKE) --no-print-directory check-resistance
 

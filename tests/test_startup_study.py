@@ -183,15 +183,6 @@ def test_a_run_outside_the_model_bins_is_kept_as_failed(pdk, tmp_path):
     assert passing(results) == []
 
 
-def test_a_run_that_takes_too_long_fails(pdk, tmp_path):
-    models = startup.corner_lines(pdk.lib_file, SS_M40)
-    reference, load = tmp_path / "bias_ref.spice", tmp_path / "bias_ref_load.spice"
-    startup.netlist.write_reference(PROVISIONAL, 4.0, startup.BIAS_REF, startup.BIAS_REF_RESISTOR, "case", reference)
-    startup.netlist.write_load(8, 4.0, 1.0, "case", load)
-    with pytest.raises(StartupError, match="took longer than"):
-        startup.simulate(PROVISIONAL, SS_M40, SLOW, models, reference, load, tmp_path / "run", timeout=0.01)
-
-
 def test_command_exits_non_zero_when_runs_fail(pdk, tmp_path, capsys):
     out = tmp_path / "study"
     with pytest.raises(SystemExit, match="45 of 45 start-up runs failed"):

@@ -8,14 +8,18 @@ from pathlib import Path
 
 from diggmid import netlist
 from diggmid.analysis.ota import DEVICES, Kit, analyse
+from diggmid.analysis.reference import Analysis, ReferenceError, resistor_kits
 from diggmid.checks import layout as layout_check
-from diggmid.checks import equations, headroom, offset, prediction, resistance
+from diggmid.checks import equations, headroom, offset, prediction, reference_prediction, resistance
 from diggmid.gmid import sweep
-from diggmid.gmid.table import Table
+from diggmid.gmid.table import Table, TableError
 from diggmid.layout import block, leaf, pitch, resistor, tiler
 from diggmid.pdk import Pdk, PdkError
 from diggmid.pdk import device as pdk_device
+from diggmid.sizing import reference as reference_sizing
+from diggmid.sizing import reference_study
 from diggmid.sizing import search, sized, startup, study, targets
+from diggmid.topology import BIAS_REF, BIAS_REF_RESISTOR
 from diggmid.topology import mirror as topology_mirror
 from diggmid.topology import topology
 
@@ -177,7 +181,24 @@ def draw_picture(args):
     print(f"picture: wrote {args.out}")
 
 
+def schematic_reference(args):
+    try:
+        chosen, unit_w = reference_sizing.read(args.sized)
+        design = reference_sizing.load(args.design, "design file")
+        load_path = design.get("sizing", {}).get("load")
+        units, load_w, load_l = reference_sizing.read_load(load_path)
+    except ReferenceError as error:
+        raise SystemExit(f"diggmid: {error}") from None
+    out = Path(args.out) / "spice"
+    netlist.write_reference(chosen, unit_w, BIAS_REF, BIAS_REF_RESISTOR, args.sized, out / "bias_ref.spice")
+    netlist.write_load(units, load_w, load_l, load_path, out / "bias_ref_load.spice")
+    print(f"bias_ref: k = {chosen.k}, {chosen.segments} segments of {chosen.resistor}, wrote {out / 'bias_ref.spice'} "
+          f"and its load of {units} MT1 fingers, {out / 'bias_ref_load.spice'}")
+
+
 def schematic(args):
+    if reference_sizing.is_reference_sized(args.sized):
+        return schematic_reference(args)
     chosen = sized.read(args.sized)
     widths = sized.unit_widths(args.sized, Pdk())
     path = Path(args.out) / "spice" / "ota.spice"
@@ -265,7 +286,74 @@ def lookup(args):
                   f"{point.gm * units * 1e6:9.3f}{point.gain:8.1f}{point.ft / 1e6:9.2f}{''.join(noise)}")
 
 
+def reference_analysis(design_path, tables, pdk):
+    wanted = reference_sizing.read_targets(design_path)
+    units, _, load_l = reference_sizing.read_load(wanted.load)
+    kit = Kit.load(tables, pdk)
+    return wanted, kit, Analysis(kit, resistor_kits(pdk, wanted.corners), load_units=units, load_l=load_l)
+
+
+def size_reference(args):
+    pdk = Pdk()
+    try:
+        wanted, kit, analysis = reference_analysis(args.design, args.tables, pdk)
+        result = reference_sizing.search(analysis, wanted, kit.unit_w)
+    except (ReferenceError, TableError) as error:
+        raise SystemExit(f"diggmid: {error}") from None
+    reference_sizing.write(result, kit.unit_w, pdk.model_hash, Path(args.out))
+    chosen = result.size
+    print(f"size: {result.candidates} candidates judged, {result.inside} with an operating point at every corner")
+    print(f"size: k = {chosen.k}, MN1 {chosen.core_units} units at L = {chosen.core_l:g} um, PMOS "
+          f"{chosen.mirror_units} units at L = {chosen.mirror_l:g} um, {chosen.segments} segments of "
+          f"{chosen.resistor} {chosen.segment_w:g}/{chosen.segment_l:g}, corner ratio {result.ratio:.3f}")
+    print(f"{'corner':<8}{'iout':>8}{'core':>8}{'R':>8}{'spread':>8}")
+    print(f"{'':<8}{'uA':>8}{'uA':>8}{'kOhm':>8}{'%':>8}")
+    for point in result.points:
+        print(f"{point.corner:<8}{point.output_ua:8.3f}{point.core * 1e6:8.3f}{point.resistance / 1e3:8.1f}"
+              f"{point.spread * 100:8.2f}")
+    print(f"size: wrote {args.out}")
+
+
+def check_prediction_reference(args):
+    pdk = Pdk()
+    out = Path(args.out)
+    try:
+        wanted, _, analysis = reference_analysis(args.design, args.tables, pdk)
+        chosen, unit_w = reference_sizing.read(args.sized)
+        units, load_w, load_l = reference_sizing.read_load(wanted.load)
+        reference_path, load_path = out / "bias_ref.spice", out / "bias_ref_load.spice"
+        netlist.write_reference(chosen, unit_w, BIAS_REF, BIAS_REF_RESISTOR, args.sized, reference_path)
+        netlist.write_load(units, load_w, load_l, wanted.load, load_path)
+        comparisons = reference_prediction.run(analysis, chosen, wanted.corners, pdk.lib_file, reference_path,
+                                               load_path, out, args.jobs)
+    except (ReferenceError, TableError, reference_prediction.PredictionError) as error:
+        raise SystemExit(f"diggmid: {error}") from None
+    print(f"prediction: {args.sized}, output current and its noise at 10 kHz by hand from the tables, against "
+          f"ngspice on the schematic (runs in {out})")
+    print(reference_prediction.report(comparisons))
+    missed = reference_prediction.misses(comparisons)
+    if missed:
+        raise SystemExit("diggmid: " + "; ".join(missed))
+    print("prediction: every corner inside its limits")
+
+
+def study_reference(args):
+    pdk = Pdk()
+    try:
+        wanted, _, analysis = reference_analysis(args.design, args.tables, pdk)
+        chosen, _ = reference_sizing.read(args.sized)
+        found = {model: reference_study.curves(analysis, size_of, wanted.segments)
+                 for model, size_of in reference_study.attempts(args.sized, chosen).items()}
+    except (ReferenceError, TableError) as error:
+        raise SystemExit(f"diggmid: {error}") from None
+    reference_study.plot(args.plot, found)
+    print(f"study: the output current of each attempt of {args.sized} by hand from the tables; plot in {args.plot}")
+    print(reference_study.table(found))
+
+
 def size(args):
+    if reference_sizing.is_reference(args.design):
+        return size_reference(args)
     pdk = Pdk()
     wanted = targets.read(args.design)
     kit = Kit.load(args.tables, pdk)
@@ -412,6 +500,8 @@ def main(argv=None):
 
     schematics = commands.add_parser("schematic", help="write the amplifier's SPICE from the sized design")
     schematics.add_argument("--sized", default="designs/ota.sized.toml")
+    schematics.add_argument("--design", default="designs/bias_ref.toml",
+                            help="the reference's design file, which names the amplifier of its load")
     schematics.add_argument("--out", default="build")
     schematics.set_defaults(run=schematic)
 
@@ -432,6 +522,23 @@ def main(argv=None):
     predictions.add_argument("--jobs", type=at_least_one("--jobs"), default=os.cpu_count() or 1,
                                 help="ngspice processes at once")
     predictions.set_defaults(run=check_prediction)
+
+    curves = commands.add_parser("study-ref", help="the reference's current against temperature for each attempt")
+    curves.add_argument("--design", default="designs/bias_ref.toml")
+    curves.add_argument("--sized", default="designs/bias_ref.sized.toml")
+    curves.add_argument("--tables", default="build/tables")
+    curves.add_argument("--plot", default="docs/bias-ref/current.png")
+    curves.set_defaults(run=study_reference)
+
+    references = commands.add_parser("check-prediction-ref",
+                                     help="the reference's predicted output current and noise against ngspice")
+    references.add_argument("--design", default="designs/bias_ref.toml")
+    references.add_argument("--sized", default="designs/bias_ref.sized.toml")
+    references.add_argument("--tables", default="build/tables")
+    references.add_argument("--out", default="build/prediction_ref")
+    references.add_argument("--jobs", type=at_least_one("--jobs"), default=os.cpu_count() or 1,
+                            help="ngspice processes at once")
+    references.set_defaults(run=check_prediction_reference)
 
     resistors = commands.add_parser("check-resistance",
                                     help="a leaf resistor in ngspice against the hand calculation at three temperatures")
@@ -460,7 +567,7 @@ def main(argv=None):
     looks.add_argument("--tables", default="build/tables")
     looks.set_defaults(run=lookup)
 
-    sizes = commands.add_parser("size", help="search the OTA's sizes against the specification and write the sized design")
+    sizes = commands.add_parser("size", help="search the sizes of the OTA or the bias reference and write the sized design")
     sizes.add_argument("--design", default="designs/ota.toml")
     sizes.add_argument("--tables", default="build/tables")
     sizes.add_argument("--out", default="build/ota.sized.toml")

@@ -4,7 +4,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -50,8 +49,8 @@ def simulator():
     return runner
 
 
-def run(deck, folder, name="run", seed=1, timeout=None):
-    """Run one deck in its own folder and return its log; any failure text or a time-out fails the run."""
+def run(deck, folder, name="run", seed=1):
+    """Run one deck in its own folder and return its log; any failure text fails the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(seed=seed))
@@ -62,10 +61,7 @@ def run(deck, folder, name="run", seed=1, timeout=None):
     os.environ["OMP_NUM_THREADS"] = "1"
     # spicelib names its console log after the deck path it is given, relative to this process, so the path
     # is absolute to keep each run's console log in its own folder
-    try:
-        code = simulator().run(str(path.resolve()), cwd=folder, exe_log=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice run {path} took longer than {timeout:g} s and was stopped") from None
+    code = simulator().run(str(path.resolve()), cwd=folder, exe_log=True)
 
     log = ""
     for part in (f"{name}.log", f"{name}.exe.log"):

@@ -1,7 +1,7 @@
 """Hand analysis of the beta-multiplier reference from the gm/ID tables and the kit's resistor constants."""
 
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 from diggmid.analysis.ota import NFET, PFET
 from diggmid.checks import resistance
@@ -90,7 +90,7 @@ class Analysis:
         segment = resistance.Segment(name="XR", ends=("R1", "R2"), body="B", device=RESISTORS[size.resistor],
                                      sizes={"w": size.segment_w, "l": size.segment_l})
         cell = resistance.Cell(name="R", path="", segments=(segment,) * size.segments)
-        return resistance.hand(cell, self.resistors[corner.res], corner.temp)
+        return resistance.hand(cell, self.resistors[(corner.process, corner.res)], corner.temp)
 
     def resistor_spread(self, size):
         if size.resistor != "res_xhigh_po":
@@ -204,22 +204,66 @@ class Analysis:
                      spread=self.spread(size, corner, resistance_ohm, core, output))
 
 
-def resistor_kits(pdk):
-    """The kit's resistor constants at each of the specification's resistor corners."""
+def resistor_kits(pdk, corners):
+    """The kit's resistor constants at each corner's process and resistor corner.
+
+    The diffusion's width takes the process's active CD, so the fet parameters of the process count as well
+    as the resistor's own file: at ss the wider active cancels most of the high sheet resistance of res_generic_nd.
+    """
     kits = {}
-    for name, filename in PARAMETER_FILES.items():
+    for corner in corners:
+        key = (corner.process, corner.res)
+        if key in kits:
+            continue
         try:
-            kit = resistance.Kit(pdk)
+            kit = resistance.Kit(pdk, corner.process)
         except resistance.ResistanceError as error:
             raise ReferenceError(str(error)) from None
-        files = [path for path in kit.parameter_files if not path.name.startswith("parameters_res_")]
-        nominal = [path for path in kit.parameter_files if path.name.startswith("parameters_res_")]
-        if len(nominal) != 1:
-            raise ReferenceError(f"{pdk.lib_file} .lib tt includes {len(nominal)} resistor parameter files, not one")
-        kit.parameter_files = files + [nominal[0].parent / filename]
-        kits[name] = kit
+        if corner.res not in PARAMETER_FILES:
+            raise ReferenceError(f"corner {corner.name}: resistor corner '{corner.res}' is none of "
+                                 f"{', '.join(PARAMETER_FILES)}")
+        others = [path for path in kit.parameter_files if not path.name.startswith("parameters_res_")]
+        own = [path for path in kit.parameter_files if path.name.startswith("parameters_res_")]
+        if len(own) != 1:
+            raise ReferenceError(f"{pdk.lib_file} .lib {corner.process} includes {len(own)} resistor parameter "
+                                 "files, not one")
+        kit.parameter_files = others + [own[0].parent / PARAMETER_FILES[corner.res]]
+        kits[key] = kit
     return kits
 
 
-def scaled(size, segments):
-    return replace(size, segments=segments)
+
+
+BOLTZMANN = 1.380649e-23
+
+
+def output_noise(analysis, size, corner, point):
+    """Output current noise at the tables' low frequency (10 kHz), A/rtHz, summed over uncorrelated sources.
+
+    The gate noise of MN1 and MN2 and the resistor's 4kTR act on the loop as an offset of MN1's gate, and the
+    drain noise of MP1 and MP2 as an error of the mirror's copy, each through the loop's own sensitivity. MP3
+    adds its own drain noise and MP1's, copied through PG.
+    """
+    vdd = analysis.vdd
+    nmos = analysis.slice(NFET, corner, size.core_l)
+    small = nmos.point(point.vgs_core, 0.0, point.vgs_core)
+    large = nmos.point(vdd - point.vsg_mirror - point.source, point.source, point.vgs_core - point.source)
+    gate_noise = ((small["noise_low"] / small["gm"]) ** 2 / size.units("MN1")
+                  + (large["noise_low"] / large["gm"]) ** 2 / size.units("MN2")
+                  + 4 * BOLTZMANN * (corner.temp + 273.15) * point.resistance)
+
+    pmos = analysis.slice(PFET, corner, size.mirror_l)
+    diode = pmos.point(point.vsg_mirror, 0.0, point.vsg_mirror)
+    feed = pmos.point(vdd - point.vgs_core, 0.0, point.vsg_mirror)
+    output = pmos.point(vdd - point.iabc_v, 0.0, point.vsg_mirror)
+    diode_noise = diode["noise_low"] ** 2 * size.units("MP1")
+    copy_noise = diode_noise + feed["noise_low"] ** 2 * size.units("MP2")
+
+    step = 1e-3
+    resistance_ohm = point.resistance
+    by_offset = (analysis.core_current(size, corner, resistance_ohm, offset=step) - point.core) / step
+    by_ratio = (analysis.core_current(size, corner, resistance_ohm, ratio=1 + 0.01) - point.core) / 0.01
+    core_noise = by_offset ** 2 * gate_noise + by_ratio ** 2 * copy_noise / point.core ** 2
+    gain = size.output_units / size.mirror_units
+    own = output["noise_low"] ** 2 * size.units("MP3") + gain ** 2 * diode_noise
+    return math.sqrt(gain ** 2 * core_noise + own)

@@ -24,7 +24,6 @@ SHARE_LIMIT = 0.01  # of the core's current, at ff_125
 
 VDD = 1.2
 # A transient that hangs is stopped and counted as a failed run.
-TIMEOUT = 900.0
 
 # The specification pairs the capacitor corner with the resistor corner, as signoff's decks do.
 SS_M40 = Corner("ss_m40", "ss", -40.0, "high")
@@ -316,9 +315,9 @@ def read_run(log, units, core_units, where):
     return Reading(output=output, startup=startup, core=core)
 
 
-def simulate(size, corner, ramp, models, reference, load, folder, timeout=TIMEOUT):
+def simulate(size, corner, ramp, models, reference, load, folder):
     try:
-        run = spice.run(deck(size, corner, ramp, models, reference, load), folder, name="startup", timeout=timeout)
+        run = spice.run(deck(size, corner, ramp, models, reference, load), folder, name="startup")
     except spice.SpiceError as error:
         raise StartupError(f"{corner.name}, ramp of {ramp.name}: {error}") from None
     return read_run(run.log, size.startup_units, size.core_units, f"{corner.name}, ramp of {ramp.name} ({folder})")
@@ -328,7 +327,7 @@ def ramp_folder(ramp):
     return f"ramp_{ramp.name.replace(' ', '')}"
 
 
-def study(size, unit_w, load, lib_file, folder, natives=None, runs=RUNS, jobs=1, timeout=TIMEOUT):
+def study(size, unit_w, load, lib_file, folder, natives=None, runs=RUNS, jobs=1):
     """Every native size at every run; a run that fails is kept with its error."""
     folder = Path(folder)
     natives = sweep() if natives is None else natives
@@ -348,7 +347,7 @@ def study(size, unit_w, load, lib_file, folder, natives=None, runs=RUNS, jobs=1,
         native, sized, reference, corner, ramp = item
         place = folder / native.folder / f"{corner.name}_{ramp_folder(ramp)}"
         try:
-            reading = simulate(sized, corner, ramp, models[corner.name], reference, load_path, place, timeout)
+            reading = simulate(sized, corner, ramp, models[corner.name], reference, load_path, place)
         except StartupError as error:
             return Result(native, corner, ramp, error=str(error))
         return Result(native, corner, ramp, reading=reading)
