@@ -2,7 +2,7 @@
 
 diggmid designs a current-programmed transconductance amplifier for low-noise sensor front ends on SKY130. The amplifier is a MOS port of the LM13600 core: an nfet_01v8_lvt input pair in weak inversion, a tail mirror that takes the bias current I_ABC, and three long-channel mirrors that turn the two pair currents into one balanced output current, so gm follows I_ABC. A self-biased beta-multiplier reference supplies I_ABC. The tool sizes both blocks by gm/ID from ngspice sweeps and draws them with its own array compiler (a klayout.db leaf cell, a tiler and a netlister).
 
-Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, and draws it: the unit-finger leaf cells, the input pair and the four mirror arrays tiled from them, and the whole amplifier placed and routed from those arrays, with its reference SPICE and its LEF. `signoff` runs the specification's benches on the block's extracted netlist. The leaf cells come from `designs/ota.toml`, and the arrays and the block from the sized design, `designs/ota.sized.toml`. The bias reference is not built yet, but its leaf cells are drawn (`docs/leaf-cells.md`).
+Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, and draws it: the unit-finger leaf cells, the input pair and the four mirror arrays tiled from them, and the whole amplifier placed and routed from those arrays, with its reference SPICE and its LEF. `signoff` runs the specification's benches on the block's extracted netlist. The leaf cells come from `designs/ota.toml`, and the arrays and the block from the sized design, `designs/ota.sized.toml`. The bias reference is sized from `designs/bias_ref.toml` into `designs/bias_ref.sized.toml` and simulated on its schematic (`docs/bias-ref.md`), and its leaf cells are drawn (`docs/leaf-cells.md`), but it has no layout yet.
 
 | Cell | Device | W (um) | L (um) | Ports |
 |---|---|---|---|---|
@@ -19,7 +19,9 @@ Each leaf holds the diffusion, the poly gate with its contact on a head above th
 
 The reference's leaf cells come from `designs/bias_ref.toml`. `make cells` draws the native start-up finger `unit_nnvt` (nfet_03v3_nvt, 0.42/0.9, with thick oxide and the native marker) and, from `designs/leaf_sizes.toml`, its two ends of L alone and two by two at their pitch. It also draws one segment of res_xhigh_po (W = 0.35 um, L = 4 um, cell `unit_rxpo`) and one of res_generic_nd (W = 0.42 um, L = 20 um, cell `unit_rnd`), each with its own substrate tap and ports R1 R2 B, and two of each in series at the segment's pitch (`unit_rxpo_series`, `unit_rnd_series`). `signoff run signoff/bias_ref.toml` judges all of them. `make check-resistance` (run by `make test`) compares each resistor cell's resistance in ngspice with a hand calculation from the kit's constants at 27, -40 and 125 C. `docs/leaf-cells.md` describes the cells and gives both resistor flavours over temperature as ngspice simulates them, beside their model cards.
 
-`diggmid startup-study --sized FILE --out DIR` sweeps the reference's native start-up device (1, 2 or 4 fingers of 0.42 um, L from 0.5 to 0.9 um) through start-up transients of the schematic from the zero state, with a 1 us supply ramp at ss_m40 and ff_125 and a 1 ms ramp at ss_m40. For each run it writes the output current, whether the core started and the native device's current beside the core's to `DIR/startup_study.md`, and it says whether any size starts the core at ss_m40 and stays under 1 % of the core's current at ff_125. The output is loaded by the amplifier's MT1 diode, taken from `designs/ota.sized.toml`. Until the reference is sized, `tests/cases/startup_provisional.toml` holds a provisional size in the sized file's format.
+`diggmid startup-study --sized FILE --out DIR` sweeps the reference's native start-up device (1, 2 or 4 fingers of 0.42 um, L from 0.5 to 0.9 um) through start-up transients of the schematic from the zero state, with a 1 us supply ramp at ss_m40 and ff_125 and a 1 ms ramp at ss_m40. For each run it writes the output current, whether the core started and the native device's current beside the core's to `DIR/startup_study.md`, and it says whether any size starts the core at ss_m40 and stays under 1 % of the core's current at ff_125. The output is loaded by the amplifier's MT1 diode, taken from `designs/ota.sized.toml`.
+
+The reference is a beta multiplier, sized by the same tables with its own hand analysis of the loop. `make sized` searches its k, units, lengths and resistor flavour for the least spread of the output current over the corners with a mismatch spread under 4 % at every corner, and `make cells` writes its schematic and the bench load, the amplifier's own MT1 diode. `make check-prediction-ref` (run by `make test`) compares its predicted output current and output current noise at 10 kHz with ngspice at every corner, and `diggmid study-ref` plots the current against temperature for each resistor flavour. `docs/bias-ref.md` describes the design and gives the figures.
 
 The tables are described in `docs/tables.md`. `make tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt in ngspice over VGS, L, VDS and VSB at three corners and three temperatures, one process for each device, corner and temperature, and stores ID, gm, gds, gmb, the capacitances and the drain noise of each point. `diggmid lookup` prints a device's operating point at every corner for a given current or gm/ID, for example
 
@@ -66,8 +68,8 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/spice.py` | ngspice batch runs through spicelib, each in its own folder, failed on any error text |
 | `src/diggmid/gmid/sweep.py` | the sweep decks, their parsing and the table build |
 | `src/diggmid/gmid/table.py` | lookups in the tables |
-| `src/diggmid/analysis/` | hand analysis of the OTA from the tables, gm in the EKV form, and the bipolar LM13600 core with its tanh distortion |
-| `src/diggmid/sizing/` | the sizing targets, the search, the sized design file, the design-window study and the reference's start-up study |
+| `src/diggmid/analysis/` | hand analysis of the OTA and of the reference's loop from the tables, gm in the EKV form, and the bipolar LM13600 core with its tanh distortion |
+| `src/diggmid/sizing/` | the sizing targets, the search, the sized design file, the design-window study, and the reference's sizing, start-up study and current against temperature |
 | `src/diggmid/layout/leaf.py` | the unit-finger leaf cell |
 | `src/diggmid/layout/block.py` | the whole amplifier: floorplan, routing, pins, reference SPICE and picture |
 | `src/diggmid/layout/lef.py` | the LEF abstract of a cell, from its placement record |
@@ -82,6 +84,7 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/checks/equations.py` | the bipolar analysis against the OTA notes' worked example and distortion table |
 | `src/diggmid/checks/thd.py` | the THD bench's post script: harmonics 2 to 9 of the output current |
 | `src/diggmid/checks/offset.py` | the offset bench's samples: their mean and sigma, and the schematic's systematic offset |
+| `src/diggmid/checks/reference_prediction.py` | the reference's prediction check against ngspice |
 | `src/diggmid/checks/resistance.py` | the resistance check: each resistor cell in ngspice against a hand calculation from the kit's constants |
 | `benches/` | the ngspice benches that `signoff` runs for the specification's rows, and `resistor_temp.sp`, the resistor flavours over temperature (`docs/leaf-cells.md`, run by `tests/test_resistance.py`) |
 | `designs/` | sizes and targets of each design |

@@ -1,0 +1,71 @@
+# Bias reference
+
+The reference supplies the amplifier's I_ABC, about 1 uA, from the 1.2 V supply. It is a beta multiplier. Two nfet_01v8_lvt devices share one gate line, the larger one, k times the units of the smaller, sits on a resistor, and a pfet_01v8_lvt mirror forces both to carry the same current. The loop then settles where the difference of their gate-source voltages equals the drop across the resistor. A third PMOS copies the current into the IABC port, and a native start-up device pulls the loop out of its zero-current state.
+
+| Device | Model | Units (W/L um) | Drain | Gate | Source | Body |
+|---|---|---|---|---|---|---|
+| MN1 | nfet_01v8_lvt | 2 of 4/2 | NG | NG | VSS | VSS |
+| MN2 | nfet_01v8_lvt | 48 of 4/2 | PG | NG | NR | VSS |
+| MP1 | pfet_01v8_lvt | 1 of 4/8 | PG | PG | VDD | VDD |
+| MP2 | pfet_01v8_lvt | 1 of 4/8 | NG | PG | VDD | VDD |
+| MP3 | pfet_01v8_lvt | 1 of 4/8 | IABC | PG | VDD | VDD |
+| MS | nfet_03v3_nvt | 4 of 0.42/0.6 | PG | VSS | NG | VSS |
+| R | res_generic_nd | 19 segments of 0.42/20 | NR | | VSS | VSS |
+
+The sizes are those of `designs/bias_ref.sized.toml`, which `make sized` writes from `designs/bias_ref.toml` and the gm/ID tables (`diggmid size`). The netlister writes the schematic (`build/spice/bias_ref.spice`, one line per unit finger and per segment, real devices only) and the bench load, the amplifier's own MT1 diode at its sized units from `designs/ota.sized.toml` (`build/spice/bias_ref_load.spice`).
+
+## How the current is set
+
+In weak inversion the drain current of an NMOS with its body on VSS goes as exp((VP - VS) / UT), so the source voltage counts at full weight and the slope factor n drops out. With MN1 and MN2 at the same current and MN2 k times wider, the loop gives I R = UT ln(k), which for k = 24 is 82 mV at 27 C. The textbook form with n UT holds only where the body is tied to the source, which the p substrate does not allow here. The sized core draws 104 mV across R at tt_27, 1.26 times UT ln(k), because MN1 sits in moderate inversion (IC near 0.5 at 1 uA, with the specific current of `ekv.specific_current`), while MN2 is in weak inversion (IC near 0.02) and the PMOS mirror in strong inversion (IC 8 to 14), which keeps the mirror's own mismatch small.
+
+The hand analysis (`src/diggmid/analysis/reference.py`) solves the loop with the tables. It looks up VGS of MN1 as a diode, finds the VGS at which MN2 carries the same current at its own VDS and VSB = I R, copies the current through the PMOS mirror at the drain voltages of both sides, and bisects on the current until VGS(MN1) = VGS(MN2) + I R. The resistor comes from the kit's constants at the corner (`src/diggmid/checks/resistance.py`), with the fet parameters of the corner's process, because the diffusion's width takes the process's active CD. At ss that wider active cancels most of the resistor corner's higher sheet resistance: 20 um of res_generic_nd reads 4971.5 Ohm at ss_m40 against 5492 Ohm at tt_27, both in ngspice and by hand.
+
+The spread over mismatch is found from the loop's own sensitivities. A 1 mV offset on MN1's gate, a 1 % error of the mirror's copy and a 1 % change of R each move the core current, and each is scaled by its sigma from the kit's threshold mismatch (5.46 mV um for the NMOS, 10.89 mV um for the PMOS). MP3's own copy error and the resistor's mismatch (none in the diffusion's card, 4.64 % over the root of W L for res_xhigh_po) add at the output.
+
+## Sizing
+
+The search (`src/diggmid/sizing/reference.py`) runs over k (8, 16, 24), the units of MN1 (2, 4, 8, 12) and its L (0.5, 1 and 2 um), the PMOS units (1, 2, 4) and L (4 and 8 um), and both resistor flavours. For each it picks the number of segments that brings the output nearest 1 uA at tt_27, and then ranks the sizes by the ratio of their greatest to their least output over the five corners, the smaller gate area first where two tie. The first size in that order whose mismatch spread stays at or under 4 % at every corner is chosen. The limit sits under the 5 % stretch row because a sigma of 40 samples carries about 11 % sampling error. Of 432 sizes, 150 have an operating point inside the tables at every corner.
+
+| Corner | Output (uA) | Core (uA) | R (kOhm) | Mismatch spread (%) |
+|---|---|---|---|---|
+| tt_27 | 0.997 | 0.996 | 104.3 | 2.27 |
+| ss_m40 | 0.912 | 0.915 | 94.5 | 2.86 |
+| ss_125 | 1.102 | 1.100 | 119.2 | 1.84 |
+| ff_m40 | 0.928 | 0.928 | 95.0 | 2.66 |
+| ff_125 | 1.117 | 1.107 | 119.9 | 1.73 |
+
+These are the predictions of `make sized` on commit 62bad04, as `designs/bias_ref.sized.toml` records them. `make check-prediction-ref` (run by `make test`) holds the predicted output current within 25 % and its output current noise at 10 kHz within 35 % of ngspice on the sized schematic at every corner. On commit 62bad04 the current lands within 1.3 % (ff_125, where the start-up device still carries 0.77 % of the core's current, which the hand analysis leaves out) and the noise within 11.8 % (ss_m40, the hand figure low). The hand noise sums the gate noise of MN1 and MN2 and the resistor's 4kTR through the loop's offset sensitivity, the drain noise of MP1 and MP2 through its copy sensitivity, and MP3's own, as uncorrelated sources.
+
+## Temperature
+
+The specification's iout stretch row asks for 0.7 to 1.3 uA at every corner. Since I R = UT ln(k) in weak inversion, the current follows T / R(T), so the resistor's temperature behaviour in simulation decides the spread (the measurements of both flavours are in `docs/leaf-cells.md`). We tried both flavours in the same search, each at its own best size, and `diggmid study-ref` plots their hand analysis at each process against temperature (`docs/bias-ref/current.png`, from the sized design of commit 62bad04).
+
+| Attempt | Resistor | Best size | Output over the five corners (uA) | Corner ratio | Worst mismatch spread |
+|---|---|---|---|---|---|
+| 1 | res_xhigh_po, 4 segments of 0.35/4 | k = 24, MN1 2 of 4/2, PMOS 1 of 4/8 | 0.624 to 1.353 | 2.169 | 3.83 % |
+| 2 | res_generic_nd, 19 segments of 0.42/20 | the same | 0.912 to 1.117 | 1.225 | 2.86 % |
+
+![Output current against temperature, by hand](bias-ref/current.png)
+
+res_xhigh_po is flat over temperature in ngspice 45, so with it the current rises by 1.53 to 1.56 times from -40 C to 125 C at each process, and its resistor corners of 15 % spread the processes apart. Its tt_27 current of 0.88 uA is also the nearest that whole segments of 29.3 kOhm give. It misses the row at ss_m40 and ff_125. res_generic_nd rises by about 1.4e-3 a kelvin, which takes up part of the T in T / R(T), and its corners nearly cancel against the process's active CD, so the three processes lie within 2 % of each other and the current rises by 1.20 times. Attempt 2 meets the row by hand at every corner, so no current that falls with temperature is added. Note that the xhigh_po card's own coefficient, if the silicon follows it, would make R 1.178 times its 27 C value at -40 C and 0.784 times at 125 C, and the current of attempt 1 would span about 0.66 to 1.69 of its 27 C value instead of 0.78 to 1.33 (the hand estimate of `docs/leaf-cells.md`).
+
+The shape of the current decides how the amplifier's gm moves. The amplifier's gm is I_ABC / (2 n UT) for a pair in weak inversion. A current flat in temperature makes gm fall as 1/T, about 1.7 times from -40 C to 125 C, as it does today with an ideal I_ABC. A current proportional to T keeps gm nearly constant. The stretch row asks for a flat current, so the reference is held to 30 % of 1 uA, and the 1.20 times rise of attempt 2 leaves the amplifier's gm falling by about 1.4 times from -40 C to 125 C instead of 1.7.
+
+## Start-up
+
+While every node sits at 0 V, the native device MS sees VGS = 0 and conducts, because its threshold lies near zero. It pulls PG down from VDD, which turns MP2 on, and MP2 lifts NG until the loop runs. Once NG sits at a few hundred millivolts, MS's VGS is minus that and it turns off. Both sides of that trade move with the corner: a long native device starts the core slowly at ss and -40 C, and a short one still leaks at ff and 125 C, where its share adds to the output.
+
+`diggmid startup-study` sweeps MS over L = 0.5 to 0.9 um in 0.1 um steps and 1, 2 and 4 fingers of 0.42 um on the schematic, without mismatch, from the zero state (`uic`). It ramps VDD in 1 us and reads 200 us later, at ss_m40 and ff_125, and ramps it in 1 ms at ss_m40 and reads 1 ms later. The device's current is read by probes of its fingers on the schematic, because signoff renumbers the extracted devices. `docs/bias-ref/startup_study.md` holds the whole table, generated by that command on commit 62bad04.
+
+| MS | ss_m40, 1 us ramp (uA) | ss_m40, 1 ms ramp (uA) | ff_125 output (uA) | MS at ff_125 (% of the core) |
+|---|---|---|---|---|
+| 1 of 0.42/0.5 | 0.914 | 0.914 | 1.219 | 4.85 |
+| 1 of 0.42/0.6 | 0.000 | 0.914 | 1.121 | 0.201 |
+| 1 of 0.42/0.9 | 0.000 | 0.000 | 1.117 | 0.00256 |
+| 2 of 0.42/0.5 | 0.914 | 0.914 | 1.289 | 7.63 |
+| 2 of 0.42/0.6 | 0.001 | 0.914 | 1.125 | 0.397 |
+| 4 of 0.42/0.5 | 0.914 | 0.914 | 1.388 | 11.0 |
+| 4 of 0.42/0.6 | 0.914 | 0.914 | 1.132 | 0.77 |
+| 4 of 0.42/0.7 | 0.000 | 0.914 | 1.120 | 0.136 |
+
+The fast ramp is the harder start here. Separate runs of the study's decks to 200 ms, on the provisional core of the first trials (k = 8) and not committed, showed that the longer devices do start at ss_m40, but only after 0.5 to 2.7 ms, too late for the read at 200 us. Only 4 fingers of 0.42/0.6 both start the core within 200 us at ss_m40 and carry under 1 % of its current at ff_125, so that size is chosen (`startup_units` and `startup_l` in `designs/bias_ref.toml`), and no separate turn-off branch is added. Its margins are thin on both sides: 2 fingers of the same size do not start on the fast ramp, and its share at ff_125 is 0.77 % against the 1 %.
