@@ -19,6 +19,8 @@ Each leaf holds the diffusion, the poly gate with its contact on a head above th
 
 The reference's leaf cells come from `designs/bias_ref.toml`. `make cells` draws the native start-up finger `unit_nnvt` (nfet_03v3_nvt, 0.42/0.9, with thick oxide and the native marker) and, from `designs/leaf_sizes.toml`, its two ends of L alone and two by two at their pitch. It also draws one segment of res_xhigh_po (W = 0.35 um, L = 4 um, cell `unit_rxpo`) and one of res_generic_nd (W = 0.42 um, L = 20 um, cell `unit_rnd`), each with its own substrate tap and ports R1 R2 B, and two of each in series at the segment's pitch (`unit_rxpo_series`, `unit_rnd_series`). `signoff run signoff/bias_ref.toml` judges all of them. `make check-resistance` (run by `make test`) compares each resistor cell's resistance in ngspice with a hand calculation from the kit's constants at 27, -40 and 125 C. `docs/leaf-cells.md` describes the cells and gives both resistor flavours over temperature as ngspice simulates them, beside their model cards.
 
+Until the reference is drawn, signoff simulates cell `bias_ref` (ports VDD VSS IABC) from its schematic, `build/spice/bias_ref.spice`, which `diggmid.netlist.write_reference` writes. Its benches drive the amplifier's MT1 diode at its sized units, the subcircuit `bias_ref_load` in `build/spice/bias_ref_load.spice`. The benches include that file themselves, because the load belongs to the bench and is never drawn. `benches/startup.sp` starts from the zero-current state, with every node at 0 V, ramps VDD in 1 us and then in 1 ms, and reads the output current 200 us after the short ramp and 1 ms after the long one. `benches/dc.sp` reads it from the operating point. `tests/test_reference_benches.py` checks both benches on a behavioural stand-in, and checks that the core without its start-up device stays off at ss and -40 C.
+
 The tables are described in `docs/tables.md`. `make tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt in ngspice over VGS, L, VDS and VSB at three corners and three temperatures, one process for each device, corner and temperature, and stores ID, gm, gds, gmb, the capacitances and the drain noise of each point. `diggmid lookup` prints a device's operating point at every corner for a given current or gm/ID, for example
 
     diggmid lookup nfet_01v8_lvt --l 2 --w 40 --id 0.5e-6 --vds 0.6 --vsb 0.2
