@@ -136,7 +136,7 @@ def test_targets_of_the_design():
     assert targets.iout == pytest.approx(1e-6)
     assert [corner.name for corner in targets.corners] == ["tt_27", "ss_m40", "ss_125", "ff_m40", "ff_125"]
     assert targets.corners[1].res == "high" and targets.corners[3].res == "low"
-    assert (targets.startup_units, targets.startup_l) == (4, 0.6)
+    assert (targets.startup_units, targets.startup_l) == (8, 0.6)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -147,7 +147,7 @@ def test_targets_of_the_design():
     (lambda text: text.replace("[sizing.space]", "[sizing.other]"), "no \\[sizing.space\\]"),
     (lambda text: re.sub(r"(?s)\[resistor.unit_rxpo\].*?l = 4.0\n", "", text), "which no \\[resistor"),
     (lambda text: text.replace("k = [8, 16, 24]", "k = []"), "k must be a list"),
-    (lambda text: text.replace("startup_units = 4", "startup_units = 2.5"), "not a whole number"),
+    (lambda text: text.replace("startup_units = 8", "startup_units = 2.5"), "not a whole number"),
     (lambda text: text.replace("startup_l = 0.6", "startup_l = 0"), "startup_l = 0 is not a number above zero"),
 ])
 def test_bad_targets_fail(tmp_path, edit, message):

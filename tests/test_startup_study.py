@@ -185,7 +185,7 @@ def test_a_run_outside_the_model_bins_is_kept_as_failed(pdk, tmp_path):
 
 def test_command_exits_non_zero_when_runs_fail(pdk, tmp_path, capsys):
     out = tmp_path / "study"
-    with pytest.raises(SystemExit, match="45 of 45 start-up runs failed"):
+    with pytest.raises(SystemExit, match="90 of 90 start-up runs failed"):
         main(["startup-study", "--sized", str(CASES / "startup_outside_bins.toml"),
               "--ota", str(ROOT / "designs" / "ota.sized.toml"), "--out", str(out)])
     assert "These runs failed to simulate" in (out / "startup_study.md").read_text()

@@ -14,8 +14,8 @@ from diggmid.pdk import PdkError, device, resistor
 from diggmid.topology import BIAS_REF, BIAS_REF_RESISTOR
 
 # sweep of the native device
-LENGTHS = (0.5, 0.6, 0.7, 0.8, 0.9)
-UNITS = (1, 2, 4)
+LENGTHS = (0.5, 0.6, 0.65, 0.7, 0.8, 0.9)
+UNITS = (1, 2, 4, 6, 8)
 NATIVE_W = 0.42
 
 # limits

@@ -12,8 +12,8 @@ The plan went through a design review before the first line of the project was w
 | R4 | Offset was judged at the typical corner only | the offset row of `signoff/ota.limits.toml`, which names all five corners and is included by `signoff/ota.toml`; the offset bench (`benches/offset.sp`) runs there with 40 fixed-seed samples at each corner, on the extracted block since it has a layout | covered on the extracted block |
 | R5 | `alter` of L writes wrong tables | the sweeps step L with `alterparam` and `reset` (`docs/tables.md`); `test_every_length_against_a_fresh_deck` compares ID and gm at every L of each device with a deck of one instance per L within 0.5 %, and every sweep point echoes its L and W, which `test_point_of_another_length_is_refused` shows is checked | covered, in every `make test` |
 | R6 | A failed ngspice point is read as data | the runner fails a run on error text whatever the exit code (`tests/test_sweep.py`): a control block that exits 0 after an error, the native device at L = 1.0 um in a sweep deck ("could not find a valid modelname"; ngspice 45 exits 1 here), a garbled deck, short, garbled or missing sweep output and a point of another length; the table design refuses L = 1.0 um from the model bins before any run, and `tests/test_pdk.py` refuses a missing PDK_ROOT, the kit nokit and a garbled model file | covered, in every `make test` |
-| R7 | The start-up device fails at one corner or stays on at another | the startup rows at five corners, the startup_removed fault and the study's table of start-up current (items 14 and 17) | open, rows listed |
-| R8 | The reference spreads beyond 30 %, and its start-up current cannot be probed after extraction | the iout stretch row and the study's record (items 14 and 17) | open |
+| R7 | The start-up device fails at one corner or stays on at another | the startup rows at five corners with 40 fixed-seed samples each, run by signoff on the reference's schematic (`benches/startup.sp`), the start-up study of `docs/bias-ref.md` (`diggmid startup-study`, each native size at ss_m40 and ff_125 with the device's own current by probes), `tests/test_reference_benches.py::test_core_without_startup_stays_off_at_ss_cold` and `test_core_with_startup_starts_at_ss_cold` (item 14) | covered on the schematic; the turn-off branch is open (`diggmid:miss:startup_turn_off`), and the startup_removed fault and the extracted rows are open (item 17) |
+| R8 | The reference spreads beyond 30 %, and its start-up current cannot be probed after extraction | the iout stretch row on the schematic at five corners, and the start-up study, which reads the native device's current by probes of the schematic because signoff renumbers the extracted devices (item 14) | covered on the schematic; the extracted rows are open (item 17) |
 | R9 | The LEF writer has no geometry, and dummies are not in the topology | the tiler's placement record keeps every unit and every drawn shape with its layer and net, and `tests/test_tiler.py` compares the recorded shapes with the GDS layer by layer; the pair's dummies are topology devices with every terminal on VSS (`test_netlist_follows_the_topology`), and signoff's lvs of ota_pair matches with them dropped as shorted dummies; the mirror arrays' dummies sit on their own rail, VDD or VSS (`tests/test_mirror.py::test_mirror_netlist_follows_the_topology`), and signoff's lvs of the four mirror arrays matches the same way; the LEF writer (`src/diggmid/layout/lef.py`) reads the placement record's shapes, and signoff's lef check passes on `build/lef/ota.lef` | covered for the amplifier, in every signoff run |
 | R10 | The datasheet is built before the report it reads | a datasheet target after `signoff run` that fails on a missing report (item 22) | open, `diggmid:views:datasheet` listed |
 | R11 | A wildcard pending row hides a regression | `signoff/pending` keeps each spec row on a line of its own, and the row for our own misses is split into named rows; `signoff run` fails a row under which nothing fails | holds in every CI run |
@@ -40,7 +40,7 @@ The second review was done by reading the plan and the specification, without si
 
 | Case | Finding | Covered by | State |
 |---|---|---|---|
-| S1 | The reference is never sized or simulated for mismatch, so it can pass every row while many parts miss its limits | the locked startup_1us and startup_1ms rows (40 fixed-seed samples at each corner) and the iout_spread stretch row, run on the reference's dc and startup benches (item 14) | rows locked, reference not built yet, `diggmid:miss:bias_ref_mismatch` listed |
+| S1 | The reference is never sized or simulated for mismatch, so it can pass every row while many parts miss its limits | the sizing holds its predicted mismatch spread at or under 4 % at every corner (`src/diggmid/sizing/reference.py`, `tests/test_reference_sizing.py`), and signoff runs the locked startup_1us and startup_1ms rows and the iout_spread stretch row with 40 fixed-seed samples at each corner on the reference's schematic (item 14) | covered on the schematic; the extracted rows are open |
 
 For S1 we redid the case's arithmetic by hand, with the plan's mismatch figures and no simulation. With 4 um2 devices, the PMOS output mirror has a threshold sigma of 10.9 mV um / 2 um x 1.41 = 7.7 mV, which at gm/ID = 12 moves the current by 9.2 %. The NMOS core pair has 5.46 mV um / 2 um x 1.41 = 3.9 mV against n UT ln(8) = 1.3 x 20.1 mV x 2.08 = 54 mV at -40 C, which is 7.1 %. Together that is 11.6 % a sigma, so a part 1 sigma low at a corner that sits at 0.72 uA gives 0.64 uA, and one 3 sigma low falls under the 0.5 uA start-up limit. The case holds for the plan.
 
@@ -50,8 +50,8 @@ The rule for the reference follows from it. Its dc and startup benches run with 
 
 | ID | Finding | Covered by | State |
 |---|---|---|---|
-| R23 | The resistor flavours do not simulate as their model cards say | `benches/resistor_temp.sp` runs res_xhigh_po and res_generic_nd at about 70 kOhm and 1 uA at -40, 27 and 125 C, and `tests/test_resistance.py` holds the flat xhigh_po body and the diffusion's card coefficients to its figures; the resistance check (`make check-resistance`, `src/diggmid/checks/resistance.py`) compares every resistor cell in ngspice with a hand calculation from the kit's constants within 5 %, with no coefficient on the xhigh_po body and the card's on generic_nd, and refuses 6 % off both ways; `docs/leaf-cells.md` gives both flavours beside their cards and the hand estimate of the current with the card's coefficient (item 13) | covered for the leaf cells; the reference study's current against temperature for each attempt is open (item 14), `diggmid:sizing:bias_ref` listed |
-| R24 | The reference's prediction would break the amplifier's slope-factor fault | the reference's prediction gets its own target, `make check-prediction-ref`, and the amplifier's target and slope_factor fault stay as they are (item 14) | open; today `make check-prediction` holds the amplifier alone |
+| R23 | The resistor flavours do not simulate as their model cards say | `benches/resistor_temp.sp` runs res_xhigh_po and res_generic_nd at about 70 kOhm and 1 uA at -40, 27 and 125 C, and `tests/test_resistance.py` holds the flat xhigh_po body and the diffusion's card coefficients to its figures; the resistance check (`make check-resistance`, `src/diggmid/checks/resistance.py`) compares every resistor cell in ngspice with a hand calculation from the kit's constants within 5 %, with no coefficient on the xhigh_po body and the card's on generic_nd, and refuses 6 % off both ways; `docs/leaf-cells.md` gives both flavours beside their cards and the hand estimate of the current with the card's coefficient (item 13); the reference's current against temperature for each attempt, by hand at each process (`diggmid study-ref`, `docs/bias-ref.md`) and on the schematic at the five corners (the iout row, item 14) | covered on the schematic |
+| R24 | The reference's prediction would break the amplifier's slope-factor fault | the reference's prediction has its own target, `make check-prediction-ref` (run by `make test`, tested in `tests/test_reference_prediction.py`), and the amplifier's `make check-prediction` and slope_factor fault stay as they are (item 14) | covered |
 | R25 | Crossing figures cannot sit in a datasheet that CI rebuilds from signoff | the crossing figures stay in `docs/crossings.md` and the datasheets point to it (items 22 and 23) | open, `diggmid:views:datasheet` and `diggmid:study:crossings` listed |
 | R26 | A model check that cannot see a flipped distortion | the Verilog-A check compares the DC transfer at plus and minus 20, 40 and 60 mV and THD at two amplitudes, with a limit test on a sinh-like transfer (item 21) | open, `diggmid:views:veriloga` listed |
 | R27 | The cascode bias was to be judged at its easiest corner | the cascode sizing's table of every device's saturation margin at 1 uA and 10 uA at all five corners (item 18) | open; no cascode is sized yet, and `diggmid:miss:ro` names cascoded outputs as not tried |
