@@ -175,8 +175,8 @@ def test_sized_design_with_a_wrong_ratio_fails(tmp_path):
     path = tmp_path / "bias_ref.sized.toml"
     sizing.write(sizing.Result(size=provisional(), points=points((0.02,)), candidates=1, inside=1), 4.0, "0" * 16,
                  path)
-    path.write_text(path.read_text().replace("units = 48", "units = 47"))
-    with pytest.raises(ReferenceError, match="k times the units"):
+    path.write_text(path.read_text().replace("units = 48\nw = 192.0", "units = 47\nw = 188.0"))
+    with pytest.raises(ReferenceError, match="not k = 8 times MN1's 6"):
         sizing.read(path)
 
 

@@ -3,11 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from diggmid.analysis.reference import Size
+from diggmid.analysis.reference import ReferenceError, Size
 from diggmid.cli import main
+from diggmid.sizing import reference as reference_sizing
 from diggmid.sizing import startup
 from diggmid.sizing.startup import (FAST, FF_125, RUNS, SLOW, SS_M40, Load, Native, Reading, Result, StartupError,
-                                    passing, read_run, read_size, report, share, started, turned_off)
+                                    passing, read_run, report, share, started, turned_off)
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -128,7 +129,7 @@ def test_report_names_the_passing_sizes():
 # sized reference file
 
 def test_reads_the_provisional_size():
-    size, unit_w = read_size(CASES / "startup_provisional.toml")
+    size, unit_w = reference_sizing.read(CASES / "startup_provisional.toml")
     assert size == PROVISIONAL
     assert unit_w == 4.0
 
@@ -141,8 +142,8 @@ def test_reads_the_provisional_size():
     ("startup_units_text.toml", "units of device MP3"),
 ])
 def test_bad_sized_reference_fails(case, message):
-    with pytest.raises(StartupError, match=message):
-        read_size(CASES / case)
+    with pytest.raises(ReferenceError, match=message):
+        reference_sizing.read(CASES / case)
 
 
 # corner models

@@ -181,19 +181,25 @@ def draw_picture(args):
     print(f"picture: wrote {args.out}")
 
 
+def write_reference_netlists(sized_path, load_path, folder):
+    """The sized reference's schematic and its bench load, MT1 of the amplifier; returns the size and both paths."""
+    chosen, unit_w = reference_sizing.read(sized_path)
+    units, load_w, load_l = reference_sizing.read_load(load_path)
+    reference_path, bench_load = Path(folder) / "bias_ref.spice", Path(folder) / "bias_ref_load.spice"
+    netlist.write_reference(chosen, unit_w, BIAS_REF, BIAS_REF_RESISTOR, sized_path, reference_path)
+    netlist.write_load(units, load_w, load_l, load_path, bench_load)
+    return chosen, units, reference_path, bench_load
+
+
 def schematic_reference(args):
     try:
-        chosen, unit_w = reference_sizing.read(args.sized)
-        design = reference_sizing.load(args.design, "design file")
-        load_path = design.get("sizing", {}).get("load")
-        units, load_w, load_l = reference_sizing.read_load(load_path)
+        load_path = reference_sizing.read_targets(args.design).load
+        chosen, units, reference_path, load_path = write_reference_netlists(args.sized, load_path,
+                                                                           Path(args.out) / "spice")
     except ReferenceError as error:
         raise SystemExit(f"diggmid: {error}") from None
-    out = Path(args.out) / "spice"
-    netlist.write_reference(chosen, unit_w, BIAS_REF, BIAS_REF_RESISTOR, args.sized, out / "bias_ref.spice")
-    netlist.write_load(units, load_w, load_l, load_path, out / "bias_ref_load.spice")
-    print(f"bias_ref: k = {chosen.k}, {chosen.segments} segments of {chosen.resistor}, wrote {out / 'bias_ref.spice'} "
-          f"and its load of {units} MT1 fingers, {out / 'bias_ref_load.spice'}")
+    print(f"bias_ref: k = {chosen.k}, {chosen.segments} segments of {chosen.resistor}, wrote {reference_path} "
+          f"and its load of {units} MT1 fingers, {load_path}")
 
 
 def schematic(args):
@@ -319,11 +325,7 @@ def check_prediction_reference(args):
     out = Path(args.out)
     try:
         wanted, _, analysis = reference_analysis(args.design, args.tables, pdk)
-        chosen, unit_w = reference_sizing.read(args.sized)
-        units, load_w, load_l = reference_sizing.read_load(wanted.load)
-        reference_path, load_path = out / "bias_ref.spice", out / "bias_ref_load.spice"
-        netlist.write_reference(chosen, unit_w, BIAS_REF, BIAS_REF_RESISTOR, args.sized, reference_path)
-        netlist.write_load(units, load_w, load_l, wanted.load, load_path)
+        chosen, _, reference_path, load_path = write_reference_netlists(args.sized, wanted.load, out)
         comparisons = reference_prediction.run(analysis, chosen, wanted.corners, pdk.lib_file, reference_path,
                                                load_path, out, args.jobs)
     except (ReferenceError, TableError, reference_prediction.PredictionError) as error:
@@ -436,10 +438,11 @@ def design_window(args):
 
 def startup_study(args):
     pdk = Pdk()
-    size, unit_w = startup.read_size(args.sized)
-    widths = sized.unit_widths(args.ota, pdk)
-    diode = read_design(args.ota)["device"]["MT1"]
-    load = startup.Load(diode["units"], widths["MT1"], float(diode["l"]), args.ota)
+    try:
+        size, unit_w = reference_sizing.read(args.sized)
+        load = startup.Load(*reference_sizing.read_load(args.ota), args.ota)
+    except ReferenceError as error:
+        raise SystemExit(f"diggmid: {error}") from None
 
     began = time.monotonic()
     results = startup.study(size, unit_w, load, pdk.lib_file, args.out, jobs=args.jobs)
@@ -613,7 +616,7 @@ def main(argv=None):
         print(f"diggmid: {error}", file=sys.stderr)
         return 1
     except (targets.SizingError, sweep.TableError, prediction.PredictionError, headroom.HeadroomError,
-            offset.OffsetError, resistance.ResistanceError, startup.StartupError) as error:
+            offset.OffsetError, resistance.ResistanceError, startup.StartupError, ReferenceError) as error:
         raise SystemExit(f"diggmid: {error}") from None
 
 

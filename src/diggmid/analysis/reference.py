@@ -171,7 +171,7 @@ class Analysis:
                       * self.copy(PFET, corner, size.mirror_l, vsg, vsg, self.vdd - iabc_v))
         return output, iabc_v
 
-    def spread(self, size, corner, resistance_ohm, core, output):
+    def spread(self, size, corner, resistance_ohm, core):
         """Sigma over mean of the output current, from the sensitivity to each mismatch source."""
         unit_w = self.kit.unit_w
         nmos = self.kit.mismatch[NFET] * math.sqrt(
@@ -185,14 +185,19 @@ class Analysis:
         point = table.point(vsg, 0.0, vsg)
         gmid = point["gm"] / point["id"]
 
-        # finite differences of the core current, each a 1 mV or 1 % step
-        step = 1e-3
-        by_offset = (self.core_current(size, corner, resistance_ohm, offset=step) - core) / core / step
-        by_ratio = (self.core_current(size, corner, resistance_ohm, ratio=1 + 0.01) - core) / core / 0.01
-        by_resistor = (self.core_current(size, corner, resistance_ohm * 1.01) - core) / core / 0.01
+        by_offset, by_ratio, by_resistor = (value / core for value in
+                                            self.sensitivities(size, corner, resistance_ohm, core))
         terms = (by_offset * nmos, by_ratio * gmid * pmos, gmid * pmos_output,
                  by_resistor * self.resistor_spread(size))
         return math.sqrt(sum(term * term for term in terms))
+
+    def sensitivities(self, size, corner, resistance_ohm, core):
+        """The core current's change (A) per volt of offset on MN1's gate, per unit error of the mirror's copy
+        and per unit change of R, by finite differences of 1 mV and 1 %."""
+        step = 1e-3
+        return ((self.core_current(size, corner, resistance_ohm, offset=step) - core) / step,
+                (self.core_current(size, corner, resistance_ohm, ratio=1 + 0.01) - core) / 0.01,
+                (self.core_current(size, corner, resistance_ohm * 1.01) - core) / 0.01)
 
     def at(self, size, corner):
         resistance_ohm = self.resistance(size, corner)
@@ -201,7 +206,7 @@ class Analysis:
         output, iabc_v = self.output_current(size, corner, core, vsg)
         return Point(corner=corner.name, core=core, output=output, resistance=resistance_ohm, vgs_core=vgs_core,
                      vsg_mirror=vsg, source=source, iabc_v=iabc_v,
-                     spread=self.spread(size, corner, resistance_ohm, core, output))
+                     spread=self.spread(size, corner, resistance_ohm, core))
 
 
 def resistor_kits(pdk, corners):
@@ -259,10 +264,7 @@ def output_noise(analysis, size, corner, point):
     diode_noise = diode["noise_low"] ** 2 * size.units("MP1")
     copy_noise = diode_noise + feed["noise_low"] ** 2 * size.units("MP2")
 
-    step = 1e-3
-    resistance_ohm = point.resistance
-    by_offset = (analysis.core_current(size, corner, resistance_ohm, offset=step) - point.core) / step
-    by_ratio = (analysis.core_current(size, corner, resistance_ohm, ratio=1 + 0.01) - point.core) / 0.01
+    by_offset, by_ratio, _ = analysis.sensitivities(size, corner, point.resistance, point.core)
     core_noise = by_offset ** 2 * gate_noise + by_ratio ** 2 * copy_noise / point.core ** 2
     gain = size.output_units / size.mirror_units
     own = output["noise_low"] ** 2 * size.units("MP3") + gain ** 2 * diode_noise

@@ -3,14 +3,13 @@
 import math
 import re
 import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from diggmid import netlist, spice
-from diggmid.analysis.reference import Corner, Size
-from diggmid.pdk import PdkError, device, resistor
+from diggmid.analysis.reference import Corner
+from diggmid.pdk import device
 from diggmid.topology import BIAS_REF, BIAS_REF_RESISTOR
 
 # sweep of the native device
@@ -140,87 +139,6 @@ def passing(results):
         if all(item.reading.started for item in wanted) and turned_off(by_run[(FF_125.name, FAST.name)].reading):
             found.append(native)
     return sorted(found, key=lambda item: (item.units, item.l, item.w))
-
-
-# sized reference file
-def read_size(path):
-    """The Size and the core's finger width in um of a sized reference file.
-
-    Widths in the file are totals over the device's units.
-    """
-    try:
-        with open(path, "rb") as handle:
-            design = tomllib.load(handle)
-    except FileNotFoundError:
-        raise StartupError(f"sized reference {path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise StartupError(f"sized reference {path} cannot be read: {error}") from None
-
-    for table in ("design", "device", "resistor"):
-        if not isinstance(design.get(table), dict):
-            raise StartupError(f"sized reference {path} has no [{table}] table")
-    k = whole(design["design"].get("k"), f"[design] k of {path}", least=1)
-
-    devices = {}
-    for name, model in netlist.REFERENCE_MODELS.items():
-        devices[name] = read_device(design["device"].get(name), name, model, path)
-
-    finger = devices["MN1"][1]
-    for name in ("MN2", "MP1", "MP2", "MP3"):
-        if not math.isclose(devices[name][1], finger, rel_tol=1e-9):
-            raise StartupError(f"{name} of {path} has fingers of {devices[name][1]:g} um, where MN1 has {finger:g} "
-                               "um; the core's devices share one finger")
-    if devices["MN2"][0] != k * devices["MN1"][0]:
-        raise StartupError(f"MN2 of {path} has {devices['MN2'][0]} units, not k = {k} times MN1's "
-                           f"{devices['MN1'][0]}")
-    if devices["MN2"][2] != devices["MN1"][2]:
-        raise StartupError(f"MN1 and MN2 of {path} must share L")
-    if devices["MP2"][0] != devices["MP1"][0]:
-        raise StartupError(f"MP1 and MP2 of {path} must have the same units")
-    if not devices["MP1"][2] == devices["MP2"][2] == devices["MP3"][2]:
-        raise StartupError(f"MP1, MP2 and MP3 of {path} share a gate line and must share L")
-
-    entry = design["resistor"].get("R")
-    if not isinstance(entry, dict):
-        raise StartupError(f"sized reference {path} has no [resistor.R] table")
-    try:
-        resistor(entry.get("model"))
-    except PdkError as error:
-        raise StartupError(f"resistor R of {path}: {error}") from None
-    segments = whole(entry.get("segments"), f"segments of resistor R of {path}", least=1)
-    segment_w = length(entry.get("w"), f"w of resistor R of {path}")
-    segment_l = length(entry.get("l"), f"l of resistor R of {path}")
-
-    startup_units, startup_w, startup_l = devices["MS"]
-    size = Size(k=k, core_units=devices["MN1"][0], core_l=devices["MN1"][2], mirror_units=devices["MP1"][0],
-                mirror_l=devices["MP1"][2], output_units=devices["MP3"][0], resistor=entry["model"],
-                segments=segments, segment_w=segment_w, segment_l=segment_l, startup_units=startup_units,
-                startup_w=startup_w, startup_l=startup_l)
-    return size, finger
-
-
-def read_device(entry, name, model, path):
-    """Units, finger width and L of one device."""
-    if not isinstance(entry, dict):
-        raise StartupError(f"sized reference {path} has no [device.{name}] table")
-    if entry.get("model") != model:
-        raise StartupError(f"device {name} of {path} must be {model}, not {entry.get('model')!r}")
-    units = whole(entry.get("units"), f"units of device {name} of {path}", least=1)
-    w = length(entry.get("w"), f"w of device {name} of {path}")
-    l = length(entry.get("l"), f"l of device {name} of {path}")
-    return units, round(w / units, 6), l
-
-
-def whole(value, what, least):
-    if isinstance(value, bool) or not isinstance(value, int) or value < least:
-        raise StartupError(f"{what} is {value!r}, not a whole number of at least {least}")
-    return value
-
-
-def length(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
-        raise StartupError(f"{what} is {value!r}, not a size in um")
-    return float(value)
 
 
 # corner models

@@ -34,7 +34,7 @@ The search (`src/diggmid/sizing/reference.py`) runs over k (8, 16, 24), the unit
 | ff_m40 | 0.928 | 0.928 | 95.0 | 2.66 |
 | ff_125 | 1.117 | 1.107 | 119.9 | 1.73 |
 
-These are the predictions of `make sized`, as `designs/bias_ref.sized.toml` records them. The start-up device does not enter the hand analysis, so the choice of its size below left them as they were. `make check-prediction-ref` (run by `make test`) holds the predicted output current within 25 % and its output current noise at 10 kHz within 35 % of ngspice on the sized schematic at every corner. On the sized design as committed with this page the current lands within 2.5 % (ff_125, where the start-up device still carries 1.46 % of the core's current, which the hand analysis leaves out) and the noise within 11.8 % (ss_m40, the hand figure low). `make test` prints this table on every run. The hand noise sums the gate noise of MN1 and MN2 and the resistor's 4kTR through the loop's offset sensitivity, the drain noise of MP1 and MP2 through its copy sensitivity, and MP3's own, as uncorrelated sources.
+These are the predictions of `make sized`, as `designs/bias_ref.sized.toml` records them. The start-up device does not enter the hand analysis, so the choice of its size below left them as they were. `make check-prediction-ref` (run by `make test`) holds the predicted output current within 25 % and its output current noise at 10 kHz within 35 % of ngspice on the sized schematic at every corner. In `make check-prediction-ref` on commit 2d5f988 the current lands within 2.5 % (ff_125, where the start-up device still carries 1.46 % of the core's current, which the hand analysis leaves out) and the noise within 11.8 % (ss_m40, the hand figure low). `make test` prints this table on every run. The hand noise sums the gate noise of MN1 and MN2 and the resistor's 4kTR through the loop's offset sensitivity, the drain noise of MP1 and MP2 through its copy sensitivity, and MP3's own, as uncorrelated sources.
 
 ## Temperature
 
@@ -73,7 +73,7 @@ The fast ramp is the harder start here. Separate runs of the study's decks to 20
 
 ## Sign-off on the schematic
 
-Until the reference has a layout, signoff judges its rows on the schematic, `build/spice/bias_ref.spice`, with the two benches `benches/startup.sp` and `benches/dc.sp` at the five corners and 40 fixed-seed mismatch samples at each. The benches include the load, the amplifier's MT1 diode, as a file of their own, because it belongs to the bench and is never drawn. The figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of the commit that added this section, with the sized design as committed.
+Until the reference has a layout, signoff judges its rows on the schematic, `build/spice/bias_ref.spice`, with the two benches `benches/startup.sp` and `benches/dc.sp` at the five corners and 40 fixed-seed mismatch samples at each. The benches include the load, the amplifier's MT1 diode, as a file of their own, because it belongs to the bench and is never drawn. The figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of commit 2d5f988, and `.ci/run` on fresh clones of 81442ef and e2cfa74 wrote the same worst figures into its `build/signoff/bias_ref/spec/table.md`.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
