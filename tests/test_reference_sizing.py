@@ -9,7 +9,7 @@ from diggmid import netlist, spice
 from diggmid.analysis import reference
 from diggmid.analysis.reference import Analysis, Corner, Point, ReferenceError, Size
 from diggmid.sizing import reference as sizing
-from diggmid.topology import BIAS_REF, BIAS_REF_RESISTOR
+from diggmid.topology import BIAS_REF, BIAS_REF_GATE_ON_VSS, BIAS_REF_RESISTOR
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -136,7 +136,8 @@ def test_targets_of_the_design():
     assert targets.iout == pytest.approx(1e-6)
     assert [corner.name for corner in targets.corners] == ["tt_27", "ss_m40", "ss_125", "ff_m40", "ff_125"]
     assert targets.corners[1].res == "high" and targets.corners[3].res == "low"
-    assert (targets.startup_units, targets.startup_l) == (8, 0.6)
+    assert (targets.startup_units, targets.startup_l) == (1, 0.9)
+    assert (targets.pullup_units, targets.pullup_w, targets.pullup_l, targets.pulldown_units) == (1, 0.42, 20.0, 1)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -147,8 +148,16 @@ def test_targets_of_the_design():
     (lambda text: text.replace("[sizing.space]", "[sizing.other]"), "no \\[sizing.space\\]"),
     (lambda text: re.sub(r"(?s)\[resistor.unit_rxpo\].*?l = 4.0\n", "", text), "which no \\[resistor"),
     (lambda text: text.replace("k = [8, 16, 24]", "k = []"), "k must be a list"),
-    (lambda text: text.replace("startup_units = 8", "startup_units = 2.5"), "not a whole number"),
-    (lambda text: text.replace("startup_l = 0.6", "startup_l = 0"), "startup_l = 0 is not a number above zero"),
+    (lambda text: text.replace("startup_units = 1", "startup_units = 2.5"), "not a whole number"),
+    (lambda text: text.replace("startup_l = 0.9", "startup_l = 0"), "startup_l = 0 is not a number above zero"),
+    # just past the native device's last model bin, which ends at L = 0.908 um
+    (lambda text: text.replace("startup_l = 0.9", "startup_l = 0.91"), "outside the model bins"),
+    (lambda text: text.replace("pullup_l = 20.0", "pullup_l = 20.3"), "outside the model bins"),
+    (lambda text: text.replace("pullup_w = 0.42", "pullup_w = 0.41"), "outside the model bins"),
+    (lambda text: text.replace("pullup_units = 1", "pullup_units = 0"), "pullup_units = 0 is not a number above"),
+    (lambda text: text.replace("pulldown_units = 1", "pulldown_units = 1.5"), "pulldown_units = 1.5 is not a whole"),
+    (lambda text: text.replace("pulldown_units = 1\n", ""), "pulldown_units = None"),
+    (lambda text: text.replace("pullup_w = 0.42", 'pullup_w = "narrow"'), "pullup_w = 'narrow' is not a number"),
 ])
 def test_bad_targets_fail(tmp_path, edit, message):
     path = tmp_path / "bias_ref.toml"
@@ -180,6 +189,33 @@ def test_sized_design_with_a_wrong_ratio_fails(tmp_path):
         sizing.read(path)
 
 
+def test_sized_design_carries_the_turn_off_branch(tmp_path):
+    size = provisional()
+    path = tmp_path / "bias_ref.sized.toml"
+    sizing.write(sizing.Result(size=size, points=points((0.02,)), candidates=1, inside=1), 4.0, "0" * 16, path)
+    text = path.read_text()
+    assert '[device.MSP]\nmodel = "pfet_01v8_lvt"\nunits = 1\nw = 0.42\nl = 20.0\n' in text
+    assert f'[device.MSN]\nmodel = "nfet_01v8_lvt"\nunits = 1\nw = 4.0\nl = {size.core_l!r}\n' in text
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("[device.MSP]", "[device.OTHER]"), "no \\[device.MSP\\] table"),
+    (lambda text: text.replace('[device.MSN]\nmodel = "nfet_01v8_lvt"', '[device.MSN]\nmodel = "pfet_01v8_lvt"'),
+     "MSN .* must be nfet_01v8_lvt"),
+    # MSN copies MN1 and keeps its finger and its L
+    (lambda text: text.replace('[device.MSN]\nmodel = "nfet_01v8_lvt"\nunits = 1\nw = 4.0',
+                               '[device.MSN]\nmodel = "nfet_01v8_lvt"\nunits = 1\nw = 2.0'), "copies MN1's current"),
+    (lambda text: re.sub(r"(\[device.MSN\]\n(?:.*\n){3})l = .*", r"\1l = 0.5", text), "copies MN1's current"),
+])
+def test_sized_design_with_a_bad_turn_off_branch_fails(tmp_path, edit, message):
+    path = tmp_path / "bias_ref.sized.toml"
+    sizing.write(sizing.Result(size=provisional(), points=points((0.02,)), candidates=1, inside=1), 4.0, "0" * 16,
+                 path)
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(ReferenceError, match=message):
+        sizing.read(path)
+
+
 def test_load_of_the_amplifier():
     units, w, l = sizing.read_load(ROOT / "designs" / "ota.sized.toml")
     assert units >= 1 and w > 0 and l > 0
@@ -190,3 +226,20 @@ def test_load_without_mt1_fails(tmp_path):
     path.write_text("[device.M1]\nunits = 2\n")
     with pytest.raises(ReferenceError, match="MT1"):
         sizing.read_load(path)
+
+
+# netlist of the reference
+def test_netlist_puts_the_native_gate_on_the_turn_off_branch():
+    text = netlist.reference_subckt(provisional(pullup_units=2), 4.0, BIAS_REF, BIAS_REF_RESISTOR)
+    assert "XMS_1 PG SG NG VSS sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.9 nf=1 m=1" in text
+    assert "XMSP_2 SG NG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 m=1" in text
+    assert "XMSP_3" not in text
+    # MSN is one finger of the core's unit at the core's L
+    assert "XMSN_1 SG NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 m=1" in text
+    assert "XMSN_2" not in text
+
+
+def test_netlist_with_the_gate_on_vss_has_no_branch():
+    text = netlist.reference_subckt(provisional(), 4.0, BIAS_REF_GATE_ON_VSS, BIAS_REF_RESISTOR)
+    assert "XMS_1 PG VSS NG VSS sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.9 nf=1 m=1" in text
+    assert "SG" not in text and "XMSP" not in text and "XMSN" not in text

@@ -449,7 +449,7 @@ def startup_study(args):
     elapsed = time.monotonic() - began
 
     command = f"diggmid startup-study --sized {args.sized} --ota {args.ota} --out {args.out}"
-    text = startup.report(results, args.sized, load, command, elapsed)
+    text = startup.report(results, args.sized, load, command, size, elapsed)
     path = Path(args.out) / "startup_study.md"
     path.write_text(text)
     print(text, end="")

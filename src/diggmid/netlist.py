@@ -105,22 +105,30 @@ def write_resistor(record, path):
 
 
 REFERENCE_MODELS = {"MN1": "nfet_01v8_lvt", "MN2": "nfet_01v8_lvt", "MP1": "pfet_01v8_lvt", "MP2": "pfet_01v8_lvt",
-                    "MP3": "pfet_01v8_lvt", "MS": "nfet_03v3_nvt"}
+                    "MP3": "pfet_01v8_lvt", "MS": "nfet_03v3_nvt", "MSP": "pfet_01v8_lvt", "MSN": "nfet_01v8_lvt"}
+
+
+def reference_fingers(size, unit_w):
+    """Finger width and L in um of each device of the reference; MSN is a unit finger of the core."""
+    lengths = {"MN1": size.core_l, "MN2": size.core_l, "MP1": size.mirror_l, "MP2": size.mirror_l,
+               "MP3": size.mirror_l, "MS": size.startup_l, "MSP": size.pullup_l, "MSN": size.core_l}
+    widths = {name: unit_w for name in lengths}
+    widths["MS"] = size.startup_w
+    widths["MSP"] = size.pullup_w
+    return {name: (widths[name], lengths[name]) for name in lengths}
 
 
 def reference_subckt(size, unit_w, topology, resistor_nets):
-    """The bias reference as one line per unit finger and per resistor segment."""
-    lengths = {"MN1": size.core_l, "MN2": size.core_l, "MP1": size.mirror_l, "MP2": size.mirror_l,
-               "MP3": size.mirror_l, "MS": size.startup_l}
-    widths = {name: unit_w for name in lengths}
-    widths["MS"] = size.startup_w
+    """The bias reference as one line per unit finger of each device of the topology and per resistor segment."""
+    fingers = reference_fingers(size, unit_w)
     lines = [f".subckt {topology.name} {' '.join(topology.ports)}"]
-    for name, model in REFERENCE_MODELS.items():
+    for name in topology.devices:
         nets = topology.nets(name)
         terminals = " ".join(nets[terminal] for terminal in TERMINALS)
+        w, l = fingers[name]
         for index in range(1, size.units(name) + 1):
-            lines.append(f"X{name}_{index} {terminals} {device(model).model} "
-                         f"W={format_size(widths[name])} L={format_size(lengths[name])} nf=1 m=1")
+            lines.append(f"X{name}_{index} {terminals} {device(REFERENCE_MODELS[name]).model} "
+                         f"W={format_size(w)} L={format_size(l)} nf=1 m=1")
     top, bottom, body = resistor_nets
     nodes = [top, *(f"R{index}" for index in range(1, size.segments)), bottom]
     model = resistor(size.resistor)

@@ -55,19 +55,27 @@ OTA = Topology(
 )
 
 # bias reference: MN1 and MN2 share the gate line NG, MN2 of k times the units sits on the resistor, MP1 is the
-# PMOS diode on PG, MP2 feeds MN1 and MP3 sources the output; the native MS pulls PG towards NG until the core runs
-BIAS_REF = Topology(
+# PMOS diode on PG, MP2 feeds MN1 and MP3 sources the output. The native MS pulls PG towards NG while its gate
+# SG is high. The turn-off branch drives SG: MSP pulls it up while NG is low, and MSN, a copy of MN1, pulls it
+# down once the core runs, which leaves MS with a gate-source voltage of minus NG.
+BIAS_REF_DEVICES = {
+    "MN1": {"D": "NG", "G": "NG", "S": "VSS", "B": "VSS"},
+    "MN2": {"D": "PG", "G": "NG", "S": "NR", "B": "VSS"},
+    "MP1": {"D": "PG", "G": "PG", "S": "VDD", "B": "VDD"},
+    "MP2": {"D": "NG", "G": "PG", "S": "VDD", "B": "VDD"},
+    "MP3": {"D": "IABC", "G": "PG", "S": "VDD", "B": "VDD"},
+    "MS": {"D": "PG", "G": "SG", "S": "NG", "B": "VSS"},
+    "MSP": {"D": "SG", "G": "NG", "S": "VDD", "B": "VDD"},
+    "MSN": {"D": "SG", "G": "NG", "S": "VSS", "B": "VSS"},
+}
+BIAS_REF = Topology(name="bias_ref", ports=("VDD", "VSS", "IABC"), rail=None, devices=BIAS_REF_DEVICES)
+# the start-up study's reference without the turn-off branch: MS's gate sits on VSS
+BIAS_REF_GATE_ON_VSS = Topology(
     name="bias_ref",
     ports=("VDD", "VSS", "IABC"),
     rail=None,
-    devices={
-        "MN1": {"D": "NG", "G": "NG", "S": "VSS", "B": "VSS"},
-        "MN2": {"D": "PG", "G": "NG", "S": "NR", "B": "VSS"},
-        "MP1": {"D": "PG", "G": "PG", "S": "VDD", "B": "VDD"},
-        "MP2": {"D": "NG", "G": "PG", "S": "VDD", "B": "VDD"},
-        "MP3": {"D": "IABC", "G": "PG", "S": "VDD", "B": "VDD"},
-        "MS": {"D": "PG", "G": "VSS", "S": "NG", "B": "VSS"},
-    },
+    devices={**{name: nets for name, nets in BIAS_REF_DEVICES.items() if name not in ("MSP", "MSN")},
+             "MS": {"D": "PG", "G": "VSS", "S": "NG", "B": "VSS"}},
 )
 # the resistor runs from NR down to VSS, its bodies on VSS
 BIAS_REF_RESISTOR = ("NR", "VSS", "VSS")

@@ -39,3 +39,15 @@ units = 1
 w = 0.42
 l = 0.9
 
+[device.MSP]
+model = "pfet_01v8_lvt"
+units = 1
+w = 0.42
+l = 20.0
+
+[device.MSN]
+model = "nfet_01v8_lvt"
+units = 1
+w = 4.0
+l = 1.0
+

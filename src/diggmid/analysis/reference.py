@@ -45,10 +45,16 @@ class Size:
     startup_units: int = 1
     startup_w: float = 0.42
     startup_l: float = 0.9
+    # the turn-off branch: MSP of pullup_units fingers of pullup_w/pullup_l, MSN of the core's unit finger
+    pullup_units: int = 1
+    pullup_w: float = 0.42
+    pullup_l: float = 20.0
+    pulldown_units: int = 1
 
     def units(self, name):
         return {"MN1": self.core_units, "MN2": self.k * self.core_units, "MP1": self.mirror_units,
-                "MP2": self.mirror_units, "MP3": self.output_units, "MS": self.startup_units}[name]
+                "MP2": self.mirror_units, "MP3": self.output_units, "MS": self.startup_units,
+                "MSP": self.pullup_units, "MSN": self.pulldown_units}[name]
 
     def gate_area(self, unit_w):
         nmos = (1 + self.k) * self.core_units * unit_w * self.core_l

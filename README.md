@@ -19,7 +19,7 @@ Each leaf holds the diffusion, the poly gate with its contact on a head above th
 
 The reference's leaf cells come from `designs/bias_ref.toml`. `make cells` draws the native start-up finger `unit_nnvt` (nfet_03v3_nvt, 0.42/0.9, with thick oxide and the native marker) and, from `designs/leaf_sizes.toml`, its two ends of L alone and two by two at their pitch. It also draws one segment of res_xhigh_po (W = 0.35 um, L = 4 um, cell `unit_rxpo`) and one of res_generic_nd (W = 0.42 um, L = 20 um, cell `unit_rnd`), each with its own substrate tap and ports R1 R2 B, and two of each in series at the segment's pitch (`unit_rxpo_series`, `unit_rnd_series`). `signoff run signoff/bias_ref.toml` judges all of them. `make check-resistance` (run by `make test`) compares each resistor cell's resistance in ngspice with a hand calculation from the kit's constants at 27, -40 and 125 C. `docs/leaf-cells.md` describes the cells and gives both resistor flavours over temperature as ngspice simulates them, beside their model cards.
 
-`diggmid startup-study --sized FILE --out DIR` sweeps the reference's native start-up device (1, 2 or 4 fingers of 0.42 um, L from 0.5 to 0.9 um) through start-up transients of the schematic from the zero state, with a 1 us supply ramp at ss_m40 and ff_125 and a 1 ms ramp at ss_m40. For each run it writes the output current, whether the core started and the native device's current beside the core's to `DIR/startup_study.md`, and it says whether any size starts the core at ss_m40 and stays under 1 % of the core's current at ff_125. The output is loaded by the amplifier's MT1 diode, taken from `designs/ota.sized.toml`.
+`diggmid startup-study --sized FILE --out DIR` sweeps the reference's native start-up device through start-up transients of the schematic from the zero state, with a 1 us supply ramp at ss_m40 and ff_125 and a 1 ms ramp at ss_m40: 1, 2, 4, 6 or 8 fingers of 0.42 um at L from 0.5 to 0.9 um with the device's gate on VSS, and 1 or 2 fingers at the same lengths with the turn-off branch of the sized design on its gate. For each run it writes the output current, whether the core started and the native device's current beside the core's to `DIR/startup_study.md`, with the branch's pull-up current and the native device's gate voltage where the branch is there, and it says for each of the two sweeps which sizes start the core at ss_m40 and stay under 1 % of the core's current at ff_125. The output is loaded by the amplifier's MT1 diode, taken from `designs/ota.sized.toml`.
 
 The reference is a beta multiplier, sized by the same tables with its own hand analysis of the loop. `make sized` searches its k, units, lengths and resistor flavour for the least spread of the output current over the corners with a mismatch spread under 4 % at every corner, and `make cells` writes its schematic and the bench load, the amplifier's own MT1 diode. `make check-prediction-ref` (run by `make test`) compares its predicted output current and output current noise at 10 kHz with ngspice at every corner, and `diggmid study-ref` plots the current against temperature for each resistor flavour. `docs/bias-ref.md` describes the design and gives the figures.
 

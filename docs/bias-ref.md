@@ -1,6 +1,6 @@
 # Bias reference
 
-The reference supplies the amplifier's I_ABC, about 1 uA, from the 1.2 V supply. It is a beta multiplier. Two nfet_01v8_lvt devices share one gate line, the larger one, k times the units of the smaller, sits on a resistor, and a pfet_01v8_lvt mirror forces both to carry the same current. The loop then settles where the difference of their gate-source voltages equals the drop across the resistor. A third PMOS copies the current into the IABC port, and a native start-up device pulls the loop out of its zero-current state.
+The reference supplies the amplifier's I_ABC, about 1 uA, from the 1.2 V supply. It is a beta multiplier. Two nfet_01v8_lvt devices share one gate line, the larger one, k times the units of the smaller, sits on a resistor, and a pfet_01v8_lvt mirror forces both to carry the same current. The loop then settles where the difference of their gate-source voltages equals the drop across the resistor. A third PMOS copies the current into the IABC port, and a native start-up device pulls the loop out of its zero-current state. A turn-off branch drives the native device's gate: high while the core is off, near VSS once it runs.
 
 | Device | Model | Units (W/L um) | Drain | Gate | Source | Body |
 |---|---|---|---|---|---|---|
@@ -9,7 +9,9 @@ The reference supplies the amplifier's I_ABC, about 1 uA, from the 1.2 V supply.
 | MP1 | pfet_01v8_lvt | 1 of 4/8 | PG | PG | VDD | VDD |
 | MP2 | pfet_01v8_lvt | 1 of 4/8 | NG | PG | VDD | VDD |
 | MP3 | pfet_01v8_lvt | 1 of 4/8 | IABC | PG | VDD | VDD |
-| MS | nfet_03v3_nvt | 8 of 0.42/0.6 | PG | VSS | NG | VSS |
+| MS | nfet_03v3_nvt | 1 of 0.42/0.9 | PG | SG | NG | VSS |
+| MSP | pfet_01v8_lvt | 1 of 0.42/20 | SG | NG | VDD | VDD |
+| MSN | nfet_01v8_lvt | 1 of 4/2 | SG | NG | VSS | VSS |
 | R | res_generic_nd | 19 segments of 0.42/20 | NR | | VSS | VSS |
 
 The sizes are those of `designs/bias_ref.sized.toml`, which `make sized` writes from `designs/bias_ref.toml` and the gm/ID tables (`diggmid size`). The netlister writes the schematic (`build/spice/bias_ref.spice`, one line per unit finger and per segment, real devices only) and the bench load, the amplifier's own MT1 diode at its sized units from `designs/ota.sized.toml` (`build/spice/bias_ref_load.spice`).
@@ -34,7 +36,7 @@ The search (`src/diggmid/sizing/reference.py`) runs over k (8, 16, 24), the unit
 | ff_m40 | 0.928 | 0.928 | 95.0 | 2.66 |
 | ff_125 | 1.117 | 1.107 | 119.9 | 1.73 |
 
-These are the predictions of `make sized`, as `designs/bias_ref.sized.toml` records them. The start-up device does not enter the hand analysis, so the choice of its size below left them as they were. `make check-prediction-ref` (run by `make test`) holds the predicted output current within 25 % and its output current noise at 10 kHz within 35 % of ngspice on the sized schematic at every corner. In `make check-prediction-ref` on commit 2d5f988 the current lands within 2.5 % (ff_125, where the start-up device still carries 1.46 % of the core's current, which the hand analysis leaves out) and the noise within 11.8 % (ss_m40, the hand figure low). `make test` prints this table on every run. The hand noise sums the gate noise of MN1 and MN2 and the resistor's 4kTR through the loop's offset sensitivity, the drain noise of MP1 and MP2 through its copy sensitivity, and MP3's own, as uncorrelated sources.
+These are the predictions of `make sized`, as `designs/bias_ref.sized.toml` records them. Neither the start-up device nor its turn-off branch enters the hand analysis, so the choice of their sizes below left them as they were. `make check-prediction-ref` (run by `make test`) holds the predicted output current within 25 % and its output current noise at 10 kHz within 35 % of ngspice on the sized schematic at every corner. In `make check-prediction-ref` on the tree of the turn-off branch (this page's commit) the current lands within 0.3 % (ss_125) and the noise within 11.8 % (ss_m40, the hand figure low). Before the branch, with 8 native fingers of 0.42/0.6 whose 1.46 % share at ff_125 the hand analysis leaves out, the current's worst error was 2.5 % at ff_125 (commit 2d5f988). `make test` prints this table on every run. The hand noise sums the gate noise of MN1 and MN2 and the resistor's 4kTR through the loop's offset sensitivity, the drain noise of MP1 and MP2 through its copy sensitivity, and MP3's own, as uncorrelated sources.
 
 ## Temperature
 
@@ -53,9 +55,11 @@ The shape of the current decides how the amplifier's gm moves. The amplifier's g
 
 ## Start-up
 
-While every node sits at 0 V, the native device MS sees VGS = 0 and conducts, because its threshold lies near zero. It pulls PG down from VDD, which turns MP2 on, and MP2 lifts NG until the loop runs. Once NG sits at a few hundred millivolts, MS's VGS is minus that and it turns off. Both sides of that trade move with the corner: a long native device starts the core slowly at ss and -40 C, and a short one still leaks at ff and 125 C, where its share adds to the output.
+While every node sits at 0 V, a native device with its gate on VSS sees VGS = 0 and conducts, because its threshold lies near zero. Placed from PG to NG, it pulls PG down from VDD, which turns MP2 on, and MP2 lifts NG until the loop runs. Once NG sits at a few hundred millivolts, the device's VGS is minus that and it turns off. Both sides of that trade move with the corner: a long native device starts the core slowly at ss and -40 C, and a short one still leaks at ff and 125 C, where its share adds to the output.
 
-`diggmid startup-study` sweeps MS over L = 0.5, 0.6, 0.65, 0.7, 0.8 and 0.9 um and 1, 2, 4, 6 and 8 fingers of 0.42 um on the schematic, without mismatch, from the zero state (`uic`). It ramps VDD in 1 us and reads 200 us later, at ss_m40 and ff_125, and ramps it in 1 ms at ss_m40 and reads 1 ms later. The device's current is read by probes of its fingers on the schematic, because signoff renumbers the extracted devices. `docs/bias-ref/startup_study.md` holds the whole table, generated by that command on the sized design and committed beside this page.
+`diggmid startup-study` sweeps the native device MS over L = 0.5, 0.6, 0.65, 0.7, 0.8 and 0.9 um and 1, 2, 4, 6 and 8 fingers of 0.42 um with its gate on VSS, and over the same lengths at 1 and 2 fingers with the turn-off branch below. It runs on the schematic, without mismatch, from the zero state (`uic`). It ramps VDD in 1 us and reads 200 us later, at ss_m40 and ff_125, and ramps it in 1 ms at ss_m40 and reads 1 ms later. The devices' currents are read by probes of their fingers on the schematic, because signoff renumbers the extracted devices. `docs/bias-ref/startup_study.md` holds both tables, generated by that command on the sized design and committed beside this page. `test_branch_currents_agree_with_each_device_alone` holds the probes of MS and MSP at ff_125 within 2 % of each device alone in an operating point at the node voltages that the transient ended on.
+
+### With the gate on VSS
 
 | MS | ss_m40, 1 us ramp (uA) | ss_m40, 1 ms ramp (uA) | ff_125 output (uA) | MS at ff_125 (% of the core) |
 |---|---|---|---|---|
@@ -69,17 +73,40 @@ While every node sits at 0 V, the native device MS sees VGS = 0 and conducts, be
 | 6 of 0.42/0.65 | 0.000 | 0.914 | 1.126 | 0.459 |
 | 8 of 0.42/0.6 | 0.914 | 0.914 | 1.146 | 1.46 |
 
-The fast ramp is the harder start here. Separate runs of the study's decks to 200 ms, on the provisional core of the first trials (k = 8) and not committed, showed that the longer devices do start at ss_m40, but only after 0.5 to 2.7 ms, too late for the read at 200 us. Without mismatch only 4 fingers of 0.42/0.6 both start the core within 200 us at ss_m40 and carry under 1 % of its current at ff_125. With mismatch they do not hold. In the signoff run of the schematic with that size (`signoff run signoff/bias_ref.toml`, on the tree of commit 141032e with the benches merged), 7 of the 40 samples at ss_m40 were still off 200 us after the short ramp, the worst at 0.00041 uA. Six fingers of the same size left one sample off (0.0104 uA, ss_m40 sample 15), and eight started every sample at every corner, while 0.65 um does not start within 200 us even without mismatch. So no single size both starts every sample and stays under 1 % at ff_125. We chose 8 fingers of 0.42/0.6, which carry 1.46 % of the core's current at ff_125 and lift its output there to 1.146 uA, still inside the iout row. The turn-off branch that would bring that share under 1 % is not designed yet, and `signoff/pending` lists it as `diggmid:miss:startup_turn_off`.
+The fast ramp is the harder start here. Separate runs of the study's decks to 200 ms, on the provisional core of the first trials (k = 8) and not committed, showed that the longer devices do start at ss_m40, but only after 0.5 to 2.7 ms, too late for the read at 200 us. Without mismatch only 4 fingers of 0.42/0.6 both start the core within 200 us at ss_m40 and carry under 1 % of its current at ff_125. With mismatch they do not hold. In the signoff run of the schematic with that size (`signoff run signoff/bias_ref.toml`, on the tree of commit 141032e with the benches merged), 7 of the 40 samples at ss_m40 were still off 200 us after the short ramp, the worst at 0.00041 uA. Six fingers of the same size left one sample off (0.0104 uA, ss_m40 sample 15), and eight started every sample at every corner but carried 1.46 % of the core's current at ff_125, while 0.65 um does not start within 200 us even without mismatch. So no single size with its gate on VSS both starts every sample and stays under 1 % at ff_125, and the reference takes a turn-off branch.
+
+### The turn-off branch
+
+MS's gate sits on its own node SG. MSP, one pfet_01v8_lvt finger of 0.42/20 from VDD with its gate on NG, pulls SG up. MSN, one finger of the core's 4/2 with its gate on NG, is a copy of MN1 at half its current (MN1 has two fingers) and pulls SG down.
+
+- **While the core is off**, NG sits at 0 V. MSN carries nothing and MSP, with VSG = 1.2 V, holds SG at VDD, so MS has 1.2 V of gate drive instead of 0 V. Even the longest native device, 1 finger of 0.42/0.9, then starts the core at ss_m40 on both ramps.
+- **Once the core runs**, NG rises to 0.38 to 0.52 V, which turns MSN on with half the core's current and leaves MSP only 0.68 to 0.82 V of gate drive. MSN takes SG down to 0.12 mV at ss_m40 and 13.4 mV at ff_125, and MS is left with VGS of about minus NG, as with its gate on VSS, but now at the size that leaks least.
+
+By hand, at ff_125 MSN can sink half the core's 1.107 uA, 0.55 uA, against MSP's 147 nA, a margin of 3.8. MSN then sits in its triode region, where a device in weak inversion carries I = Isat (1 - exp(-VDS / UT)), so VDS = -UT ln(1 - 0.147 / 0.553) = 10.6 mV at UT = 34.3 mV, against 13.4 mV in the study. MSN sits in moderate inversion there, which the weak-inversion form does not describe exactly, but both figures are some ten millivolts and far from the volt that MS would need.
+
+The pull-up's gate is on NG on purpose. In a trial with MSP's gate on VSS and two MSN fingers, MSP kept its full 1.2 V of drive once the core ran (0.19 to 0.43 uA over the corners, from single-device runs). At ss_m40 the circuit then rested in a second state with the output at 0.214 uA: MS stayed on with 150 nA, and MSN, at the low core current, could not pull SG down (1.095 V). Those runs were made with a script outside the project and are not committed. With its gate on NG, MSP weakens as the core comes up, so the branch only ever tips one way.
+
+| MS, with the branch | ss_m40, 1 us ramp (uA) | ss_m40, 1 ms ramp (uA) | ff_125 output (uA) | MS at ff_125 (% of the core) | MSP at ff_125 (nA) |
+|---|---|---|---|---|---|
+| 1 of 0.42/0.5 | 0.914 | 0.914 | 1.236 | 5.55 | 143 |
+| 1 of 0.42/0.6 | 0.914 | 0.914 | 1.123 | 0.27 | 147 |
+| 1 of 0.42/0.7 | 0.914 | 0.914 | 1.118 | 0.0476 | 147 |
+| 1 of 0.42/0.9 | 0.914 | 0.914 | 1.117 | 0.00373 | 147 |
+| 2 of 0.42/0.9 | 0.913 | 0.914 | 1.118 | 0.00745 | 147 |
+
+Every size from 0.6 um up, at 1 or 2 fingers, starts the core at ss_m40 on both ramps and stays under 1 % at ff_125. We chose 1 finger of 0.42/0.9, the last model bin's length and the unit of the native leaf cell. It carries 0.0416 nA at ff_125, 0.0037 % of the core's current, and 3.6 pA at ss_m40. The branch's own current from VDD, MSP's, is 1.74 nA at ss_m40 and 147 nA at ff_125, beside the 3 uA or so that the core's two branches and the output draw.
+
+Not run: the share of MS over mismatch. The study has no mismatch; signoff's start-up rows run every mismatch sample but read only the output. The share at ff_125 sits 270 times under the 1 % limit, where a few sigma of MS's threshold and of NG move a subthreshold current by a few times.
 
 ## Sign-off on the schematic
 
-Until the reference has a layout, signoff judges its rows on the schematic, `build/spice/bias_ref.spice`, with the two benches `benches/startup.sp` and `benches/dc.sp` at the five corners and 40 fixed-seed mismatch samples at each. The benches include the load, the amplifier's MT1 diode, as a file of their own, because it belongs to the bench and is never drawn. The figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of commit 2d5f988, and `.ci/run` on fresh clones of 81442ef and e2cfa74 wrote the same worst figures into its `build/signoff/bias_ref/spec/table.md`.
+Until the reference has a layout, signoff judges its rows on the schematic, `build/spice/bias_ref.spice`, with the two benches `benches/startup.sp` and `benches/dc.sp` at the five corners and 40 fixed-seed mismatch samples at each. The benches include the load, the amplifier's MT1 diode, as a file of their own, because it belongs to the bench and is never drawn. The figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of the turn-off branch, this page's commit, in 125 s. Before the branch, with 8 native fingers of 0.42/0.6 (commit 2d5f988), the start-up rows gave the same worst sample and the iout row read 1.146 uA at ff_125.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
 | startup_1us | at least 0.5 uA in every sample | 0.861 uA | ss_m40, sample 15 |
 | startup_1ms | at least 0.5 uA in every sample | 0.861 uA | ss_m40, sample 15 |
-| iout (stretch) | 0.7 to 1.3 uA | 1.146 uA (least 0.914 uA at ss_m40) | ff_125 |
+| iout (stretch) | 0.7 to 1.3 uA | 1.117 uA (least 0.914 uA at ss_m40) | ff_125 |
 | iout_spread (stretch) | sigma over mean at most 5 % | 2.51 % | ss_m40 |
 
 Every row is met on the schematic. The binding rows stay open in `signoff/pending` because the reference has no layout yet, so signoff cannot judge them on the extracted netlist. The measured spread is under the sizing's prediction at every corner (2.51 % against 2.86 % by hand at ss_m40).
