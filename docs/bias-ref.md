@@ -36,7 +36,7 @@ The search (`src/diggmid/sizing/reference.py`) runs over k (8, 16, 24), the unit
 | ff_m40 | 0.928 | 0.928 | 95.0 | 2.66 |
 | ff_125 | 1.117 | 1.107 | 119.9 | 1.73 |
 
-These are the predictions of `make sized`, as `designs/bias_ref.sized.toml` records them. Neither the start-up device nor its turn-off branch enters the hand analysis, so the choice of their sizes below left them as they were. `make check-prediction-ref` (run by `make test`) holds the predicted output current within 25 % and its output current noise at 10 kHz within 35 % of ngspice on the sized schematic at every corner. In `make check-prediction-ref` on the tree of the turn-off branch (this page's commit) the current lands within 0.3 % (ss_125) and the noise within 11.8 % (ss_m40, the hand figure low). Before the branch, with 8 native fingers of 0.42/0.6 whose 1.46 % share at ff_125 the hand analysis leaves out, the current's worst error was 2.5 % at ff_125 (commit 2d5f988). `make test` prints this table on every run. The hand noise sums the gate noise of MN1 and MN2 and the resistor's 4kTR through the loop's offset sensitivity, the drain noise of MP1 and MP2 through its copy sensitivity, and MP3's own, as uncorrelated sources.
+These are the predictions of `make sized`, as `designs/bias_ref.sized.toml` records them. Neither the start-up device nor its turn-off branch enters the hand analysis, so the choice of their sizes below left them as they were. `make check-prediction-ref` (run by `make test`) holds the predicted output current within 25 % and its output current noise at 10 kHz within 35 % of ngspice on the sized schematic at every corner. In `make check-prediction-ref` on commit bd089e0 the current lands within 0.3 % (ss_125) and the noise within 11.8 % (ss_m40, the hand figure low). Before the branch, with 8 native fingers of 0.42/0.6 whose 1.46 % share at ff_125 the hand analysis leaves out, the current's worst error was 2.5 % at ff_125 (commit 2d5f988). `make test` prints this table on every run. The hand noise sums the gate noise of MN1 and MN2 and the resistor's 4kTR through the loop's offset sensitivity, the drain noise of MP1 and MP2 through its copy sensitivity, and MP3's own, as uncorrelated sources.
 
 ## Temperature
 
@@ -100,7 +100,7 @@ Not run: the share of MS over mismatch. The study has no mismatch; signoff's sta
 
 ## Sign-off on the schematic
 
-Until the reference has a layout, signoff judges its rows on the schematic, `build/spice/bias_ref.spice`, with the two benches `benches/startup.sp` and `benches/dc.sp` at the five corners and 40 fixed-seed mismatch samples at each. The benches include the load, the amplifier's MT1 diode, as a file of their own, because it belongs to the bench and is never drawn. The figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of the turn-off branch, this page's commit, in 125 s. Before the branch, with 8 native fingers of 0.42/0.6 (commit 2d5f988), the start-up rows gave the same worst sample and the iout row read 1.146 uA at ff_125.
+Until the reference has a layout, signoff judges its rows on the schematic, `build/spice/bias_ref.spice`, with the two benches `benches/startup.sp` and `benches/dc.sp` at the five corners and 40 fixed-seed mismatch samples at each. The benches include the load, the amplifier's MT1 diode, as a file of their own, because it belongs to the bench and is never drawn. The figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of commit bd089e0, in 125 s. Before the branch, with 8 native fingers of 0.42/0.6 (commit 2d5f988), the start-up rows gave the same worst sample and the iout row read 1.146 uA at ff_125.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
