@@ -80,7 +80,21 @@ BIAS_REF_GATE_ON_VSS = Topology(
 # the resistor runs from NR down to VSS, its bodies on VSS
 BIAS_REF_RESISTOR = ("NR", "VSS", "VSS")
 
-TOPOLOGIES = {"pair": PAIR, "ota": OTA, "bias_ref": BIAS_REF}
+
+def part(name, names, ports, rail):
+    """Some devices of the reference, drawn as one array whose dummies and ring sit on rail."""
+    return Topology(name=name, ports=ports, rail=rail, devices={device: BIAS_REF_DEVICES[device] for device in names})
+
+
+# arrays of the reference
+BIAS_REF_CORE = part("bias_ref_core", ("MN1", "MN2", "MSN"), ("NG", "PG", "NR", "SG", "VSS"), "VSS")
+BIAS_REF_MIRROR = part("bias_ref_mirror", ("MP1", "MP2", "MP3"), ("PG", "NG", "IABC", "VDD"), "VDD")
+BIAS_REF_STARTUP = part("bias_ref_startup", ("MS",), ("PG", "SG", "NG", "VSS"), "VSS")
+BIAS_REF_PULLUP = part("bias_ref_pullup", ("MSP",), ("SG", "NG", "VDD"), "VDD")
+
+TOPOLOGIES = {"pair": PAIR, "ota": OTA, "bias_ref": BIAS_REF, "bias_ref_core": BIAS_REF_CORE,
+              "bias_ref_mirror": BIAS_REF_MIRROR, "bias_ref_startup": BIAS_REF_STARTUP,
+              "bias_ref_pullup": BIAS_REF_PULLUP}
 RAILS = {"n": "VSS", "p": "VDD"}
 
 
