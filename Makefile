@@ -42,14 +42,17 @@ cells: $(STAMP)
 	$(DIGGMID) resistor --design designs/bias_ref.toml --out build
 	$(DIGGMID) schematic --sized designs/bias_ref.sized.toml --design designs/bias_ref.toml --out build
 	$(DIGGMID) array --design designs/ota.sized.toml --out build
+	$(DIGGMID) array --design designs/bias_ref.sized.toml --out build
 	$(DIGGMID) block --design designs/ota.sized.toml --out build
 
 # the block's picture in docs/arrays.md, drawn from its GDS; not part of CI
 picture: cells
 	$(DIGGMID) picture --gds build/gds/ota.gds --out docs/arrays/ota.png
 
+# the reference's arrays are checked alone until they are placed in a block
 check-layout: cells
 	$(DIGGMID) check-layout --sized designs/ota.sized.toml --gds-folder build/gds
+	$(DIGGMID) check-layout --sized designs/bias_ref.sized.toml --gds-folder build/gds --block ''
 
 # the sizing's gm and noise against ngspice on the sized schematic, at every corner
 check-prediction: tables

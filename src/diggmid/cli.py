@@ -119,6 +119,41 @@ def tile_mirror(name, entry, design, pdk):
     return (circuit, *tiler.tile_mirror(name, circuit, model, w, l, first, second, pdk))
 
 
+SHARED_GATE = ("bias_ref_core", "bias_ref_mirror")
+
+
+def array_devices(name, entry, design):
+    """Model, units, finger width and L of each device that an array names, from the sized design."""
+    names = entry.get("devices")
+    if not isinstance(names, list) or not names:
+        raise SystemExit(f"diggmid: array {name} names no devices")
+    devices = design.get("device", {})
+    found = []
+    for device_name in names:
+        item = devices.get(device_name)
+        if not isinstance(item, dict):
+            raise SystemExit(f"diggmid: array {name} names device {device_name}, which the design file does not hold")
+        try:
+            found.append((item["model"], int(item["units"]), round(float(item["w"]) / int(item["units"]), 6),
+                          float(item["l"])))
+        except (KeyError, TypeError, ValueError, ZeroDivisionError):
+            raise SystemExit(f"diggmid: device {device_name} of array {name} needs model, units, w and l") from None
+    return names, found
+
+
+def tile_shared_gate(name, entry, design, pdk):
+    """An array of the reference whose devices share one gate line, at their sized units."""
+    names, found = array_devices(name, entry, design)
+    if len({(model, w, l) for model, _, w, l in found}) != 1:
+        raise SystemExit(f"diggmid: array {name}: {', '.join(names)} must share model, finger width and L")
+    circuit = topology(entry["topology"])
+    if list(circuit.devices) != names:
+        raise SystemExit(f"diggmid: array {name} names {', '.join(names)}, where topology {circuit.name} holds "
+                         f"{', '.join(circuit.devices)}")
+    model, _, w, l = found[0]
+    return (circuit, *tiler.tile_shared_gate(name, circuit, model, w, l, [units for _, units, _, _ in found], pdk))
+
+
 def build_pitch_cells(args):
     try:
         pitch.build(args.design, args.out)
@@ -147,6 +182,8 @@ def build_arrays(args):
         try:
             if entry.get("topology") == "mirror":
                 circuit, layout, cell, placement = tile_mirror(name, entry, design, pdk)
+            elif entry.get("topology") in SHARED_GATE:
+                circuit, layout, cell, placement = tile_shared_gate(name, entry, design, pdk)
             else:
                 circuit, layout, cell, placement = tile_pair(name, entry, leaves, pdk)
         except KeyError as error:
@@ -217,7 +254,8 @@ def schematic(args):
 def check_layout(args):
     if args.gds:
         return layout_check.run(args.gds, Pdk())
-    return layout_check.run_design(args.sized, args.gds_folder, Pdk(), cells_folder=args.cells_folder)
+    return layout_check.run_design(args.sized, args.gds_folder, Pdk(), cells_folder=args.cells_folder,
+                                   block=args.block or None)
 
 
 def check_prediction(args):
@@ -514,6 +552,8 @@ def main(argv=None):
     checks.add_argument("--sized", default="designs/ota.sized.toml")
     checks.add_argument("--gds-folder", default="build/gds")
     checks.add_argument("--cells-folder", default="build/cells", help="placement records of the arrays")
+    checks.add_argument("--block", default="ota",
+                        help="the block whose GDS holds the arrays, checked there too; empty for arrays alone")
     checks.set_defaults(run=check_layout)
 
     predictions = commands.add_parser("check-prediction",

@@ -12,7 +12,7 @@ import klayout.db as db
 
 from diggmid.layout import lef
 from diggmid.pdk import Pdk, PdkError, device
-from diggmid.topology import RAILS
+from diggmid.topology import RAILS, topology
 
 PAIR = (("M1", "INN", None), ("M2", "INP", None))
 LIMIT = 0.005
@@ -63,10 +63,11 @@ class LayoutReport:
     cuts: dict = field(default_factory=dict)
     ring_net_found: str | None = None
     failures: list = field(default_factory=list)
+    centred: bool = True  # whether the first two devices must share a centroid
 
     @property
     def passed(self):
-        measured = self.distance_nm is not None and self.ring_net_found is not None
+        measured = (self.distance_nm is not None or not self.centred) and self.ring_net_found is not None
         return measured and not self.failures
 
 
@@ -306,6 +307,18 @@ def check_ring(extraction, gates, report):
 def check_pair(gds_path, pdk, cell=None, devices=PAIR, ring_net="VSS", limit_um=LIMIT):
     if len(devices) != 2:
         raise ValueError(f"a pair has two devices, not {len(devices)}")
+    return check_devices(gds_path, pdk, devices, ring_net, cell=cell, limit_um=limit_um)
+
+
+def check_devices(gds_path, pdk, devices, ring_net, cell=None, limit_um=LIMIT, centred=True):
+    """Gates, centroids and guard ring of one or more devices told apart by their gate and drain nets.
+
+    With centred, the first two devices must share a centroid within limit_um; any others are counted and
+    ringed only.
+    """
+    if not devices:
+        raise ValueError("no device to check")
+    centred = centred and len(devices) >= 2
     pdk = pdk or Pdk()
     layout, top = read(gds_path, cell)
     dbu = layout.dbu
@@ -315,28 +328,32 @@ def check_pair(gds_path, pdk, cell=None, devices=PAIR, ring_net="VSS", limit_um=
         devices=[DeviceFigures(name, gate_net, drain_net) for name, gate_net, drain_net in devices],
         ring_net=ring_net,
         limit_nm=limit_um * 1000,
+        centred=centred,
     )
     extraction = Extraction(layout, top, pdk)
 
     # devices and centroids
     chosen = [select(extraction, figures, report.failures) for figures in report.devices]
     centroids = [measure(figures, gates, dbu) for figures, gates in zip(report.devices, chosen)]
-    shared = chosen[0] & chosen[1]
-    if not shared.is_empty():
-        first, second = report.devices
-        report.failures.append(f"{first.name} and {second.name} share {plural(shared.count(), 'gate')}")
-    if None not in centroids:
-        dx, dy = (a - b for a, b in zip(*centroids))
+    for index, first in enumerate(report.devices):
+        for offset, second in enumerate(report.devices[index + 1:], index + 1):
+            shared = chosen[index] & chosen[offset]
+            if not shared.is_empty():
+                report.failures.append(f"{first.name} and {second.name} share {plural(shared.count(), 'gate')}")
+    if len(centroids) >= 2 and None not in centroids[:2]:
+        dx, dy = (a - b for a, b in zip(*centroids[:2]))
         squared = dx * dx + dy * dy
         report.distance_nm = math.sqrt(squared) * dbu * 1000
         # Squared distances are compared as exact fractions of a dbu, because a float sum can put
         # a distance of exactly the limit a hair above it.
         limit = Fraction(str(limit_um)) / Fraction(str(dbu))
-        if squared > limit * limit:
+        if centred and squared > limit * limit:
             report.failures.append(f"centroids apart by {nanometres(report.distance_nm, report.limit_nm)} nm")
 
     # guard ring
-    gates = chosen[0] + chosen[1]
+    gates = db.Region()
+    for region in chosen:
+        gates += region
     if not gates.is_empty():
         check_ring(extraction, gates.merged(), report)
     return report
@@ -359,7 +376,13 @@ def lines(report):
                 f"{name}: {figures.name} ({figures.nets}) {plural(figures.gates, 'gate')}, "
                 f"{figures.area:.3f} um2, centroid ({x:.3f}, {y:.3f}) um"
             )
-    if report.distance_nm is None:
+    first_two = " and ".join(figures.name for figures in report.devices[:2])
+    if len(report.devices) < 2:
+        out.append(f"{name}: one device, no centroid to compare")
+    elif not report.centred:
+        measured = "not measured" if report.distance_nm is None else f"{report.distance_nm:.1f} nm"
+        out.append(f"{name}: centroid distance of {first_two} {measured}, not judged (interdigitated)")
+    elif report.distance_nm is None:
         out.append(f"{name}: centroid distance not measured (limit {report.limit_nm:.1f} nm)")
     else:
         out.append(f"{name}: centroid distance {report.distance_nm:.1f} nm (limit {report.limit_nm:.1f} nm)")
@@ -387,14 +410,16 @@ def lines(report):
 
 
 def print_report(report, file=None):
-    for line in lines(report):
+    for line in report.lines() if isinstance(report, ChainReport) else lines(report):
         print(line, file=file or sys.stdout)
 
 
-def check_array(gds_path, pdk, devices, units, ring_net, cell=None, record=None):
-    """A pair or a mirror against the unit counts that the sized design gives its two devices and, with a
-    placement record, against every cut and metal shape that the record holds."""
-    report = check_pair(gds_path, pdk, cell=cell, devices=devices, ring_net=ring_net)
+def check_array(gds_path, pdk, devices, units, ring_net, cell=None, record=None, centred=True):
+    """An array against the unit counts that the sized design gives its devices and, with a placement
+    record, against every cut and metal shape that the record holds."""
+    if len(units) != len(devices):
+        raise LayoutInputError(f"{len(devices)} devices but {len(units)} unit counts")
+    report = check_devices(gds_path, pdk, devices, ring_net, cell=cell, centred=centred)
     for figures, count in zip(report.devices, units):
         if figures.centroid is not None and figures.gates != count:
             report.failures.append(f"{figures.name} has {plural(figures.gates, 'gate')} where the sized design "
@@ -450,8 +475,32 @@ def against_record(layout, top, shapes, pdk):
     return failures
 
 
+@dataclass(frozen=True)
+class ArraySpec:
+    """One array of a sized design: its devices as (name, gate net, drain net), their units and its ring."""
+
+    name: str
+    devices: tuple
+    units: tuple
+    ring_net: str
+    centred: bool = True
+
+
+@dataclass(frozen=True)
+class ChainSpec:
+    """A resistor chain of a sized design: its segments, and a dummy segment at each end."""
+
+    name: str
+    model: str
+    segments: int
+
+    @property
+    def bodies(self):
+        return self.segments + 2
+
+
 def design_arrays(sized_path):
-    """Every array of a sized design: name, devices with their gate and drain nets, unit counts, ring net."""
+    """Every array of a sized design, as an ArraySpec or, for a resistor chain, a ChainSpec."""
     path = Path(sized_path)
     try:
         design = tomllib.loads(path.read_text())
@@ -466,16 +515,70 @@ def design_arrays(sized_path):
     found = []
     for name, entry in arrays.items():
         try:
-            if entry["topology"] == "pair":
-                found.append((name, PAIR, (entry["units"], entry["units"]), "VSS"))
-                continue
-            first, second = entry["devices"]
-            counts = (devices[first]["units"], devices[second]["units"])
-            rail = RAILS[device(devices[first]["model"]).polarity]
+            kind = entry["topology"]
+            if kind == "pair":
+                found.append(ArraySpec(name, PAIR, (entry["units"], entry["units"]), "VSS"))
+            elif kind == "mirror":
+                first, second = entry["devices"]
+                counts = (devices[first]["units"], devices[second]["units"])
+                rail = RAILS[device(devices[first]["model"]).polarity]
+                found.append(ArraySpec(name, ((first, "IN", "IN"), (second, "IN", "OUT")), counts, rail))
+            elif kind == "resistor":
+                resistor = design["resistor"][entry["resistor"]]
+                found.append(ChainSpec(name, resistor["model"], int(resistor["segments"])))
+            else:
+                circuit = topology(kind)
+                names = list(entry["devices"])
+                if names != list(circuit.devices):
+                    raise ValueError(f"devices {', '.join(names)} are not those of topology {kind}")
+                counts = tuple(int(devices[device_name]["units"]) for device_name in names)
+                nets = tuple((device_name, circuit.nets(device_name)["G"], circuit.nets(device_name)["D"])
+                             for device_name in names)
+                centred = sum(count % 2 for count in counts) <= 1
+                found.append(ArraySpec(name, nets, counts, circuit.rail, centred))
         except (KeyError, TypeError, ValueError, PdkError) as error:
             raise LayoutInputError(f"array {name} of {path} cannot be read: {error}") from None
-        found.append((name, ((first, "IN", "IN"), (second, "IN", "OUT")), counts, rail))
     return found
+
+
+@dataclass
+class ChainReport:
+    path: str
+    cell: str
+    model: str
+    wanted: int
+    bodies: int | None = None
+    failures: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return self.bodies is not None and not self.failures
+
+    def lines(self):
+        found = "not counted" if self.bodies is None else plural(self.bodies, f"{self.model} body")
+        out = [f"{self.cell}: {found}, {self.wanted} with the two dummies in the sized design"]
+        if self.passed:
+            out.append(f"{self.cell}: layout check PASS")
+        else:
+            out.extend(f"{self.cell}: layout check FAIL: {failure}" for failure in self.failures or ["not counted"])
+        return out
+
+
+CHAIN_MARKERS = {"res_generic_nd": "diff.res", "res_xhigh_po": "poly.res"}
+
+
+def check_chain(gds_path, pdk, spec, cell=None):
+    """The bodies of a resistor chain, counted by the kit's resistor marker, against the sized design."""
+    if spec.model not in CHAIN_MARKERS:
+        raise LayoutInputError(f"no body marker is known for resistor model {spec.model}")
+    layout, top = read(gds_path, cell)
+    report = ChainReport(str(gds_path), top.name, spec.model, spec.bodies)
+    marker = layout.layer(*pdk.layer(CHAIN_MARKERS[spec.model]))
+    report.bodies = db.Region(top.begin_shapes_rec(marker)).merged().count()
+    if report.bodies != spec.bodies:
+        report.failures.append(f"{plural(report.bodies, 'body')} where the sized design gives {spec.segments} "
+                               f"segments and two dummies")
+    return report
 
 
 def report_each(checks):
@@ -519,7 +622,8 @@ def check_in_block(block_gds, name, pdk, devices, units, ring_net, record):
 
 
 def run_design(sized_path, gds_folder, pdk=None, cells_folder=None, block="ota"):
-    """The layout check of every array that the sized design lists, from its own GDS and from the block's."""
+    """The layout check of every array that the sized design lists, from its own GDS and, with a block,
+    from the block's."""
     pdk = pdk or Pdk()
     try:
         arrays = design_arrays(sized_path)
@@ -527,17 +631,23 @@ def run_design(sized_path, gds_folder, pdk=None, cells_folder=None, block="ota")
         print(f"layout check FAIL: {error}")
         return 1
     checks = []
-    for name, devices, units, ring_net in arrays:
-        record = Path(cells_folder) / f"{name}.json" if cells_folder else None
-        checks.append((name, lambda name=name, devices=devices, units=units, ring_net=ring_net, record=record:
-                       check_array(Path(gds_folder) / f"{name}.gds", pdk, devices, units, ring_net, record=record)))
+    for spec in arrays:
+        gds = Path(gds_folder) / f"{spec.name}.gds"
+        if isinstance(spec, ChainSpec):
+            checks.append((spec.name, lambda gds=gds, spec=spec: check_chain(gds, pdk, spec)))
+            continue
+        record = Path(cells_folder) / f"{spec.name}.json" if cells_folder else None
+        checks.append((spec.name, lambda gds=gds, spec=spec, record=record:
+                       check_array(gds, pdk, spec.devices, spec.units, spec.ring_net, record=record,
+                                   centred=spec.centred)))
     if block:
-        for name, devices, units, ring_net in arrays:
-            record = Path(cells_folder or gds_folder) / f"{name}.json"
-            checks.append((f"{block}/{name}",
-                           lambda name=name, devices=devices, units=units, ring_net=ring_net, record=record:
-                           check_in_block(Path(gds_folder) / f"{block}.gds", name, pdk, devices, units, ring_net,
-                                          record)))
+        for spec in arrays:
+            if isinstance(spec, ChainSpec):
+                continue
+            record = Path(cells_folder or gds_folder) / f"{spec.name}.json"
+            checks.append((f"{block}/{spec.name}", lambda spec=spec, record=record:
+                           check_in_block(Path(gds_folder) / f"{block}.gds", spec.name, pdk, spec.devices,
+                                          spec.units, spec.ring_net, record)))
     return report_each(checks)
 
 

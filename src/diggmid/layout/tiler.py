@@ -474,6 +474,139 @@ class MirrorTiler(ArrayTiler):
                          y0 + leaf.body_metal[3], self.topology.rail)
 
 
+class SharedGateTiler(MirrorTiler):
+    """Any number of devices on one gate line: each drain, and each source off the rail, on its own met2 track
+    over the diffusion, the gate on the strap, rail sources dropped onto the row's tap metal, all columns on
+    the left in the order of their tracks.
+    """
+
+    def __init__(self, name, topology, leaf_record, leaf_layout, leaf_cell, pattern, pdk):
+        names = list(topology.devices)
+        gates = {topology.nets(device_name)["G"] for device_name in names}
+        if len(gates) != 1:
+            raise TilerError(f"the devices of {name} sit on {len(gates)} gate lines, not one")
+        letters = [chr(ord(FIRST) + index) for index in range(len(names))]
+        ArrayTiler.__init__(self, name, topology, leaf_record, leaf_layout, leaf_cell, pattern,
+                            dict(zip(letters, names)), pdk)
+        self.gate = gates.pop()
+
+        # tracks over the diffusion, bottom up
+        self.nets = []
+        for device_name in names:
+            for terminal in ("D", "S"):
+                net = topology.nets(device_name)[terminal]
+                if net != topology.rail and net not in self.nets:
+                    self.nets.append(net)
+        leaf = self.leaf
+        w = leaf.diffusion[3] - leaf.diffusion[1]
+        lane = w / len(self.nets)
+        if lane < TRACK + TRACK_GAP:
+            raise TilerError(f"W = {w} um leaves no room for {len(self.nets)} tracks "
+                             f"({len(self.nets) * (TRACK + TRACK_GAP):.2f} um needed)")
+        self.track_y = {net: snap(leaf.diffusion[1] + (index + 0.5) * lane) for index, net in enumerate(self.nets)}
+        self.track_y["GATE"] = snap((leaf.strap[1] + leaf.strap[3]) / 2)
+        self.top_track = self.track_y["GATE"]
+        self.pitch_y = max(leaf_record.pitch[1], snap_up(self.top_track + TRACK / 2 + CHANNEL_GAP - leaf.body_metal[1]))
+
+    def route(self):
+        leaf = self.leaf
+        rail = self.topology.rail
+        for unit in self.units:
+            x0, y0 = unit.origin
+            if unit.device == "dummy":
+                for strip in (leaf.source, leaf.drain):
+                    self.pen.box("met1.drawing", x0 + strip[0], y0 + leaf.body_metal[1],
+                                 x0 + strip[2], y0 + leaf.strap[3], rail)
+                continue
+            nets = unit.nets
+            if nets["S"] == rail:
+                self.pen.box("met1.drawing", x0 + leaf.source[0], y0 + leaf.body_metal[1], x0 + leaf.source[2],
+                             y0 + leaf.source[3], rail)
+            else:
+                self.pad(x0 + leaf.centre_x(leaf.source), y0 + self.track_y[nets["S"]], nets["S"])
+            self.pad(x0 + leaf.centre_x(leaf.drain), y0 + self.track_y[nets["D"]], nets["D"])
+            self.via(x0 + leaf.gate_x, y0 + self.track_y["GATE"], self.gate)
+
+        # met1 columns on the left, the first track's nearest the array; the gate's column takes the strap too
+        columns = list(self.nets) + ([] if self.gate in self.nets else [self.gate])
+        self.column_boxes = {}
+        for index, net in enumerate(columns):
+            right = -COLUMN_GAP - index * (COLUMN + COLUMN_GAP)
+            left = snap(right - COLUMN)
+            right = snap(right)
+            tracks = [net] if net in self.nets else []
+            if net == self.gate:
+                tracks.append("GATE")
+            ys = sorted(row * self.pitch_y + self.track_y[track] for row in range(self.rows) for track in tracks)
+            self.column_boxes[net] = self.pen.box("met1.drawing", left, ys[0] - TRACK / 2, right, ys[-1] + TRACK / 2,
+                                                  net)
+            centre = (left + right) / 2
+            for y in ys:
+                self.via(centre, y, net)
+                self.pen.box("met2.drawing", centre - VIA / 2 - VIA_END, y - TRACK / 2, self.array_right,
+                             y + TRACK / 2, net)
+
+
+def centre_out(rows, columns, pitch):
+    """Slots in the order of their distance from the array's centre, with their half-turn partners."""
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+
+    def distance(slot):
+        return math.hypot((slot[0] - centre[0]) * pitch[1], (slot[1] - centre[1]) * pitch[0])
+
+    slots = [(row, column) for row in range(rows) for column in range(columns)]
+    return sorted(slots, key=lambda slot: (round(distance(slot), 6), slot))
+
+
+def branch_pattern(counts, rows, pitch=(1.0, 1.0)):
+    """Rows of letters A, B, C ... for devices of `counts` units, the smallest devices nearest the centre.
+
+    With at most one odd count the pattern is invariant under a half turn, so every centroid falls on the
+    array's centre: the device of odd count takes the centre slot, and the others take pairs of slots in
+    order of their distance from it, the device of fewest units first. Devices with more than one odd count
+    cannot share a centroid and are interdigitated in one row from the middle out, in their given order.
+    `pitch` is the unit's (x, y) pitch, so that distances are taken in um.
+    """
+    letters = [chr(ord(FIRST) + index) for index in range(len(counts))]
+    if not counts or min(counts) < 1:
+        raise TilerError(f"every device needs at least one unit, not {list(counts)}")
+    total = sum(counts)
+    if rows < 1 or total % rows:
+        raise TilerError(f"{total} units do not fill {rows} rows")
+    columns = total // rows
+    grid = [[None] * columns for _ in range(rows)]
+    odd = [letter for letter, count in zip(letters, counts) if count % 2]
+
+    if len(odd) > 1:
+        if rows != 1:
+            raise TilerError(f"devices of {list(counts)} units cannot share a centroid and are drawn in one row, "
+                             f"not {rows}")
+        left = dict(zip(letters, counts))
+        turn = 0
+        for _, column in centre_out(1, columns, pitch):
+            while not left[letters[turn % len(letters)]]:
+                turn += 1
+            letter = letters[turn % len(letters)]
+            grid[0][column] = letter
+            left[letter] -= 1
+            turn += 1
+        return ["".join(row) for row in grid]
+
+    order = sorted(zip(counts, range(len(counts)), letters))
+    pairs = []
+    for count, _, letter in order:
+        pairs += [letter] * (count // 2)
+    slots = iter(centre_out(rows, columns, pitch))
+    if odd:
+        row, column = next(slots)
+        grid[row][column] = odd[0]
+    for letter in pairs:
+        row, column = next(slot for slot in slots if grid[slot[0]][slot[1]] is None)
+        grid[row][column] = letter
+        grid[rows - 1 - row][columns - 1 - column] = letter
+    return ["".join(row) for row in grid]
+
+
 def mirror_rows(total, pitch_x, pitch_y, most_aspect=4.0):
     """The row count that gives the smallest array no more than `most_aspect` times as wide as tall."""
     best = None
@@ -497,6 +630,19 @@ def tile_mirror(name, topology, device, w, l, first, second, pdk, rows=None):
     if rows is None:
         rows = mirror_rows(first + second, record.pitch[0], record.pitch[1])
     tiler = MirrorTiler(name, topology, record, layout, unit_cell, first, second, rows, pdk)
+    placement = tiler.build()
+    return layout, tiler.top, placement
+
+
+def tile_shared_gate(name, topology, device, w, l, counts, pdk):
+    """Draw the devices of a topology, of `counts` units each, on one gate line with the smallest at the centre."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    _, unit_cell, record = leaf.draw(f"{name}_unit", device, w, l, pdk, layout=layout, pins=False)
+    odd = sum(count % 2 for count in counts)
+    rows = 1 if odd > 1 else mirror_rows(sum(counts), record.pitch[0], record.pitch[1])
+    pattern = branch_pattern(counts, rows, record.pitch)
+    tiler = SharedGateTiler(name, topology, record, layout, unit_cell, pattern, pdk)
     placement = tiler.build()
     return layout, tiler.top, placement
 
