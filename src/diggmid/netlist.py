@@ -84,13 +84,15 @@ def series_nodes(segments):
 
 
 def resistor_subckt(record):
-    """One device line per segment, from R1 through the inner nodes to R2."""
+    """One device line per segment, from R1 through the inner nodes to R2, and one per dummy with every end on B."""
     names = series_nodes(record.segments)
     body = record.ports[-1]
+    model = resistor(record.model).model(record.w)
     lines = [f".subckt {record.name} {' '.join(record.ports)}"]
     for index in range(1, record.segments + 1):
-        lines.append(f"XR{index} {names[index - 1]} {names[index]} {body} {resistor(record.model).model(record.w)} "
-                     f"{resistor_size(record)}")
+        lines.append(f"XR{index} {names[index - 1]} {names[index]} {body} {model} {resistor_size(record)}")
+    for index in range(1, len(record.dummies) + 1):
+        lines.append(f"XD{index} {body} {body} {body} {model} {resistor_size(record)}")
     lines.append(f".ends {record.name}")
     return "\n".join(lines) + "\n"
 
@@ -101,6 +103,8 @@ def write_resistor(record, path):
         title = f"* {record.name}: one segment of {record.model}"
     else:
         title = f"* {record.name}: {record.segments} segments of {record.model} in series, {record.pitch:g} um apart"
+    if record.dummies:
+        title += f", and {len(record.dummies)} dummies on B"
     path.write_text(f"{title}, written by diggmid.netlist\n\n" + resistor_subckt(record))
 
 

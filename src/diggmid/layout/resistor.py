@@ -50,6 +50,7 @@ class ResistorCell:
     pitch: float = 0.0
     origins: list = field(default_factory=list)
     bodies: list = field(default_factory=list)
+    dummies: list = field(default_factory=list)
     bbox: tuple = (0.0, 0.0, 0.0, 0.0)
     shapes: list = field(default_factory=list)
 
