@@ -311,3 +311,102 @@ def test_bad_design_file(pdk, tmp_path, design, message):
     assert not any(tmp_path.iterdir())
     with pytest.raises(SystemExit, match=message):
         main(["resistor", "--design", str(CASES / design), "--out", str(tmp_path)])
+
+
+# the reference's chain
+SIZED = Path(__file__).parents[1] / "designs" / "bias_ref.sized.toml"
+CHAIN = tomllib.loads(SIZED.read_text())["resistor"]["R"]
+
+
+@pytest.fixture(scope="module")
+def chain(pdk, tmp_path_factory):
+    out = tmp_path_factory.mktemp("chain")
+    record = resistor.build_chain(SIZED, out, pdk)
+    return (*read_gds(out / "gds" / f"{resistor.CHAIN}.gds"), record, out)
+
+
+def test_chain_has_a_dummy_at_each_end(chain, pdk):
+    layout, top, record, out = chain
+    _, marker = MATERIAL[record.model]
+    bodies = sorted((polygon.bbox() for polygon in region(layout, top, pdk, marker).each()), key=lambda box: box.left)
+    assert len(bodies) == CHAIN["segments"] + 2 == record.segments + len(record.dummies)
+    for first, second in zip(bodies, bodies[1:]):
+        assert (second.left - first.left) * layout.dbu == pytest.approx(record.pitch, abs=1e-6)
+        assert (second.bottom, second.width(), second.height()) == (first.bottom, first.width(), first.height())
+    assert record.dummies == [(0.0, 0.0), (round((record.segments + 1) * record.pitch, 4), 0.0)]
+    assert [x for x, _ in record.origins] == [box[0] for box in record.bodies]
+    assert json.loads((out / "cells" / f"{record.name}.json").read_text())["dummies"] == [[0.0, 0.0], list(record.dummies[1])]
+
+
+def test_chain_sizes_from_the_sized_design(chain):
+    *_, record, _ = chain
+    assert (record.model, record.segments, record.w, record.l) == (CHAIN["model"], CHAIN["segments"], CHAIN["w"], CHAIN["l"])
+
+
+def test_chain_pins_once_each(chain, pdk):
+    layout, top, record, _ = chain
+    found = labels(layout, top, pdk)
+    assert set(found) == {"R1", "R2", "B"}
+    assert region(layout, top, pdk, "met1.pin").count() == 3
+
+    # R1 below the first segment of the chain, R2 at the far head of the last, B on the first dummy's tap
+    first, last = record.bodies[0], record.bodies[-1]
+    assert first[0] < found["R1"].x < first[2] and found["R1"].y < first[1]
+    assert last[0] < found["R2"].x < last[2]
+    assert (found["R2"].y > last[3]) == (record.segments % 2 == 1)
+    taps = region(layout, top, pdk, "tap.drawing")
+    assert taps.interacting(probe(layout, found["B"])).bbox().right * layout.dbu < record.bodies[0][0] - record.pitch
+
+
+def test_chain_dummies_tied_to_body_on_metal(chain, pdk):
+    layout, top, record, _ = chain
+    metal = region(layout, top, pdk, "met1.drawing").merged()
+    found = labels(layout, top, pdk)
+    body_piece = metal.interacting(probe(layout, found["B"]))
+    for x, _ in record.dummies:
+        dummy = db.Region(db.DBox(x, -1.0, x + record.w, record.l + 1.0).to_itype(layout.dbu))
+        pieces = metal.interacting(dummy)
+        assert pieces.count() == 1
+        assert not pieces.interacting(region(layout, top, pdk, "tap.drawing")).is_empty()
+        for net in ("R1", "R2"):
+            assert pieces.interacting(probe(layout, found[net])).is_empty()
+    assert not (body_piece & metal.interacting(db.Region(db.DBox(0, -1.0, record.w, 0).to_itype(layout.dbu)))).is_empty()
+
+    # R1, R2, the inner nodes, a tap for each segment of the chain and one piece for each dummy
+    assert metal.count() == 2 + (record.segments - 1) + record.segments + len(record.dummies)
+
+
+def test_chain_netlist_has_the_chain_and_its_dummies(chain):
+    *_, record, out = chain
+    lines = (out / "spice" / f"{record.name}.spice").read_text().splitlines()
+    assert lines[0].startswith(f"* {record.name}: {record.segments} segments of {record.model} in series")
+    assert lines[2] == f".subckt {record.name} R1 R2 B"
+    devices = [line.split() for line in lines if line.startswith("X")]
+    chained = [words for words in devices if words[0].startswith("XR")]
+    dummies = [words for words in devices if words[0].startswith("XD")]
+    nodes = ["R1", *(f"MID{index}" for index in range(1, record.segments)), "R2"]
+    assert [words[1:4] for words in chained] == [[nodes[index], nodes[index + 1], "B"] for index in range(record.segments)]
+    assert [words[:4] for words in dummies] == [["XD1", "B", "B", "B"], ["XD2", "B", "B", "B"]]
+    assert {" ".join(words[4:]) for words in devices} == {f"{record.device} W=0.42 L=20"}
+    assert len(devices) == record.segments + 2
+
+
+def test_chain_needs_a_segment(pdk):
+    with pytest.raises(resistor.ResistorError, match="at least one segment, not 0"):
+        resistor.draw_chain("empty", "res_generic_nd", 0.42, 20.0, 0, pdk)
+
+
+@pytest.mark.parametrize(
+    "sized, message",
+    [
+        ("chain_zero_segments.toml", "segments of resistor R .* is 0, not a whole number of at least 1"),
+        ("chain_garbled.toml", "cannot be read"),
+        ("chain_missing.toml", "is missing"),
+        ("chain_without_resistor.toml", "has no \\[resistor\\] table"),
+        ("chain_length_off_grid.toml", "L = 20.002 um is off the 5 nm grid"),
+    ],
+)
+def test_bad_sized_design(pdk, tmp_path, sized, message):
+    with pytest.raises(resistor.ResistorError, match=message):
+        resistor.build_chain(CASES / sized, tmp_path, pdk)
+    assert not any(tmp_path.iterdir())

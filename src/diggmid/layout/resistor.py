@@ -1,4 +1,4 @@
-"""Resistor segments of res_xhigh_po and res_generic_nd, alone and in series, drawn with klayout.db."""
+"""Resistor segments of res_xhigh_po and res_generic_nd, alone, in series and as the reference's chain."""
 
 import json
 import math
@@ -16,6 +16,7 @@ from diggmid.pdk import Pdk, PdkError, check_resistor
 
 PORTS = ("R1", "R2", "B")
 BODY = "B"
+CHAIN = "bias_ref_resistor"
 
 # drawing rules in um
 SLOT = 0.19                 # licon.1b, the poly resistor's contact
@@ -257,6 +258,79 @@ def draw_series(name, model, w, l, pdk=None, segments=2):
     return layout, top, record
 
 
+# the reference's chain
+def draw_chain(name, model, w, l, segments, pdk=None):
+    """Place segments in series as draw_series does, with one dummy segment more at each end of the row.
+
+    The dummies sit at the same pitch and give the outer segments of the chain the neighbours that the inner
+    ones have. Each head of a dummy is joined on met1 to the dummy's own tap, so it carries no current. The
+    record lists the dummies' origins, and the netlister writes each as a resistor with every end on B.
+    """
+    if segments < 1:
+        raise ResistorError(f"a chain needs at least one segment, not {segments}")
+    pdk = pdk or Pdk()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    _, unit_cell, unit = draw(f"{name}_unit", model, w, l, pdk, layout=layout, pins=False)
+    metal = terminal_metal(unit)
+    top = layout.create_cell(name)
+    pen = Drawing(pdk, layout, top)
+
+    # placement at the recorded pitch, the chain between the dummies
+    slots = [(snap(index * unit.pitch), 0.0) for index in range(segments + 2)]
+    dummies, origins = [slots[0], slots[-1]], slots[1:-1]
+    for x, y in slots:
+        top.insert(db.DCellInstArray(unit_cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    names = netlist.series_nodes(segments)
+    shapes = []
+    ends = []
+    for index, (x, _) in enumerate(origins):
+        lower, upper = (names[index], names[index + 1]) if index % 2 == 0 else (names[index + 1], names[index])
+        renamed = {"R1": lower, "R2": upper, BODY: BODY}
+        for shape in unit.shapes:
+            shapes.append(Shape(shape.layer, moved(shape.box, x), renamed.get(shape.net)))
+        ends.append({lower: moved(metal["R1"], x), upper: moved(metal["R2"], x)})
+    for x, _ in dummies:
+        for shape in unit.shapes:
+            shapes.append(Shape(shape.layer, moved(shape.box, x), BODY if shape.net else None))
+
+    # joins on met1 at the outer end of both heads
+    for index, node in enumerate(names[1:-1]):
+        first, second = ends[index][node], ends[index + 1][node]
+        y0, y1 = (first[3] - BAR, first[3]) if index % 2 == 0 else (first[1], first[1] + BAR)
+        pen.box("met1.drawing", first[0], y0, second[2], y1, node)
+
+    # dummy heads to their tap
+    for x, _ in dummies:
+        tap, lower, upper = moved(metal[BODY], x), moved(metal["R1"], x), moved(metal["R2"], x)
+        for head, y0, y1 in ((lower, lower[1], tap[1]), (upper, tap[3], upper[3])):
+            pen.box("met1.drawing", tap[0], head[1], head[2], head[3], BODY)
+            pen.box("met1.drawing", tap[0], y0, tap[2], y1, BODY)
+
+    # pins
+    pen.pin("R1", ends[0]["R1"])
+    pen.pin("R2", ends[-1]["R2"])
+    pen.pin(BODY, moved(metal[BODY], dummies[0][0]))
+
+    bbox = top.dbbox()
+    record = ResistorCell(
+        name=name,
+        model=model,
+        w=w,
+        l=l,
+        device=unit.device,
+        segments=segments,
+        pitch=unit.pitch,
+        origins=origins,
+        bodies=[moved(unit.bodies[0], x) for x, _ in origins],
+        dummies=dummies,
+        bbox=(bbox.left, bbox.bottom, bbox.right, bbox.top),
+        shapes=shapes + pen.shapes,
+    )
+    return layout, top, record
+
+
 def write(record, layout, cell, out):
     out = Path(out)
     leaf.write(record, layout, cell, out / "gds" / f"{record.name}.gds", out / "cells" / f"{record.name}.json")
@@ -310,3 +384,28 @@ def build(design_path, out, pdk=None):
                   f"{x1 - x0:.3f} x {y1 - y0:.3f} um")
             records.append(record)
     return records
+
+
+def build_chain(sized_path, out, pdk=None):
+    """Draw and write the resistor of a sized reference as the cell bias_ref_resistor; returns its record.
+
+    In the reference, R1 is NR and R2 is VSS.
+    """
+    # Imported here, because diggmid.sizing.reference imports this module for read_resistors.
+    from diggmid.analysis.reference import ReferenceError
+    from diggmid.sizing import reference
+
+    try:
+        size, _ = reference.read(sized_path)
+    except ReferenceError as error:
+        raise ResistorError(str(error)) from None
+    pdk = pdk or Pdk()
+    try:
+        layout, cell, record = draw_chain(CHAIN, size.resistor, size.segment_w, size.segment_l, size.segments, pdk)
+    except PdkError as error:
+        raise ResistorError(f"resistor R of {sized_path}: {error}") from None
+    write(record, layout, cell, out)
+    x0, y0, x1, y1 = record.bbox
+    print(f"{record.name}: {record.segments} x {record.device} W={record.w:g} L={record.l:g} in series and "
+          f"{len(record.dummies)} dummies, pitch {record.pitch:g} um, {x1 - x0:.3f} x {y1 - y0:.3f} um")
+    return record
