@@ -17,7 +17,7 @@ The same leaf drawing is also signed off at the edges of its range (`designs/lea
 
 Each leaf holds the diffusion, the poly gate with its contact on a head above the channel, source and drain contacts through li1 to met1, the implants, lvtn, an nwell for the PMOS and its own body tap, so it is clean in DRC alone. The ports are labelled on met1 in the top cell. The builder also writes the reference SPICE of each cell (`build/spice/`) and a record of its pitch and shapes (`build/cells/`).
 
-The reference's leaf cells come from `designs/bias_ref.toml`. `make cells` draws the native start-up finger `unit_nnvt` (nfet_03v3_nvt, 0.42/0.9, with thick oxide and the native marker) and, from `designs/leaf_sizes.toml`, its two ends of L alone and two by two at their pitch. It also draws one segment of res_xhigh_po (W = 0.35 um, L = 4 um, cell `unit_rxpo`) and one of res_generic_nd (W = 0.42 um, L = 20 um, cell `unit_rnd`), each with its own substrate tap and ports R1 R2 B, and two of each in series at the segment's pitch (`unit_rxpo_series`, `unit_rnd_series`). `signoff run signoff/bias_ref.toml` judges all of them. `make check-resistance` (run by `make test`) compares each resistor cell's resistance in ngspice with a hand calculation from the kit's constants at 27, -40 and 125 C. `docs/leaf-cells.md` describes the cells and gives both resistor flavours over temperature as ngspice simulates them, beside their model cards.
+The reference's leaf cells come from `designs/bias_ref.toml`. `make cells` draws the native start-up finger `unit_nnvt` (nfet_03v3_nvt, 0.42/0.9, with thick oxide and the native marker) and, from `designs/leaf_sizes.toml`, its two ends of L alone and two by two at their pitch. It also draws one segment of res_xhigh_po (W = 0.35 um, L = 4 um, cell `unit_rxpo`) and one of res_generic_nd (W = 0.42 um, L = 20 um, cell `unit_rnd`), each with its own substrate tap and ports R1 R2 B, and two of each in series at the segment's pitch (`unit_rxpo_series`, `unit_rnd_series`). The reference's sized resistor, 19 segments of res_generic_nd in series with a dummy at each end, is the cell `bias_ref_resistor`, written by `build_chain` in `src/diggmid/layout/resistor.py` from `designs/bias_ref.sized.toml`. `signoff run signoff/bias_ref.toml` judges all of them. `make check-resistance` (run by `make test`) compares each resistor cell's resistance in ngspice with a hand calculation from the kit's constants at 27, -40 and 125 C. `docs/leaf-cells.md` describes the cells and gives both resistor flavours over temperature as ngspice simulates them, beside their model cards.
 
 `diggmid startup-study --sized FILE --out DIR` sweeps the reference's native start-up device through start-up transients of the schematic from the zero state, with a 1 us supply ramp at ss_m40 and ff_125 and a 1 ms ramp at ss_m40: 1, 2, 4, 6 or 8 fingers of 0.42 um at L from 0.5 to 0.9 um with the device's gate on VSS, and 1 or 2 fingers at the same lengths with the turn-off branch of the sized design on its gate. For each run it writes the output current, whether the core started and the native device's current beside the core's to `DIR/startup_study.md`, with the branch's pull-up current and the native device's gate voltage where the branch is there, and it says for each of the two sweeps which sizes start the core at ss_m40 and stay under 1 % of the core's current at ff_125. The output is loaded by the amplifier's MT1 diode, taken from `designs/ota.sized.toml`.
 
@@ -76,7 +76,7 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/layout/block.py` | the whole amplifier: floorplan, routing, pins, reference SPICE and picture |
 | `src/diggmid/layout/lef.py` | the LEF abstract of a cell, from its placement record |
 | `src/diggmid/layout/pitch.py` | each leaf size placed two by two at its own pitch |
-| `src/diggmid/layout/resistor.py` | resistor segments of res_xhigh_po and res_generic_nd, alone and two in series |
+| `src/diggmid/layout/resistor.py` | resistor segments of res_xhigh_po and res_generic_nd, alone, two in series and as the reference's chain with its dummies |
 | `src/diggmid/layout/tiler.py` | arrays of leaf units: common-centroid pattern, dummies, routing, guard ring |
 | `src/diggmid/topology.py` | the circuit connections of each array |
 | `src/diggmid/netlist.py` | reference SPICE from the topology: leaf cells, resistor segments, arrays and the whole amplifier |

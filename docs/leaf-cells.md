@@ -12,7 +12,7 @@ The bias reference is a beta multiplier. Its current is I = n UT ln(K) / R, abou
 | unit_rnd | res_generic_nd, one segment | 0.42 | 20 | R1 R2 B | 1.37 across | 1.37 x 21.55 |
 | unit_rnd_series | res_generic_nd, two segments | 0.42 | 20 | R1 R2 B | 1.37 across | 2.74 x 21.55 |
 
-The native sizes come from `designs/leaf_sizes.toml`, where `make cells` also places each of them two by two at its pitch (`size_nnvt_min_2x2`, `size_nnvt_max_2x2`, ports D1 G1 S1 to D4 G4 S4 and B). `signoff run signoff/bias_ref.toml --only drc,lvs,pex` passes all nine cells, with the kit's KLayout deck and Magic's full rules both clean.
+The native sizes come from `designs/leaf_sizes.toml`, where `make cells` also places each of them two by two at its pitch (`size_nnvt_min_2x2`, `size_nnvt_max_2x2`, ports D1 G1 S1 to D4 G4 S4 and B). `signoff run signoff/bias_ref.toml --only drc,lvs,pex` passes all nine cells and the reference's resistor `bias_ref_resistor` (below), with the kit's KLayout deck and Magic's full rules both clean.
 
 ## Native start-up device
 
@@ -93,6 +93,33 @@ The pitch is the distance from one segment to the next across the bodies, with e
 We keep the urpm of neighbours apart instead of merging it, so that it never covers the next segment's tap. Merged urpm would allow 1.72 um for res_xhigh_po.
 
 The series cell places its segments at that pitch from the left and joins them into a meander. The first segment runs from R1 at its lower head to MID at its upper head, the second from MID at its upper head down to R2. A met1 bar of 0.29 um across the outer end of both upper heads is the node MID, which is no port. B is labelled once, on the first segment's tap. The second tap reaches B through the substrate, as in the leaf's pitch cells.
+
+### The reference's resistor
+
+The sized reference takes its resistor from `[resistor.R]` of `designs/bias_ref.sized.toml`, which asks for 19 segments of res_generic_nd (W = 0.42 um, L = 20 um) in series from NR to VSS, with the bodies on VSS. `build_chain` in `src/diggmid/layout/resistor.py` reads that file with the reference's own reader and writes the resistor as one cell, `bias_ref_resistor`, to `build/gds/`, `build/cells/` and `build/spice/`. A sized design with no segments, without its resistor or that cannot be read is refused before anything is written.
+
+The segments are placed at the segment's pitch and joined in the same meander as the series cell, so the nodes between them are MID1 to MID18. One dummy segment of the same size is placed at each end of the row, so that the first and the last segment of the chain have the same neighbours as the others. Both heads of a dummy are joined on met1 to the dummy's own tap, so it carries no current. The record lists the dummies' origins in `dummies`, and the netlister writes each of them as a resistor with every end on B:
+
+```
+.subckt bias_ref_resistor R1 R2 B
+XR1 R1 MID1 B sky130_fd_pr__res_generic_nd W=0.42 L=20
+XR2 MID1 MID2 B sky130_fd_pr__res_generic_nd W=0.42 L=20
+...
+XR19 MID18 R2 B sky130_fd_pr__res_generic_nd W=0.42 L=20
+XD1 B B B sky130_fd_pr__res_generic_nd W=0.42 L=20
+XD2 B B B sky130_fd_pr__res_generic_nd W=0.42 L=20
+.ends bias_ref_resistor
+```
+
+| Port | Net in the reference | Pin |
+|---|---|---|
+| R1 | NR | lower head of the first segment of the chain |
+| R2 | VSS | upper head of the 19th segment |
+| B | VSS | tap of the left dummy |
+
+The other taps reach B through the substrate. The cell is 21 pitches wide, 28.77 x 21.55 um or 619.99 um2. No guard ring is drawn, because every segment keeps its own tap and the cell is clean in both DRC decks.
+
+Note that LVS does not compare the dummies. netgen drops shorted devices from both netlists, and a schematic without the two XD lines matched the layout as well (19 devices instead of 21). `tests/test_resistor.py` therefore checks that the drawing holds segments + 2 bodies, that each dummy's heads lie on one piece of met1 with its tap, and that the netlist has a line for each dummy. The resistance check cannot read this cell, because it refuses a device line that joins B (`XD1 joins B and B`).
 
 ### Reference SPICE
 
