@@ -179,6 +179,14 @@ def build_arrays(args):
     for name, entry in arrays.items():
         if args.cells and name not in args.cells:
             continue
+        if entry.get("topology") == "resistor":
+            if name != resistor.CHAIN:
+                raise SystemExit(f"diggmid: array {name}: the reference's resistor chain is drawn as {resistor.CHAIN}")
+            try:
+                resistor.build_chain(args.design, out, pdk)
+            except resistor.ResistorError as error:
+                raise SystemExit(f"diggmid: array {name}: {error}") from None
+            continue
         try:
             if entry.get("topology") == "mirror":
                 circuit, layout, cell, placement = tile_mirror(name, entry, design, pdk)
