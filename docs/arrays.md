@@ -61,6 +61,36 @@ Over each row's diffusion run two met2 tracks, OUT at the bottom and IN at the t
 
 The NMOS mirrors have a substrate tap ring on VSS, as the pair has. The PMOS mirrors have an n-tap ring (tap under nsdm) on VDD, and one nwell covers every unit, every row tap and the ring with 0.18 um to spare, so the whole array sits in a single well tied to VDD. Dummies have all four terminals on the rail.
 
+## Single devices
+
+The bias reference's native start-up device MS and its turn-off pull-up MSP are one finger each, so each is drawn as a row of its own (`src/diggmid/layout/single.py`), with its units between a dummy at each end and a guard ring on its rail. The unit counts, finger W and L come from `[device.MS]` and `[device.MSP]` of `designs/bias_ref.sized.toml`, and `single.build_reference` writes both cells' GDS, placement records and reference SPICE from it.
+
+| Cell | Device | Model | Units | Finger W/L (um) | Ports | Rail |
+|---|---|---|---|---|---|---|
+| bias_ref_startup | MS (D on PG, G on SG, S on NG) | nfet_03v3_nvt | 1 | 0.42/0.9 | PG SG NG VSS | VSS |
+| bias_ref_pullup | MSP (D on SG, G on NG, S on VDD) | pfet_01v8_lvt | 1 | 0.42/20 | SG NG VDD | VDD |
+
+### Routing
+
+A finger of 0.42 um leaves no room for a track over its diffusion, so the tracks run above and below it. The drain strip takes a via1 at its top and a met2 stub up to a met2 track over the gate straps. The source strip takes a via1 at its bottom and a met2 stub down to a met2 track over the row's tap metal. Each gate strap has a met1 stub up to a met1 gate track 0.2 um above the straps. The tracks run left to met1 columns, one for each net off the rail, and the columns carry the pins. The gate's column sits next to the array, because its track is met1 and must not cross another column, and the drain's and source's columns follow outwards.
+
+A drain or source on the rail, such as MSP's source, runs straight down in met1 onto the tap metal, and the tap metal runs on into the ring's right side as in the mirrors. Every terminal of a dummy is on the rail.
+
+### Ring and thick oxide
+
+MS has a substrate tap ring on VSS and MSP an n-tap ring on VDD in one n-well, both 0.5 um from the columns and the row, as in the other arrays. The native leaf draws hvi over its own finger and tap, but the row's tap strip runs out of it into the ring. Tap outside the hvi is thin-oxide tap, and Magic refuses it next to the leaf's thick-oxide tap (difftap.3). One hvi box therefore covers the whole cell, 0.185 um beyond the ring's outer edge. Each unit and dummy keeps the leaf's own hvntm and areaid.lvNative.
+
+### Figures
+
+The figures are from `signoff run signoff/bias_ref.toml --only drc,lvs,pex` on the change that added the two cells.
+
+| Cell | Bounding box (um) | Area, signoff (um2) | Wiring (fF) | drc, lvs, pex |
+|---|---|---|---|---|
+| bias_ref_startup | 9.15 x 4.48 | 40.99 | 3.49 | pass |
+| bias_ref_pullup | 65.78 x 4.47 | 294.04 | 61.34 | pass |
+
+The pull-up's two dummies are as long as its 20 um finger, so they take two thirds of its length.
+
 ## Block
 
 `make cells` also draws the whole amplifier, cell `ota` (`src/diggmid/layout/block.py`), from the same sized design. The block tiler draws every array again, places them by a floorplan of two rows and routes them, and the netlister writes the block's reference SPICE (`build/spice/ota.spice`) from the arrays' units and the amplifier's topology, with every dummy on its rail. It is the schematic that the benches simulate, with the dummies added. The LEF writer (`src/diggmid/layout/lef.py`) writes `build/lef/ota.lef` from the block's record: the full bounding box, each pin on its labelled shape and every other shape of li1 and the metals under OBS.
