@@ -13,7 +13,7 @@ from diggmid.checks import layout as layout_check
 from diggmid.checks import equations, headroom, offset, prediction, reference_prediction, resistance
 from diggmid.gmid import sweep
 from diggmid.gmid.table import Table, TableError
-from diggmid.layout import block, leaf, pitch, resistor, tiler
+from diggmid.layout import block, leaf, pitch, resistor, single, tiler
 from diggmid.pdk import Pdk, PdkError
 from diggmid.pdk import device as pdk_device
 from diggmid.sizing import reference as reference_sizing
@@ -120,6 +120,7 @@ def tile_mirror(name, entry, design, pdk):
 
 
 SHARED_GATE = ("bias_ref_core", "bias_ref_mirror")
+SINGLE = ("bias_ref_startup", "bias_ref_pullup")
 
 
 def array_devices(name, entry, design):
@@ -152,6 +153,17 @@ def tile_shared_gate(name, entry, design, pdk):
                          f"{', '.join(circuit.devices)}")
     model, _, w, l = found[0]
     return (circuit, *tiler.tile_shared_gate(name, circuit, model, w, l, [units for _, units, _, _ in found], pdk))
+
+
+def tile_single(name, entry, design, pdk):
+    """An array of the reference that holds one device, at its sized units."""
+    names, found = array_devices(name, entry, design)
+    circuit = topology(entry["topology"])
+    if list(circuit.devices) != names:
+        raise SystemExit(f"diggmid: array {name} names {', '.join(names)}, where topology {circuit.name} holds "
+                         f"{', '.join(circuit.devices)}")
+    model, units, w, l = found[0]
+    return (circuit, *single.tile_single(name, circuit, model, w, l, units, pdk))
 
 
 def build_pitch_cells(args):
@@ -192,6 +204,8 @@ def build_arrays(args):
                 circuit, layout, cell, placement = tile_mirror(name, entry, design, pdk)
             elif entry.get("topology") in SHARED_GATE:
                 circuit, layout, cell, placement = tile_shared_gate(name, entry, design, pdk)
+            elif entry.get("topology") in SINGLE:
+                circuit, layout, cell, placement = tile_single(name, entry, design, pdk)
             else:
                 circuit, layout, cell, placement = tile_pair(name, entry, leaves, pdk)
         except KeyError as error:

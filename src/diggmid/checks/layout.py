@@ -555,7 +555,8 @@ class ChainReport:
         return self.bodies is not None and not self.failures
 
     def lines(self):
-        found = "not counted" if self.bodies is None else plural(self.bodies, f"{self.model} body")
+        found = ("not counted" if self.bodies is None
+                 else f"{self.bodies} {self.model} {'body' if self.bodies == 1 else 'bodies'}")
         out = [f"{self.cell}: {found}, {self.wanted} with the two dummies in the sized design"]
         if self.passed:
             out.append(f"{self.cell}: layout check PASS")
@@ -576,8 +577,8 @@ def check_chain(gds_path, pdk, spec, cell=None):
     marker = layout.layer(*pdk.layer(CHAIN_MARKERS[spec.model]))
     report.bodies = db.Region(top.begin_shapes_rec(marker)).merged().count()
     if report.bodies != spec.bodies:
-        report.failures.append(f"{plural(report.bodies, 'body')} where the sized design gives {spec.segments} "
-                               f"segments and two dummies")
+        report.failures.append(f"{report.bodies} bodies where the sized design gives {spec.segments} segments and "
+                               "two dummies")
     return report
 
 
