@@ -2,7 +2,7 @@
 
 diggmid designs a current-programmed transconductance amplifier for low-noise sensor front ends on SKY130. The amplifier is a MOS port of the LM13600 core: an nfet_01v8_lvt input pair in weak inversion, a tail mirror that takes the bias current I_ABC, and three long-channel mirrors that turn the two pair currents into one balanced output current, so gm follows I_ABC. A self-biased beta-multiplier reference supplies I_ABC. The tool sizes both blocks by gm/ID from ngspice sweeps and draws them with its own array compiler (a klayout.db leaf cell, a tiler and a netlister).
 
-Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, and draws it: the unit-finger leaf cells, the input pair and the four mirror arrays tiled from them, and the whole amplifier placed and routed from those arrays, with its reference SPICE and its LEF. `signoff` runs the specification's benches on the block's extracted netlist. The leaf cells come from `designs/ota.toml`, and the arrays and the block from the sized design, `designs/ota.sized.toml`. The bias reference is sized from `designs/bias_ref.toml` into `designs/bias_ref.sized.toml` and simulated on its schematic (`docs/bias-ref.md`), and its leaf cells are drawn (`docs/leaf-cells.md`), but it has no layout yet.
+Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, and draws it: the unit-finger leaf cells, the input pair and the four mirror arrays tiled from them, and the whole amplifier placed and routed from those arrays, with its reference SPICE and its LEF. `signoff` runs the specification's benches on the block's extracted netlist. The leaf cells come from `designs/ota.toml`, and the arrays and the block from the sized design, `designs/ota.sized.toml`. The bias reference is sized from `designs/bias_ref.toml` into `designs/bias_ref.sized.toml` and simulated on its schematic (`docs/bias-ref.md`), and its leaf cells and its five arrays are drawn (`docs/leaf-cells.md`, `docs/arrays.md`), but they are not placed into a block yet.
 
 | Cell | Device | W (um) | L (um) | Ports |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ The sizing is described in `docs/ota-sizing.md`, which `make study` writes with 
 
 The whole amplifier is cell `ota` (ports VDD VSS INP INN OUT IABC), drawn by `make cells` into `build/gds/ota.gds` with its netlist `build/spice/ota.spice` (one line per unit finger, with the arrays' dummies) and its abstract `build/lef/ota.lef`. `signoff` extracts it with resistance and capacitance and simulates it at all five corners with the benches under `benches/`, which cover every row of the specification but the block's area. `make check-prediction` compares the sizing's predicted gm and noise with its own ngspice runs of the sized schematic. The benches, the prediction check and the faults are described in `docs/ota-schematic.md`, the block's floorplan in `docs/arrays.md`, and the figures of every row on the schematic and after extraction in `docs/ota-results.md`.
 
-The arrays are described in `docs/arrays.md`. The tiler places the units of each in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a guard ring around them, of substrate taps around the NMOS arrays and of n-taps in one nwell around the PMOS mirrors. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads every array's GDS, alone and as it sits in the block, and proves its closed guard ring, the coinciding gate centroids of its two devices, their unit counts against the sized design, and every cut and metal shape against the array's placement record.
+The arrays are described in `docs/arrays.md`. The tiler places the units of each in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a guard ring around them, of substrate taps around the NMOS arrays and of n-taps in one nwell around the PMOS mirrors. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads every array's GDS, alone and as it sits in the block, and proves its closed guard ring, the coinciding gate centroids of its two devices, their unit counts against the sized design, and every cut and metal shape against the array's placement record. The reference's arrays come from `designs/bias_ref.sized.toml`: the core of MN1, MN2 and MSN on one gate line with the small devices at its centre, the PMOS mirror with its output interdigitated in one n-well, the native start-up device and the turn-off pull-up each in a row of their own, and the resistor chain with a dummy segment at each end. `make check-layout` checks them alone: the core's ring and the centroids of MN1 and MN2, and every array's unit counts (for the resistor, its bodies) against the sized design.
 
 ## Getting started
 
@@ -77,7 +77,8 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/layout/lef.py` | the LEF abstract of a cell, from its placement record |
 | `src/diggmid/layout/pitch.py` | each leaf size placed two by two at its own pitch |
 | `src/diggmid/layout/resistor.py` | resistor segments of res_xhigh_po and res_generic_nd, alone, two in series and as the reference's chain with its dummies |
-| `src/diggmid/layout/tiler.py` | arrays of leaf units: common-centroid pattern, dummies, routing, guard ring |
+| `src/diggmid/layout/tiler.py` | arrays of leaf units: common-centroid pattern, dummies, routing, guard ring, and the reference's shared-gate arrays |
+| `src/diggmid/layout/single.py` | a row of one narrow device between two dummies in its own ring, for the reference's start-up device and pull-up |
 | `src/diggmid/topology.py` | the circuit connections of each array |
 | `src/diggmid/netlist.py` | reference SPICE from the topology: leaf cells, resistor segments, arrays and the whole amplifier |
 | `src/diggmid/checks/layout.py` | the layout check: guard ring, gate centroids and unit counts of every array, read from the GDS |

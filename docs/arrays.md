@@ -61,35 +61,59 @@ Over each row's diffusion run two met2 tracks, OUT at the bottom and IN at the t
 
 The NMOS mirrors have a substrate tap ring on VSS, as the pair has. The PMOS mirrors have an n-tap ring (tap under nsdm) on VDD, and one nwell covers every unit, every row tap and the ring with 0.18 um to spare, so the whole array sits in a single well tied to VDD. Dummies have all four terminals on the rail.
 
-## Single devices
+## Bias reference
+
+The reference is drawn as five arrays, each from `designs/bias_ref.sized.toml`, which lists them under `[array.NAME]` with their devices. Each array is a part of the reference's topology (`src/diggmid/topology.py`) on its own rail, and the netlister writes its reference SPICE from that topology and the tiler's units, dummies included. `make cells` draws all five, and `signoff run signoff/bias_ref.toml` judges each as a cell of its own until the block is placed.
+
+| Cell | Devices | Model | Units | Finger W/L (um) | Ports | Rail |
+|---|---|---|---|---|---|---|
+| bias_ref_core | MN1 (diode on NG), MN2 (drain PG, source NR), MSN (drain SG) | nfet_01v8_lvt | 2, 48 and 1 | 4/2 | NG PG NR SG VSS | VSS |
+| bias_ref_mirror | MP1 (diode on PG), MP2 (drain NG), MP3 (drain IABC) | pfet_01v8_lvt | 1, 1 and 1 | 4/8 | PG NG IABC VDD | VDD |
+| bias_ref_startup | MS (drain PG, gate SG, source NG) | nfet_03v3_nvt | 1 | 0.42/0.9 | PG SG NG VSS | VSS |
+| bias_ref_pullup | MSP (drain SG, gate NG, source VDD) | pfet_01v8_lvt | 1 | 0.42/20 | SG NG VDD | VDD |
+| bias_ref_resistor | R, 19 segments in series and a dummy at each end | res_generic_nd | 19 and 2 | 0.42/20 | R1 R2 B | VSS |
+
+### Core and PMOS mirror
+
+The core and the PMOS mirror each put every device on one gate line, NG and PG. The shared-gate tiler (`SharedGateTiler` in `src/diggmid/layout/tiler.py`) draws them like the amplifier's mirrors, but with a met2 track over the diffusion for every drain and for every source that is off the rail. The core needs four (NG, PG, NR and SG over the 4 um finger) and the PMOS mirror three (PG, NG and IABC). The gate runs on a track over the straps, sources on the rail drop onto the row's tap metal, and one met1 column for each net on the left carries its pin. The columns of NG and PG also take the gate track, which makes the diode connections of MN1 and MP1.
+
+The core holds MN1 and MN2, whose centroids must coincide, and the turn-off branch's MSN, which copies MN1's current at the same finger and L. Its pattern (`branch_pattern`) is invariant under a half turn, so every device's centroid falls on the array's centre. MSN, the one device of odd count, takes the centre slot, MN1's two units take the two slots nearest it in um, and MN2 fills the rest, so the small devices sit inside the large one:
+
+    row 2   D B B B B B B B B B B B B B B B B B D
+    row 1   D B B B B B B B A C A B B B B B B B D
+    row 0   D B B B B B B B B B B B B B B B B B D
+
+The tiler chooses three rows of 17, the smallest array no more than four times as wide as tall. In the PMOS mirror all three counts are odd, so no half-turn pattern exists, and the devices are interdigitated in one row from the middle out, the diode MP1 in the middle (D B A C D, with MP2 as B and MP3 as C). The mirror's centroids therefore lie one pitch apart, and the layout check counts its devices without judging their centroids.
+
+![bias_ref_core](arrays/bias_ref_core.png)
+
+![bias_ref_mirror](arrays/bias_ref_mirror.png)
+
+### Single devices
 
 The bias reference's native start-up device MS and its turn-off pull-up MSP are one finger each, so each is drawn as a row of its own (`src/diggmid/layout/single.py`), with its units between a dummy at each end and a guard ring on its rail. The unit counts, finger W and L come from `[device.MS]` and `[device.MSP]` of `designs/bias_ref.sized.toml`, and `single.build_reference` writes both cells' GDS, placement records and reference SPICE from it.
 
-| Cell | Device | Model | Units | Finger W/L (um) | Ports | Rail |
-|---|---|---|---|---|---|---|
-| bias_ref_startup | MS (D on PG, G on SG, S on NG) | nfet_03v3_nvt | 1 | 0.42/0.9 | PG SG NG VSS | VSS |
-| bias_ref_pullup | MSP (D on SG, G on NG, S on VDD) | pfet_01v8_lvt | 1 | 0.42/20 | SG NG VDD | VDD |
-
-### Routing
+#### Routing
 
 A finger of 0.42 um leaves no room for a track over its diffusion, so the tracks run above and below it. The drain strip takes a via1 at its top and a met2 stub up to a met2 track over the gate straps. The source strip takes a via1 at its bottom and a met2 stub down to a met2 track over the row's tap metal. Each gate strap has a met1 stub up to a met1 gate track 0.2 um above the straps. The tracks run left to met1 columns, one for each net off the rail, and the columns carry the pins. The gate's column sits next to the array, because its track is met1 and must not cross another column, and the drain's and source's columns follow outwards.
 
 A drain or source on the rail, such as MSP's source, runs straight down in met1 onto the tap metal, and the tap metal runs on into the ring's right side as in the mirrors. Every terminal of a dummy is on the rail.
 
-### Ring and thick oxide
+#### Ring and thick oxide
 
 MS has a substrate tap ring on VSS and MSP an n-tap ring on VDD in one n-well, both 0.5 um from the columns and the row, as in the other arrays. The native leaf draws hvi over its own finger and tap, but the row's tap strip runs out of it into the ring. Tap outside the hvi is thin-oxide tap, and Magic refuses it next to the leaf's thick-oxide tap (difftap.3). One hvi box therefore covers the whole cell, 0.185 um beyond the ring's outer edge. Each unit and dummy keeps the leaf's own hvntm and areaid.lvNative.
 
-### Figures
+### Resistor chain
 
-The figures are from `signoff run signoff/bias_ref.toml --only drc,lvs,pex` on the change that added the two cells.
+`bias_ref_resistor` places the 19 segments of res_generic_nd at the segment's pitch of 1.37 um in the meander of the series cell, with one dummy segment at each end whose heads are tied to its own tap. `docs/leaf-cells.md` describes its drawing, its pins and its netlist. Note that signoff's LVS drops the dummies from both netlists as shorted devices, so only `tests/test_resistor.py` checks that they are there.
 
-| Cell | Bounding box (um) | Area, signoff (um2) | Wiring (fF) | drc, lvs, pex |
-|---|---|---|---|---|
-| bias_ref_startup | 9.15 x 4.48 | 40.99 | 3.49 | pass |
-| bias_ref_pullup | 65.78 x 4.47 | 294.04 | 61.34 | pass |
+![bias_ref_resistor](arrays/bias_ref_resistor.png)
 
-The pull-up's two dummies are as long as its 20 um finger, so they take two thirds of its length.
+### Figures of the reference
+
+FIGURES
+
+The core's centroids agree with a hand calculation. The 4/2 unit sits at a pitch of 2.89 um, the active columns 1 to 17 centre on column 9 (26.01 um), and the gate centre lies 1.31 um into the unit, which gives 27.32 um. The rows sit at the leaf's own pitch of 5.64 um, so the middle row plus the middle of the 4 um gate gives 7.64 um. In the PMOS mirror the 4/8 unit sits at 8.89 um with its gate centre 4.31 um in, so MP2, MP1 and MP3 in columns 1, 2 and 3 centre on 13.20, 22.09 and 30.98 um, as the layout check reads them.
 
 ## Block
 
@@ -124,6 +148,8 @@ It also compares the GDS with the array's placement record (`build/cells/NAME.js
 Each array is then checked a second time as it sits in the block. The check copies the array's own cell tree out of `build/gds/ota.gds`, without the block's rails, routes and neighbouring arrays, labels its ports where its record has its pins, and runs the same checks on it. A neighbouring ring or the VSS rail therefore cannot stand in for a ring that is broken inside the block. These lines name the cell as `ota/ota_pair` and so on.
 
 It prints what it measured and fails on a missing or open ring, centroids apart, a count that differs from the sized design, a cut or metal shape that differs from the record, a missing or unreadable GDS, record or sized design, or a GDS without the array. Three planted faults in `tests/faults/` show that it catches a deleted ring, a pattern in which the first two units of the lowest row trade places after the half turn, and a gap cut through the pair's ring inside the block only. signoff's faults check runs all three on every run.
+
+The reference's arrays are checked alone, with `--block ''`, until they are placed in a block. Their devices are found in the same way, by the gate and drain nets that the topology gives them, so the core's MN1 is every gate on NG whose diffusion touches NG, MN2 every gate on NG at PG and MSN every gate on NG at SG. In the core the centroids of MN1 and MN2 must lie within 5 nm, and every device is counted and must sit inside the ring. The PMOS mirror's devices are counted and ringed, and the distance of MP1 and MP2 is printed but not judged, because their pattern is interdigitated. The single devices are counted and ringed. The resistor chain has no gates, so the check counts its bodies by the kit's resistor marker (diff.res for res_generic_nd) and asks for the sized segments and two dummies. A planted fault, `tests/faults/ref_centroid_moved.patch`, moves one of MN1's units to the core's lower left corner, and signoff's faults check of `signoff/bias_ref.toml` runs it on every run.
 
 ## Figures
 
