@@ -111,7 +111,17 @@ MS has a substrate tap ring on VSS and MSP an n-tap ring on VDD in one n-well, b
 
 ### Figures of the reference
 
-FIGURES
+The figures are from `make check-layout` and `signoff run signoff/bias_ref.toml --only drc,lvs,pex,faults` on the tree of commit 437edfc.
+
+| Cell | Bounding box (um) | Area, signoff (um2) | Wiring, pex (fF) | Centroids | drc, lvs, pex |
+|---|---|---|---|---|---|
+| bias_ref_core | 59.11 x 18.74 | 1107.7 | 198.1 | MN1, MN2 and MSN at (27.320, 7.640) um, 0.0 nm apart | pass |
+| bias_ref_mirror | 48.16 x 7.73 | 372.28 | 77.19 | MP2, MP1 and MP3 at 13.20, 22.09 and 30.98 um, not judged | pass |
+| bias_ref_startup | 9.15 x 4.48 | 40.99 | 3.49 | one device | pass |
+| bias_ref_pullup | 65.78 x 4.47 | 294.04 | 61.34 | one device | pass |
+| bias_ref_resistor | 28.77 x 21.55 | 619.99 | 5.24 | 21 bodies counted | pass |
+
+The five arrays take 2435 um2 alone. The pull-up's two dummies are as long as its 20 um finger, so they take two thirds of its length. With the centroid fault applied, the core's MN1 centroid moves to (17.205, 4.820) um and the check reports the centroids 10938.3 nm apart.
 
 The core's centroids agree with a hand calculation. The 4/2 unit sits at a pitch of 2.89 um, the active columns 1 to 17 centre on column 9 (26.01 um), and the gate centre lies 1.31 um into the unit, which gives 27.32 um. The rows sit at the leaf's own pitch of 5.64 um, so the middle row plus the middle of the 4 um gate gives 7.64 um. In the PMOS mirror the 4/8 unit sits at 8.89 um with its gate centre 4.31 um in, so MP2, MP1 and MP3 in columns 1, 2 and 3 centre on 13.20, 22.09 and 30.98 um, as the layout check reads them.
 
