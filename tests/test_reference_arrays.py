@@ -8,7 +8,7 @@ from diggmid.layout import leaf, tiler
 from diggmid.topology import BIAS_REF_CORE, BIAS_REF_MIRROR, Topology
 
 CORE_DEVICES = (("MN1", "NG", "NG"), ("MN2", "NG", "PG"), ("MSN", "NG", "SG"))
-MIRROR_DEVICES = (("MP1", "PG", "PG"), ("MP2", "PG", "NG"), ("MP3", "PG", "IABC"))
+MIRROR_DEVICES = (("MP1", "PG", "PG"), ("MP2", "PG", "NG"), ("MP3", "PG", "IOUT"))
 # a small core of the sized finger: 2 units of MN1, 8 of MN2 and 1 of MSN
 SMALL_CORE = (2, 8, 1)
 

@@ -63,16 +63,16 @@ BIAS_REF_DEVICES = {
     "MN2": {"D": "PG", "G": "NG", "S": "NR", "B": "VSS"},
     "MP1": {"D": "PG", "G": "PG", "S": "VDD", "B": "VDD"},
     "MP2": {"D": "NG", "G": "PG", "S": "VDD", "B": "VDD"},
-    "MP3": {"D": "IABC", "G": "PG", "S": "VDD", "B": "VDD"},
+    "MP3": {"D": "IOUT", "G": "PG", "S": "VDD", "B": "VDD"},
     "MS": {"D": "PG", "G": "SG", "S": "NG", "B": "VSS"},
     "MSP": {"D": "SG", "G": "NG", "S": "VDD", "B": "VDD"},
     "MSN": {"D": "SG", "G": "NG", "S": "VSS", "B": "VSS"},
 }
-BIAS_REF = Topology(name="bias_ref", ports=("VDD", "VSS", "IABC"), rail=None, devices=BIAS_REF_DEVICES)
+BIAS_REF = Topology(name="bias_ref", ports=("VDD", "VSS", "IOUT"), rail=None, devices=BIAS_REF_DEVICES)
 # the start-up study's reference without the turn-off branch: MS's gate sits on VSS
 BIAS_REF_GATE_ON_VSS = Topology(
     name="bias_ref",
-    ports=("VDD", "VSS", "IABC"),
+    ports=("VDD", "VSS", "IOUT"),
     rail=None,
     devices={**{name: nets for name, nets in BIAS_REF_DEVICES.items() if name not in ("MSP", "MSN")},
              "MS": {"D": "PG", "G": "VSS", "S": "NG", "B": "VSS"}},
@@ -88,7 +88,7 @@ def part(name, names, ports, rail):
 
 # arrays of the reference
 BIAS_REF_CORE = part("bias_ref_core", ("MN1", "MN2", "MSN"), ("NG", "PG", "NR", "SG", "VSS"), "VSS")
-BIAS_REF_MIRROR = part("bias_ref_mirror", ("MP1", "MP2", "MP3"), ("PG", "NG", "IABC", "VDD"), "VDD")
+BIAS_REF_MIRROR = part("bias_ref_mirror", ("MP1", "MP2", "MP3"), ("PG", "NG", "IOUT", "VDD"), "VDD")
 BIAS_REF_STARTUP = part("bias_ref_startup", ("MS",), ("PG", "SG", "NG", "VSS"), "VSS")
 BIAS_REF_PULLUP = part("bias_ref_pullup", ("MSP",), ("SG", "NG", "VDD"), "VDD")
 

@@ -68,14 +68,14 @@ The reference is drawn as five arrays, each from `designs/bias_ref.sized.toml`, 
 | Cell | Devices | Model | Units | Finger W/L (um) | Ports | Rail |
 |---|---|---|---|---|---|---|
 | bias_ref_core | MN1 (diode on NG), MN2 (drain PG, source NR), MSN (drain SG) | nfet_01v8_lvt | 2, 48 and 1 | 4/2 | NG PG NR SG VSS | VSS |
-| bias_ref_mirror | MP1 (diode on PG), MP2 (drain NG), MP3 (drain IABC) | pfet_01v8_lvt | 1, 1 and 1 | 4/8 | PG NG IABC VDD | VDD |
+| bias_ref_mirror | MP1 (diode on PG), MP2 (drain NG), MP3 (drain IOUT) | pfet_01v8_lvt | 1, 1 and 1 | 4/8 | PG NG IOUT VDD | VDD |
 | bias_ref_startup | MS (drain PG, gate SG, source NG) | nfet_03v3_nvt | 1 | 0.42/0.9 | PG SG NG VSS | VSS |
 | bias_ref_pullup | MSP (drain SG, gate NG, source VDD) | pfet_01v8_lvt | 1 | 0.42/20 | SG NG VDD | VDD |
 | bias_ref_resistor | R, 19 segments in series and a dummy at each end | res_generic_nd | 19 and 2 | 0.42/20 | R1 R2 B | VSS |
 
 ### Core and PMOS mirror
 
-The core and the PMOS mirror each put every device on one gate line, NG and PG. The shared-gate tiler (`SharedGateTiler` in `src/diggmid/layout/tiler.py`) draws them like the amplifier's mirrors, but with a met2 track over the diffusion for every drain and for every source that is off the rail. The core needs four (NG, PG, NR and SG over the 4 um finger) and the PMOS mirror three (PG, NG and IABC). The gate runs on a track over the straps, sources on the rail drop onto the row's tap metal, and one met1 column for each net on the left carries its pin. The columns of NG and PG also take the gate track, which makes the diode connections of MN1 and MP1.
+The core and the PMOS mirror each put every device on one gate line, NG and PG. The shared-gate tiler (`SharedGateTiler` in `src/diggmid/layout/tiler.py`) draws them like the amplifier's mirrors, but with a met2 track over the diffusion for every drain and for every source that is off the rail. The core needs four (NG, PG, NR and SG over the 4 um finger) and the PMOS mirror three (PG, NG and IOUT). The gate runs on a track over the straps, sources on the rail drop onto the row's tap metal, and one met1 column for each net on the left carries its pin. The columns of NG and PG also take the gate track, which makes the diode connections of MN1 and MP1.
 
 The core holds MN1 and MN2, whose centroids must coincide, and the turn-off branch's MSN, which copies MN1's current at the same finger and L. Its pattern (`branch_pattern`) is invariant under a half turn, so every device's centroid falls on the array's centre. MSN, the one device of odd count, takes the centre slot, MN1's two units take the two slots nearest it in um, and MN2 fills the rest, so the small devices sit inside the large one:
 

@@ -1,6 +1,6 @@
 # Bias reference
 
-The reference supplies the amplifier's I_ABC, about 1 uA, from the 1.2 V supply. It is a beta multiplier. Two nfet_01v8_lvt devices share one gate line, the larger one, k times the units of the smaller, sits on a resistor, and a pfet_01v8_lvt mirror forces both to carry the same current. The loop then settles where the difference of their gate-source voltages equals the drop across the resistor. A third PMOS copies the current into the IABC port, and a native start-up device pulls the loop out of its zero-current state. A turn-off branch drives the native device's gate: high while the core is off, near VSS once it runs.
+The reference supplies the amplifier's I_ABC, about 1 uA, from the 1.2 V supply. It is a beta multiplier. Two nfet_01v8_lvt devices share one gate line, the larger one, k times the units of the smaller, sits on a resistor, and a pfet_01v8_lvt mirror forces both to carry the same current. The loop then settles where the difference of their gate-source voltages equals the drop across the resistor. A third PMOS copies the current out of the port IOUT into the amplifier's IABC port, and a native start-up device pulls the loop out of its zero-current state. A turn-off branch drives the native device's gate: high while the core is off, near VSS once it runs.
 
 | Device | Model | Units (W/L um) | Drain | Gate | Source | Body |
 |---|---|---|---|---|---|---|
@@ -8,7 +8,7 @@ The reference supplies the amplifier's I_ABC, about 1 uA, from the 1.2 V supply.
 | MN2 | nfet_01v8_lvt | 48 of 4/2 | PG | NG | NR | VSS |
 | MP1 | pfet_01v8_lvt | 1 of 4/8 | PG | PG | VDD | VDD |
 | MP2 | pfet_01v8_lvt | 1 of 4/8 | NG | PG | VDD | VDD |
-| MP3 | pfet_01v8_lvt | 1 of 4/8 | IABC | PG | VDD | VDD |
+| MP3 | pfet_01v8_lvt | 1 of 4/8 | IOUT | PG | VDD | VDD |
 | MS | nfet_03v3_nvt | 1 of 0.42/0.9 | PG | SG | NG | VSS |
 | MSP | pfet_01v8_lvt | 1 of 0.42/20 | SG | NG | VDD | VDD |
 | MSN | nfet_01v8_lvt | 1 of 4/2 | SG | NG | VSS | VSS |
