@@ -55,7 +55,7 @@ The rule for the reference follows from it. Its dc and startup benches run with 
 | R25 | Crossing figures cannot sit in a datasheet that CI rebuilds from signoff | the crossing figures stay in `docs/crossings.md` and the datasheets point to it (items 22 and 23) | open, `diggmid:views:datasheet` and `diggmid:study:crossings` listed |
 | R26 | A model check that cannot see a flipped distortion | the Verilog-A check compares the DC transfer at plus and minus 20, 40 and 60 mV and THD at two amplitudes, with a limit test on a sinh-like transfer (item 21) | open, `diggmid:views:veriloga` listed |
 | R27 | The cascode bias was to be judged at its easiest corner | the cascode sizing's table of every device's saturation margin at 1 uA and 10 uA at all five corners (item 18) | open; no cascode is sized yet, and `diggmid:miss:ro` names cascoded outputs as not tried |
-| R28 | The reference layout and the cascode items were three items' work each | the split into items 15 to 19, and the CI wall time in each closing note | no test in the project |
+| R28 | The reference layout and the cascode items were three items' work each | the split into items 15 to 19, and the CI wall time of each: `.ci/run` on a fresh clone took 918 s for item 15, the reference's arrays (commit 9a97e3e); items 16 and 17 give theirs when they land | open until items 16 and 17 have run; no test in the project |
 
 ## The plan's equation checks
 
