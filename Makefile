@@ -43,6 +43,7 @@ cells: $(STAMP)
 	$(DIGGMID) schematic --sized designs/bias_ref.sized.toml --design designs/bias_ref.toml --out build
 	$(DIGGMID) array --design designs/ota.sized.toml --out build
 	$(DIGGMID) array --design designs/bias_ref.sized.toml --out build
+	$(DIGGMID) block --design designs/bias_ref.sized.toml --out build
 	$(DIGGMID) block --design designs/ota.sized.toml --out build
 
 # the block's picture in docs/arrays.md, drawn from its GDS; not part of CI

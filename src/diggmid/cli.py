@@ -230,7 +230,7 @@ def build_block(args):
     block.write(drawn, record, Path(args.out), args.design)
     x0, y0, x1, y1 = record.bbox
     placed = ", ".join(f"{name} at ({x:.2f}, {y:.2f})" for name, (x, y) in record.arrays.items())
-    print(f"ota: {x1 - x0:.3f} x {y1 - y0:.3f} um, {(x1 - x0) * (y1 - y0):.0f} um2; {placed}")
+    print(f"{record.name}: {x1 - x0:.3f} x {y1 - y0:.3f} um, {(x1 - x0) * (y1 - y0):.0f} um2; {placed}")
 
 
 def draw_picture(args):
@@ -547,7 +547,8 @@ def main(argv=None):
     arrays.add_argument("cells", nargs="*")
     arrays.set_defaults(run=build_arrays)
 
-    blocks = commands.add_parser("block", help="place and route the whole amplifier from the sized design's arrays")
+    blocks = commands.add_parser("block", help="place and route the amplifier or the reference from the sized "
+                                               "design's arrays")
     blocks.add_argument("--design", default="designs/ota.sized.toml")
     blocks.add_argument("--out", default="build")
     blocks.set_defaults(run=build_block)

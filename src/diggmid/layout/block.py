@@ -1,20 +1,25 @@
-"""The whole amplifier: the sized design's arrays placed by a floorplan, routed on met1 to met3, and pinned.
+"""Analog blocks, each placed from a sized design's arrays by a floorplan of two rows, routed on met1 to met3,
+and pinned.
 
-The NMOS arrays (mirror C, the pair, the bias mirror) sit in a bottom row on the VSS rail and the PMOS mirrors
-in a top row under the VDD rail, each with its own ring and, for the PMOS, its own well. Every signal leaves its
-array on met2 over the ring from the array's met1 column to a terminal in the gap beside the array, climbs or
-drops on met3 to a met2 track in the channel between the rows, and so reaches the other arrays on its net.
+The NMOS arrays sit in a bottom row on the VSS rail and the PMOS arrays in a top row under the VDD rail, each with
+its own ring and, for the PMOS, its own well. Every signal leaves its array on met2 over the ring from the array's
+met1 column to a terminal in the gap beside the array, climbs or drops on met3 to a met2 track in the channel
+between the rows, and so reaches the other arrays on its net. The amplifier (ota) and the bias reference
+(bias_ref) each have a floorplan of their own.
 """
 
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from diggmid.layout import leaf, lef, tiler
+from diggmid import netlist as spice
+from diggmid.layout import leaf, lef, resistor, single, tiler
 from diggmid.layout.leaf import Drawing, Shape, snap
-from diggmid.layout.tiler import RING, TRACK, TilerError
-from diggmid.pdk import device
-from diggmid.topology import OTA, PAIR, mirror
+from diggmid.layout.resistor import BAR, BODY
+from diggmid.layout.tiler import PAD, RING, RING_GAP, TRACK, VIA, VIA_END, TilerError
+from diggmid.pdk import PdkError, device
+from diggmid.pdk import resistor as resistor_model
+from diggmid.topology import BIAS_REF, BIAS_REF_RESISTOR, OTA, PAIR, mirror, topology
 
 PORTS = OTA.ports
 BOTTOM = ("ota_mirror_c", "ota_pair", "ota_bias")
@@ -34,6 +39,28 @@ SHIFT = 0.5                 # top row steps right by this until no two met3 vert
 M3_SPACE = 0.3
 METALS = ("li1", "met1", "met2", "met3")
 METAL_SPACE = {"met2.drawing": 0.14, "met3.drawing": 0.3}
+
+# arrays of the reference, by how they are tiled
+SHARED_GATE = ("bias_ref_core", "bias_ref_mirror")
+SINGLE = ("bias_ref_startup", "bias_ref_pullup")
+
+
+@dataclass(frozen=True)
+class Floorplan:
+    name: str
+    ports: tuple
+    bottom: tuple
+    top: tuple
+    title: str
+
+
+OTA_PLAN = Floorplan("ota", PORTS, BOTTOM, TOP, "the amplifier of {source} as drawn, one line per unit finger with "
+                     "the arrays' dummies on their rails")
+BIAS_REF_PLAN = Floorplan("bias_ref", BIAS_REF.ports, ("bias_ref_core", "bias_ref_startup", "bias_ref_resistor"),
+                          ("bias_ref_mirror", "bias_ref_pullup"),
+                          "the reference of {source} as drawn, one line per unit finger and resistor segment with "
+                          "the arrays' dummies on their rails")
+PLANS = {plan.name: plan for plan in (OTA_PLAN, BIAS_REF_PLAN)}
 
 
 @dataclass
@@ -62,6 +89,136 @@ class Array:
     def bbox(self):
         return self.placement.bbox
 
+    def columns(self):
+        found = {}
+        for shape in self.placement.shapes:
+            if shape.layer == "met1.pin" and shape.net != self.topology.rail:
+                x0, _, x1, _ = shape.box
+                side = "left" if x1 <= 0 else "right"
+                found[shape.net] = (shape.box, side)
+        return found
+
+    def exit_height(self, net, column, side, reach):
+        """The lowest via on the column from which met2 can run out over the ring without touching another net,
+        and whether the block must drill that via itself.
+
+        The single-device tiler's gate column is met1 from end to end and has no via, so the block drills one
+        at its top end, where the gate track joins it.
+        """
+        x0, y0, x1, y1 = column
+        vias = sorted((shape.box[1] + shape.box[3]) / 2 for shape in self.placement.shapes
+                      if shape.layer == "via.drawing" and shape.net == net and shape.box[0] >= x0 and shape.box[2] <= x1)
+        drilled = not vias
+        if drilled:
+            vias = [snap(y1 - TRACK / 2)]
+        return first_clear(self, net, vias, column, side, reach, drilled), drilled
+
+    def ties(self, pen, row):
+        """Metal of the block that ties the array's ports to the rail of its row; a ringed array needs none."""
+
+    def lines(self):
+        model = device(self.placement.model).model
+        lines = []
+        for unit in self.placement.units:
+            nets = self.topology.nets(unit.device)
+            terminals = " ".join(self.nets.get(nets[terminal], nets[terminal]) for terminal in ("D", "G", "S", "B"))
+            lines.append(f"X{self.name}_{unit.name} {terminals} {model} W={self.placement.w:.4g} "
+                         f"L={self.placement.l:.4g} nf=1 m=1")
+        return lines
+
+
+class ChainArray(Array):
+    """The reference's resistor chain, which has no ring, no column and no via of its own.
+
+    Its end ports are the met1 heads of the outer segments. A head whose net leaves the chain gets a via and a
+    met2 exit from the block, and a head on the rail is joined at its outer end to the dummy beside it. Every
+    dummy's lower head drops on met1 to the rail, which ties B there on metal as well as through the substrate.
+    """
+
+    @property
+    def rail(self):
+        return self.nets[BODY]
+
+    @property
+    def ring(self):
+        """The chain's outline, reaching one ring's width and a ring gap below its lowest met1, so that the rail
+        along the row keeps clear of the heads."""
+        lowest = min(shape.box[1] for shape in self.placement.shapes if shape.layer == "met1.drawing")
+        x0, _, x1, y1 = self.placement.bbox
+        return (x0, snap(lowest - RING_GAP - RING), x1, y1)
+
+    def heads(self):
+        return {shape.net: shape.box for shape in self.placement.shapes if shape.layer == "met1.pin"}
+
+    def columns(self):
+        centre = (self.bbox[0] + self.bbox[2]) / 2
+        found = {}
+        for net, box in self.heads().items():
+            if net != BODY and self.nets[net] != self.rail:
+                found[net] = (box, "left" if box[2] <= centre else "right")
+        return found
+
+    def exit_height(self, net, column, side, reach):
+        y = snap((column[1] + column[3]) / 2)
+        return first_clear(self, net, [y], column, side, reach, True), True
+
+    def ties(self, pen, row):
+        if self.rail != "VSS":
+            raise TilerError(f"{self.name} has its bodies on {self.rail}, where the substrate is VSS")
+        heads = self.heads()
+        if len(self.placement.dummies) != 2:
+            raise TilerError(f"{self.name} has {len(self.placement.dummies)} dummies, not one at each end")
+        left, right = (x for x, _ in self.placement.dummies)
+        first, last = self.placement.origins[0][0], self.placement.origins[-1][0]
+
+        # end heads on the rail, joined at their outer end to the dummy beside them
+        middle = (self.placement.bodies[0][1] + self.placement.bodies[0][3]) / 2
+        for net, dummy, origin in (("R1", left, first), ("R2", right, last)):
+            if self.nets[net] != self.rail:
+                continue
+            head = heads[net]
+            other = shifted(head, dummy - origin)
+            y0, y1 = (head[3] - BAR, head[3]) if head[1] > middle else (head[1], head[1] + BAR)
+            pen.box("met1.drawing", *self.moved((min(head[0], other[0]), y0, max(head[2], other[2]), y1)),
+                    net=self.rail)
+
+        # each dummy's lower head down to the rail
+        for dummy in (left, right):
+            head = self.moved(shifted(heads["R1"], dummy - first))
+            pen.box("met1.drawing", head[0], row, head[2], head[3], self.rail)
+
+    def lines(self):
+        record = self.placement
+        model = resistor_model(record.model).model(record.w)
+        size = spice.resistor_size(record)
+        nodes = [self.nets.get(node, f"{self.name}_{node}") for node in spice.series_nodes(record.segments)]
+        body = self.nets[BODY]
+        lines = [f"X{self.name}_R{index} {nodes[index - 1]} {nodes[index]} {body} {model} {size}"
+                 for index in range(1, record.segments + 1)]
+        lines += [f"X{self.name}_D{index} {body} {body} {body} {model} {size}"
+                  for index in range(1, len(record.dummies) + 1)]
+        return lines
+
+
+def shifted(box, dx):
+    return (snap(box[0] + dx), box[1], snap(box[2] + dx), box[3])
+
+
+def first_clear(array, net, heights, column, side, reach, drilled):
+    """The first of the heights at which met2 runs from the column to reach clear of the array's other nets."""
+    x0, _, x1, _ = column
+    centre = (x0 + x1) / 2
+    if drilled:
+        x0, x1 = min(x0, centre - VIA / 2 - VIA_END), max(x1, centre + VIA / 2 + VIA_END)
+    others = [shape.box for shape in array.placement.shapes
+              if shape.layer == "met2.drawing" and shape.net not in (net, None)]
+    start, stop = (reach, x1) if side == "left" else (x0, reach)
+    for y in heights:
+        low, high = y - TRACK / 2 - METAL_SPACE["met2.drawing"], y + TRACK / 2 + METAL_SPACE["met2.drawing"]
+        if not any(box[0] < stop and box[2] > start and box[1] < high and box[3] > low for box in others):
+            return y
+    raise TilerError(f"no via on the {net} column of {array.name} lets met2 leave the array clear of other nets")
+
 
 @dataclass
 class Terminal:
@@ -89,7 +246,45 @@ def block_nets(name, topology):
     return {"IN": OTA.devices[first]["D"], "OUT": OTA.devices[second]["D"], topology.rail: topology.rail}
 
 
-def draw_arrays(design, pdk):
+def fingers(name, entry, design):
+    """Model, finger width and L shared by the devices of an array of the reference, and their units."""
+    circuit = topology(entry["topology"])
+    names = entry.get("devices")
+    if names != list(circuit.devices):
+        raise TilerError(f"array {name} names {names}, where topology {circuit.name} holds "
+                         f"{', '.join(circuit.devices)}")
+    found = []
+    for device_name in names:
+        item = design.get("device", {}).get(device_name)
+        if not isinstance(item, dict):
+            raise TilerError(f"array {name} names device {device_name}, which the sized design does not hold")
+        try:
+            units = int(item["units"])
+            found.append((item["model"], round(float(item["w"]) / units, 6), float(item["l"]), units))
+        except (KeyError, TypeError, ValueError, ZeroDivisionError):
+            raise TilerError(f"device {device_name} of array {name} needs model, units, w and l") from None
+    if len({finger[:3] for finger in found}) != 1:
+        raise TilerError(f"array {name}: {', '.join(names)} must share model, finger width and L")
+    model, w, l, _ = found[0]
+    return circuit, model, w, l, [units for *_, units in found]
+
+
+def draw_chain(name, entry, design, pdk):
+    item = design.get("resistor", {}).get(entry.get("resistor"))
+    if not isinstance(item, dict):
+        raise TilerError(f"array {name} names resistor {entry.get('resistor')}, which the sized design does not hold")
+    try:
+        model, w, l, segments = item["model"], float(item["w"]), float(item["l"]), int(item["segments"])
+        layout, cell, record = resistor.draw_chain(name, model, w, l, segments, pdk)
+    except (KeyError, TypeError, ValueError):
+        raise TilerError(f"resistor {entry.get('resistor')} of array {name} needs model, segments, w and l") from None
+    except (PdkError, resistor.ResistorError) as error:
+        raise TilerError(f"array {name}: {error}") from None
+    nets = dict(zip(resistor.PORTS, BIAS_REF_RESISTOR))
+    return ChainArray(name, None, layout, cell, record, nets)
+
+
+def draw_arrays(design, pdk, plan=OTA_PLAN):
     """Every array of the sized design, drawn on its own."""
     arrays = {}
     devices = design.get("device", {})
@@ -108,49 +303,55 @@ def draw_arrays(design, pdk):
             topology = mirror(name, first, second, device(model).polarity)
             layout, cell, placement = tiler.tile_mirror(name, topology, model, w, float(devices[first]["l"]),
                                                         units[0], units[1], pdk)
+        elif entry.get("topology") == "resistor":
+            arrays[name] = draw_chain(name, entry, design, pdk)
+            continue
+        elif entry.get("topology") in SHARED_GATE:
+            topology, model, w, l, counts = fingers(name, entry, design)
+            layout, cell, placement = tiler.tile_shared_gate(name, topology, model, w, l, counts, pdk)
+        elif entry.get("topology") in SINGLE:
+            topology, model, w, l, (units,) = fingers(name, entry, design)
+            layout, cell, placement = single.tile_single(name, topology, model, w, l, units, pdk)
         else:
             raise TilerError(f"array {name} has an unknown topology {entry.get('topology')!r}")
-        arrays[name] = Array(name, topology, layout, cell, placement, block_nets(name, topology))
-    missing = [name for name in BOTTOM + TOP if name not in arrays]
+        # the reference's arrays carry its own nets on their ports
+        if entry.get("topology") in ("pair", "mirror"):
+            nets = block_nets(name, topology)
+        else:
+            nets = {port: port for port in topology.ports}
+        arrays[name] = Array(name, topology, layout, cell, placement, nets)
+    missing = [name for name in plan.bottom + plan.top if name not in arrays]
     if missing:
         raise TilerError(f"the sized design has no array {', '.join(missing)}, so the block cannot be placed")
     return arrays
 
 
+def choose_plan(design):
+    """The floorplan whose arrays the sized design lists."""
+    names = set(design.get("array", {}))
+    for plan in PLANS.values():
+        if names & set(plan.bottom + plan.top):
+            return plan
+    raise TilerError(f"the sized design lists no array of a known block ({', '.join(PLANS)})")
+
+
 def columns(array):
     """The met1 column of every signal port, with the side of the array it lies on."""
-    found = {}
-    for shape in array.placement.shapes:
-        if shape.layer == "met1.pin" and shape.net != array.topology.rail:
-            x0, _, x1, _ = shape.box
-            side = "left" if x1 <= 0 else "right"
-            found[shape.net] = (shape.box, side)
-    return found
-
-
-def exit_height(array, net, column, side, reach):
-    """The lowest via on the column from which met2 can run out over the ring without touching another net."""
-    x0, y0, x1, y1 = column
-    vias = sorted((shape.box[1] + shape.box[3]) / 2 for shape in array.placement.shapes
-                  if shape.layer == "via.drawing" and shape.net == net and shape.box[0] >= x0 and shape.box[2] <= x1)
-    others = [shape.box for shape in array.placement.shapes
-              if shape.layer == "met2.drawing" and shape.net not in (net, None)]
-    start, stop = (reach, x1) if side == "left" else (x0, reach)
-    for y in vias:
-        low, high = y - TRACK / 2 - METAL_SPACE["met2.drawing"], y + TRACK / 2 + METAL_SPACE["met2.drawing"]
-        if not any(box[0] < stop and box[2] > start and box[1] < high and box[3] > low for box in others):
-            return y
-    raise TilerError(f"no via on the {net} column of {array.name} lets met2 leave the array clear of other nets")
+    return array.columns()
 
 
 class BlockTiler:
-    def __init__(self, design, pdk, name="ota"):
-        self.name = name
+    def __init__(self, design, pdk, name=None):
+        if name is not None and name not in PLANS:
+            raise TilerError(f"no floorplan is known for a block {name} ({', '.join(PLANS)})")
+        self.plan = PLANS[name] if name else choose_plan(design)
+        self.name = self.plan.name
+        self.ports = self.plan.ports
         self.pdk = pdk
-        self.arrays = draw_arrays(design, pdk)
+        self.arrays = draw_arrays(design, pdk, self.plan)
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
+        self.top = self.layout.create_cell(self.name)
         self.pen = Drawing(pdk, self.layout, self.top)
         self.terminals = []
 
@@ -186,14 +387,15 @@ class BlockTiler:
             x = ring[2] + dx + self.gap(array, "right") + MARGIN
 
     def floorplan(self, shift=0.0):
-        self.place_row(BOTTOM, 0.0, "bottom", 0.0)
-        bottom_top = max(self.arrays[name].moved(self.arrays[name].bbox)[3] for name in BOTTOM)
+        bottom, top = self.plan.bottom, self.plan.top
+        self.place_row(bottom, 0.0, "bottom", 0.0)
+        bottom_top = max(self.arrays[name].moved(self.arrays[name].bbox)[3] for name in bottom)
         self.channel_nets = self.shared_nets()
         self.channel_y = {net: snap(bottom_top + MARGIN + CHANNEL_PITCH * (index + 0.5))
                           for index, net in enumerate(self.channel_nets)}
         channel_top = bottom_top + MARGIN + CHANNEL_PITCH * len(self.channel_nets) + MARGIN
-        height = max(self.arrays[name].ring[3] - self.arrays[name].bbox[1] for name in TOP)
-        self.place_row(TOP, shift, "top", channel_top + height)
+        height = max(self.arrays[name].ring[3] - self.arrays[name].bbox[1] for name in top)
+        self.place_row(top, shift, "top", channel_top + height)
 
     def shared_nets(self):
         counts = {}
@@ -219,11 +421,17 @@ class BlockTiler:
         for array in self.arrays.values():
             dx, dy = array.offset
             for side, net, box, local_x in self.exits(array):
-                y = exit_height(array, net, box, side, local_x)
+                y, drilled = array.exit_height(net, box, side, local_x)
                 centre = (box[0] + box[2]) / 2
                 block_net = array.nets[net]
                 end = VIA2 / 2 + VIA2_END
                 x0, x1 = (local_x - end, centre) if side == "left" else (centre, local_x + end)
+                if drilled:
+                    self.pen.box("met1.drawing", centre - PAD / 2 + dx, y - TRACK / 2 + dy, centre + PAD / 2 + dx,
+                                 y + TRACK / 2 + dy, block_net)
+                    self.pen.box("via.drawing", centre - VIA / 2 + dx, y - VIA / 2 + dy, centre + VIA / 2 + dx,
+                                 y + VIA / 2 + dy, block_net)
+                    x0, x1 = min(x0, centre - VIA / 2 - VIA_END), max(x1, centre + VIA / 2 + VIA_END)
                 self.pen.box("met2.drawing", x0 + dx, y - TRACK / 2 + dy, x1 + dx, y + TRACK / 2 + dy, block_net)
                 self.terminals.append(Terminal(block_net, array.name, snap(local_x + dx), snap(y + dy), box))
 
@@ -235,13 +443,17 @@ class BlockTiler:
         return self.pen.box("met3.drawing", x - M3_WIDTH / 2, low - M3_WIDTH / 2, x + M3_WIDTH / 2,
                             high + M3_WIDTH / 2, net)
 
-    def route_channel(self, bottom_edge):
+    def route_channel(self, bottom_edge, top_edge):
         for terminal in self.terminals:
             self.via2(terminal.x, terminal.y, terminal.net)
             if terminal.net in self.channel_y:
                 y = self.channel_y[terminal.net]
                 self.vertical(terminal.x, terminal.y, y, terminal.net)
                 self.via2(terminal.x, y, terminal.net)
+            elif terminal.array in self.plan.top:
+                # a port with one terminal climbs from the top row to the top edge, where its pin sits
+                box = self.vertical(terminal.x, terminal.y, top_edge - M3_WIDTH / 2, terminal.net)
+                self.pin("met3", terminal.net, (box[0], box[3] - PIN_LENGTH, box[2], box[3]))
             else:
                 # a port with one terminal drops to the bottom edge, where its pin sits
                 box = self.vertical(terminal.x, terminal.y, bottom_edge + M3_WIDTH / 2, terminal.net)
@@ -249,27 +461,30 @@ class BlockTiler:
         for net, y in self.channel_y.items():
             xs = [terminal.x for terminal in self.terminals if terminal.net == net]
             left = min(xs) - CHANNEL_TRACK
-            if net in PORTS:
+            if net in self.ports:
                 left = self.left_edge
             box = self.pen.box("met2.drawing", left, y - CHANNEL_TRACK / 2, max(xs) + CHANNEL_TRACK, y + CHANNEL_TRACK / 2,
                                net)
-            if net in PORTS:
+            if net in self.ports:
                 self.pin("met2", net, (box[0], box[1], box[0] + PIN_LENGTH, box[3]))
 
     def rails(self, left, right):
-        """VSS along the bottom rings and VDD along the top rings, in met1 over each ring's outer side."""
-        bottom = min(self.arrays[name].moved(self.arrays[name].ring)[1] for name in BOTTOM)
-        top = max(self.arrays[name].moved(self.arrays[name].ring)[3] for name in TOP)
+        """VSS along the bottom rings and VDD along the top rings, in met1 over each ring's outer side; returns
+        the block's bottom and top edges."""
+        bottom = min(self.arrays[name].moved(self.arrays[name].ring)[1] for name in self.plan.bottom)
+        top = max(self.arrays[name].moved(self.arrays[name].ring)[3] for name in self.plan.top)
         vss = self.pen.box("met1.drawing", left, bottom - RAIL, right, bottom + RING, "VSS")
         vdd = self.pen.box("met1.drawing", left, top - RING, right, top + RAIL, "VDD")
-        for name in TOP:
+        for name in self.plan.bottom:
+            self.arrays[name].ties(self.pen, bottom)
+        for name in self.plan.top:
             array = self.arrays[name]
             x0, _, x1, ring_top = array.moved(array.ring)
             if ring_top < top - RING:
                 self.pen.box("met1.drawing", x0, ring_top - RING, x1, top, "VDD")
         self.pin("met1", "VSS", (vss[0], vss[1], vss[0] + 2 * PIN_LENGTH, vss[3]))
         self.pin("met1", "VDD", (vdd[0], vdd[1], vdd[0] + 2 * PIN_LENGTH, vdd[3]))
-        return vss[1]
+        return vss[1], vdd[3]
 
     def pin(self, metal, net, box):
         self.pen.box(f"{metal}.pin", *box, net=net)
@@ -299,8 +514,7 @@ class BlockTiler:
             self.left_edge = min(terminal.x for terminal in self.terminals) - MARGIN - PIN_LENGTH
             right_edge = max(array.moved(array.bbox)[2] for array in self.arrays.values()) + MARGIN
             right_edge = max(right_edge, max(terminal.x for terminal in self.terminals) + MARGIN)
-            bottom_edge = self.rails(self.left_edge, right_edge)
-            self.route_channel(bottom_edge)
+            self.route_channel(*self.rails(self.left_edge, right_edge))
             if not self.clashes():
                 break
             for index in self.layout.layer_indexes():
@@ -319,25 +533,21 @@ class BlockTiler:
                 net = array.nets.get(shape.net, f"{array.name}/{shape.net}") if shape.net else None
                 shapes.append(Shape(shape.layer, tuple(snap(value) for value in array.moved(shape.box)), net))
         bbox = self.top.dbbox()
-        return BlockRecord(self.name, PORTS, {name: array.offset for name, array in self.arrays.items()},
+        return BlockRecord(self.name, self.ports, {name: array.offset for name, array in self.arrays.items()},
                            (bbox.left, bbox.bottom, bbox.right, bbox.top), shapes + self.pen.shapes)
 
 
 def netlist(block):
-    """The block's reference SPICE: every unit of every array, dummies on their rail, on the amplifier's nets."""
-    lines = [f".subckt {block.name} {' '.join(PORTS)}"]
+    """The block's reference SPICE: every unit and resistor segment of every array, dummies on their rail, on
+    the block's nets."""
+    lines = [f".subckt {block.name} {' '.join(block.ports)}"]
     for array in block.arrays.values():
-        model = device(array.placement.model).model
-        for unit in array.placement.units:
-            nets = array.topology.nets(unit.device)
-            terminals = " ".join(array.nets.get(nets[terminal], nets[terminal]) for terminal in ("D", "G", "S", "B"))
-            lines.append(f"X{array.name}_{unit.name} {terminals} {model} W={array.placement.w:.4g} "
-                         f"L={array.placement.l:.4g} nf=1 m=1")
+        lines += array.lines()
     lines.append(f".ends {block.name}")
     return "\n".join(lines) + "\n"
 
 
-def draw(design, pdk, name="ota"):
+def draw(design, pdk, name=None):
     block = BlockTiler(design, pdk, name)
     record = block.build()
     return block, record
@@ -348,8 +558,8 @@ def write(block, record, out, source):
     lef.write(record, out / "lef" / f"{block.name}.lef")
     path = out / "spice" / f"{block.name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* {block.name}: the amplifier of {source} as drawn, one line per unit finger with the "
-                    "arrays' dummies on their rails, written by diggmid.layout.block\n\n" + netlist(block))
+    title = block.plan.title.format(source=source)
+    path.write_text(f"* {block.name}: {title}, written by diggmid.layout.block\n\n" + netlist(block))
 
 
 def picture(gds_path, png_path, width=1400, height=700):
