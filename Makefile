@@ -50,10 +50,10 @@ cells: $(STAMP)
 picture: cells
 	$(DIGGMID) picture --gds build/gds/ota.gds --out docs/arrays/ota.png
 
-# the reference's arrays are checked alone until they are placed in a block
+# every array alone and as it sits in its block
 check-layout: cells
 	$(DIGGMID) check-layout --sized designs/ota.sized.toml --gds-folder build/gds
-	$(DIGGMID) check-layout --sized designs/bias_ref.sized.toml --gds-folder build/gds --block ''
+	$(DIGGMID) check-layout --sized designs/bias_ref.sized.toml --gds-folder build/gds --block bias_ref
 
 # the sizing's gm and noise against ngspice on the sized schematic, at every corner
 check-prediction: tables

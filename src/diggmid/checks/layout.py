@@ -598,7 +598,7 @@ def report_each(checks):
     return status
 
 
-def check_in_block(block_gds, name, pdk, devices, units, ring_net, record):
+def check_in_block(block_gds, name, pdk, devices, units, ring_net, record, centred=True):
     """An array as it sits in the block: its own cell's tree, apart from the block's rails and neighbours, with
     its ports labelled where its placement record has its pins, so that only its own ring can close."""
     layout, top = read(block_gds)
@@ -616,9 +616,16 @@ def check_in_block(block_gds, name, pdk, devices, units, ring_net, record):
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / f"{name}.gds"
         alone.write(str(path))
-        report = check_array(path, pdk, devices, units, ring_net, record=record)
+        report = check_array(path, pdk, devices, units, ring_net, record=record, centred=centred)
     report.path = str(block_gds)
     report.cell = f"{top.name}/{name}"
+    return report
+
+
+def chain_in_block(block_gds, pdk, spec, label):
+    """A resistor chain's bodies, counted in its own cell of the block."""
+    report = check_chain(block_gds, pdk, spec, cell=spec.name)
+    report.cell = label
     return report
 
 
@@ -642,13 +649,16 @@ def run_design(sized_path, gds_folder, pdk=None, cells_folder=None, block="ota")
                        check_array(gds, pdk, spec.devices, spec.units, spec.ring_net, record=record,
                                    centred=spec.centred)))
     if block:
+        block_gds = Path(gds_folder) / f"{block}.gds"
         for spec in arrays:
+            label = f"{block}/{spec.name}"
             if isinstance(spec, ChainSpec):
+                checks.append((label, lambda spec=spec, label=label: chain_in_block(block_gds, pdk, spec, label)))
                 continue
             record = Path(cells_folder or gds_folder) / f"{spec.name}.json"
-            checks.append((f"{block}/{spec.name}", lambda spec=spec, record=record:
-                           check_in_block(Path(gds_folder) / f"{block}.gds", spec.name, pdk, spec.devices,
-                                          spec.units, spec.ring_net, record)))
+            checks.append((label, lambda spec=spec, record=record:
+                           check_in_block(block_gds, spec.name, pdk, spec.devices, spec.units, spec.ring_net, record,
+                                          centred=spec.centred)))
     return report_each(checks)
 
 
