@@ -46,9 +46,10 @@ cells: $(STAMP)
 	$(DIGGMID) block --design designs/bias_ref.sized.toml --out build
 	$(DIGGMID) block --design designs/ota.sized.toml --out build
 
-# the block's picture in docs/arrays.md, drawn from its GDS; not part of CI
+# the blocks' pictures in docs/arrays.md, drawn from their GDS; not part of CI
 picture: cells
 	$(DIGGMID) picture --gds build/gds/ota.gds --out docs/arrays/ota.png
+	$(DIGGMID) picture --gds build/gds/bias_ref.gds --out docs/arrays/bias_ref.png
 
 # every array alone and as it sits in its block
 check-layout: cells

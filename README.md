@@ -2,7 +2,7 @@
 
 diggmid designs a current-programmed transconductance amplifier for low-noise sensor front ends on SKY130. The amplifier is a MOS port of the LM13600 core: an nfet_01v8_lvt input pair in weak inversion, a tail mirror that takes the bias current I_ABC, and three long-channel mirrors that turn the two pair currents into one balanced output current, so gm follows I_ABC. A self-biased beta-multiplier reference supplies I_ABC. The tool sizes both blocks by gm/ID from ngspice sweeps and draws them with its own array compiler (a klayout.db leaf cell, a tiler and a netlister).
 
-Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, and draws it: the unit-finger leaf cells, the input pair and the four mirror arrays tiled from them, and the whole amplifier placed and routed from those arrays, with its reference SPICE and its LEF. `signoff` runs the specification's benches on the block's extracted netlist. The leaf cells come from `designs/ota.toml`, and the arrays and the block from the sized design, `designs/ota.sized.toml`. The bias reference is sized from `designs/bias_ref.toml` into `designs/bias_ref.sized.toml` and simulated on its schematic (`docs/bias-ref.md`), and its leaf cells and its five arrays are drawn (`docs/leaf-cells.md`, `docs/arrays.md`), but they are not placed into a block yet.
+Today the repository builds the gm/ID tables of every device that the two blocks use, sizes the amplifier from them, and draws it: the unit-finger leaf cells, the input pair and the four mirror arrays tiled from them, and the whole amplifier placed and routed from those arrays, with its reference SPICE and its LEF. `signoff` runs the specification's benches on the block's extracted netlist. The leaf cells come from `designs/ota.toml`, and the arrays and the block from the sized design, `designs/ota.sized.toml`. The bias reference is sized from `designs/bias_ref.toml` into `designs/bias_ref.sized.toml` and simulated on its schematic (`docs/bias-ref.md`), and its leaf cells and its five arrays are drawn (`docs/leaf-cells.md`, `docs/arrays.md`) and placed and routed into the block `bias_ref`.
 
 | Cell | Device | W (um) | L (um) | Ports |
 |---|---|---|---|---|
@@ -23,7 +23,7 @@ The reference's leaf cells come from `designs/bias_ref.toml`. `make cells` draws
 
 The reference is a beta multiplier, sized by the same tables with its own hand analysis of the loop. `make sized` searches its k, units, lengths and resistor flavour for the least spread of the output current over the corners with a mismatch spread under 4 % at every corner, and `make cells` writes its schematic and the bench load, the amplifier's own MT1 diode. `make check-prediction-ref` (run by `make test`) compares its predicted output current and output current noise at 10 kHz with ngspice at every corner, and `diggmid study-ref` plots the current against temperature for each resistor flavour. `docs/bias-ref.md` describes the design and gives the figures.
 
-Until the reference is drawn, signoff simulates cell `bias_ref` (ports VDD VSS IOUT, the output into the amplifier's IABC port) from its schematic, `build/spice/bias_ref.spice`, which `make cells` writes from the sized design. Its benches drive the amplifier's MT1 diode at its sized units, the subcircuit `bias_ref_load` in `build/spice/bias_ref_load.spice`. The benches include that file themselves, because the load belongs to the bench and is never drawn. `benches/startup.sp` starts from the zero-current state, with every node at 0 V, ramps VDD in 1 us and then in 1 ms, and reads the output current 200 us after the short ramp and 1 ms after the long one. `benches/dc.sp` reads it from the operating point. `tests/test_reference_benches.py` checks both benches on a behavioural stand-in, and checks that the core without its start-up device stays off at ss and -40 C.
+The reference is cell `bias_ref` (ports VDD VSS IOUT, the output into the amplifier's IABC port), drawn by `make cells` into `build/gds/bias_ref.gds` with its netlist `build/spice/bias_ref.spice` (one line per unit finger and resistor segment, with the arrays' dummies) and its abstract `build/lef/bias_ref.lef`. `diggmid schematic` writes the schematic without dummies to the same path first, and the block's netlist replaces it. Its benches drive the amplifier's MT1 diode at its sized units, the subcircuit `bias_ref_load` in `build/spice/bias_ref_load.spice`. The benches include that file themselves, because the load belongs to the bench and is never drawn. `benches/startup.sp` starts from the zero-current state, with every node at 0 V, ramps VDD in 1 us and then in 1 ms, and reads the output current 200 us after the short ramp and 1 ms after the long one. `benches/dc.sp` reads it from the operating point. `tests/test_reference_benches.py` checks both benches on a behavioural stand-in, and checks that the core without its start-up device stays off at ss and -40 C.
 
 The tables are described in `docs/tables.md`. `make tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt in ngspice over VGS, L, VDS and VSB at three corners and three temperatures, one process for each device, corner and temperature, and stores ID, gm, gds, gmb, the capacitances and the drain noise of each point. `diggmid lookup` prints a device's operating point at every corner for a given current or gm/ID, for example
 
@@ -37,7 +37,7 @@ The sizing is described in `docs/ota-sizing.md`, which `make study` writes with 
 
 The whole amplifier is cell `ota` (ports VDD VSS INP INN OUT IABC), drawn by `make cells` into `build/gds/ota.gds` with its netlist `build/spice/ota.spice` (one line per unit finger, with the arrays' dummies) and its abstract `build/lef/ota.lef`. `signoff` extracts it with resistance and capacitance and simulates it at all five corners with the benches under `benches/`, which cover every row of the specification but the block's area. `make check-prediction` compares the sizing's predicted gm and noise with its own ngspice runs of the sized schematic. The benches, the prediction check and the faults are described in `docs/ota-schematic.md`, the block's floorplan in `docs/arrays.md`, and the figures of every row on the schematic and after extraction in `docs/ota-results.md`.
 
-The arrays are described in `docs/arrays.md`. The tiler places the units of each in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a guard ring around them, of substrate taps around the NMOS arrays and of n-taps in one nwell around the PMOS mirrors. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads every array's GDS, alone and as it sits in the block, and proves its closed guard ring, the coinciding gate centroids of its two devices, their unit counts against the sized design, and every cut and metal shape against the array's placement record. The reference's arrays come from `designs/bias_ref.sized.toml`: the core of MN1, MN2 and MSN on one gate line with the small devices at its centre, the PMOS mirror with its output interdigitated in one n-well, the native start-up device and the turn-off pull-up each in a row of their own, and the resistor chain with a dummy segment at each end. `make check-layout` checks them alone: the core's ring and the centroids of MN1 and MN2, and every array's unit counts (for the resistor, its bodies) against the sized design.
+The arrays are described in `docs/arrays.md`. The tiler places the units of each in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a guard ring around them, of substrate taps around the NMOS arrays and of n-taps in one nwell around the PMOS mirrors. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads every array's GDS, alone and as it sits in the block, and proves its closed guard ring, the coinciding gate centroids of its two devices, their unit counts against the sized design, and every cut and metal shape against the array's placement record. The reference's arrays come from `designs/bias_ref.sized.toml`: the core of MN1, MN2 and MSN on one gate line with the small devices at its centre, the PMOS mirror with its output interdigitated in one n-well, the native start-up device and the turn-off pull-up each in a row of their own, and the resistor chain with a dummy segment at each end. `make check-layout` checks them alone and as they sit in `bias_ref`: the core's ring and the centroids of MN1 and MN2, and every array's unit counts (for the resistor, its bodies) against the sized design.
 
 ## Getting started
 
@@ -73,7 +73,7 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/analysis/` | hand analysis of the OTA and of the reference's loop from the tables, gm in the EKV form, and the bipolar LM13600 core with its tanh distortion |
 | `src/diggmid/sizing/` | the sizing targets, the search, the sized design file, the design-window study, and the reference's sizing, start-up study and current against temperature |
 | `src/diggmid/layout/leaf.py` | the unit-finger leaf cell |
-| `src/diggmid/layout/block.py` | the whole amplifier: floorplan, routing, pins, reference SPICE and picture |
+| `src/diggmid/layout/block.py` | the amplifier's and the reference's blocks: floorplans, routing, pins, reference SPICE and picture |
 | `src/diggmid/layout/lef.py` | the LEF abstract of a cell, from its placement record |
 | `src/diggmid/layout/pitch.py` | each leaf size placed two by two at its own pitch |
 | `src/diggmid/layout/resistor.py` | resistor segments of res_xhigh_po and res_generic_nd, alone, two in series and as the reference's chain with its dummies |

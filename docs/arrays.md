@@ -63,7 +63,7 @@ The NMOS mirrors have a substrate tap ring on VSS, as the pair has. The PMOS mir
 
 ## Bias reference
 
-The reference is drawn as five arrays, each from `designs/bias_ref.sized.toml`, which lists them under `[array.NAME]` with their devices. Each array is a part of the reference's topology (`src/diggmid/topology.py`) on its own rail, and the netlister writes its reference SPICE from that topology and the tiler's units, dummies included. `make cells` draws all five, and `signoff run signoff/bias_ref.toml` judges each as a cell of its own until the block is placed.
+The reference is drawn as five arrays, each from `designs/bias_ref.sized.toml`, which lists them under `[array.NAME]` with their devices. Each array is a part of the reference's topology (`src/diggmid/topology.py`) on its own rail, and the netlister writes its reference SPICE from that topology and the tiler's units, dummies included. `make cells` draws all five, `signoff run signoff/bias_ref.toml` judges each as a cell of its own, and the block `bias_ref` places and routes them (section Block).
 
 | Cell | Devices | Model | Units | Finger W/L (um) | Ports | Rail |
 |---|---|---|---|---|---|---|
@@ -145,6 +145,35 @@ Every signal port of an array is one of its met1 columns, inside its ring. The b
 
 The block measures 105.77 x 49.60 um (5245 um2, aspect ratio 2.13), from `make cells` on the change that added it. The arrays alone take 2485 um2 by signoff's figures, so the block is twice that. The rest lies in the channel, beside the shorter arrays of the bottom row and to the right of the top row. The area stretch row (2500 um2) is out of reach with arrays of this size.
 
+### Reference block
+
+The bias reference is cell `bias_ref` (ports VDD VSS IOUT), drawn by the same tiler from `designs/bias_ref.sized.toml`. `diggmid block` picks the floorplan by the arrays that the sized design lists, so `make cells` runs it once for each design. Each floorplan names the block's ports and its two rows. The amplifier's arrays map their ports onto its nets (a mirror's IN and OUT onto the drains of its devices), while the reference's arrays already carry the reference's own nets, and the chain's R1 is NR and its R2 and B are VSS. The netlister writes `build/spice/bias_ref.spice` from the arrays' units and the chain's segments, with every dummy on its rail. It runs after `diggmid schematic` in `make cells` and so replaces the schematic's copy of that file, which has no dummies.
+
+![The bias_ref block, drawn from its GDS](arrays/bias_ref.png)
+
+The bottom row holds the core, the start-up device and the resistor chain on the VSS rail, and the top row holds the PMOS mirror and the pull-up under the VDD rail. Four nets meet in the channel.
+
+| Net | Arrays |
+|---|---|
+| NG | core, PMOS mirror, start-up, pull-up |
+| NR | core, resistor (R1) |
+| PG | core, PMOS mirror, start-up |
+| SG | core, start-up, pull-up |
+
+IOUT has a single terminal, on the PMOS mirror. A single terminal in the top row climbs on met3 to the block's top edge, where its pin sits, instead of crossing the bottom row to the bottom edge. VDD and VSS have their pins on met1 at the left ends of the rails.
+
+Two arrays need more from the block than the amplifier's do. The single-device tiler joins its gate track to a met1 column without a via, so the block drills a via1 at the column's top end, where the gate track meets it, and leaves on met2 from there. The resistor chain has no ring, no column and no via. Its outline for the floorplan reaches 0.91 um below its lowest met1, so the VSS rail passes 0.5 um clear of the heads. R1 leaves on met2 from a via1 on a 0.26 x 0.32 um met1 pad over its head, because the head is only 0.23 um wide. R2 is joined on met1, at the outer end of its head, to the right-hand dummy, in the way that the meander joins its segments. Each dummy's lower head drops on met1 onto the rail, so R2 and B reach VSS on metal and not only through the substrate. The chain's own cell is not changed.
+
+| Cell | Row | Ring or outline, lower left in the block (um) | Size (um) |
+|---|---|---|---|
+| bias_ref_core | bottom | (5.00, 0.00) | 58.86 x 18.49 |
+| bias_ref_startup | bottom | (68.86, 0.00) | 8.78 x 4.11 |
+| bias_ref_resistor | bottom | (80.64, 0.00) | 28.77 x 22.34 |
+| bias_ref_mirror | top | (6.00, 28.52) | 47.80 x 7.37 |
+| bias_ref_pullup | top | (57.80, 31.78) | 65.42 x 4.11 |
+
+The block measures 125.40 x 39.09 um (4901 um2, aspect ratio 3.21). The five arrays alone take 2435 um2. The top row is the wider one, because the pull-up's finger of 20 um and its two dummies of the same length make it 65 um long, so the space to the right of the resistor stays empty. `signoff run signoff/bias_ref.toml --only drc,lvs,pex,lef` passes for `bias_ref`, with 89 devices and 3 ports matched and 396.4 fF of wiring in 2880 resistors (parasitics = "rc").
+
 ## Layout check
 
 `make check-layout` (`diggmid check-layout`) reads every array that the sized design lists from its GDS with KLayout and finds both devices by connectivity from the labelled pins. In the pair, M1 is every gate (poly over diffusion) whose poly is on the net of INN, and M2 every gate on INP. In a mirror both devices share the gate net IN, so the diode is every gate on IN whose diffusion touches the drain net IN, and the output every gate on IN whose diffusion touches OUT. For each array it then proves three things:
@@ -159,7 +188,7 @@ Each array is then checked a second time as it sits in the block. The check copi
 
 It prints what it measured and fails on a missing or open ring, centroids apart, a count that differs from the sized design, a cut or metal shape that differs from the record, a missing or unreadable GDS, record or sized design, or a GDS without the array. Three planted faults in `tests/faults/` show that it catches a deleted ring, a pattern in which the first two units of the lowest row trade places after the half turn, and a gap cut through the pair's ring inside the block only. signoff's faults check runs all three on every run.
 
-The reference's arrays are checked alone, with `--block ''`, until they are placed in a block. Their devices are found in the same way, by the gate and drain nets that the topology gives them, so the core's MN1 is every gate on NG whose diffusion touches NG, MN2 every gate on NG at PG and MSN every gate on NG at SG. In the core the centroids of MN1 and MN2 must lie within 5 nm, and every device is counted and must sit inside the ring. The PMOS mirror's devices are counted and ringed, and the distance of MP1 and MP2 is printed but not judged, because their pattern is interdigitated. The single devices are counted and ringed. The resistor chain has no gates, so the check counts its bodies by the kit's resistor marker (diff.res for res_generic_nd) and asks for the sized segments and two dummies. A planted fault, `tests/faults/ref_centroid_moved.patch`, moves one of MN1's units to the core's lower left corner, and signoff's faults check of `signoff/bias_ref.toml` runs it on every run.
+The reference's arrays are checked alone and in `bias_ref`, with `--block bias_ref`. Their devices are found in the same way, by the gate and drain nets that the topology gives them, so the core's MN1 is every gate on NG whose diffusion touches NG, MN2 every gate on NG at PG and MSN every gate on NG at SG. In the core the centroids of MN1 and MN2 must lie within 5 nm, and every device is counted and must sit inside the ring. The PMOS mirror's devices are counted and ringed, and the distance of MP1 and MP2 is printed but not judged, because their pattern is interdigitated. The single devices are counted and ringed. The resistor chain has no gates, so the check counts its bodies by the kit's resistor marker (diff.res for res_generic_nd) and asks for the sized segments and two dummies, in its own cell alone and in the block. A planted fault, `tests/faults/ref_centroid_moved.patch`, moves one of MN1's units to the core's lower left corner, and signoff's faults check of `signoff/bias_ref.toml` runs it on every run.
 
 ## Figures
 

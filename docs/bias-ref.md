@@ -14,7 +14,7 @@ The reference supplies the amplifier's I_ABC, about 1 uA, from the 1.2 V supply.
 | MSN | nfet_01v8_lvt | 1 of 4/2 | SG | NG | VSS | VSS |
 | R | res_generic_nd | 19 segments of 0.42/20 | NR | | VSS | VSS |
 
-The sizes are those of `designs/bias_ref.sized.toml`, which `make sized` writes from `designs/bias_ref.toml` and the gm/ID tables (`diggmid size`). The netlister writes the schematic (`build/spice/bias_ref.spice`, one line per unit finger and per segment, real devices only) and the bench load, the amplifier's own MT1 diode at its sized units from `designs/ota.sized.toml` (`build/spice/bias_ref_load.spice`).
+The sizes are those of `designs/bias_ref.sized.toml`, which `make sized` writes from `designs/bias_ref.toml` and the gm/ID tables (`diggmid size`). The netlister writes the schematic (`build/spice/bias_ref.spice`, one line per unit finger and per segment, real devices only) and the bench load, the amplifier's own MT1 diode at its sized units from `designs/ota.sized.toml` (`build/spice/bias_ref_load.spice`). `make cells` then draws the block `bias_ref` and replaces the schematic with the block's netlist, which adds the arrays' dummies on their rails (`docs/arrays.md`, section Block).
 
 ## How the current is set
 
@@ -100,7 +100,7 @@ Not run: the share of MS over mismatch. The study has no mismatch; signoff's sta
 
 ## Sign-off on the schematic
 
-Until the reference has a layout, signoff judges its rows on the schematic, `build/spice/bias_ref.spice`, with the two benches `benches/startup.sp` and `benches/dc.sp` at the five corners and 40 fixed-seed mismatch samples at each. The benches include the load, the amplifier's MT1 diode, as a file of their own, because it belongs to the bench and is never drawn. The figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of commit bd089e0, in 125 s. Before the branch, with 8 native fingers of 0.42/0.6 (commit 2d5f988), the start-up rows gave the same worst sample and the iout row read 1.146 uA at ff_125.
+The figures of this section were taken before the reference had a layout. signoff judged its rows on the schematic, `build/spice/bias_ref.spice`, with the two benches `benches/startup.sp` and `benches/dc.sp` at the five corners and 40 fixed-seed mismatch samples at each. The benches include the load, the amplifier's MT1 diode, as a file of their own, because it belongs to the bench and is never drawn. The figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of commit bd089e0, in 125 s. Before the branch, with 8 native fingers of 0.42/0.6 (commit 2d5f988), the start-up rows gave the same worst sample and the iout row read 1.146 uA at ff_125.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
