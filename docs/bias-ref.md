@@ -98,6 +98,27 @@ Every size from 0.6 um up, at 1 or 2 fingers, starts the core at ss_m40 on both 
 
 Not run: the share of MS over mismatch. The study has no mismatch; signoff's start-up rows run every mismatch sample but read only the output. The share at ff_125 sits 270 times under the 1 % limit, where a few sigma of MS's threshold and of NG move a subthreshold current by a few times.
 
+## Layout
+
+The reference is drawn as five arrays (the core of MN1, MN2 and MSN, the PMOS mirror, the native start-up device, the turn-off pull-up and the resistor chain) and placed and routed into cell `bias_ref`, ports VDD, VSS and IOUT, with its LEF in `build/lef/bias_ref.lef`. `docs/arrays.md` describes the arrays, the floorplan and the routing. The block measures 125.40 x 39.09 um (4901 um2), of which the arrays take 2435 um2. It passes drc, lvs, pex (rc) and lef in `signoff run signoff/bias_ref.toml`, and two planted faults show that its checks catch a core with MN1 moved off the centre (`ref_centroid_moved`, by the layout check) and a resistor chain cut between its tenth and eleventh segments (`resistor_open`, by lvs).
+
+![The bias_ref block, drawn from its GDS](arrays/bias_ref.png)
+
+## Sign-off after extraction
+
+Once the block exists, signoff runs both benches on its rc-extracted netlist at the five corners with 40 fixed-seed mismatch samples at each. Every row is met.
+
+The figures come from `signoff run signoff/bias_ref.toml` on the tree of the merge 7143fc8 with its pending list narrowed, where the spec check took 753 s.
+
+| Row | Limit | Worst after extraction | Where | Range over every corner and sample | Worst on the schematic |
+|---|---|---|---|---|---|
+| startup_1us | at least 0.5 uA in every sample | 0.797 uA | ss_m40, sample 21 | 0.797 to 1.101 uA | 0.861 uA |
+| startup_1ms | at least 0.5 uA in every sample | 0.797 uA | ss_m40, sample 21 | 0.797 to 1.101 uA | 0.861 uA |
+| iout (stretch) | 0.7 to 1.3 uA | 0.854 uA | ss_m40 | 0.854 to 1.067 uA | 0.914 to 1.117 uA |
+| iout_spread (stretch) | sigma over mean at most 5 % | 3.04 % | ss_m40 | 1.68 to 3.04 % | 2.51 % |
+
+The extracted block carries 4.5 to 6.6 % less current than the schematic (0.854 against 0.914 uA at ss_m40, 1.067 against 1.117 uA at ff_125). The resistor's devices come out of extraction at their drawn 0.42/20, so the difference lies in what rc extraction adds, most likely the contact and wiring resistance in series with the 38 heads of the chain. That has not been analysed yet. The spread grows from 2.51 to 3.04 % at ss_m40, still under the 5 % row.
+
 ## Sign-off on the schematic
 
 The figures of this section were taken before the reference had a layout. signoff judged its rows on the schematic, `build/spice/bias_ref.spice`, with the two benches `benches/startup.sp` and `benches/dc.sp` at the five corners and 40 fixed-seed mismatch samples at each. The benches include the load, the amplifier's MT1 diode, as a file of their own, because it belongs to the bench and is never drawn. The figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of commit bd089e0, in 125 s. Before the branch, with 8 native fingers of 0.42/0.6 (commit 2d5f988), the start-up rows gave the same worst sample and the iout row read 1.146 uA at ff_125.
