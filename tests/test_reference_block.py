@@ -181,3 +181,17 @@ def test_design_without_a_known_block_is_refused(pdk):
     design["array"] = {"other": design["array"]["bias_ref_core"]}
     with pytest.raises(TilerError, match="no array of a known block"):
         block.draw(design, pdk)
+
+
+def test_block_goes_without_the_start_up_device_when_the_design_has_none(pdk, tmp_path):
+    design = copy.deepcopy(DESIGN)
+    del design["array"]["bias_ref_startup"]
+    del design["device"]["MS"]
+    tiled, record = block.draw(design, pdk)
+    block.write(tiled, record, tmp_path, "a design without MS")
+    assert "bias_ref_startup" not in record.arrays
+    text = (tmp_path / "spice" / "bias_ref.spice").read_text()
+    assert "nfet_03v3_nvt" not in text
+    assert "Xbias_ref_pullup_MSP_1 SG NG VDD VDD" in text
+    # every other array stays, and the core is still drawn where it was
+    assert set(record.arrays) == {"bias_ref_core", "bias_ref_mirror", "bias_ref_pullup", "bias_ref_resistor"}

@@ -52,6 +52,7 @@ class Floorplan:
     bottom: tuple
     top: tuple
     title: str
+    optional: tuple = ()  # arrays that a sized design may leave out
 
 
 OTA_PLAN = Floorplan("ota", PORTS, BOTTOM, TOP, "the amplifier of {source} as drawn, one line per unit finger with "
@@ -59,7 +60,7 @@ OTA_PLAN = Floorplan("ota", PORTS, BOTTOM, TOP, "the amplifier of {source} as dr
 BIAS_REF_PLAN = Floorplan("bias_ref", BIAS_REF.ports, ("bias_ref_core", "bias_ref_startup", "bias_ref_resistor"),
                           ("bias_ref_mirror", "bias_ref_pullup"),
                           "the reference of {source} as drawn, one line per unit finger and resistor segment with "
-                          "the arrays' dummies on their rails")
+                          "the arrays' dummies on their rails", optional=("bias_ref_startup",))
 PLANS = {plan.name: plan for plan in (OTA_PLAN, BIAS_REF_PLAN)}
 
 
@@ -320,7 +321,7 @@ def draw_arrays(design, pdk, plan=OTA_PLAN):
         else:
             nets = {port: port for port in topology.ports}
         arrays[name] = Array(name, topology, layout, cell, placement, nets)
-    missing = [name for name in plan.bottom + plan.top if name not in arrays]
+    missing = [name for name in plan.bottom + plan.top if name not in arrays and name not in plan.optional]
     if missing:
         raise TilerError(f"the sized design has no array {', '.join(missing)}, so the block cannot be placed")
     return arrays
@@ -349,6 +350,8 @@ class BlockTiler:
         self.ports = self.plan.ports
         self.pdk = pdk
         self.arrays = draw_arrays(design, pdk, self.plan)
+        self.bottom_row = tuple(name for name in self.plan.bottom if name in self.arrays)
+        self.top_row = tuple(name for name in self.plan.top if name in self.arrays)
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(self.name)
@@ -387,7 +390,7 @@ class BlockTiler:
             x = ring[2] + dx + self.gap(array, "right") + MARGIN
 
     def floorplan(self, shift=0.0):
-        bottom, top = self.plan.bottom, self.plan.top
+        bottom, top = self.bottom_row, self.top_row
         self.place_row(bottom, 0.0, "bottom", 0.0)
         bottom_top = max(self.arrays[name].moved(self.arrays[name].bbox)[3] for name in bottom)
         self.channel_nets = self.shared_nets()
@@ -450,7 +453,7 @@ class BlockTiler:
                 y = self.channel_y[terminal.net]
                 self.vertical(terminal.x, terminal.y, y, terminal.net)
                 self.via2(terminal.x, y, terminal.net)
-            elif terminal.array in self.plan.top:
+            elif terminal.array in self.top_row:
                 # a port with one terminal climbs from the top row to the top edge, where its pin sits
                 box = self.vertical(terminal.x, terminal.y, top_edge - M3_WIDTH / 2, terminal.net)
                 self.pin("met3", terminal.net, (box[0], box[3] - PIN_LENGTH, box[2], box[3]))
@@ -471,13 +474,13 @@ class BlockTiler:
     def rails(self, left, right):
         """VSS along the bottom rings and VDD along the top rings, in met1 over each ring's outer side; returns
         the block's bottom and top edges."""
-        bottom = min(self.arrays[name].moved(self.arrays[name].ring)[1] for name in self.plan.bottom)
-        top = max(self.arrays[name].moved(self.arrays[name].ring)[3] for name in self.plan.top)
+        bottom = min(self.arrays[name].moved(self.arrays[name].ring)[1] for name in self.bottom_row)
+        top = max(self.arrays[name].moved(self.arrays[name].ring)[3] for name in self.top_row)
         vss = self.pen.box("met1.drawing", left, bottom - RAIL, right, bottom + RING, "VSS")
         vdd = self.pen.box("met1.drawing", left, top - RING, right, top + RAIL, "VDD")
-        for name in self.plan.bottom:
+        for name in self.bottom_row:
             self.arrays[name].ties(self.pen, bottom)
-        for name in self.plan.top:
+        for name in self.top_row:
             array = self.arrays[name]
             x0, _, x1, ring_top = array.moved(array.ring)
             if ring_top < top - RING:

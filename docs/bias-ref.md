@@ -108,14 +108,18 @@ The reference is drawn as five arrays (the core of MN1, MN2 and MSN, the PMOS mi
 
 Once the block exists, signoff runs both benches on its rc-extracted netlist at the five corners with 40 fixed-seed mismatch samples at each. Every row is met.
 
-The figures come from `signoff run signoff/bias_ref.toml` on the tree of the merge 7143fc8 with its pending list narrowed, where the spec check took 753 s.
+Each column names its run. The schematic's figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of commit bd089e0, before the reference had a layout, and the extracted figures from `.ci/run` on a fresh clone of commit 83aac01, whose signoff of bias_ref ended in SIGNOFF PASS (spec check 704 s). A start-up figure is the least of the 40 samples at its corner. Both ramps give the same figure to the fourth digit at every corner, so one column serves for startup_1us and startup_1ms.
 
-| Row | Limit | Worst after extraction | Where | Range over every corner and sample | Worst on the schematic |
-|---|---|---|---|---|---|
-| startup_1us | at least 0.5 uA in every sample | 0.797 uA | ss_m40, sample 21 | 0.797 to 1.101 uA | 0.861 uA |
-| startup_1ms | at least 0.5 uA in every sample | 0.797 uA | ss_m40, sample 21 | 0.797 to 1.101 uA | 0.861 uA |
-| iout (stretch) | 0.7 to 1.3 uA | 0.854 uA | ss_m40 | 0.854 to 1.067 uA | 0.914 to 1.117 uA |
-| iout_spread (stretch) | sigma over mean at most 5 % | 3.04 % | ss_m40 | 1.68 to 3.04 % | 2.51 % |
+| Corner | startup_1us and startup_1ms, schematic (uA) | extracted (uA) | iout, schematic (uA) | extracted (uA) | iout_spread, schematic (%) | extracted (%) |
+|---|---|---|---|---|---|---|
+| tt_27 | 0.950 | 0.890 | 0.995 | 0.937 | 1.95 | 2.28 |
+| ss_m40 | 0.861 (sample 15) | 0.797 (sample 21) | 0.914 | 0.854 | 2.51 | 3.04 |
+| ss_125 | 1.066 | 1.011 | 1.105 | 1.055 | 1.58 | 1.86 |
+| ff_m40 | 0.879 | 0.818 | 0.928 | 0.868 | 2.28 | 2.65 |
+| ff_125 | 1.080 | 1.028 | 1.117 | 1.067 | 1.46 | 1.68 |
+| limit | at least 0.5 in every sample | | 0.7 to 1.3 (stretch) | | at most 5 (stretch) | |
+
+Every row is met on the extracted block at every corner and in every sample, the worst start-up figure at 0.797 uA (ss_m40, sample 21) against 0.5 uA. The worst sample is 15 on the schematic and 21 on the extracted block; why the draws of one sample index differ between the two netlists was not traced.
 
 The extracted block carries 4.5 to 6.6 % less current than the schematic (0.854 against 0.914 uA at ss_m40, 1.067 against 1.117 uA at ff_125). The resistor's devices come out of extraction at their drawn 0.42/20, so the difference lies in what rc extraction adds, most likely the contact and wiring resistance in series with the 38 heads of the chain. That has not been analysed yet. The spread grows from 2.51 to 3.04 % at ss_m40, still under the 5 % row.
 
