@@ -10,12 +10,17 @@ xload load 0 bias_ref_load
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
 * uic skips the operating point, so both runs start with every node at 0 V, the state that a beta
-* multiplier can rest in without its start-up device. The step is held to 10 ns in the short run and
+* multiplier can rest in without its start-up device. The step is held to 100 ns in the short run and
 * to 1 us in the long one, so that neither can step over the moment the loop turns on.
 * Each run stops where its current is read, 200 us after the short ramp and 1 ms after the long one,
 * and ngspice always ends a run with a point at its stop time.
+* Both runs integrate by Gear's method. The trapezoidal rule rings on the extracted wiring's short
+* time constants once the step grows past them, and its last point then misses the settled current.
+* docs/bias-ref.md, section Integration, compares this deck with the earlier one (trapezoidal rule,
+* 10 ns in the short run) in every sample.
+.option method=gear
 .control
-tran 1n 201u 0 10n uic
+tran 1n 201u 0 100n uic
 let iout_1us_ua = i(vsense)[length(time) - 1] * 1e6
 print iout_1us_ua
 

@@ -126,3 +126,30 @@ def test_core_without_startup_stays_off_at_ss_cold(tmp_path, core):
 def test_core_with_startup_starts_at_ss_cold(tmp_path, core):
     reference, load = core(True)
     assert min(run_on_kit(tmp_path, reference, load, "ss", -40)) > 0.5
+
+
+# The schematic's devices carry no drain and source junction areas (ad, as, pd, ps), which extraction gives
+# them. The bare core of the extracted block starts within the 1 ms ramp at ss_m40, where the schematic's
+# stays off (docs/bias-ref.md, section The start-up fault).
+
+@pytest.mark.xfail(strict=True, reason=(
+    "the netlister writes W and L only, so the schematic leaves out the junctions that start the bare core "
+    "on the extracted block within the 1 ms ramp at ss_m40"
+))
+def test_schematic_gives_junction_areas(core):
+    reference, _ = core(True)
+    devices = [line for line in reference.read_text().splitlines() if re.search(r"\b(nfet|pfet)_\w+ W=", line)]
+    assert devices
+    assert all(" ad=" in line and " as=" in line for line in devices)
+
+
+def test_bare_core_with_junction_areas_starts_on_the_long_ramp_at_ss_cold(tmp_path, core):
+    """Each 4 um finger given the areas that extraction writes for it (ad = as = 1.24 um2, pd = ps = 8.62 um)."""
+    reference, load = core(False)
+    text = re.sub(r"(sky130_fd_pr__[np]fet_01v8_lvt W=4 L=\S+)", r"\1 ad=1.24 pd=8.62 as=1.24 ps=8.62",
+                  reference.read_text())
+    assert text.count("ad=1.24") >= 50
+    reference.write_text(text)
+    fast, slow = run_on_kit(tmp_path, reference, load, "ss", -40)
+    assert fast < 0.01
+    assert slow > 0.5

@@ -11,6 +11,7 @@ from diggmid.analysis.ota import DEVICES, Kit, analyse
 from diggmid.analysis.reference import Analysis, ReferenceError, resistor_kits
 from diggmid.checks import layout as layout_check
 from diggmid.checks import equations, headroom, offset, prediction, reference_prediction, resistance
+from diggmid.checks import same_figures
 from diggmid.gmid import sweep
 from diggmid.gmid.table import Table, TableError
 from diggmid.layout import block, leaf, pitch, resistor, single, tiler
@@ -518,6 +519,16 @@ def startup_study(args):
         raise SystemExit(f"diggmid: {failed} of {len(results)} start-up runs failed to simulate; see {path}")
 
 
+def compare_values(args):
+    old = same_figures.read_values(args.old)
+    new = same_figures.read_values(args.new)
+    summaries = same_figures.compare(old, new, args.row, args.min)
+    print(same_figures.report(summaries, args.min, args.unit, args.old_name, args.new_name), end="")
+    crossed = sum(item.crossed for item in summaries)
+    if crossed:
+        raise SystemExit(f"diggmid: {crossed} samples meet {args.min:g} {args.unit} in one run and miss it in the other")
+
+
 BIPOLAR = {"check-equations": equations.main, "analyse-bjt": equations.analyse_main}
 
 
@@ -667,6 +678,17 @@ def main(argv=None):
                         help="ngspice processes at once")
     starts.set_defaults(run=startup_study)
 
+    compares = commands.add_parser("compare-values",
+                                   help="two signoff runs of the same rows, sample by sample, against a least limit")
+    compares.add_argument("--old", required=True, help="values.csv of the first run")
+    compares.add_argument("--new", required=True, help="values.csv of the second run")
+    compares.add_argument("--row", action="append", required=True, help="a row to compare (repeat for more)")
+    compares.add_argument("--min", type=float, required=True, help="the rows' least limit")
+    compares.add_argument("--unit", default="", help="the rows' unit, for the table")
+    compares.add_argument("--old-name", default="first run", help="the first run's name in the table")
+    compares.add_argument("--new-name", default="second run", help="the second run's name in the table")
+    compares.set_defaults(run=compare_values)
+
     # the bipolar example has its own argument parsers, so their commands pass the rest on untouched
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv and argv[0] in BIPOLAR:
@@ -679,7 +701,8 @@ def main(argv=None):
         print(f"diggmid: {error}", file=sys.stderr)
         return 1
     except (targets.SizingError, sweep.TableError, prediction.PredictionError, headroom.HeadroomError,
-            offset.OffsetError, resistance.ResistanceError, startup.StartupError, ReferenceError) as error:
+            offset.OffsetError, resistance.ResistanceError, startup.StartupError, ReferenceError,
+            same_figures.CompareError) as error:
         raise SystemExit(f"diggmid: {error}") from None
 
 

@@ -1,0 +1,96 @@
+"""Two signoff runs of the same rows, sample by sample: how far each figure moved, and whether any crossed its limit.
+
+Each run is signoff's values.csv (row, where, value, unit, netlist). The comparison is used where a bench's
+numerics change and its conditions do not, so every figure of one run must have its twin in the other.
+"""
+
+import csv
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+HEADER = ["row", "where", "value", "unit", "netlist"]
+
+
+class CompareError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Moved:
+    row: str
+    corner: str
+    samples: int
+    greatest: float  # the greatest of |new - old| / |old| over the samples
+    where: str  # the sample where it is greatest
+    least_old: float
+    least_new: float
+    crossed: int  # samples that meet the limit in one run and miss it in the other
+
+
+def read_values(path):
+    """{(row, where): value} of one run; a missing file, a wrong header or an unread value fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != HEADER:
+        raise CompareError(f"{path}: the first line is not {','.join(HEADER)}")
+    values = {}
+    for number, fields in enumerate(rows[1:], 2):
+        if len(fields) != len(HEADER):
+            raise CompareError(f"{path}, line {number}: {len(fields)} fields, not {len(HEADER)}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise CompareError(f"{path}, line {number}: {fields[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise CompareError(f"{path}, line {number}: {fields[2]!r} is not a finite number")
+        key = (fields[0], fields[1])
+        if key in values:
+            raise CompareError(f"{path}, line {number}: {fields[0]} at {fields[1]} is given twice")
+        values[key] = value
+    return values
+
+
+def corner_of(where):
+    """'ss_m40 sample 21' gives ss_m40."""
+    return where.split(" sample ")[0]
+
+
+def compare(old, new, rows, least):
+    """A Moved for every row and corner, in the order of rows and of the corners' first samples in old."""
+    summaries = []
+    for row in rows:
+        keys = [key for key in old if key[0] == row]
+        if not keys:
+            raise CompareError(f"the first run has no figure of row {row}")
+        missing = [where for name, where in keys if (name, where) not in new]
+        extra = [where for name, where in new if name == row and (name, where) not in old]
+        if missing or extra:
+            raise CompareError(f"row {row}: the runs differ in their samples "
+                               f"({', '.join(missing[:3] + extra[:3])})")
+        corners = list(dict.fromkeys(corner_of(where) for _, where in keys))
+        for corner in corners:
+            mine = [key for key in keys if corner_of(key[1]) == corner]
+            moved = []
+            for key in mine:
+                if old[key] == 0:
+                    raise CompareError(f"row {row} at {key[1]}: the first run's figure is 0, so no relative change")
+                moved.append((abs(new[key] - old[key]) / abs(old[key]), key[1]))
+            greatest, where = max(moved)
+            crossed = sum((old[key] >= least) != (new[key] >= least) for key in mine)
+            summaries.append(Moved(row, corner, len(mine), greatest, where, min(old[key] for key in mine),
+                                   min(new[key] for key in mine), crossed))
+    return summaries
+
+
+def report(summaries, least, unit, old_name, new_name):
+    lines = [f"| Row | Corner | Samples | Greatest change | Where | Least, {old_name} ({unit}) | "
+             f"Least, {new_name} ({unit}) | Samples across {least:g} {unit} |",
+             "|---|---|---|---|---|---|---|---|"]
+    for item in summaries:
+        lines.append(f"| {item.row} | {item.corner} | {item.samples} | {item.greatest * 100:.2g} % | {item.where} | "
+                     f"{item.least_old:.5g} | {item.least_new:.5g} | {item.crossed} |")
+    return "\n".join(lines) + "\n"

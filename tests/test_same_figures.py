@@ -1,0 +1,103 @@
+"""The comparison of two signoff runs sample by sample (diggmid compare-values)."""
+
+from pathlib import Path
+
+import pytest
+
+from diggmid import cli
+from diggmid.checks import same_figures
+from diggmid.checks.same_figures import CompareError
+
+CASES = Path(__file__).parent / "cases"
+ROWS = ["startup_1us", "startup_1ms"]
+
+
+def summaries(new, old="values_old.csv", rows=ROWS, least=0.5):
+    return same_figures.compare(same_figures.read_values(CASES / old), same_figures.read_values(CASES / new),
+                                rows, least)
+
+
+def test_each_row_and_corner_in_the_first_run_order():
+    got = summaries("values_new.csv")
+    assert [(item.row, item.corner, item.samples) for item in got] == [
+        ("startup_1us", "ss_m40", 2), ("startup_1us", "ff_125", 1), ("startup_1ms", "ss_m40", 1)]
+
+
+# the greatest change, with the sample that gives it, in both orders
+
+def test_greatest_change_in_the_second_sample():
+    first = summaries("values_new.csv")[0]
+    assert first.greatest == pytest.approx(0.02, rel=1e-9)
+    assert first.where == "ss_m40 sample 2"
+
+
+def test_greatest_change_in_the_first_sample():
+    first = summaries("values_new_first.csv")[0]
+    assert first.greatest == pytest.approx(0.03, rel=1e-9)
+    assert first.where == "ss_m40 sample 1"
+
+
+def test_least_of_each_run():
+    first = summaries("values_new_first.csv")[0]
+    assert (first.least_old, first.least_new) == (0.80, 0.824)
+    assert summaries("values_new.csv")[0].least_new == 0.808
+
+
+def test_unchanged_figures_give_zero():
+    assert summaries("values_old.csv")[1].greatest == 0
+
+
+# samples across the limit
+
+def test_a_sample_just_under_the_limit_is_counted():
+    assert summaries("values_across.csv")[0].crossed == 1
+
+
+def test_a_sample_at_the_limit_meets_it():
+    assert summaries("values_at_limit.csv")[0].crossed == 0
+
+
+def test_the_command_fails_on_a_sample_across_the_limit(capsys):
+    with pytest.raises(SystemExit, match="1 samples meet 0.5 uA in one run and miss it"):
+        cli.main(["compare-values", "--old", str(CASES / "values_old.csv"), "--new", str(CASES / "values_across.csv"),
+                  "--row", "startup_1us", "--min", "0.5", "--unit", "uA"])
+    assert "| startup_1us | ss_m40 | 2 |" in capsys.readouterr().out
+
+
+def test_the_command_prints_the_table(capsys):
+    cli.main(["compare-values", "--old", str(CASES / "values_old.csv"), "--new", str(CASES / "values_new.csv"),
+              "--row", "startup_1us", "--row", "startup_1ms", "--min", "0.5", "--unit", "uA",
+              "--old-name", "trapezoidal", "--new-name", "Gear"])
+    out = capsys.readouterr().out
+    assert "| startup_1us | ss_m40 | 2 | 2 % | ss_m40 sample 2 | 0.8 | 0.808 | 0 |" in out
+    assert "Least, Gear (uA)" in out
+
+
+# inputs that give no comparison
+
+@pytest.mark.parametrize("name", ["values_startup_garbled.csv", "values_short_line.csv", "values_no_header.csv",
+                                  "values_twice.csv", "no_such_values.csv"])
+def test_an_unread_run_fails(name):
+    with pytest.raises(CompareError):
+        same_figures.read_values(CASES / name)
+
+
+def test_a_sample_missing_from_the_second_run_fails():
+    with pytest.raises(CompareError, match="differ in their samples"):
+        summaries("values_missing_sample.csv")
+
+
+def test_a_sample_missing_from_the_first_run_fails():
+    with pytest.raises(CompareError, match="differ in their samples"):
+        summaries("values_old.csv", old="values_missing_sample.csv")
+
+
+def test_a_row_that_the_first_run_lacks_fails():
+    with pytest.raises(CompareError, match="no figure of row iout_spread"):
+        summaries("values_new.csv", rows=["iout_spread"])
+
+
+def test_the_command_fails_on_a_garbled_run():
+    with pytest.raises(SystemExit, match="is not a number"):
+        cli.main(["compare-values", "--old", str(CASES / "values_startup_garbled.csv"), "--new", str(CASES / "values_new.csv"),
+                  "--row", "startup_1us", "--min", "0.5"])

@@ -108,7 +108,7 @@ The reference is drawn as five arrays (the core of MN1, MN2 and MSN, the PMOS mi
 
 Once the block exists, signoff runs both benches on its rc-extracted netlist at the five corners with 40 fixed-seed mismatch samples at each. Every row is met.
 
-Each column names its run. The schematic's figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of commit bd089e0, before the reference had a layout, and the extracted figures from `.ci/run` on a fresh clone of commit 83aac01, whose signoff of bias_ref ended in SIGNOFF PASS (spec check 704 s). A start-up figure is the least of the 40 samples at its corner. Both ramps give the same figure to the fourth digit at every corner, so one column serves for startup_1us and startup_1ms.
+Each column names its run. The schematic's figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of commit bd089e0, before the reference had a layout, and the extracted figures from `.ci/run` on a fresh clone of commit 83aac01, whose signoff of bias_ref ended in SIGNOFF PASS (spec check 704 s). A start-up figure is the least of the 40 samples at its corner. Both ramps give the same figure to the fourth digit at every corner, so one column serves for startup_1us and startup_1ms. Both runs used the start-up bench's earlier integration, the trapezoidal rule with the step held to 10 ns in the short run. The bench's present deck gives the same figures within 6e-7 of their value in every sample (section Integration).
 
 | Corner | startup_1us and startup_1ms, schematic (uA) | extracted (uA) | iout, schematic (uA) | extracted (uA) | iout_spread, schematic (%) | extracted (%) |
 |---|---|---|---|---|---|---|
@@ -122,6 +122,72 @@ Each column names its run. The schematic's figures come from `signoff run signof
 Every row is met on the extracted block at every corner and in every sample, the worst start-up figure at 0.797 uA (ss_m40, sample 21) against 0.5 uA. The worst sample is 15 on the schematic and 21 on the extracted block; why the draws of one sample index differ between the two netlists was not traced.
 
 The extracted block carries 4.5 to 6.6 % less current than the schematic (0.854 against 0.914 uA at ss_m40, 1.067 against 1.117 uA at ff_125). The resistor's devices come out of extraction at their drawn 0.42/20, so the difference lies in what rc extraction adds, most likely the contact and wiring resistance in series with the 38 heads of the chain. That has not been analysed yet. The spread grows from 2.51 to 3.04 % at ss_m40, still under the 5 % row.
+
+### Integration
+
+Up to commit 3ef93ae the start-up bench integrated by the trapezoidal rule, with the step held to 10 ns in the short run. On the rc-extracted block, with its 2880 wiring resistors, one sample then took about 34 s, nearly all of it in the short run's 20 118 steps. signoff shares the cores among the planted faults, so the start-up fault's 200 samples ran on two cores. In `.ci/run` on a fresh clone of commit 3ef93ae that fault was still running when signoff's 60-minute limit ended it, and the run took 5414 s in all.
+
+Letting the step out does not serve with the trapezoidal rule. That rule rings on the extracted wiring's short time constants once the step is far longer than they are, and the run's last point then misses the settled current. In ss_m40 sample 15 the short run read 0.8516 uA with the step held to 50 ns and 0.8610 uA at 100 ns, against 0.8543548 uA at 10 ns and 0.8543549 uA after the long ramp. Gear's method damps those modes, and with it the same sample read 0.8543550 uA after both ramps with the step held to 10 ns, 100 ns or 1 us. These single-sample runs were made on copies of signoff's deck for that sample, with signoff's start-up file for ngspice, outside the project, and are not committed. The bench now integrates by Gear's method, with the step held to 100 ns in the short run and to 1 us in the long one as before. The sample then took 7.1 s instead of 34.8 s.
+
+The two decks' figures are compared sample by sample in the table below. The earlier figures come from `.ci/run` on a fresh clone of commit 3ef93ae. The new ones come from `signoff run signoff/bias_ref.toml --only =spec -j 4` on the same build with the new deck, in which the spec check took 504 s. The table is printed by `diggmid compare-values --old OLD/values.csv --new NEW/values.csv --row startup_1us --row startup_1ms --row iout --min 0.5 --unit uA`. In every one of the 200 samples both start-up figures agree within 6e-7 of their value, and no sample moves across 0.5 uA. The iout row comes from the unchanged dc bench and shows the comparison of identical figures.
+
+| Row | Corner | Samples | Greatest change | Where | Least, trapezoidal, 10 ns (uA) | Least, Gear, 100 ns (uA) | Samples across 0.5 uA |
+|---|---|---|---|---|---|---|---|
+| startup_1us | tt_27 | 40 | 1.8e-05 % | tt_27 sample 18 | 0.88997 | 0.88997 | 0 |
+| startup_1us | ss_m40 | 40 | 3.5e-05 % | ss_m40 sample 24 | 0.79693 | 0.79693 | 0 |
+| startup_1us | ss_125 | 40 | 2.1e-06 % | ss_125 sample 35 | 1.0113 | 1.0113 | 0 |
+| startup_1us | ff_m40 | 40 | 2.8e-05 % | ff_m40 sample 40 | 0.81771 | 0.81771 | 0 |
+| startup_1us | ff_125 | 40 | 3.2e-06 % | ff_125 sample 16 | 1.0277 | 1.0277 | 0 |
+| startup_1ms | tt_27 | 40 | 5.6e-05 % | tt_27 sample 28 | 0.88997 | 0.88997 | 0 |
+| startup_1ms | ss_m40 | 40 | 1.9e-05 % | ss_m40 sample 4 | 0.79693 | 0.79693 | 0 |
+| startup_1ms | ss_125 | 40 | 3.5e-07 % | ss_125 sample 23 | 1.0113 | 1.0113 | 0 |
+| startup_1ms | ff_m40 | 40 | 2.7e-05 % | ff_m40 sample 16 | 0.81771 | 0.81771 | 0 |
+| startup_1ms | ff_125 | 40 | 3.4e-06 % | ff_125 sample 8 | 1.0277 | 1.0277 | 0 |
+| iout | tt_27 | 1 | 0 % | tt_27 | 0.93684 | 0.93684 | 0 |
+| iout | ss_m40 | 1 | 0 % | ss_m40 | 0.85426 | 0.85426 | 0 |
+| iout | ss_125 | 1 | 0 % | ss_125 | 1.0549 | 1.0549 | 0 |
+| iout | ff_m40 | 1 | 0 % | ff_m40 | 0.8677 | 0.8677 | 0 |
+| iout | ff_125 | 1 | 0 % | ff_125 | 1.067 | 1.067 | 0 |
+
+The faulty block of the next section, without MS, is the harder case, because at ss_m40 its core sits near its zero-current state. The earlier deck's figures of it come from the same `.ci/run` on commit 3ef93ae, whose run of that fault ended after 154 of its 200 samples. The new deck ran all 200 by `signoff run signoff/bias_ref.toml --only =spec -j 3` on a copy of that build with the patch applied and `make cells` run again (spec check 650 s). A script outside the project, not committed, wrote the earlier run's 154 pairs of figures from its ngspice logs into a values.csv and kept the same 154 samples of the new run. `diggmid compare-values` then printed this table, with the corners in the order of the earlier run's folders. Where the core has started, the figures again agree within 4e-7 of their value. At ss_m40 they move by up to 11 % after the 1 us ramp, where the core is still off and the current a few nanoamperes. After the 1 ms ramp they move by up to 0.16 %, where the core has just come up from that state. No sample moves across 0.5 uA.
+
+| Row | Corner | Samples | Greatest change | Where | Least, trapezoidal, 10 ns (uA) | Least, Gear, 100 ns (uA) | Samples across 0.5 uA |
+|---|---|---|---|---|---|---|---|
+| startup_1us | ff_m40 | 34 | 4e-05 % | ff_m40 sample 34 | 0.83177 | 0.83177 | 0 |
+| startup_1us | ss_125 | 40 | 1.3e-05 % | ss_125 sample 33 | 1.0245 | 1.0245 | 0 |
+| startup_1us | ss_m40 | 40 | 11 % | ss_m40 sample 33 | 0.00032429 | 0.00032634 | 0 |
+| startup_1us | tt_27 | 40 | 1e-05 % | tt_27 sample 8 | 0.90361 | 0.90361 | 0 |
+| startup_1ms | ff_m40 | 34 | 1.7e-05 % | ff_m40 sample 3 | 0.83177 | 0.83177 | 0 |
+| startup_1ms | ss_125 | 40 | 3.2e-07 % | ss_125 sample 4 | 1.0245 | 1.0245 | 0 |
+| startup_1ms | ss_m40 | 40 | 0.16 % | ss_m40 sample 33 | 0.81498 | 0.81498 | 0 |
+| startup_1ms | tt_27 | 40 | 6.2e-06 % | tt_27 sample 16 | 0.90361 | 0.90361 | 0 |
+
+## The start-up fault
+
+`tests/faults/startup_removed.patch` takes MS and its array out of the sized design, and the fault's build draws the block again without them. The specification aims this fault at the startup_1ms row at ss_m40, where the core without its start-up device was expected to stay off. After extraction it does not stay off. `.ci/run` on commit 3ef93ae ran the faulty block with the earlier deck, and signoff's limit ended the run after 154 of its 200 samples, before ff_125:
+
+| Corner | Samples run | startup_1us, least (uA) | greatest (uA) | startup_1ms, least (uA) | greatest (uA) |
+|---|---|---|---|---|---|
+| tt_27 | 40 | 0.904 | 0.983 | 0.904 | 0.983 |
+| ss_m40 | 40 | 0.00032 | 0.0068 | 0.815 | 0.912 |
+| ss_125 | 40 | 1.025 | 1.098 | 1.025 | 1.098 |
+| ff_m40 | 34 | 0.832 | 0.907 | 0.832 | 0.907 |
+
+The new deck ran all 200 samples of the faulty block (the run of section Integration):
+
+| Corner | Samples run | startup_1us, least (uA) | greatest (uA) | startup_1ms, least (uA) | greatest (uA) |
+|---|---|---|---|---|---|
+| tt_27 | 40 | 0.904 | 0.983 | 0.904 | 0.983 |
+| ss_m40 | 40 | 0.00033 | 0.0075 | 0.815 | 0.912 |
+| ss_125 | 40 | 1.025 | 1.098 | 1.025 | 1.098 |
+| ff_m40 | 40 | 0.832 | 0.918 | 0.832 | 0.918 |
+| ff_125 | 40 | 1.038 | 1.105 | 1.038 | 1.105 |
+
+Without MS, the extracted core is still off 200 us after the 1 us ramp at ss_m40 in every sample, but within the 1 ms ramp it starts in every sample. So startup_1ms cannot catch the fault. The entry `startup_removed` stays in `signoff/bias_ref.toml` as the specification gives it and is open in `signoff/pending` with these figures. A second entry, `startup_removed_fast`, plants the same patch against startup_1us, which the bare core misses at ss_m40.
+
+The schematic behaves differently. Its bare core stays off on both ramps at ss_m40 (`tests/test_reference_benches.py::test_core_without_startup_stays_off_at_ss_cold`, without mismatch). It also stays off in all 40 samples, at most 5.9e-5 uA after the 1 ms ramp. Those runs used the present deck and signoff's start-up file for ngspice, and were made with a script outside the project. The netlister writes each MOSFET with W and L only, while extraction gives each 4 um finger its drain and source junctions, ad = as = 1.24 um2 and pd = ps = 8.62 um. With those areas added to the schematic's 4 um fingers, the bare core starts within the 1 ms ramp at ss_m40. It reads 0.929 uA in sample 1 of those runs, and `test_bare_core_with_junction_areas_starts_on_the_long_ramp_at_ss_cold` checks it without mismatch. Which junction current or charge tips the core over was not traced. The schematic's missing junctions are listed as `diggmid:miss:schematic_junctions`, with the strict expected failure `test_schematic_gives_junction_areas`. They affect the amplifier's schematic too.
+
+So on the extracted block the start-up device matters only for the fast ramp at the cold slow corner. Without it the core is still off there 200 us after the 1 us ramp, and within the 1 ms ramp it comes up.
 
 ## Sign-off on the schematic
 
