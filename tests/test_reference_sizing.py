@@ -245,12 +245,15 @@ def test_netlist_with_the_gate_on_vss_has_no_branch():
     assert "SG" not in text and "XMSP" not in text and "XMSN" not in text
 
 
-def test_sized_design_without_its_start_up_device_reads_as_none(tmp_path):
+def test_sized_design_without_its_start_up_device_is_refused(tmp_path):
     path = tmp_path / "bias_ref.sized.toml"
     sizing.write(sizing.Result(size=provisional(), points=points((0.02,)), candidates=1, inside=1), 4.0, "0" * 16, path)
     path.write_text(re.sub(r"\[device\.MS\]\n(?:.*\n){4}\n", "", path.read_text()))
     assert "[device.MS]" not in path.read_text()
-    size, _ = sizing.read(path)
-    assert size.startup_units == 0
-    text = netlist.reference_subckt(size, 4.0, BIAS_REF, BIAS_REF_RESISTOR)
+    with pytest.raises(ReferenceError, match=r"has no \[device.MS\] table"):
+        sizing.read(path)
+
+
+def test_netlist_of_a_reference_without_its_start_up_device():
+    text = netlist.reference_subckt(dataclasses.replace(provisional(), startup_units=0), 4.0, BIAS_REF, BIAS_REF_RESISTOR)
     assert "XMS_" not in text and "XMSP_1" in text and "XMSN_1" in text

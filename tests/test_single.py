@@ -215,17 +215,12 @@ def test_unit_counts_follow_the_sized_design(pdk, tmp_path):
 @pytest.mark.parametrize("case, message", [
     ("single_sized_missing.toml", "is missing"),
     ("single_sized_garbled.toml", "cannot be read"),
+    ("single_sized_without_ms.toml", r"has no \[device.MS\] table"),
 ])
 def test_sized_design_that_cannot_be_read_fails(pdk, tmp_path, case, message):
     with pytest.raises(ReferenceError, match=message):
         single.build_reference(CASES / case, tmp_path, pdk)
     assert not list(tmp_path.iterdir())
-
-
-def test_sized_design_without_its_start_up_device_draws_the_pull_up_only(pdk, tmp_path):
-    placements = single.build_reference(CASES / "single_sized_without_ms.toml", tmp_path, pdk)
-    assert [placement.name for placement in placements] == ["bias_ref_pullup"]
-    assert not (tmp_path / "gds" / "bias_ref_startup.gds").exists()
 
 
 # refusals

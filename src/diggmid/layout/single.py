@@ -156,16 +156,14 @@ def tile_single(name, topology, device, w, l, units, pdk):
 
 
 def reference_cells(sized_path):
-    """Name, topology, model, finger W, L and units of the reference's start-up device and pull-up; a
-    reference without its start-up device has the pull-up only."""
+    """Name, topology, model, finger W, L and units of the reference's start-up device and pull-up."""
     size, _ = reference.read(sized_path)
-    cells = [
+    return [
         (BIAS_REF_STARTUP.name, BIAS_REF_STARTUP, REFERENCE_MODELS["MS"], size.startup_w, size.startup_l,
          size.startup_units),
         (BIAS_REF_PULLUP.name, BIAS_REF_PULLUP, REFERENCE_MODELS["MSP"], size.pullup_w, size.pullup_l,
          size.pullup_units),
     ]
-    return [cell for cell in cells if cell[-1]]
 
 
 def build_reference(sized_path, out, pdk=None):

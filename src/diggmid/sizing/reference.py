@@ -314,9 +314,6 @@ def read(path):
 
     devices = {}
     for name, model in REFERENCE_MODELS.items():
-        # a reference may go without its start-up device, and then starts only by leakage
-        if name == "MS" and "MS" not in design["device"]:
-            continue
         devices[name] = read_device(design["device"].get(name), name, model, path)
 
     finger = devices["MN1"][1]
@@ -348,7 +345,7 @@ def read(path):
     segment_w = length(entry.get("w"), f"w of resistor R of {path}")
     segment_l = length(entry.get("l"), f"l of resistor R of {path}")
 
-    startup_units, startup_w, startup_l = devices.get("MS", (0, Size.startup_w, Size.startup_l))
+    startup_units, startup_w, startup_l = devices["MS"]
     pullup_units, pullup_w, pullup_l = devices["MSP"]
     size = Size(k=k, core_units=devices["MN1"][0], core_l=devices["MN1"][2], mirror_units=devices["MP1"][0],
                 mirror_l=devices["MP1"][2], output_units=devices["MP3"][0], resistor=entry["model"],
