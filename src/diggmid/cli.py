@@ -1,12 +1,11 @@
 import argparse
 import math
-import os
 import sys
 import time
 import tomllib
 from pathlib import Path
 
-from diggmid import netlist
+from diggmid import netlist, usable_cores
 from diggmid.analysis.ota import DEVICES, Kit, analyse
 from diggmid.analysis.reference import Analysis, ReferenceError, resistor_kits
 from diggmid.checks import layout as layout_check
@@ -364,7 +363,7 @@ def size_reference(args):
     pdk = Pdk()
     try:
         wanted, kit, analysis = reference_analysis(args.design, args.tables, pdk)
-        result = reference_sizing.search(analysis, wanted, kit.unit_w)
+        result = reference_sizing.search(analysis, wanted, kit.unit_w, args.jobs)
     except (ReferenceError, TableError) as error:
         raise SystemExit(f"diggmid: {error}") from None
     reference_sizing.write(result, kit.unit_w, pdk.model_hash, Path(args.out))
@@ -490,7 +489,7 @@ def design_window(args):
     predicted, simulated = headroom.compare(chosen, kit, subckt, corner, pdk.lib_file, wanted.iabc_high,
                                             wanted.conditions, Path(args.runs) / "headroom")
     systematic = offset.systematic(subckt, wanted.corners, pdk.lib_file, wanted.iabc, wanted.conditions,
-                                   Path(args.runs) / "offset", jobs=os.cpu_count() or 1)
+                                   Path(args.runs) / "offset", jobs=usable_cores())
     offsets = {name: study.OffsetFigures(sigma=samples[name][1], mean=samples[name][0], systematic=systematic[name])
                for name in names}
     study.write(chosen, kit, wanted, args.sized, sized.design_table(args.sized), args.out,
@@ -596,7 +595,7 @@ def main(argv=None):
     predictions.add_argument("--sized", default="designs/ota.sized.toml")
     predictions.add_argument("--tables", default="build/tables")
     predictions.add_argument("--out", default="build/prediction")
-    predictions.add_argument("--jobs", type=at_least_one("--jobs"), default=os.cpu_count() or 1,
+    predictions.add_argument("--jobs", type=at_least_one("--jobs"), default=usable_cores(),
                                 help="ngspice processes at once")
     predictions.set_defaults(run=check_prediction)
 
@@ -613,7 +612,7 @@ def main(argv=None):
     references.add_argument("--sized", default="designs/bias_ref.sized.toml")
     references.add_argument("--tables", default="build/tables")
     references.add_argument("--out", default="build/prediction_ref")
-    references.add_argument("--jobs", type=at_least_one("--jobs"), default=os.cpu_count() or 1,
+    references.add_argument("--jobs", type=at_least_one("--jobs"), default=usable_cores(),
                             help="ngspice processes at once")
     references.set_defaults(run=check_prediction_reference)
 
@@ -627,7 +626,7 @@ def main(argv=None):
     tables = commands.add_parser("tables", help="sweep the devices in ngspice and write the gm/ID tables")
     tables.add_argument("--design", default="designs/tables.toml")
     tables.add_argument("--out", default="build/tables")
-    tables.add_argument("--jobs", type=at_least_one("--jobs"), default=os.cpu_count() or 1,
+    tables.add_argument("--jobs", type=at_least_one("--jobs"), default=usable_cores(),
                            help="ngspice processes at once")
     tables.add_argument("--force", action="store_true", help="sweep again even when the tables are current")
     tables.set_defaults(run=build_tables)
@@ -648,6 +647,8 @@ def main(argv=None):
     sizes.add_argument("--design", default="designs/ota.toml")
     sizes.add_argument("--tables", default="build/tables")
     sizes.add_argument("--out", default="build/ota.sized.toml")
+    sizes.add_argument("--jobs", type=at_least_one("--jobs"), default=usable_cores(),
+                       help="processes that judge the reference's candidates at once (the OTA's search takes one)")
     sizes.set_defaults(run=size)
 
     hands = commands.add_parser("analyse", help="hand analysis of the sized OTA at one corner, from the tables")
@@ -674,7 +675,7 @@ def main(argv=None):
     starts.add_argument("--ota", default="designs/ota.sized.toml",
                         help="the sized amplifier, whose MT1 diode loads the output")
     starts.add_argument("--out", default="build/startup", help="folder of the runs and of startup_study.md")
-    starts.add_argument("--jobs", type=at_least_one("--jobs"), default=os.cpu_count() or 1,
+    starts.add_argument("--jobs", type=at_least_one("--jobs"), default=usable_cores(),
                         help="ngspice processes at once")
     starts.set_defaults(run=startup_study)
 

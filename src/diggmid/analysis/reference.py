@@ -111,12 +111,12 @@ class Analysis:
         """VGS at which one unit carries the current at the given VDS and VSB, by bisection."""
         table = self.slice(device, corner, l)
         low, high = table.axes[2][0], table.axes[2][-1]
-        if not (table.at(vds, vsb, low, ("id",))["id"] < current < table.at(vds, vsb, high, ("id",))["id"]):
+        if not (table.value("id", vds, vsb, low) < current < table.value("id", vds, vsb, high)):
             raise TableError(f"{device} at L = {l:g} um cannot carry {current * 1e6:.4g} uA a unit "
                              f"at VDS = {vds:.3f} V inside the table ({corner.name})")
         for _ in range(30):
             middle = (low + high) / 2
-            if table.at(vds, vsb, middle, ("id",))["id"] < current:
+            if table.value("id", vds, vsb, middle) < current:
                 low = middle
             else:
                 high = middle
@@ -125,7 +125,7 @@ class Analysis:
     def copy(self, device, corner, l, vgs, vds_from, vds_to):
         """Current ratio of a mirror output at vds_to over its diode at vds_from."""
         table = self.slice(device, corner, l)
-        return float(table.at(vds_to, 0.0, vgs, ("id",))["id"] / table.at(vds_from, 0.0, vgs, ("id",))["id"])
+        return float(table.value("id", vds_to, 0.0, vgs) / table.value("id", vds_from, 0.0, vgs))
 
     def loop(self, size, corner, core, resistance_ohm, offset=0.0, ratio=1.0):
         """VGS(MN1) - VGS(MN2) - I R for a current core in MN2, with an offset on MN1 and a copy error."""

@@ -22,6 +22,24 @@ def thermal_voltage(temp):
     return BOLTZMANN * (temp + 273.15) / CHARGE
 
 
+def interpolate(x, xs, ys):
+    """np.interp of one value over lists, with numpy's own slope, product and sum, so the same float results."""
+    if x < xs[0]:
+        return ys[0]
+    if x > xs[-1]:
+        return ys[-1]
+    j = bisect.bisect_right(xs, x) - 1
+    if j == len(xs) - 1 or xs[j] == x:
+        return ys[j]
+    slope = (ys[j + 1] - ys[j]) / (xs[j + 1] - xs[j])
+    value = slope * (x - xs[j]) + ys[j]
+    if math.isnan(value):
+        value = slope * (x - xs[j + 1]) + ys[j + 1]
+        if math.isnan(value) and ys[j] == ys[j + 1]:
+            value = ys[j]
+    return value
+
+
 @dataclass(frozen=True)
 class Point:
     """One operating point of the unit finger, found by a lookup."""
@@ -247,6 +265,9 @@ class Slice:
         self._stack = np.stack([self.values[name][0] for name in self.QUANTITIES])
         self._logarithmic = np.array([self.values[name][1] for name in self.QUANTITIES])
         self._axes = [axis.tolist() for axis in self.axes]
+        self._positions = [[float(index) for index in range(len(axis))] for axis in self._axes]
+        self._lists = {name: (data.tolist(), logarithmic) for name, (data, logarithmic) in self.values.items()}
+        self._bias = (math.nan, math.nan)
         self._diodes = {}
 
     def _cells(self, values, axis, label):
@@ -276,6 +297,37 @@ class Slice:
             found[name] = np.exp(total) if logarithmic else total
         return found
 
+    # one bias at a time
+    # These repeat the arithmetic of _cells and at() step by step on plain floats. The exponential stays
+    # numpy's, because math.exp can differ from it in the last bit.
+    def _place(self, value, dimension, label):
+        axis = self._axes[dimension]
+        if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
+            raise TableError(f"{label} = {value:g} V is outside the table of {self.device} "
+                             f"({axis[0]:g} to {axis[-1]:g} V); the lookup does not extrapolate")
+        position = interpolate(value, axis, self._positions[dimension])
+        index = min(int(position), len(axis) - 2)
+        return index, position - index
+
+    def value(self, name, vds, vsb, vgs):
+        """One quantity of the unit finger at one bias, the same figure as at() gives, a good deal faster."""
+        # a bisection over VGS asks for the same VDS and VSB many times over, so their cells are kept
+        bias = self._bias
+        if not (bias[0] == vds and bias[1] == vsb):
+            bias = (vds, vsb, *self._place(vds, 0, "VDS"), *self._place(vsb, 1, "VSB"))
+            self._bias = bias
+        _, _, i, fi, j, fj = bias
+        k, fk = self._place(vgs, 2, "VGS")
+        data, logarithmic = self._lists[name]
+        low, high = 1 - fk, fk
+        total = 0.0
+        for plane, wi in ((data[i], 1 - fi), (data[i + 1], fi)):
+            for row, wj in ((plane[j], 1 - fj), (plane[j + 1], fj)):
+                weight = wi * wj
+                total = total + weight * low * row[k]
+                total = total + weight * high * row[k + 1]
+        return float(np.exp(total)) if logarithmic else total
+
     def _cell(self, value, axis, label):
         if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
             raise TableError(f"{label} = {value:g} V is outside the table of {self.device} "
@@ -300,12 +352,16 @@ class Slice:
             log_current = np.log(self.at(vgs, vsb, vgs, ("id",))["id"])
             if np.any(np.diff(log_current) <= 0):
                 raise TableError(f"the diode current of {self.device} does not rise steadily with VGS")
-            self._diodes[vsb] = (vgs, log_current)
-        vgs, log_current = self._diodes[vsb]
+            self._diodes[vsb] = (vgs, log_current, bool(np.all(np.isfinite(log_current))),
+                                 log_current.tolist(), vgs.tolist())
+        vgs, log_current, finite, log_list, vgs_list = self._diodes[vsb]
         if not (math.isfinite(current) and current > 0):
             raise TableError(f"a diode of {self.device} cannot carry {current:g} A; the current must be above zero")
         target = math.log(current)
         if not log_current[0] <= target <= log_current[-1]:
             raise TableError(f"a diode of {self.device} at L = {self.l:g} um cannot carry {current * 1e6:.4g} uA "
                              f"a unit inside the table ({self.corner} {self.temp:g} C)")
-        return float(np.interp(target, log_current, vgs))
+        # np.interp stays for a curve that holds a nan, because bisect would not find numpy's interval in it
+        if not finite:
+            return float(np.interp(target, log_current, vgs))
+        return float(interpolate(target, log_list, vgs_list))

@@ -1,11 +1,14 @@
 """Sizing of the bias reference: targets, the search over its space, and the sized design file."""
 
+import functools
 import itertools
 import math
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from diggmid import usable_cores
 from diggmid.analysis.reference import Corner, ReferenceError, Size
 from diggmid.gmid.table import TableError
 from diggmid.layout.resistor import ResistorError, read_resistors
@@ -165,7 +168,13 @@ def candidates(targets):
 
 
 def outputs(analysis, size, corners):
-    return [analysis.output_current(size, corner, *core_and_gate(analysis, size, corner))[0] for corner in corners]
+    return [output(analysis, size, corner) for corner in corners]
+
+
+# fit_segments leaves the typical corner of its chosen count solved, and the judging asks for it again
+@functools.lru_cache(maxsize=64)
+def output(analysis, size, corner):
+    return analysis.output_current(size, corner, *core_and_gate(analysis, size, corner))[0]
 
 
 def core_and_gate(analysis, size, corner):
@@ -207,19 +216,48 @@ def first_inside(ranked, evaluate, spread_max):
     return None
 
 
-def search(analysis, targets, unit_w):
-    """The size of least spread over the corners whose mismatch spread stays inside the limit at every corner."""
-    typical = targets.corners[0]
-    found = []
-    total = 0
-    for size in candidates(targets):
-        total += 1
-        try:
-            size = fit_segments(analysis, size, typical, targets.iout)
-            currents = outputs(analysis, size, targets.corners)
-        except (ReferenceError, TableError):
-            continue
-        found.append((max(currents) / min(currents), size.gate_area(unit_w), size))
+def judge(analysis, targets, size):
+    """The candidate at its fitted segment count with its corner ratio, or None without an operating point at
+    every corner."""
+    try:
+        size = fit_segments(analysis, size, targets.corners[0], targets.iout)
+        currents = outputs(analysis, size, targets.corners)
+    except (ReferenceError, TableError):
+        return None
+    return max(currents) / min(currents), size
+
+
+# worker processes
+# Each worker receives the analysis and targets once, when it starts, rather than with every candidate.
+worker = {}
+
+
+def start_worker(analysis, targets):
+    worker["analysis"] = analysis
+    worker["targets"] = targets
+
+
+def judge_in_worker(size):
+    return judge(worker["analysis"], worker["targets"], size)
+
+
+def judge_all(analysis, targets, sizes, jobs):
+    """Every candidate judged in a pool of worker processes, the results in the candidates' order."""
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(sizes))), initializer=start_worker,
+                             initargs=(analysis, targets)) as pool:
+        return list(pool.map(judge_in_worker, sizes))
+
+
+def search(analysis, targets, unit_w, jobs=None):
+    """The size of least spread over the corners whose mismatch spread stays inside the limit at every corner.
+
+    The candidates are judged in jobs worker processes (default every core that this process may use). The
+    ranking waits for all of them, so the result does not depend on the count.
+    """
+    sizes = list(candidates(targets))
+    total = len(sizes)
+    judged = judge_all(analysis, targets, sizes, jobs or usable_cores())
+    found = [(ratio, size.gate_area(unit_w), size) for ratio, size in filter(None, judged)]
     if not found:
         raise ReferenceError(f"no size of the {total} in the space has an operating point at every corner")
 

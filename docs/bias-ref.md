@@ -26,7 +26,7 @@ The spread over mismatch is found from the loop's own sensitivities. A 1 mV offs
 
 ## Sizing
 
-The search (`src/diggmid/sizing/reference.py`) runs over k (8, 16, 24), the units of MN1 (2, 4, 8, 12) and its L (0.5, 1 and 2 um), the PMOS units (1, 2, 4) and L (4 and 8 um), and both resistor flavours. For each it picks the number of segments that brings the output nearest 1 uA at tt_27, and then ranks the sizes by the ratio of their greatest to their least output over the five corners, the smaller gate area first where two tie. The first size in that order whose mismatch spread stays at or under 4 % at every corner is chosen. The limit sits under the 5 % stretch row because a sigma of 40 samples carries about 11 % sampling error. Of 432 sizes, 150 have an operating point inside the tables at every corner.
+The search (`src/diggmid/sizing/reference.py`) runs over k (8, 16, 24), the units of MN1 (2, 4, 8, 12) and its L (0.5, 1 and 2 um), the PMOS units (1, 2, 4) and L (4 and 8 um), and both resistor flavours. For each it picks the number of segments that brings the output nearest 1 uA at tt_27, and then ranks the sizes by the ratio of their greatest to their least output over the five corners, the smaller gate area first where two tie. The first size in that order whose mismatch spread stays at or under 4 % at every corner is chosen. The limit sits under the 5 % stretch row because a sigma of 40 samples carries about 11 % sampling error. Of 432 sizes, 150 have an operating point inside the tables at every corner. The sizes are judged in worker processes, one for each core that the process may use unless `diggmid size --jobs` sets another count. The ranking starts once every size is judged, so the choice and the sized file do not depend on the count.
 
 | Corner | Output (uA) | Core (uA) | R (kOhm) | Mismatch spread (%) |
 |---|---|---|---|---|
