@@ -12,9 +12,9 @@ CASES = Path(__file__).parent / "cases"
 ROWS = ["startup_1us", "startup_1ms"]
 
 
-def summaries(new, old="values_old.csv", rows=ROWS, least=0.5):
+def summaries(new, old="values_old.csv", rows=ROWS, least=0.5, within=None):
     return same_figures.compare(same_figures.read_values(CASES / old), same_figures.read_values(CASES / new),
-                                rows, least)
+                                rows, least, within)
 
 
 def test_each_row_and_corner_in_the_first_run_order():
@@ -69,7 +69,7 @@ def test_the_command_prints_the_table(capsys):
               "--row", "startup_1us", "--row", "startup_1ms", "--min", "0.5", "--unit", "uA",
               "--old-name", "trapezoidal", "--new-name", "Gear"])
     out = capsys.readouterr().out
-    assert "| startup_1us | ss_m40 | 2 | 2 % | ss_m40 sample 2 | 0.8 | 0.808 | 0 |" in out
+    assert "| startup_1us | ss_m40 | 2 | 2 % | ss_m40 sample 2 | 2 % | 0.8 | 0.808 | 0 |" in out
     assert "Least, Gear (uA)" in out
 
 
@@ -101,3 +101,46 @@ def test_the_command_fails_on_a_garbled_run():
     with pytest.raises(SystemExit, match="is not a number"):
         cli.main(["compare-values", "--old", str(CASES / "values_startup_garbled.csv"), "--new", str(CASES / "values_new.csv"),
                   "--row", "startup_1us", "--min", "0.5"])
+
+
+# the tolerance where both runs meet the limit
+
+def test_a_change_just_past_the_tolerance_is_beyond():
+    assert summaries("values_new.csv", within=0.0199)[0].beyond == 1
+
+
+def test_a_change_just_inside_the_tolerance_is_within():
+    assert summaries("values_new.csv", within=0.0201)[0].beyond == 0
+
+
+@pytest.mark.parametrize("old, new", [("values_old.csv", "values_new.csv"), ("values_new.csv", "values_old.csv")])
+def test_greatest_change_where_both_meet_the_limit_in_either_order(old, new):
+    item = summaries(new, old=old)[0]
+    assert item.greatest_meeting == pytest.approx(0.02, rel=0.02)
+    assert item.where == "ss_m40 sample 2"
+
+
+def test_a_sample_under_the_limit_in_both_runs_moves_freely():
+    item = summaries("values_off_new.csv", old="values_off_old.csv", within=1e-4)[0]
+    assert item.greatest == pytest.approx(0.5)
+    assert item.beyond == 0
+    assert item.greatest_meeting == pytest.approx(0.00005 / 0.9)
+
+
+def test_no_sample_meeting_the_limit_gives_none(capsys):
+    cli.main(["compare-values", "--old", str(CASES / "values_off_old.csv"), "--new", str(CASES / "values_off_new.csv"),
+              "--row", "startup_1ms", "--min", "0.5", "--within", "1e-4"])
+    assert "| startup_1ms | ss_m40 | 1 | 0 % | ss_m40 sample 1 | none |" in capsys.readouterr().out
+
+
+def test_the_command_fails_on_a_change_past_the_tolerance():
+    with pytest.raises(SystemExit, match="2 samples that meet 0.5 uA in both runs moved by more than 0.0001"):
+        cli.main(["compare-values", "--old", str(CASES / "values_old.csv"), "--new", str(CASES / "values_new.csv"),
+                  "--row", "startup_1us", "--min", "0.5", "--unit", "uA", "--within", "1e-4"])
+
+
+@pytest.mark.parametrize("within", ["nan", "inf", "-1e-4"])
+def test_a_tolerance_that_no_change_can_cross_is_refused(within):
+    with pytest.raises(SystemExit, match="tolerance"):
+        cli.main(["compare-values", "--old", str(CASES / "values_old.csv"), "--new", str(CASES / "values_new.csv"),
+                  "--row", "startup_1us", "--min", "0.5", f"--within={within}"])

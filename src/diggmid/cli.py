@@ -521,11 +521,15 @@ def startup_study(args):
 def compare_values(args):
     old = same_figures.read_values(args.old)
     new = same_figures.read_values(args.new)
-    summaries = same_figures.compare(old, new, args.row, args.min)
+    summaries = same_figures.compare(old, new, args.row, args.min, args.within)
     print(same_figures.report(summaries, args.min, args.unit, args.old_name, args.new_name), end="")
     crossed = sum(item.crossed for item in summaries)
     if crossed:
         raise SystemExit(f"diggmid: {crossed} samples meet {args.min:g} {args.unit} in one run and miss it in the other")
+    beyond = sum(item.beyond for item in summaries)
+    if beyond:
+        raise SystemExit(f"diggmid: {beyond} samples that meet {args.min:g} {args.unit} in both runs moved by more "
+                         f"than {args.within:g} of their value")
 
 
 BIPOLAR = {"check-equations": equations.main, "analyse-bjt": equations.analyse_main}
@@ -685,6 +689,9 @@ def main(argv=None):
     compares.add_argument("--new", required=True, help="values.csv of the second run")
     compares.add_argument("--row", action="append", required=True, help="a row to compare (repeat for more)")
     compares.add_argument("--min", type=float, required=True, help="the rows' least limit")
+    compares.add_argument("--within", type=float, default=None,
+                          help="the greatest relative change allowed where a sample meets the limit in both runs "
+                               "(default: none judged)")
     compares.add_argument("--unit", default="", help="the rows' unit, for the table")
     compares.add_argument("--old-name", default="first run", help="the first run's name in the table")
     compares.add_argument("--new-name", default="second run", help="the second run's name in the table")

@@ -26,6 +26,8 @@ class Moved:
     least_old: float
     least_new: float
     crossed: int  # samples that meet the limit in one run and miss it in the other
+    greatest_meeting: float  # the greatest change over the samples that meet the limit in both runs, nan if none
+    beyond: int = 0  # samples that meet the limit in both runs and moved by more than the tolerance
 
 
 def read_values(path):
@@ -59,8 +61,16 @@ def corner_of(where):
     return where.split(" sample ")[0]
 
 
-def compare(old, new, rows, least):
-    """A Moved for every row and corner, in the order of rows and of the corners' first samples in old."""
+def compare(old, new, rows, least, within=None):
+    """A Moved for every row and corner, in the order of rows and of the corners' first samples in old.
+
+    With within, a sample that meets the least limit in both runs counts as beyond when its relative change is
+    larger. A sample under the limit in both runs, such as a reference that has not started, may move freely.
+    """
+    if within is not None and not (math.isfinite(within) and within >= 0):
+        raise CompareError(f"the tolerance {within!r} is not a finite fraction of at least 0")
+    if not math.isfinite(least):
+        raise CompareError(f"the least limit {least!r} is not a finite number")
     summaries = []
     for row in rows:
         keys = [key for key in old if key[0] == row]
@@ -81,16 +91,19 @@ def compare(old, new, rows, least):
                 moved.append((abs(new[key] - old[key]) / abs(old[key]), key[1]))
             greatest, where = max(moved)
             crossed = sum((old[key] >= least) != (new[key] >= least) for key in mine)
+            meeting = [change for (change, _), key in zip(moved, mine) if old[key] >= least and new[key] >= least]
+            beyond = sum(change > within for change in meeting) if within is not None else 0
             summaries.append(Moved(row, corner, len(mine), greatest, where, min(old[key] for key in mine),
-                                   min(new[key] for key in mine), crossed))
+                                   min(new[key] for key in mine), crossed, max(meeting, default=math.nan), beyond))
     return summaries
 
 
 def report(summaries, least, unit, old_name, new_name):
-    lines = [f"| Row | Corner | Samples | Greatest change | Where | Least, {old_name} ({unit}) | "
-             f"Least, {new_name} ({unit}) | Samples across {least:g} {unit} |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = [f"| Row | Corner | Samples | Greatest change | Where | Greatest change at or above {least:g} {unit} | "
+             f"Least, {old_name} ({unit}) | Least, {new_name} ({unit}) | Samples across {least:g} {unit} |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for item in summaries:
+        meeting = "none" if math.isnan(item.greatest_meeting) else f"{item.greatest_meeting * 100:.2g} %"
         lines.append(f"| {item.row} | {item.corner} | {item.samples} | {item.greatest * 100:.2g} % | {item.where} | "
-                     f"{item.least_old:.5g} | {item.least_new:.5g} | {item.crossed} |")
+                     f"{meeting} | {item.least_old:.5g} | {item.least_new:.5g} | {item.crossed} |")
     return "\n".join(lines) + "\n"
