@@ -5,8 +5,9 @@ STAMP := $(VENV)/.installed
 SIGNOFF ?= signoff
 CONFIGS := ota bias_ref
 
-# Independent steps run side by side on the cores that this process may use; nproc follows the affinity.
-CORES := $(shell nproc)
+# Independent steps run side by side on the cores that this process may use. nproc would follow
+# OMP_NUM_THREADS as well, which signoff sets to 1 for the builds of its faults.
+CORES := $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 MAKEFLAGS += --jobs=$(CORES) --output-sync=target
 
 # The package runs from this tree's src, not from the path that the venv was installed from, because

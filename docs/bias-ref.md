@@ -108,7 +108,7 @@ The reference is drawn as five arrays (the core of MN1, MN2 and MSN, the PMOS mi
 
 Once the block exists, signoff runs both benches on its rc-extracted netlist at the five corners with 40 fixed-seed mismatch samples at each. Every row is met.
 
-Each column names its run. The schematic's figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of commit bd089e0, before the reference had a layout, and the extracted figures from `.ci/run` on a fresh clone of commit 83aac01, whose signoff of bias_ref ended in SIGNOFF PASS (spec check 704 s). A start-up figure is the least of the 40 samples at its corner. Both ramps give the same figure to the fourth digit at every corner, so one column serves for startup_1us and startup_1ms. Both runs used the start-up bench's earlier integration, the trapezoidal rule with the step held to 10 ns in the short run. The bench's present deck gives the same figures within 6e-7 of their value in every sample (section Integration).
+Each column names its run. The schematic's figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of commit bd089e0, before the reference had a layout, and the extracted figures from `.ci/run` on a fresh clone of commit 83aac01, whose signoff of bias_ref ended in SIGNOFF PASS (spec check 704 s). A start-up figure is the least of the 40 samples at its corner. Both ramps give the same figure to the fourth digit at every corner, so one column serves for startup_1us and startup_1ms. Both runs used the start-up bench's first integration, the trapezoidal rule with the step held to 10 ns in the short run. The two later decks give the same figures within 6e-7 of their value in every sample (section Integration).
 
 | Corner | startup_1us and startup_1ms, schematic (uA) | extracted (uA) | iout, schematic (uA) | extracted (uA) | iout_spread, schematic (%) | extracted (%) |
 |---|---|---|---|---|---|---|
@@ -125,11 +125,57 @@ The extracted block carries 4.5 to 6.6 % less current than the schematic (0.854 
 
 ### Integration
 
+The start-up bench integrates by Gear's method, with the step held to 1 us in the short run and to 10 us in the long one. ngspice's truncation error control still takes short steps through the 1 us ramp and wherever the loop turns on. One extracted sample takes 1.3 s of CPU in ngspice 45, against 6.3 s with the step held to 100 ns and 1 us, the deck up to commit 88efa54 (ss_m40 sample 1 of the clean block, three runs of each deck on one otherwise idle core, each within 0.3 s of the others). The bench's 200 samples and the 400 of the two start-up faults then cost about 50 minutes of CPU less in every CI run.
+
+The two decks are compared sample by sample below, on the clean block and on the block of the start-up fault. The earlier figures of the clean block come from a run of the same make targets and signoff commands as `.ci/run` on a fresh clone of commit 001a930 (section Timing of `docs/ci-time.md`). The new ones come from `signoff run signoff/bias_ref.toml --only =spec -j 1` on a copy of that build with only `benches/startup.sp` replaced. For the faulty block, `tests/faults/startup_removed.patch` was applied to another copy of that build, `make cells` was run again, and `signoff run signoff/bias_ref.toml --only =spec` ran once with each deck. Each table is printed by `diggmid compare-values --old OLD/values.csv --new NEW/values.csv --row startup_1us --row startup_1ms --row iout --min 0.5 --unit uA --within 1e-4`, which fails when a sample that meets 0.5 uA in both runs moves by more than 1e-4 of its value, or when a sample moves across 0.5 uA. Neither happened. Where the core runs, every sample agrees within 9e-9 of its value on the clean block and within 2e-7 on the faulty one. After the 1 us ramp at ss_m40 the faulty block's core is still off, at a few nanoamperes, and there the figures move by up to 4.3 %, far under 0.5 uA in both runs. The iout row comes from the unchanged dc bench and shows the comparison of identical figures.
+
+Clean block:
+
+| Row | Corner | Samples | Greatest change | Where | Greatest change at or above 0.5 uA | Least, Gear, 100 ns and 1 us (uA) | Least, Gear, 1 us and 10 us (uA) | Samples across 0.5 uA |
+|---|---|---|---|---|---|---|---|---|
+| startup_1us | tt_27 | 40 | 8.6e-07 % | tt_27 sample 13 | 8.6e-07 % | 0.88997 | 0.88997 | 0 |
+| startup_1us | ss_m40 | 40 | 5e-07 % | ss_m40 sample 25 | 5e-07 % | 0.79693 | 0.79693 | 0 |
+| startup_1us | ss_125 | 40 | 3.9e-07 % | ss_125 sample 31 | 3.9e-07 % | 1.0113 | 1.0113 | 0 |
+| startup_1us | ff_m40 | 40 | 3.4e-07 % | ff_m40 sample 16 | 3.4e-07 % | 0.81771 | 0.81771 | 0 |
+| startup_1us | ff_125 | 40 | 4.3e-07 % | ff_125 sample 7 | 4.3e-07 % | 1.0277 | 1.0277 | 0 |
+| startup_1ms | tt_27 | 40 | 8.9e-08 % | tt_27 sample 31 | 8.9e-08 % | 0.88997 | 0.88997 | 0 |
+| startup_1ms | ss_m40 | 40 | 7.7e-08 % | ss_m40 sample 25 | 7.7e-08 % | 0.79693 | 0.79693 | 0 |
+| startup_1ms | ss_125 | 40 | 1.3e-07 % | ss_125 sample 40 | 1.3e-07 % | 1.0113 | 1.0113 | 0 |
+| startup_1ms | ff_m40 | 40 | 6.9e-08 % | ff_m40 sample 5 | 6.9e-08 % | 0.81771 | 0.81771 | 0 |
+| startup_1ms | ff_125 | 40 | 8.3e-08 % | ff_125 sample 35 | 8.3e-08 % | 1.0277 | 1.0277 | 0 |
+| iout | tt_27 | 1 | 0 % | tt_27 | 0 % | 0.93684 | 0.93684 | 0 |
+| iout | ss_m40 | 1 | 0 % | ss_m40 | 0 % | 0.85426 | 0.85426 | 0 |
+| iout | ss_125 | 1 | 0 % | ss_125 | 0 % | 1.0549 | 1.0549 | 0 |
+| iout | ff_m40 | 1 | 0 % | ff_m40 | 0 % | 0.8677 | 0.8677 | 0 |
+| iout | ff_125 | 1 | 0 % | ff_125 | 0 % | 1.067 | 1.067 | 0 |
+
+Block of the start-up fault, without MS:
+
+| Row | Corner | Samples | Greatest change | Where | Greatest change at or above 0.5 uA | Least, Gear, 100 ns and 1 us (uA) | Least, Gear, 1 us and 10 us (uA) | Samples across 0.5 uA |
+|---|---|---|---|---|---|---|---|---|
+| startup_1us | tt_27 | 40 | 1.6e-05 % | tt_27 sample 11 | 1.6e-05 % | 0.90361 | 0.90361 | 0 |
+| startup_1us | ss_m40 | 40 | 4.3 % | ss_m40 sample 33 | none | 0.00032634 | 0.00032667 | 0 |
+| startup_1us | ss_125 | 40 | 6.2e-07 % | ss_125 sample 3 | 6.2e-07 % | 1.0245 | 1.0245 | 0 |
+| startup_1us | ff_m40 | 40 | 3e-07 % | ff_m40 sample 39 | 3e-07 % | 0.83177 | 0.83177 | 0 |
+| startup_1us | ff_125 | 40 | 2.6e-07 % | ff_125 sample 6 | 2.6e-07 % | 1.0383 | 1.0383 | 0 |
+| startup_1ms | tt_27 | 40 | 7.1e-08 % | tt_27 sample 20 | 7.1e-08 % | 0.90361 | 0.90361 | 0 |
+| startup_1ms | ss_m40 | 40 | 5e-07 % | ss_m40 sample 19 | 5e-07 % | 0.81498 | 0.81498 | 0 |
+| startup_1ms | ss_125 | 40 | 1e-07 % | ss_125 sample 17 | 1e-07 % | 1.0245 | 1.0245 | 0 |
+| startup_1ms | ff_m40 | 40 | 5.2e-08 % | ff_m40 sample 40 | 5.2e-08 % | 0.83177 | 0.83177 | 0 |
+| startup_1ms | ff_125 | 40 | 7.5e-08 % | ff_125 sample 15 | 7.5e-08 % | 1.0383 | 1.0383 | 0 |
+| iout | tt_27 | 1 | 0 % | tt_27 | 0 % | 0.93689 | 0.93689 | 0 |
+| iout | ss_m40 | 1 | 0 % | ss_m40 | 0 % | 0.85431 | 0.85431 | 0 |
+| iout | ss_125 | 1 | 0 % | ss_125 | 0 % | 1.055 | 1.055 | 0 |
+| iout | ff_m40 | 1 | 0 % | ff_m40 | 0 % | 0.86775 | 0.86775 | 0 |
+| iout | ff_125 | 1 | 0 % | ff_125 | 0 % | 1.0669 | 1.0669 | 0 |
+
+#### The earlier change, from the trapezoidal rule to Gear's method
+
 Up to commit 3ef93ae the start-up bench integrated by the trapezoidal rule, with the step held to 10 ns in the short run. On the rc-extracted block, with its 2880 wiring resistors, one sample then took about 34 s, nearly all of it in the short run's 20 118 steps. signoff shares the cores among the planted faults, so the start-up fault's 200 samples ran on two cores. In `.ci/run` on a fresh clone of commit 3ef93ae that fault was still running when signoff's 60-minute limit ended it, and the run took 5414 s in all.
 
-Letting the step out does not serve with the trapezoidal rule. That rule rings on the extracted wiring's short time constants once the step is far longer than they are, and the run's last point then misses the settled current. In ss_m40 sample 15 the short run read 0.8516 uA with the step held to 50 ns and 0.8610 uA at 100 ns, against 0.8543548 uA at 10 ns and 0.8543549 uA after the long ramp. Gear's method damps those modes, and with it the same sample read 0.8543550 uA after both ramps with the step held to 10 ns, 100 ns or 1 us. These single-sample runs were made on copies of signoff's deck for that sample, with signoff's start-up file for ngspice, outside the project, and are not committed. The bench now integrates by Gear's method, with the step held to 100 ns in the short run and to 1 us in the long one as before. The sample then took 7.1 s instead of 34.8 s.
+Letting the step out does not serve with the trapezoidal rule. That rule rings on the extracted wiring's short time constants once the step is far longer than they are, and the run's last point then misses the settled current. In ss_m40 sample 15 the short run read 0.8516 uA with the step held to 50 ns and 0.8610 uA at 100 ns, against 0.8543548 uA at 10 ns and 0.8543549 uA after the long ramp. Gear's method damps those modes, and with it the same sample read 0.8543550 uA after both ramps with the step held to 10 ns, 100 ns or 1 us. These single-sample runs were made on copies of signoff's deck for that sample, with signoff's start-up file for ngspice, outside the project, and are not committed. From commit b5cc43f to commit 88efa54 the bench integrated by Gear's method, with the step held to 100 ns in the short run and to 1 us in the long one as before. The sample then took 7.1 s instead of 34.8 s.
 
-The two decks' figures are compared sample by sample in the table below. The earlier figures come from `.ci/run` on a fresh clone of commit 3ef93ae. The new ones come from `signoff run signoff/bias_ref.toml --only =spec -j 4` on the same build with the new deck, in which the spec check took 504 s. The table is printed by `diggmid compare-values --old OLD/values.csv --new NEW/values.csv --row startup_1us --row startup_1ms --row iout --min 0.5 --unit uA`. In every one of the 200 samples both start-up figures agree within 6e-7 of their value, and no sample moves across 0.5 uA. The iout row comes from the unchanged dc bench and shows the comparison of identical figures.
+The two decks' figures are compared sample by sample in the table below. The earlier figures come from `.ci/run` on a fresh clone of commit 3ef93ae. The Gear figures come from `signoff run signoff/bias_ref.toml --only =spec -j 4` on the same build with the Gear deck, in which the spec check took 504 s. The table is printed by `diggmid compare-values --old OLD/values.csv --new NEW/values.csv --row startup_1us --row startup_1ms --row iout --min 0.5 --unit uA`. In every one of the 200 samples both start-up figures agree within 6e-7 of their value, and no sample moves across 0.5 uA. The iout row comes from the unchanged dc bench and shows the comparison of identical figures.
 
 | Row | Corner | Samples | Greatest change | Where | Least, trapezoidal, 10 ns (uA) | Least, Gear, 100 ns (uA) | Samples across 0.5 uA |
 |---|---|---|---|---|---|---|---|
@@ -149,7 +195,7 @@ The two decks' figures are compared sample by sample in the table below. The ear
 | iout | ff_m40 | 1 | 0 % | ff_m40 | 0.8677 | 0.8677 | 0 |
 | iout | ff_125 | 1 | 0 % | ff_125 | 1.067 | 1.067 | 0 |
 
-The faulty block of the next section, without MS, is the harder case, because at ss_m40 its core sits near its zero-current state. The earlier deck's figures of it come from the same `.ci/run` on commit 3ef93ae, whose run of that fault ended after 154 of its 200 samples. The new deck ran all 200 by `signoff run signoff/bias_ref.toml --only =spec -j 3` on a copy of that build with the patch applied and `make cells` run again (spec check 650 s). A script outside the project, not committed, wrote the earlier run's 154 pairs of figures from its ngspice logs into a values.csv and kept the same 154 samples of the new run. `diggmid compare-values` then printed this table, with the corners in the order of the earlier run's folders. Where the core has started, the figures again agree within 4e-7 of their value. At ss_m40 they move by up to 11 % after the 1 us ramp, where the core is still off and the current a few nanoamperes. After the 1 ms ramp they move by up to 0.16 %, where the core has just come up from that state. No sample moves across 0.5 uA.
+On the faulty block of the next section, without MS, the core sits near its zero-current state at ss_m40, so it is the harder case. The earlier deck's figures of it come from the same `.ci/run` on commit 3ef93ae, whose run of that fault ended after 154 of its 200 samples. The Gear deck ran all 200 by `signoff run signoff/bias_ref.toml --only =spec -j 3` on a copy of that build with the patch applied and `make cells` run again (spec check 650 s). A script outside the project, not committed, wrote the earlier run's 154 pairs of figures from its ngspice logs into a values.csv and kept the same 154 samples of the Gear run. `diggmid compare-values` then printed this table, with the corners in the order of the earlier run's folders. Where the core has started, the figures again agree within 4e-7 of their value. At ss_m40 they move by up to 11 % after the 1 us ramp, where the core is still off and the current a few nanoamperes. After the 1 ms ramp they move by up to 0.16 %, where the core has just come up from that state. No sample moves across 0.5 uA.
 
 | Row | Corner | Samples | Greatest change | Where | Least, trapezoidal, 10 ns (uA) | Least, Gear, 100 ns (uA) | Samples across 0.5 uA |
 |---|---|---|---|---|---|---|---|
@@ -173,7 +219,7 @@ The faulty block of the next section, without MS, is the harder case, because at
 | ss_125 | 40 | 1.025 | 1.098 | 1.025 | 1.098 |
 | ff_m40 | 34 | 0.832 | 0.907 | 0.832 | 0.907 |
 
-The new deck ran all 200 samples of the faulty block (the run of section Integration):
+The Gear deck with the step held to 100 ns ran all 200 samples of the faulty block (the run of section Integration):
 
 | Corner | Samples run | startup_1us, least (uA) | greatest (uA) | startup_1ms, least (uA) | greatest (uA) |
 |---|---|---|---|---|---|

@@ -55,7 +55,17 @@ The rule for the reference follows from it. Its dc and startup benches run with 
 | R25 | Crossing figures cannot sit in a datasheet that CI rebuilds from signoff | the crossing figures stay in `docs/crossings.md` and the datasheets point to it (items 22 and 23) | open, `diggmid:views:datasheet` and `diggmid:study:crossings` listed |
 | R26 | A model check that cannot see a flipped distortion | the Verilog-A check compares the DC transfer at plus and minus 20, 40 and 60 mV and THD at two amplitudes, with a limit test on a sinh-like transfer (item 21) | open, `diggmid:views:veriloga` listed |
 | R27 | The cascode bias was to be judged at its easiest corner | the cascode sizing's table of every device's saturation margin at 1 uA and 10 uA at all five corners (item 18) | open; no cascode is sized yet, and `diggmid:miss:ro` names cascoded outputs as not tried |
-| R28 | The reference layout and the cascode items were three items' work each | the split into items 15 to 19, and the CI wall time of each `.ci/run` on a fresh clone: 918 s for item 15, the reference's arrays (commit 9a97e3e); 1501 s for item 16, the block (commit 83aac01, failed only because the amplifier's cut_spacing fault broke the reference's drawing); 5414 s for item 17 on commit 3ef93ae, failed, because the start-up fault's 200 extracted samples ran on two cores until signoff's 60-minute limit ended them; the start-up bench then moved to Gear's method at a longer step, about a fifth of the time per sample (`docs/bias-ref.md`, section Integration), and `.ci/run` on commit b5cc43f took 1994 s and was green, with bias_ref's four faults in 874 s | open until the cascode items 18 and 19 have run; no test in the project |
+| R28 | The reference layout and the cascode items were three items' work each | the split into items 15 to 19, and the CI wall time of each `.ci/run` on a fresh clone: 918 s for item 15, the reference's arrays (commit 9a97e3e); 1501 s for item 16, the block (commit 83aac01, failed only because the amplifier's cut_spacing fault broke the reference's drawing); 5414 s for item 17 on commit 3ef93ae, failed, because the start-up fault's 200 extracted samples ran on two cores until signoff's 60-minute limit ended them; the start-up bench then moved to Gear's method at a longer step, about a fifth of the time per sample (`docs/bias-ref.md`, section Integration), and `.ci/run` on commit b5cc43f took 1994 s and was green, with bias_ref's four faults in 874 s; since the repair of CI time, `docs/ci-time.md` gives every step's wall and CPU time on 8 and on 2 cores | open until the cascode items 18 and 19 have run; no test in the project |
+
+## Review of the repair items after the reference landed
+
+| ID | Finding | Covered by | State |
+|---|---|---|---|
+| R29 | Junction areas given per finger count a shared diffusion twice | the netlister's junction areas from the placement record and a check against the extracted netlist (the item "Junction areas in both schematics") | open, `diggmid:miss:schematic_junctions` listed |
+| R30 | A common-centroid mirror at the same total W is a new sizing | the reference's search limited to PMOS counts that the tiler can centre, the layout check of MP1, MP2 and MP3, and a fault that moves MP2 (the item "The reference's PMOS mirror drawn common-centroid") | open; the mirror is interdigitated and its centroids are not judged |
+| R31 | Attempts at the 1 ms fault row could only weaken the design | three variants of the start-up fault's patch, never of the clean design or the bench (the item "The extracted reference analysed") | open, `bias_ref:faults:startup_removed` listed |
+| R32 | A factor-of-2 tolerance cannot catch a factor of 2 | the injected-current simulation within 20 % and the hand estimate within 40 % of the junction run's start time (the same item) | open |
+| R33 | The start-up bench cannot be split, and the CI target had no baseline | the start-up bench stays one deck, and its step is held to 1 us and 10 us instead of 100 ns and 1 us; `diggmid compare-values --within 1e-4` compares the two decks in all 200 samples of the clean block and of the start-up fault's block, with no sample moved by more than 2e-7 of its value where the core runs and none across 0.5 uA (`docs/bias-ref.md`, section Integration, and `tests/test_same_figures.py` for the tolerance); the reference's sizing search runs in worker processes with one-bias lookups and rebuilds its sized design byte for byte (`tests/test_reference_search.py`); every `--jobs` default, make's job count and pytest's workers follow the CPU affinity; `.ci/run` prints the wall and CPU time of each step, and `docs/ci-time.md` gives them on 8 and on 2 cores before and after | covered; the times are a benchmark in the documents, not a timed test |
 
 ## The plan's equation checks
 
