@@ -127,7 +127,7 @@ The extracted block carries 4.5 to 6.6 % less current than the schematic (0.854 
 
 The start-up bench integrates by Gear's method, with the step held to 1 us in the short run and to 10 us in the long one. ngspice's truncation error control still takes short steps through the 1 us ramp and wherever the loop turns on. One extracted sample takes 1.3 s of CPU in ngspice 45, against 6.3 s with the step held to 100 ns and 1 us, the deck up to commit 88efa54 (ss_m40 sample 1 of the clean block, three runs of each deck on one otherwise idle core, each within 0.3 s of the others). The bench's 200 samples and the 400 of the two start-up faults then cost about 50 minutes of CPU less in every CI run.
 
-The two decks are compared sample by sample below, on the clean block and on the block of the start-up fault. The earlier figures of the clean block come from a run of the same make targets and signoff commands as `.ci/run` on a fresh clone of commit 001a930 (section Timing of `docs/ci-time.md`). The new ones come from `signoff run signoff/bias_ref.toml --only =spec -j 1` on a copy of that build with only `benches/startup.sp` replaced. For the faulty block, `tests/faults/startup_removed.patch` was applied to another copy of that build, `make cells` was run again, and `signoff run signoff/bias_ref.toml --only =spec` ran once with each deck. Each table is printed by `diggmid compare-values --old OLD/values.csv --new NEW/values.csv --row startup_1us --row startup_1ms --row iout --min 0.5 --unit uA --within 1e-4`, which fails when a sample that meets 0.5 uA in both runs moves by more than 1e-4 of its value, or when a sample moves across 0.5 uA. Neither happened. Where the core runs, every sample agrees within 9e-9 of its value on the clean block and within 2e-7 on the faulty one. After the 1 us ramp at ss_m40 the faulty block's core is still off, at a few nanoamperes, and there the figures move by up to 4.3 %, far under 0.5 uA in both runs. The iout row comes from the unchanged dc bench and shows the comparison of identical figures.
+The two decks are compared sample by sample below, on the clean block and on the block of the start-up fault. The earlier figures of the clean block come from a run of the same make targets and signoff commands as `.ci/run` on a fresh clone of commit 001a930 (the run before the repair on 8 cores in `docs/ci-time.md`). The new ones come from `signoff run signoff/bias_ref.toml --only =spec -j 1` on a copy of that build with only `benches/startup.sp` replaced. For the faulty block, `tests/faults/startup_removed.patch` was applied to another copy of that build, `make cells` was run again, and `signoff run signoff/bias_ref.toml --only =spec` ran once with each deck. Each table is printed by `diggmid compare-values --old OLD/values.csv --new NEW/values.csv --row startup_1us --row startup_1ms --row iout --min 0.5 --unit uA --within 1e-4`, which fails when a sample that meets 0.5 uA in both runs moves by more than 1e-4 of its value, or when a sample moves across 0.5 uA. Neither happened. Where the core runs, every sample agrees within 9e-9 of its value on the clean block and within 2e-7 on the faulty one. After the 1 us ramp at ss_m40 the faulty block's core is still off, at a few nanoamperes, and there the figures move by up to 4.3 %, far under 0.5 uA in both runs. The iout row comes from the unchanged dc bench and shows the comparison of identical figures.
 
 Clean block:
 
