@@ -144,3 +144,10 @@ def test_a_tolerance_that_no_change_can_cross_is_refused(within):
     with pytest.raises(SystemExit, match="tolerance"):
         cli.main(["compare-values", "--old", str(CASES / "values_old.csv"), "--new", str(CASES / "values_new.csv"),
                   "--row", "startup_1us", "--min", "0.5", f"--within={within}"])
+
+
+@pytest.mark.parametrize("least", ["nan", "inf"])
+def test_a_least_limit_that_no_figure_can_cross_is_refused(least):
+    with pytest.raises(SystemExit, match="least limit"):
+        cli.main(["compare-values", "--old", str(CASES / "values_old.csv"), "--new", str(CASES / "values_new.csv"),
+                  "--row", "startup_1us", f"--min={least}"])
