@@ -8,6 +8,7 @@ from diggmid.analysis import bjt, distortion
 from diggmid.analysis.bjt import EquationError
 from diggmid.checks import equations
 from diggmid.checks.equations import DISTORTION_LIMIT, LIMIT, Row, misses, worst
+from diggmid.design import DesignError
 
 ROOT = Path(__file__).parent
 CASES = ROOT / "cases"
@@ -70,9 +71,9 @@ def test_worst_weighs_each_limit():
     (CASES / "equations_pnp_without_early_voltage.toml", r"\[pnp\] has no early_voltage_v"),
 ])
 def test_unreadable_device_file_fails(path, message):
-    with pytest.raises(EquationError, match=message):
+    with pytest.raises(DesignError, match=message):
         bjt.read(path)
-    with pytest.raises(EquationError, match=message):
+    with pytest.raises(DesignError, match=message):
         equations.check(path)
     assert equations.main([str(path)]) == 1
     assert equations.analyse_main([str(path)]) == 1

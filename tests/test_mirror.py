@@ -167,7 +167,7 @@ def test_missing_array_fails(pdk, tmp_path, capsys):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("missing.toml", "does not exist"),
+    ("missing.toml", "is missing"),
     ("sized_garbled.toml", "cannot be read"),
 ])
 def test_sized_design_that_cannot_be_read_fails(pdk, tmp_path, capsys, case, message):

@@ -4,6 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from diggmid.design import DesignError
 from diggmid.layout import leaf, pitch
 
 CASES = Path(__file__).parent / "cases"
@@ -100,6 +101,6 @@ def test_builds_every_leaf_size(pdk, tmp_path, capsys):
     ],
 )
 def test_bad_design_file(tmp_path, design, message):
-    with pytest.raises(pitch.PitchError, match=message):
+    with pytest.raises(DesignError, match=message):
         pitch.build(CASES / design, tmp_path)
     assert not any(tmp_path.iterdir())

@@ -1,5 +1,9 @@
 import copy
 import hashlib
+import os
+import shutil
+import subprocess
+import sys
 import tomllib
 from collections import Counter
 from pathlib import Path
@@ -183,15 +187,41 @@ def test_design_without_a_known_block_is_refused(pdk):
         block.draw(design, pdk)
 
 
-def test_block_goes_without_the_start_up_device_when_the_design_has_none(pdk, tmp_path):
+def test_block_refuses_a_design_without_the_start_up_device(pdk):
     design = copy.deepcopy(DESIGN)
     del design["array"]["bias_ref_startup"]
     del design["device"]["MS"]
-    tiled, record = block.draw(design, pdk)
-    block.write(tiled, record, tmp_path, "a design without MS")
-    assert "bias_ref_startup" not in record.arrays
-    text = (tmp_path / "spice" / "bias_ref.spice").read_text()
+    with pytest.raises(TilerError, match="no array bias_ref_startup, so the block cannot be placed"):
+        block.draw(design, pdk)
+
+
+def patched_copy(tmp_path, fault):
+    """The designs, specification and package copied, with one patch of tests/faults applied to the copy."""
+    root = tmp_path / "copy"
+    for folder in ("designs", "signoff", "src"):
+        shutil.copytree(ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(ROOT / "tests" / "faults" / fault)], cwd=root, check=True)
+    return root
+
+
+def test_start_up_fault_draws_the_block_without_the_start_up_device(pdk, tmp_path):
+    root = patched_copy(tmp_path, "startup_removed.patch")
+    env = {**os.environ, "PYTHONPATH": str(root / "src")}
+
+    # the copy's reader takes the design without MS for the schematic, and its block places the rest
+    for command in (["schematic", "--sized", "designs/bias_ref.sized.toml", "--design", "designs/bias_ref.toml"],
+                    ["block", "--design", "designs/bias_ref.sized.toml"]):
+        run = subprocess.run([sys.executable, "-m", "diggmid.cli", *command, "--out", "build"], cwd=root, env=env,
+                             capture_output=True, text=True)
+        assert run.returncode == 0, run.stderr
+
+    text = (root / "build" / "spice" / "bias_ref.spice").read_text()
     assert "nfet_03v3_nvt" not in text
     assert "Xbias_ref_pullup_MSP_1 SG NG VDD VDD" in text
-    # every other array stays, and the core is still drawn where it was
-    assert set(record.arrays) == {"bias_ref_core", "bias_ref_mirror", "bias_ref_pullup", "bias_ref_resistor"}
+    placed = {item.split(" at ")[0] for item in run.stdout.split("; ")[1].split(", ") if " at " in item}
+    assert placed == {"bias_ref_core", "bias_ref_mirror", "bias_ref_pullup", "bias_ref_resistor"}
+
+    # no start-up cell in the block's GDS
+    layout = db.Layout()
+    layout.read(str(root / "build" / "gds" / "bias_ref.gds"))
+    assert not any(cell.name.startswith("bias_ref_startup") for cell in layout.each_cell())

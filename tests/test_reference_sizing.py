@@ -8,6 +8,7 @@ import pytest
 from diggmid import netlist, spice
 from diggmid.analysis import reference
 from diggmid.analysis.reference import Analysis, Corner, Point, ReferenceError, Size
+from diggmid.design import DesignError
 from diggmid.sizing import reference as sizing
 from diggmid.topology import BIAS_REF, BIAS_REF_GATE_ON_VSS, BIAS_REF_RESISTOR
 
@@ -145,29 +146,29 @@ def test_targets_of_the_design():
     (lambda text: text.replace("spread_max = 0.04", 'spread_max = "few"'), "is not a number"),
     (lambda text: text.replace('resistors = ["res_generic_nd", "res_xhigh_po"]', 'resistors = ["res_odd"]'),
      "unknown resistor model"),
-    (lambda text: text.replace("[sizing.space]", "[sizing.other]"), "no \\[sizing.space\\]"),
+    (lambda text: text.replace("[sizing.space]", "[sizing.other]"), "has no \\[space\\] table"),
     (lambda text: re.sub(r"(?s)\[resistor.unit_rxpo\].*?l = 4.0\n", "", text), "which no \\[resistor"),
     (lambda text: text.replace("k = [8, 16, 24]", "k = []"), "k must be a list"),
     (lambda text: text.replace("startup_units = 1", "startup_units = 2.5"), "not a whole number"),
-    (lambda text: text.replace("startup_l = 0.9", "startup_l = 0"), "startup_l = 0 is not a number above zero"),
+    (lambda text: text.replace("startup_l = 0.9", "startup_l = 0"), "startup_l = 0 must be above zero"),
     # just past the native device's last model bin, which ends at L = 0.908 um
     (lambda text: text.replace("startup_l = 0.9", "startup_l = 0.91"), "outside the model bins"),
     (lambda text: text.replace("pullup_l = 20.0", "pullup_l = 20.3"), "outside the model bins"),
     (lambda text: text.replace("pullup_w = 0.42", "pullup_w = 0.41"), "outside the model bins"),
-    (lambda text: text.replace("pullup_units = 1", "pullup_units = 0"), "pullup_units = 0 is not a number above"),
+    (lambda text: text.replace("pullup_units = 1", "pullup_units = 0"), "pullup_units = 0 must be at least 1"),
     (lambda text: text.replace("pulldown_units = 1", "pulldown_units = 1.5"), "pulldown_units = 1.5 is not a whole"),
-    (lambda text: text.replace("pulldown_units = 1\n", ""), "pulldown_units = None"),
+    (lambda text: text.replace("pulldown_units = 1\n", ""), "has no pulldown_units"),
     (lambda text: text.replace("pullup_w = 0.42", 'pullup_w = "narrow"'), "pullup_w = 'narrow' is not a number"),
 ])
 def test_bad_targets_fail(tmp_path, edit, message):
     path = tmp_path / "bias_ref.toml"
     path.write_text(edit(DESIGN.read_text()))
-    with pytest.raises(ReferenceError, match=message):
+    with pytest.raises((ReferenceError, DesignError), match=message):
         sizing.read_targets(path)
 
 
 def test_missing_design_fails(tmp_path):
-    with pytest.raises(ReferenceError, match="is missing"):
+    with pytest.raises(DesignError, match="is missing"):
         sizing.read_targets(tmp_path / "none.toml")
 
 
@@ -212,7 +213,7 @@ def test_sized_design_with_a_bad_turn_off_branch_fails(tmp_path, edit, message):
     sizing.write(sizing.Result(size=provisional(), points=points((0.02,)), candidates=1, inside=1), 4.0, "0" * 16,
                  path)
     path.write_text(edit(path.read_text()))
-    with pytest.raises(ReferenceError, match=message):
+    with pytest.raises((ReferenceError, DesignError), match=message):
         sizing.read(path)
 
 
@@ -250,7 +251,7 @@ def test_sized_design_without_its_start_up_device_is_refused(tmp_path):
     sizing.write(sizing.Result(size=provisional(), points=points((0.02,)), candidates=1, inside=1), 4.0, "0" * 16, path)
     path.write_text(re.sub(r"\[device\.MS\]\n(?:.*\n){4}\n", "", path.read_text()))
     assert "[device.MS]" not in path.read_text()
-    with pytest.raises(ReferenceError, match=r"has no \[device.MS\] table"):
+    with pytest.raises(DesignError, match=r"has no \[device.MS\] table"):
         sizing.read(path)
 
 

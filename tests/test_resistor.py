@@ -7,7 +7,9 @@ import pytest
 
 from diggmid import netlist
 from diggmid.cli import main
-from diggmid.layout import resistor
+from diggmid.design import DesignError
+from diggmid.layout import arrays, resistor
+from diggmid.layout.tiler import TilerError
 from diggmid.pdk import PdkError
 
 CASES = Path(__file__).parent / "cases"
@@ -306,7 +308,7 @@ def test_command_writes_the_cells(pdk, tmp_path):
     ],
 )
 def test_bad_design_file(pdk, tmp_path, design, message):
-    with pytest.raises(resistor.ResistorError, match=message):
+    with pytest.raises((resistor.ResistorError, DesignError), match=message):
         resistor.build(CASES / design, tmp_path, pdk)
     assert not any(tmp_path.iterdir())
     with pytest.raises(SystemExit, match=message):
@@ -321,7 +323,7 @@ CHAIN = tomllib.loads(SIZED.read_text())["resistor"]["R"]
 @pytest.fixture(scope="module")
 def chain(pdk, tmp_path_factory):
     out = tmp_path_factory.mktemp("chain")
-    record = resistor.build_chain(SIZED, out, pdk)
+    record = arrays.build(SIZED, out, pdk, [resistor.CHAIN])[0].placement
     return (*read_gds(out / "gds" / f"{resistor.CHAIN}.gds"), record, out)
 
 
@@ -399,14 +401,14 @@ def test_chain_needs_a_segment(pdk):
 @pytest.mark.parametrize(
     "sized, message",
     [
-        ("chain_zero_segments.toml", "segments of resistor R .* is 0, not a whole number of at least 1"),
+        ("chain_zero_segments.toml", "resistor R of .*: segments = 0 must be at least 1"),
         ("chain_garbled.toml", "cannot be read"),
         ("chain_missing.toml", "is missing"),
-        ("chain_without_resistor.toml", "has no \\[resistor\\] table"),
+        ("chain_without_resistor.toml", "names resistor R, which the sized design does not hold"),
         ("chain_length_off_grid.toml", "L = 20.002 um is off the 5 nm grid"),
     ],
 )
 def test_bad_sized_design(pdk, tmp_path, sized, message):
-    with pytest.raises(resistor.ResistorError, match=message):
-        resistor.build_chain(CASES / sized, tmp_path, pdk)
+    with pytest.raises((TilerError, DesignError), match=message):
+        arrays.build(CASES / sized, tmp_path, pdk, [resistor.CHAIN])
     assert not any(tmp_path.iterdir())

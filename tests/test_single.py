@@ -3,9 +3,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from diggmid.analysis.reference import ReferenceError
 from diggmid.checks.layout import Extraction, LayoutReport, check_ring
-from diggmid.layout import leaf, single, tiler
+from diggmid.design import DesignError
+from diggmid.layout import arrays, leaf, single, tiler
 from diggmid.topology import BIAS_REF_PULLUP, BIAS_REF_STARTUP, PAIR, TERMINALS, mirror
 
 CASES = Path(__file__).parent / "cases"
@@ -16,8 +16,8 @@ CELLS = {"bias_ref_startup": BIAS_REF_STARTUP, "bias_ref_pullup": BIAS_REF_PULLU
 @pytest.fixture(scope="module")
 def built(pdk, tmp_path_factory):
     folder = tmp_path_factory.mktemp("single")
-    placements = single.build_reference(SIZED, folder, pdk)
-    return {placement.name: placement for placement in placements}, folder
+    drawn = arrays.build(SIZED, folder, pdk, list(CELLS))
+    return {item.name: item.placement for item in drawn}, folder
 
 
 def read_gds(folder, name):
@@ -193,8 +193,8 @@ def test_netlist_follows_the_topology(built, name):
 # sizes from the sized design
 
 def test_unit_counts_follow_the_sized_design(pdk, tmp_path):
-    placements = {placement.name: placement
-                  for placement in single.build_reference(CASES / "single_sized_more_units.toml", tmp_path, pdk)}
+    placements = {item.name: item.placement
+                  for item in arrays.build(CASES / "single_sized_more_units.toml", tmp_path, pdk, list(CELLS))}
     startup, pullup = placements["bias_ref_startup"], placements["bias_ref_pullup"]
     assert [unit.device for unit in startup.units] == ["dummy", "MS", "MS", "dummy"]
     assert (startup.w, startup.l) == (0.42, 0.9)
@@ -212,14 +212,14 @@ def test_unit_counts_follow_the_sized_design(pdk, tmp_path):
                 assert probed_names(extraction, point) == [unit.nets[terminal]], (name, unit.name, terminal)
 
 
-@pytest.mark.parametrize("case, message", [
-    ("single_sized_missing.toml", "is missing"),
-    ("single_sized_garbled.toml", "cannot be read"),
-    ("single_sized_without_ms.toml", r"has no \[device.MS\] table"),
+@pytest.mark.parametrize("case, error, message", [
+    ("single_sized_missing.toml", DesignError, "is missing"),
+    ("single_sized_garbled.toml", DesignError, "cannot be read"),
+    ("single_sized_without_ms.toml", tiler.TilerError, "names device MS, which the sized design does not hold"),
 ])
-def test_sized_design_that_cannot_be_read_fails(pdk, tmp_path, case, message):
-    with pytest.raises(ReferenceError, match=message):
-        single.build_reference(CASES / case, tmp_path, pdk)
+def test_sized_design_that_cannot_be_read_fails(pdk, tmp_path, case, error, message):
+    with pytest.raises(error, match=message):
+        arrays.build(CASES / case, tmp_path, pdk, list(CELLS))
     assert not list(tmp_path.iterdir())
 
 

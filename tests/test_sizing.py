@@ -8,6 +8,7 @@ import pytest
 
 from diggmid.analysis.ota import Mirror, Size
 from diggmid.cli import main
+from diggmid.design import DesignError
 from diggmid.layout.tiler import centrable
 from diggmid.sizing import search, sized, targets
 from diggmid.sizing.search import Figures, refusals, worst
@@ -117,25 +118,25 @@ def test_targets_take_the_limits_from_the_specification(wanted):
 
 
 def test_missing_target_file(tmp_path):
-    with pytest.raises(targets.SizingError, match="target file .* is missing"):
+    with pytest.raises(DesignError, match="target file .* is missing"):
         targets.read(tmp_path / "ota.toml")
 
 
 @pytest.mark.parametrize("case,message", [
     ("sizing_garbled.toml", "cannot be read"),
-    ("sizing_without_margin.toml", r"has no \[sizing.margin\] table"),
+    ("sizing_without_margin.toml", r"\[sizing\] of .* has no \[margin\] table"),
     ("sizing_short_length.toml", "under the 0.35 um"),
     ("sizing_offset_above_row.toml", "above the offset row"),
     ("sizing_odd_units.toml", "not a whole number"),
 ])
 def test_broken_target_files(case, message):
-    with pytest.raises(targets.SizingError, match=message):
+    with pytest.raises((targets.SizingError, DesignError), match=message):
         targets.read(CASES / case, root=ROOT)
 
 
 def test_missing_specification(tmp_path):
     shutil.copy(DESIGN, tmp_path / "ota.toml")
-    with pytest.raises(targets.SizingError, match="specification .* is missing"):
+    with pytest.raises(DesignError, match="specification .* is missing"):
         targets.read(tmp_path / "ota.toml", root=tmp_path)
 
 
@@ -187,7 +188,7 @@ def test_sized_design_reads_back(tmp_path):
 
 
 def test_missing_sized_design(tmp_path):
-    with pytest.raises(targets.SizingError, match="is missing"):
+    with pytest.raises(DesignError, match="is missing"):
         sized.read(tmp_path / "ota.sized.toml")
 
 
@@ -197,7 +198,7 @@ def test_missing_sized_design(tmp_path):
     ("sized_mirror_lengths.toml", "must share L"),
 ])
 def test_broken_sized_designs(case, message):
-    with pytest.raises(targets.SizingError, match=message):
+    with pytest.raises((targets.SizingError, DesignError), match=message):
         sized.read(CASES / case)
 
 

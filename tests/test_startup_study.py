@@ -7,6 +7,7 @@ import pytest
 from diggmid.analysis.reference import ReferenceError, Size
 from diggmid import netlist, spice
 from diggmid.cli import main
+from diggmid.design import DesignError
 from diggmid.sizing import reference as reference_sizing
 from diggmid.sizing import startup
 from diggmid.topology import BIAS_REF_RESISTOR
@@ -196,11 +197,11 @@ def test_reads_the_provisional_size():
     ("missing.toml", "is missing"),
     ("startup_garbled.toml", "cannot be read"),
     ("startup_mn2_units.toml", "not k = 8 times"),
-    ("startup_without_resistor.toml", "no \\[resistor\\] table"),
-    ("startup_units_text.toml", "units of device MP3"),
+    ("startup_without_resistor.toml", "has no \\[resistor\\] table"),
+    ("startup_units_text.toml", "device MP3 of .*: units = .* is not a whole number"),
 ])
 def test_bad_sized_reference_fails(case, message):
-    with pytest.raises(ReferenceError, match=message):
+    with pytest.raises((ReferenceError, DesignError), match=message):
         reference_sizing.read(CASES / case)
 
 

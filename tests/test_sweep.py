@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from diggmid import spice
+from diggmid.design import DesignError
 from diggmid.gmid import sweep
 from diggmid.pdk import PdkError
 
@@ -179,11 +180,11 @@ def test_table_is_swept_again_when_the_model_file_changes(pdk, tmp_path):
     "case, message",
     [
         ("tables_garbled.toml", "cannot be read"),
-        ("tables_without_grid.toml", "has no grid"),
+        ("tables_without_grid.toml", "has no \\[grid\\] table"),
         ("tables_uneven_vgs.toml", "not a whole number of 0.03 V steps"),
         ("tables_without_width.toml", "device pfet_01v8_lvt in .* has no w"),
     ],
 )
 def test_bad_table_design_is_refused(pdk, case, message):
-    with pytest.raises(sweep.TableError, match=message):
+    with pytest.raises((sweep.TableError, DesignError), match=message):
         sweep.read_design(CASES / case, pdk)

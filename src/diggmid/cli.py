@@ -2,9 +2,9 @@ import argparse
 import math
 import sys
 import time
-import tomllib
 from pathlib import Path
 
+from diggmid import design as design_file
 from diggmid import netlist, usable_cores
 from diggmid.analysis.ota import DEVICES, Kit, analyse
 from diggmid.analysis.reference import Analysis, ReferenceError, resistor_kits
@@ -13,15 +13,13 @@ from diggmid.checks import equations, headroom, offset, prediction, reference_pr
 from diggmid.checks import same_figures
 from diggmid.gmid import sweep
 from diggmid.gmid.table import Table, TableError
-from diggmid.layout import block, leaf, pitch, resistor, single, tiler
+from diggmid.layout import arrays, block, leaf, pitch, resistor, tiler
+from diggmid.design import DesignError
 from diggmid.pdk import Pdk, PdkError
-from diggmid.pdk import device as pdk_device
 from diggmid.sizing import reference as reference_sizing
 from diggmid.sizing import reference_study
 from diggmid.sizing import search, sized, startup, study, targets
-from diggmid.topology import BIAS_REF, BIAS_REF_RESISTOR
-from diggmid.topology import mirror as topology_mirror
-from diggmid.topology import topology
+from diggmid.topology import BIAS_REF, BIAS_REF_RESISTOR, topology
 
 
 # argument checks
@@ -55,21 +53,8 @@ def at_least_one(option):
     return convert
 
 
-def read_design(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise SystemExit(f"diggmid: design file {path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SystemExit(f"diggmid: design file {path} cannot be read: {error}") from None
-
-
 def build_leaves(args):
-    design = read_design(args.design)
-    cells = design.get("leaf")
-    if not cells:
-        raise SystemExit(f"diggmid: design file {args.design} lists no [leaf.*] cells")
+    cells = design_file.tables(design_file.read(args.design), "leaf", f"design file {args.design}")
     pdk = Pdk()
     out = Path(args.out)
     for name, entry in cells.items():
@@ -82,88 +67,6 @@ def build_leaves(args):
         leaf.write(record, layout, cell, out / "gds" / f"{name}.gds", out / "cells" / f"{name}.json")
         netlist.write_leaf(record, out / "spice" / f"{name}.spice")
         print(f"{name}: {record.device} W={record.w} L={record.l} pitch {record.pitch[0]} x {record.pitch[1]} um")
-
-
-def tile_pair(name, entry, leaves, pdk):
-    for key in ("topology", "leaf", "units", "rows"):
-        if key not in entry:
-            raise SystemExit(f"diggmid: array {name} has no {key}")
-    unit = leaves.get(entry["leaf"])
-    if unit is None:
-        raise SystemExit(f"diggmid: array {name} names leaf {entry['leaf']}, which the design file does not hold")
-    circuit = topology(entry["topology"])
-    return (circuit, *tiler.tile_pair(name, circuit, unit["device"], float(unit["w"]), float(unit["l"]),
-                                      int(entry["units"]), int(entry["rows"]), pdk))
-
-
-def tile_mirror(name, entry, design, pdk):
-    """A mirror array of two devices of the sized design, at their unit counts, finger width and L."""
-    names = entry.get("devices")
-    if not isinstance(names, list) or len(names) != 2:
-        raise SystemExit(f"diggmid: array {name} must name its two devices, the diode first")
-    devices = design.get("device", {})
-    found = []
-    for device_name in names:
-        item = devices.get(device_name)
-        if not isinstance(item, dict):
-            raise SystemExit(f"diggmid: array {name} names device {device_name}, which the design file does not hold")
-        try:
-            found.append((item["model"], int(item["units"]), round(float(item["w"]) / int(item["units"]), 6),
-                          float(item["l"])))
-        except (KeyError, TypeError, ValueError, ZeroDivisionError):
-            raise SystemExit(f"diggmid: device {device_name} of array {name} needs model, units, w and l") from None
-    (model, first, w, l), (other_model, second, other_w, other_l) = found
-    if (model, w, l) != (other_model, other_w, other_l):
-        raise SystemExit(f"diggmid: array {name}: {names[0]} and {names[1]} must share model, finger width and L")
-    circuit = topology_mirror(name, names[0], names[1], pdk_device(model).polarity)
-    return (circuit, *tiler.tile_mirror(name, circuit, model, w, l, first, second, pdk))
-
-
-SHARED_GATE = ("bias_ref_core", "bias_ref_mirror")
-SINGLE = ("bias_ref_startup", "bias_ref_pullup")
-
-
-def array_devices(name, entry, design):
-    """Model, units, finger width and L of each device that an array names, from the sized design."""
-    names = entry.get("devices")
-    if not isinstance(names, list) or not names:
-        raise SystemExit(f"diggmid: array {name} names no devices")
-    devices = design.get("device", {})
-    found = []
-    for device_name in names:
-        item = devices.get(device_name)
-        if not isinstance(item, dict):
-            raise SystemExit(f"diggmid: array {name} names device {device_name}, which the design file does not hold")
-        try:
-            found.append((item["model"], int(item["units"]), round(float(item["w"]) / int(item["units"]), 6),
-                          float(item["l"])))
-        except (KeyError, TypeError, ValueError, ZeroDivisionError):
-            raise SystemExit(f"diggmid: device {device_name} of array {name} needs model, units, w and l") from None
-    return names, found
-
-
-def tile_shared_gate(name, entry, design, pdk):
-    """An array of the reference whose devices share one gate line, at their sized units."""
-    names, found = array_devices(name, entry, design)
-    if len({(model, w, l) for model, _, w, l in found}) != 1:
-        raise SystemExit(f"diggmid: array {name}: {', '.join(names)} must share model, finger width and L")
-    circuit = topology(entry["topology"])
-    if list(circuit.devices) != names:
-        raise SystemExit(f"diggmid: array {name} names {', '.join(names)}, where topology {circuit.name} holds "
-                         f"{', '.join(circuit.devices)}")
-    model, _, w, l = found[0]
-    return (circuit, *tiler.tile_shared_gate(name, circuit, model, w, l, [units for _, units, _, _ in found], pdk))
-
-
-def tile_single(name, entry, design, pdk):
-    """An array of the reference that holds one device, at its sized units."""
-    names, found = array_devices(name, entry, design)
-    circuit = topology(entry["topology"])
-    if list(circuit.devices) != names:
-        raise SystemExit(f"diggmid: array {name} names {', '.join(names)}, where topology {circuit.name} holds "
-                         f"{', '.join(circuit.devices)}")
-    model, units, w, l = found[0]
-    return (circuit, *single.tile_single(name, circuit, model, w, l, units, pdk))
 
 
 def build_pitch_cells(args):
@@ -181,46 +84,24 @@ def build_resistors(args):
 
 
 def build_arrays(args):
-    design = read_design(args.design)
-    arrays = design.get("array")
-    if not arrays:
-        raise SystemExit(f"diggmid: design file {args.design} lists no [array.*] cells")
-    leaves = design.get("leaf", {})
-    pdk = Pdk()
-    out = Path(args.out)
-    for name, entry in arrays.items():
-        if args.cells and name not in args.cells:
-            continue
-        if entry.get("topology") == "resistor":
-            if name != resistor.CHAIN:
-                raise SystemExit(f"diggmid: array {name}: the reference's resistor chain is drawn as {resistor.CHAIN}")
-            try:
-                resistor.build_chain(args.design, out, pdk)
-            except resistor.ResistorError as error:
-                raise SystemExit(f"diggmid: array {name}: {error}") from None
-            continue
-        try:
-            if entry.get("topology") == "mirror":
-                circuit, layout, cell, placement = tile_mirror(name, entry, design, pdk)
-            elif entry.get("topology") in SHARED_GATE:
-                circuit, layout, cell, placement = tile_shared_gate(name, entry, design, pdk)
-            elif entry.get("topology") in SINGLE:
-                circuit, layout, cell, placement = tile_single(name, entry, design, pdk)
-            else:
-                circuit, layout, cell, placement = tile_pair(name, entry, leaves, pdk)
-        except KeyError as error:
-            raise SystemExit(f"diggmid: array {name}: {error.args[0]}") from None
-        except tiler.TilerError as error:
-            raise SystemExit(f"diggmid: array {name}: {error}") from None
-        leaf.write(placement, layout, cell, out / "gds" / f"{name}.gds", out / "cells" / f"{name}.json")
-        netlist.write_array(placement, circuit, out / "spice" / f"{name}.spice")
+    try:
+        drawn = arrays.build(args.design, Path(args.out), Pdk(), args.cells or None)
+    except tiler.TilerError as error:
+        raise SystemExit(f"diggmid: {error}") from None
+    for item in drawn:
+        placement = item.placement
         x0, y0, x1, y1 = placement.bbox
-        print(f"{name}: {len(placement.units)} units of {placement.model} W={placement.w} L={placement.l}, "
+        if item.topology is None:
+            print(f"{item.name}: {placement.segments} x {placement.device} W={placement.w:g} L={placement.l:g} in "
+                  f"series and {len(placement.dummies)} dummies, pitch {placement.pitch:g} um, "
+                  f"{x1 - x0:.3f} x {y1 - y0:.3f} um")
+            continue
+        print(f"{item.name}: {len(placement.units)} units of {placement.model} W={placement.w} L={placement.l}, "
               f"rows {' / '.join(placement.pattern)}, {x1 - x0:.3f} x {y1 - y0:.3f} um")
 
 
 def build_block(args):
-    design = read_design(args.design)
+    design = design_file.read(args.design, "sized design")
     try:
         drawn, record = block.draw(design, Pdk())
     except KeyError as error:
@@ -414,7 +295,7 @@ def study_reference(args):
 
 
 def size(args):
-    if reference_sizing.is_reference(args.design):
+    if reference_sizing.is_reference(design_file.read(args.design)):
         return size_reference(args)
     pdk = Pdk()
     wanted = targets.read(args.design)
@@ -555,11 +436,11 @@ def main(argv=None):
     resistors.add_argument("--out", default="build")
     resistors.set_defaults(run=build_resistors)
 
-    arrays = commands.add_parser("array", help="tile the arrays of a design and write their netlists")
-    arrays.add_argument("--design", default="designs/ota.toml")
-    arrays.add_argument("--out", default="build")
-    arrays.add_argument("cells", nargs="*")
-    arrays.set_defaults(run=build_arrays)
+    tiled = commands.add_parser("array", help="tile the arrays of a sized design and write their netlists")
+    tiled.add_argument("--design", default="designs/ota.sized.toml")
+    tiled.add_argument("--out", default="build")
+    tiled.add_argument("cells", nargs="*")
+    tiled.set_defaults(run=build_arrays)
 
     blocks = commands.add_parser("block", help="place and route the amplifier or the reference from the sized "
                                                "design's arrays")
@@ -708,7 +589,7 @@ def main(argv=None):
     except PdkError as error:
         print(f"diggmid: {error}", file=sys.stderr)
         return 1
-    except (targets.SizingError, sweep.TableError, prediction.PredictionError, headroom.HeadroomError,
+    except (DesignError, targets.SizingError, sweep.TableError, prediction.PredictionError, headroom.HeadroomError,
             offset.OffsetError, resistance.ResistanceError, startup.StartupError, ReferenceError,
             same_figures.CompareError) as error:
         raise SystemExit(f"diggmid: {error}") from None

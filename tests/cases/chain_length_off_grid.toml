@@ -62,3 +62,7 @@ segments = 19
 w = 0.42
 l = 20.002
 
+
+[array.bias_ref_resistor]
+topology = "resistor"
+resistor = "R"

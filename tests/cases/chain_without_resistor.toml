@@ -55,3 +55,7 @@ model = "nfet_01v8_lvt"
 units = 1
 w = 4.0
 l = 2.0
+
+[array.bias_ref_resistor]
+topology = "resistor"
+resistor = "R"

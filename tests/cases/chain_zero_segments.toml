@@ -62,3 +62,7 @@ segments = 0
 w = 0.42
 l = 20.0
 
+
+[array.bias_ref_resistor]
+topology = "resistor"
+resistor = "R"

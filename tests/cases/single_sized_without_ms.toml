@@ -55,3 +55,24 @@ model = "res_generic_nd"
 segments = 19
 w = 0.42
 l = 20.0
+
+# the arrays that the reference draws
+[array.bias_ref_core]
+topology = "bias_ref_core"
+devices = ["MN1", "MN2", "MSN"]
+
+[array.bias_ref_mirror]
+topology = "bias_ref_mirror"
+devices = ["MP1", "MP2", "MP3"]
+
+[array.bias_ref_startup]
+topology = "bias_ref_startup"
+devices = ["MS"]
+
+[array.bias_ref_pullup]
+topology = "bias_ref_pullup"
+devices = ["MSP"]
+
+[array.bias_ref_resistor]
+topology = "resistor"
+resistor = "R"

@@ -6,11 +6,12 @@ so the figures follow from the small-signal models and not from typed-in formula
 
 import functools
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import sympy as sp
+
+from diggmid import design as design_file
 
 
 class EquationError(Exception):
@@ -79,34 +80,16 @@ class Model:
 # reading
 
 def load(path):
-    path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise EquationError(f"{path} is missing") from None
-    except IsADirectoryError:
-        raise EquationError(f"{path} is a folder, not a device file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise EquationError(f"{path} cannot be read: {error}") from None
+    return design_file.read(path, "device file")
 
 
 def number(table, key, where):
-    if key not in table:
-        raise EquationError(f"{where} has no {key}")
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise EquationError(f"{where}: {key} = {value!r} is not a number")
-    if value <= 0:
-        raise EquationError(f"{where}: {key} = {value} must be above zero")
-    return float(value)
+    return design_file.number(table, key, where, above=0)
 
 
 def _transistor(data, name, path):
     where = f"{path} [{name}]"
-    table = data.get(name)
-    if not isinstance(table, dict):
-        raise EquationError(f"{path} has no [{name}] table")
+    table = design_file.table(data, name, str(path))
     known = {key for key, _, _ in FIELDS}
     unknown = sorted(set(table) - known)
     if unknown:

@@ -8,8 +8,10 @@ import math
 import sys
 from dataclasses import dataclass
 
+from diggmid import design as design_file
 from diggmid.analysis import bjt, distortion
 from diggmid.analysis.bjt import EquationError
+from diggmid.design import DesignError
 
 LIMIT = 0.05
 DISTORTION_LIMIT = 0.10
@@ -70,14 +72,10 @@ def read_notes(path):
     data = bjt.load(path)
     devices = bjt.parse(data, path)
 
-    table = data.get("expected")
-    if not isinstance(table, dict):
-        raise EquationError(f"{path} has no [expected] table")
+    table = design_file.table(data, "expected", str(path))
     expected = {key: bjt.number(table, key, f"{path} [expected]") for _, key, _, _, _ in FIGURES}
 
-    table = data.get("distortion")
-    if not isinstance(table, dict):
-        raise EquationError(f"{path} has no [distortion] table")
+    table = design_file.table(data, "distortion", str(path))
     columns = {}
     for key in COLUMNS:
         values = table.get(key)
@@ -177,7 +175,7 @@ def main(argv=None):
         rows = figures(notes)
         points = fft_points(notes)
         model = bjt.analyse(notes.devices)
-    except EquationError as error:
+    except (EquationError, DesignError) as error:
         print(f"check-equations: {error}", file=sys.stderr)
         return 1
     except OverflowError:
@@ -222,7 +220,7 @@ def analyse_main(argv=None):
         devices = bjt.read(args.file)
         iabc = devices.iabc if args.iabc_ua is None else args.iabc_ua * 1e-6
         model = bjt.analyse(devices, iabc)
-    except EquationError as error:
+    except (EquationError, DesignError) as error:
         print(f"analyse-bjt: {error}", file=sys.stderr)
         return 1
     except OverflowError:

@@ -3,13 +3,14 @@
 import math
 import sys
 import tempfile
-import tomllib
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
 
+from diggmid import design as design_file
+from diggmid.design import DesignError
 from diggmid.layout import lef
 from diggmid.pdk import Pdk, PdkError, device
 from diggmid.topology import RAILS, topology
@@ -502,12 +503,7 @@ class ChainSpec:
 def design_arrays(sized_path):
     """Every array of a sized design, as an ArraySpec or, for a resistor chain, a ChainSpec."""
     path = Path(sized_path)
-    try:
-        design = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise LayoutInputError(f"sized design {path} does not exist") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise LayoutInputError(f"sized design {path} cannot be read: {error}") from None
+    design = design_file.read(path, "sized design")
     arrays = design.get("array")
     devices = design.get("device", {})
     if not isinstance(arrays, dict) or not arrays:
@@ -635,7 +631,7 @@ def run_design(sized_path, gds_folder, pdk=None, cells_folder=None, block="ota")
     pdk = pdk or Pdk()
     try:
         arrays = design_arrays(sized_path)
-    except LayoutInputError as error:
+    except (LayoutInputError, DesignError) as error:
         print(f"layout check FAIL: {error}")
         return 1
     checks = []

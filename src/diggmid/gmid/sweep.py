@@ -2,13 +2,13 @@
 
 import json
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
+from diggmid import design as design_file
 from diggmid import spice
 from diggmid.pdk import PdkError, device
 
@@ -54,39 +54,28 @@ def vgs_points(start, stop, step):
 
 def read_design(path, pdk):
     """Sweeps of every device in a table design file, checked against the kit's model bins."""
-    try:
-        with open(path, "rb") as handle:
-            design = tomllib.load(handle)
-    except FileNotFoundError:
-        raise TableError(f"table design {path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"table design {path} cannot be read: {error}") from None
-
-    try:
-        entry = design["grid"]
-        grid = Grid(
-            vgs=vgs_points(float(entry["vgs"]["start"]), float(entry["vgs"]["stop"]), float(entry["vgs"]["step"])),
-            vds=tuple(float(value) for value in entry["vds"]),
-            vsb=tuple(float(value) for value in entry["vsb"]),
-            corners=tuple(entry["corners"]),
-            temperatures=tuple(float(value) for value in entry["temperatures"]),
-            noise_frequencies=tuple(float(value) for value in entry["noise_frequencies"]),
-        )
-        devices = design["device"]
-    except KeyError as error:
-        raise TableError(f"table design {path} has no {error.args[0]}") from None
-    except (TypeError, ValueError) as error:
-        raise TableError(f"table design {path} holds a value that is not a number: {error}") from None
+    design = design_file.read(path, "table design")
+    where = f"table design {path}"
+    entry = design_file.table(design, "grid", where)
+    at = f"[grid] of {path}"
+    vgs = design_file.table(entry, "vgs", at)
+    grid = Grid(
+        vgs=vgs_points(*(design_file.number(vgs, key, f"[grid.vgs] of {path}") for key in ("start", "stop", "step"))),
+        vds=design_file.numbers(entry, "vds", at),
+        vsb=design_file.numbers(entry, "vsb", at),
+        corners=design_file.names(entry, "corners", at),
+        temperatures=design_file.numbers(entry, "temperatures", at),
+        noise_frequencies=design_file.numbers(entry, "noise_frequencies", at),
+    )
+    devices = design_file.tables(design, "device", where)
     if len(grid.noise_frequencies) != 2:
         raise TableError(f"table design {path} must give two noise frequencies")
 
     sweeps = []
     for name, entry in devices.items():
-        try:
-            w = float(entry["w"])
-            lengths = tuple(float(value) for value in entry["lengths"])
-        except KeyError as error:
-            raise TableError(f"device {name} in {path} has no {error.args[0]}") from None
+        at = f"device {name} in {path}"
+        w = design_file.number(entry, "w", at, above=0)
+        lengths = design_file.numbers(entry, "lengths", at)
         for length in lengths:
             pdk.check_size(name, w, length)
         sweeps.append(Sweep(name, w, lengths, grid))

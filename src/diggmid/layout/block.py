@@ -12,14 +12,15 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from diggmid import design as design_file
 from diggmid import netlist as spice
-from diggmid.layout import leaf, lef, resistor, single, tiler
+from diggmid.layout import arrays, leaf, lef, resistor
 from diggmid.layout.leaf import Drawing, Shape, snap
 from diggmid.layout.resistor import BAR, BODY
 from diggmid.layout.tiler import PAD, RING, RING_GAP, TRACK, VIA, VIA_END, TilerError
-from diggmid.pdk import PdkError, device
+from diggmid.pdk import device
 from diggmid.pdk import resistor as resistor_model
-from diggmid.topology import BIAS_REF, BIAS_REF_RESISTOR, OTA, PAIR, mirror, topology
+from diggmid.topology import BIAS_REF, BIAS_REF_RESISTOR, OTA
 
 PORTS = OTA.ports
 BOTTOM = ("ota_mirror_c", "ota_pair", "ota_bias")
@@ -40,11 +41,6 @@ M3_SPACE = 0.3
 METALS = ("li1", "met1", "met2", "met3")
 METAL_SPACE = {"met2.drawing": 0.14, "met3.drawing": 0.3}
 
-# arrays of the reference, by how they are tiled
-SHARED_GATE = ("bias_ref_core", "bias_ref_mirror")
-SINGLE = ("bias_ref_startup", "bias_ref_pullup")
-
-
 @dataclass(frozen=True)
 class Floorplan:
     name: str
@@ -52,7 +48,6 @@ class Floorplan:
     bottom: tuple
     top: tuple
     title: str
-    optional: tuple = ()  # arrays that a sized design may leave out
 
 
 OTA_PLAN = Floorplan("ota", PORTS, BOTTOM, TOP, "the amplifier of {source} as drawn, one line per unit finger with "
@@ -60,7 +55,7 @@ OTA_PLAN = Floorplan("ota", PORTS, BOTTOM, TOP, "the amplifier of {source} as dr
 BIAS_REF_PLAN = Floorplan("bias_ref", BIAS_REF.ports, ("bias_ref_core", "bias_ref_startup", "bias_ref_resistor"),
                           ("bias_ref_mirror", "bias_ref_pullup"),
                           "the reference of {source} as drawn, one line per unit finger and resistor segment with "
-                          "the arrays' dummies on their rails", optional=("bias_ref_startup",))
+                          "the arrays' dummies on their rails")
 PLANS = {plan.name: plan for plan in (OTA_PLAN, BIAS_REF_PLAN)}
 
 
@@ -247,84 +242,27 @@ def block_nets(name, topology):
     return {"IN": OTA.devices[first]["D"], "OUT": OTA.devices[second]["D"], topology.rail: topology.rail}
 
 
-def fingers(name, entry, design):
-    """Model, finger width and L shared by the devices of an array of the reference, and their units."""
-    circuit = topology(entry["topology"])
-    names = entry.get("devices")
-    if names != list(circuit.devices):
-        raise TilerError(f"array {name} names {names}, where topology {circuit.name} holds "
-                         f"{', '.join(circuit.devices)}")
-    found = []
-    for device_name in names:
-        item = design.get("device", {}).get(device_name)
-        if not isinstance(item, dict):
-            raise TilerError(f"array {name} names device {device_name}, which the sized design does not hold")
-        try:
-            units = int(item["units"])
-            found.append((item["model"], round(float(item["w"]) / units, 6), float(item["l"]), units))
-        except (KeyError, TypeError, ValueError, ZeroDivisionError):
-            raise TilerError(f"device {device_name} of array {name} needs model, units, w and l") from None
-    if len({finger[:3] for finger in found}) != 1:
-        raise TilerError(f"array {name}: {', '.join(names)} must share model, finger width and L")
-    model, w, l, _ = found[0]
-    return circuit, model, w, l, [units for *_, units in found]
-
-
-def draw_chain(name, entry, design, pdk):
-    item = design.get("resistor", {}).get(entry.get("resistor"))
-    if not isinstance(item, dict):
-        raise TilerError(f"array {name} names resistor {entry.get('resistor')}, which the sized design does not hold")
-    try:
-        model, w, l, segments = item["model"], float(item["w"]), float(item["l"]), int(item["segments"])
-        layout, cell, record = resistor.draw_chain(name, model, w, l, segments, pdk)
-    except (KeyError, TypeError, ValueError):
-        raise TilerError(f"resistor {entry.get('resistor')} of array {name} needs model, segments, w and l") from None
-    except (PdkError, resistor.ResistorError) as error:
-        raise TilerError(f"array {name}: {error}") from None
-    nets = dict(zip(resistor.PORTS, BIAS_REF_RESISTOR))
-    return ChainArray(name, None, layout, cell, record, nets)
-
-
 def draw_arrays(design, pdk, plan=OTA_PLAN):
-    """Every array of the sized design, drawn on its own."""
-    arrays = {}
-    devices = design.get("device", {})
-    leaves = design.get("leaf", {})
-    for name, entry in design.get("array", {}).items():
-        if entry.get("topology") == "pair":
-            unit = leaves[entry["leaf"]]
-            topology = PAIR
-            layout, cell, placement = tiler.tile_pair(name, PAIR, unit["device"], float(unit["w"]), float(unit["l"]),
-                                                      int(entry["units"]), int(entry["rows"]), pdk)
-        elif entry.get("topology") == "mirror":
-            first, second = entry["devices"]
-            model = devices[first]["model"]
-            units = int(devices[first]["units"]), int(devices[second]["units"])
-            w = round(float(devices[first]["w"]) / units[0], 6)
-            topology = mirror(name, first, second, device(model).polarity)
-            layout, cell, placement = tiler.tile_mirror(name, topology, model, w, float(devices[first]["l"]),
-                                                        units[0], units[1], pdk)
-        elif entry.get("topology") == "resistor":
-            arrays[name] = draw_chain(name, entry, design, pdk)
-            continue
-        elif entry.get("topology") in SHARED_GATE:
-            topology, model, w, l, counts = fingers(name, entry, design)
-            layout, cell, placement = tiler.tile_shared_gate(name, topology, model, w, l, counts, pdk)
-        elif entry.get("topology") in SINGLE:
-            topology, model, w, l, (units,) = fingers(name, entry, design)
-            layout, cell, placement = single.tile_single(name, topology, model, w, l, units, pdk)
-        else:
-            raise TilerError(f"array {name} has an unknown topology {entry.get('topology')!r}")
-        # the reference's arrays carry its own nets on their ports
-        if entry.get("topology") in ("pair", "mirror"):
-            nets = block_nets(name, topology)
-        else:
-            nets = {port: port for port in topology.ports}
-        arrays[name] = Array(name, topology, layout, cell, placement, nets)
-    missing = [name for name in plan.bottom + plan.top if name not in arrays and name not in plan.optional]
+    """Every array of the sized design, drawn on its own; the block needs every array of its floorplan."""
+    entries = design_file.tables(design, "array", "the sized design")
+    missing = [name for name in plan.bottom + plan.top if name not in entries]
     if missing:
         raise TilerError(f"the sized design has no array {', '.join(missing)}, so the block cannot be placed")
-    return arrays
+
+    found = {}
+    for name, entry in entries.items():
+        drawn = arrays.draw(name, design, pdk)
+        if drawn.topology is None:
+            found[name] = ChainArray(name, None, drawn.layout, drawn.cell, drawn.placement,
+                                     dict(zip(resistor.PORTS, BIAS_REF_RESISTOR)))
+            continue
+        # the amplifier's arrays map their ports onto its nets; the reference's carry its own nets already
+        if entry["topology"] in ("pair", "mirror"):
+            nets = block_nets(name, drawn.topology)
+        else:
+            nets = {port: port for port in drawn.topology.ports}
+        found[name] = Array(name, drawn.topology, drawn.layout, drawn.cell, drawn.placement, nets)
+    return found
 
 
 def choose_plan(design):
@@ -350,8 +288,8 @@ class BlockTiler:
         self.ports = self.plan.ports
         self.pdk = pdk
         self.arrays = draw_arrays(design, pdk, self.plan)
-        self.bottom_row = tuple(name for name in self.plan.bottom if name in self.arrays)
-        self.top_row = tuple(name for name in self.plan.top if name in self.arrays)
+        self.bottom_row = self.plan.bottom
+        self.top_row = self.plan.top
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(self.name)

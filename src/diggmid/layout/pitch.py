@@ -1,12 +1,12 @@
 """Pitch cells: four copies of a leaf placed two by two at its recorded pitch, for DRC and LVS of neighbours."""
 
 import json
-import tomllib
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
+from diggmid import design as design_file
 from diggmid.layout import leaf
 from diggmid.layout.leaf import Drawing, Shape, snap
 from diggmid.netlist import format_size
@@ -140,28 +140,13 @@ def write(cell, layout, top, out):
 
 # design file
 def read_leaves(design_path):
-    try:
-        with open(design_path, "rb") as handle:
-            design = tomllib.load(handle)
-    except FileNotFoundError:
-        raise PitchError(f"design file {design_path} is missing") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise PitchError(f"design file {design_path} cannot be read: {error}") from None
-
-    cells = design.get("leaf")
-    if not isinstance(cells, dict) or not cells:
-        raise PitchError(f"design file {design_path} lists no [leaf.*] cells")
+    """Device, W and L of every [leaf.NAME] cell of a design file."""
+    cells = design_file.tables(design_file.read(design_path), "leaf", str(design_path))
     leaves = {}
     for name, entry in cells.items():
-        if not isinstance(entry, dict):
-            raise PitchError(f"leaf {name} in {design_path} is not a table")
-        for key in ("device", "w", "l"):
-            if key not in entry:
-                raise PitchError(f"leaf {name} in {design_path} has no {key}")
-        try:
-            leaves[name] = (str(entry["device"]), float(entry["w"]), float(entry["l"]))
-        except (TypeError, ValueError):
-            raise PitchError(f"leaf {name} in {design_path} has a W or L that is not a number") from None
+        where = f"leaf {name} in {design_path}"
+        leaves[name] = (design_file.text(entry, "device", where), design_file.number(entry, "w", where),
+                        design_file.number(entry, "l", where))
     return leaves
 
 

@@ -2,12 +2,12 @@
 
 import json
 import math
-import tomllib
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
+from diggmid import design as design_file
 from diggmid import netlist
 from diggmid.layout import leaf
 from diggmid.layout.leaf import (CUT, CUT_PITCH, DIFF_CUT_END, DIFF_SPACE, IMPLANT_DIFF, LI_CUT_END, M1_CUT,
@@ -339,35 +339,18 @@ def write(record, layout, cell, out):
 
 # design file
 def read_resistors(design_path):
-    try:
-        with open(design_path, "rb") as handle:
-            design = tomllib.load(handle)
-    except FileNotFoundError:
-        raise ResistorError(f"design file {design_path} is missing") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ResistorError(f"design file {design_path} cannot be read: {error}") from None
-
-    entries = design.get("resistor")
-    if not isinstance(entries, dict) or not entries:
-        raise ResistorError(f"design file {design_path} lists no [resistor.*] cells")
+    """Model, W and L of every [resistor.NAME] segment of a design file."""
+    entries = design_file.tables(design_file.read(design_path), "resistor", str(design_path))
     found = {}
     for name, entry in entries.items():
-        if not isinstance(entry, dict):
-            raise ResistorError(f"resistor {name} in {design_path} is not a table")
-        for key in ("model", "w", "l"):
-            if key not in entry:
-                raise ResistorError(f"resistor {name} in {design_path} has no {key}")
+        where = f"resistor {name} in {design_path}"
+        model, w, l = design_file.text(entry, "model", where), design_file.number(entry, "w", where), \
+            design_file.number(entry, "l", where)
         try:
-            w, l = float(entry["w"]), float(entry["l"])
-        except (TypeError, ValueError):
-            raise ResistorError(f"resistor {name} in {design_path} has a W or L that is not a number") from None
-        if not (math.isfinite(w) and math.isfinite(l)):
-            raise ResistorError(f"resistor {name} in {design_path} has a W or L that is not a number")
-        try:
-            check_resistor(str(entry["model"]), w, l)
+            check_resistor(model, w, l)
         except PdkError as error:
-            raise ResistorError(f"resistor {name} in {design_path}: {error}") from None
-        found[name] = (str(entry["model"]), w, l)
+            raise ResistorError(f"{where}: {error}") from None
+        found[name] = (model, w, l)
     return found
 
 
@@ -384,28 +367,3 @@ def build(design_path, out, pdk=None):
                   f"{x1 - x0:.3f} x {y1 - y0:.3f} um")
             records.append(record)
     return records
-
-
-def build_chain(sized_path, out, pdk=None):
-    """Draw and write the resistor of a sized reference as the cell bias_ref_resistor; returns its record.
-
-    In the reference, R1 is NR and R2 is VSS.
-    """
-    # Imported here, because diggmid.sizing.reference imports this module for read_resistors.
-    from diggmid.analysis.reference import ReferenceError
-    from diggmid.sizing import reference
-
-    try:
-        size, _ = reference.read(sized_path)
-    except ReferenceError as error:
-        raise ResistorError(str(error)) from None
-    pdk = pdk or Pdk()
-    try:
-        layout, cell, record = draw_chain(CHAIN, size.resistor, size.segment_w, size.segment_l, size.segments, pdk)
-    except PdkError as error:
-        raise ResistorError(f"resistor R of {sized_path}: {error}") from None
-    write(record, layout, cell, out)
-    x0, y0, x1, y1 = record.bbox
-    print(f"{record.name}: {record.segments} x {record.device} W={record.w:g} L={record.l:g} in series and "
-          f"{len(record.dummies)} dummies, pitch {record.pitch:g} um, {x1 - x0:.3f} x {y1 - y0:.3f} um")
-    return record

@@ -1,18 +1,13 @@
 """One device of narrow fingers in a row, with a dummy at each end and its own guard ring."""
 
-from pathlib import Path
-
 import klayout.db as db
 
-from diggmid import netlist
 from diggmid.layout import leaf
 from diggmid.layout.leaf import HV_ENCLOSURE, snap
 from diggmid.layout.tiler import (COLUMN, COLUMN_GAP, PAD, RING, TRACK, TRACK_GAP, VIA, VIA_END, ArrayTiler,
                                   TilerError)
-from diggmid.netlist import REFERENCE_MODELS
-from diggmid.pdk import Pdk, device
-from diggmid.sizing import reference
-from diggmid.topology import BIAS_REF_PULLUP, BIAS_REF_STARTUP, RAILS
+from diggmid.pdk import device
+from diggmid.topology import RAILS
 
 # Columns are placed in this order from the array outwards, because the gate's track is met1 and must reach
 # its column without crossing another.
@@ -153,31 +148,3 @@ def tile_single(name, topology, device, w, l, units, pdk):
     tiler = SingleTiler(name, topology, record, layout, unit_cell, units, pdk)
     placement = tiler.build()
     return layout, tiler.top, placement
-
-
-def reference_cells(sized_path):
-    """Name, topology, model, finger W, L and units of the reference's start-up device and pull-up."""
-    size, _ = reference.read(sized_path)
-    return [
-        (BIAS_REF_STARTUP.name, BIAS_REF_STARTUP, REFERENCE_MODELS["MS"], size.startup_w, size.startup_l,
-         size.startup_units),
-        (BIAS_REF_PULLUP.name, BIAS_REF_PULLUP, REFERENCE_MODELS["MSP"], size.pullup_w, size.pullup_l,
-         size.pullup_units),
-    ]
-
-
-def build_reference(sized_path, out, pdk=None):
-    """Draw bias_ref_startup and bias_ref_pullup from the sized reference and write their GDS, placement
-    records and reference SPICE under out; returns the placements.
-
-    A missing or unreadable sized design raises the sizing's ReferenceError before anything is written.
-    """
-    pdk = pdk or Pdk()
-    out = Path(out)
-    placements = []
-    for name, topology, model, w, l, units in reference_cells(sized_path):
-        layout, cell, placement = tile_single(name, topology, model, w, l, units, pdk)
-        leaf.write(placement, layout, cell, out / "gds" / f"{name}.gds", out / "cells" / f"{name}.json")
-        netlist.write_array(placement, topology, out / "spice" / f"{name}.spice")
-        placements.append(placement)
-    return placements

@@ -3,13 +3,14 @@
 import functools
 import itertools
 import math
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from diggmid import design as design_file
 from diggmid import usable_cores
 from diggmid.analysis.reference import Corner, ReferenceError, Size
+from diggmid.design import DesignError
 from diggmid.gmid.table import TableError
 from diggmid.layout.resistor import ResistorError, read_resistors
 from diggmid.netlist import REFERENCE_MODELS, reference_fingers
@@ -53,36 +54,16 @@ class Result:
         return max(outputs) / min(outputs)
 
 
-def load(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise ReferenceError(f"{what} {path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ReferenceError(f"{what} {path} cannot be read: {error}") from None
-
-
 def number(table, key, where):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise ReferenceError(f"{where}: {key} = {value!r} is not a number above zero")
-    return float(value)
+    return design_file.number(table, key, where, above=0)
 
 
 def read_targets(path):
-    design = load(path, "design file")
-    sizing = design.get("sizing")
-    if not isinstance(sizing, dict):
-        raise ReferenceError(f"design file {path} has no [sizing] table")
+    sizing = design_file.table(design_file.read(path), "sizing", f"design file {path}")
     where = f"{path} [sizing]"
-    space = sizing.get("space")
-    if not isinstance(space, dict):
-        raise ReferenceError(f"{where} has no [sizing.space] table")
+    space = design_file.table(sizing, "space", where)
     for key in SPACE_KEYS:
-        values = space.get(key)
-        if not isinstance(values, list) or not values:
-            raise ReferenceError(f"{where}.space: {key} must be a list of at least one value")
+        design_file.listing(space, key, f"{where}.space")
     for name in space["resistors"]:
         try:
             resistor(name)
@@ -97,21 +78,21 @@ def read_targets(path):
     if missing:
         raise ReferenceError(f"{where}.space names {', '.join(missing)}, which no [resistor.*] segment draws")
 
-    spec = load(sizing.get("spec", ""), "specification")
-    corners = tuple(Corner(entry["name"], entry["process"], float(entry["temp"]), entry.get("res", "nom"))
-                    for entry in spec.get("corner", []))
+    spec_path = design_file.text(sizing, "spec", where)
+    spec = design_file.read(spec_path, "specification")
+    entries = spec.get("corner", [])
+    corners = tuple(Corner(design_file.text(entry, "name", f"a corner of {spec_path}"),
+                           design_file.text(entry, "process", f"a corner of {spec_path}"),
+                           design_file.number(entry, "temp", f"a corner of {spec_path}"), entry.get("res", "nom"))
+                    for entry in (entries if isinstance(entries, list) else []))
     if not corners:
-        raise ReferenceError(f"specification {sizing['spec']} lists no corner")
+        raise ReferenceError(f"specification {spec_path} lists no corner")
     spread = number(sizing, "spread_max", where)
     if spread >= 1:
         raise ReferenceError(f"{where}: spread_max = {spread} is a fraction and must be under 1")
-    if not isinstance(sizing.get("load"), str):
-        raise ReferenceError(f"{where} names no load design")
-    counts = {}
-    for key in ("startup_units", "pullup_units", "pulldown_units"):
-        counts[key] = number(sizing, key, where)
-        if counts[key] != int(counts[key]):
-            raise ReferenceError(f"{where}: {key} = {counts[key]:g} is not a whole number")
+    load = design_file.text(sizing, "load", where)
+    counts = {key: design_file.whole(sizing, key, where, least=1)
+              for key in ("startup_units", "pullup_units", "pulldown_units")}
     startup_l, pullup_w, pullup_l = (number(sizing, key, where) for key in ("startup_l", "pullup_w", "pullup_l"))
     try:
         kit = Pdk()
@@ -119,16 +100,16 @@ def read_targets(path):
         kit.check_size("pfet_01v8_lvt", pullup_w, pullup_l)
     except PdkError as error:
         raise ReferenceError(f"{where}: {error}") from None
-    return Targets(spec=sizing["spec"], iout=number(sizing, "iout_ua", where) * 1e-6, spread_max=spread,
-                   load=sizing["load"], segments=segments, space=space, corners=corners,
-                   startup_units=int(counts["startup_units"]), startup_l=startup_l,
-                   pullup_units=int(counts["pullup_units"]), pullup_w=pullup_w, pullup_l=pullup_l,
-                   pulldown_units=int(counts["pulldown_units"]))
+    return Targets(spec=spec_path, iout=number(sizing, "iout_ua", where) * 1e-6, spread_max=spread,
+                   load=load, segments=segments, space=space, corners=corners,
+                   startup_units=counts["startup_units"], startup_l=startup_l,
+                   pullup_units=counts["pullup_units"], pullup_w=pullup_w, pullup_l=pullup_l,
+                   pulldown_units=counts["pulldown_units"])
 
 
 def read_load(path):
     """Units, finger width and L of MT1, the amplifier's bias diode, from its sized design."""
-    design = load(path, "sized design")
+    design = design_file.read(path, "sized design")
     try:
         device = design["device"]["MT1"]
         units = int(device["units"])
@@ -137,13 +118,10 @@ def read_load(path):
         raise ReferenceError(f"sized design {path} gives no units, w and l of MT1") from None
 
 
-def is_reference(path):
-    """True for a design file whose [sizing] names the bias reference."""
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle).get("sizing", {}).get("block") == "bias_ref"
-    except (OSError, tomllib.TOMLDecodeError):
-        return False
+def is_reference(design):
+    """True for a parsed design file whose [sizing] names the bias reference."""
+    sizing = design.get("sizing")
+    return isinstance(sizing, dict) and sizing.get("block") == "bias_ref"
 
 
 def is_reference_sized(path):
@@ -337,22 +315,14 @@ def read(path):
 
     Widths in the file are totals over the device's units.
     """
-    try:
-        with open(path, "rb") as handle:
-            design = tomllib.load(handle)
-    except FileNotFoundError:
-        raise ReferenceError(f"sized reference {path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ReferenceError(f"sized reference {path} cannot be read: {error}") from None
-
+    design = design_file.read(path, "sized reference")
     for table in ("design", "device", "resistor"):
-        if not isinstance(design.get(table), dict):
-            raise ReferenceError(f"sized reference {path} has no [{table}] table")
-    k = whole(design["design"].get("k"), f"[design] k of {path}", least=1)
+        design_file.table(design, table, f"sized reference {path}")
+    k = design_file.whole(design["design"], "k", f"[design] of {path}", least=1)
 
     devices = {}
     for name, model in REFERENCE_MODELS.items():
-        devices[name] = read_device(design["device"].get(name), name, model, path)
+        devices[name] = read_device(design["device"], name, model, path)
 
     finger = devices["MN1"][1]
     for name in ("MN2", "MP1", "MP2", "MP3"):
@@ -374,14 +344,15 @@ def read(path):
 
     entry = design["resistor"].get("R")
     if not isinstance(entry, dict):
-        raise ReferenceError(f"sized reference {path} has no [resistor.R] table")
+        raise DesignError(f"sized reference {path} has no [resistor.R] table")
+    where = f"resistor R of {path}"
     try:
-        resistor(entry.get("model"))
+        resistor(design_file.text(entry, "model", where))
     except PdkError as error:
-        raise ReferenceError(f"resistor R of {path}: {error}") from None
-    segments = whole(entry.get("segments"), f"segments of resistor R of {path}", least=1)
-    segment_w = length(entry.get("w"), f"w of resistor R of {path}")
-    segment_l = length(entry.get("l"), f"l of resistor R of {path}")
+        raise ReferenceError(f"{where}: {error}") from None
+    segments = design_file.whole(entry, "segments", where, least=1)
+    segment_w = design_file.number(entry, "w", where, above=0)
+    segment_l = design_file.number(entry, "l", where, above=0)
 
     startup_units, startup_w, startup_l = devices["MS"]
     pullup_units, pullup_w, pullup_l = devices["MSP"]
@@ -393,25 +364,15 @@ def read(path):
     return size, finger
 
 
-def read_device(entry, name, model, path):
+def read_device(devices, name, model, path):
     """Units, finger width and L of one device."""
+    entry = devices.get(name)
     if not isinstance(entry, dict):
-        raise ReferenceError(f"sized reference {path} has no [device.{name}] table")
+        raise DesignError(f"sized reference {path} has no [device.{name}] table")
+    where = f"device {name} of {path}"
     if entry.get("model") != model:
-        raise ReferenceError(f"device {name} of {path} must be {model}, not {entry.get('model')!r}")
-    units = whole(entry.get("units"), f"units of device {name} of {path}", least=1)
-    w = length(entry.get("w"), f"w of device {name} of {path}")
-    l = length(entry.get("l"), f"l of device {name} of {path}")
+        raise ReferenceError(f"{where} must be {model}, not {entry.get('model')!r}")
+    units = design_file.whole(entry, "units", where, least=1)
+    w = design_file.number(entry, "w", where, above=0)
+    l = design_file.number(entry, "l", where, above=0)
     return units, round(w / units, 6), l
-
-
-def whole(value, what, least):
-    if isinstance(value, bool) or not isinstance(value, int) or value < least:
-        raise ReferenceError(f"{what} is {value!r}, not a whole number of at least {least}")
-    return value
-
-
-def length(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
-        raise ReferenceError(f"{what} is {value!r}, not a size in um")
-    return float(value)

@@ -1,9 +1,9 @@
 """The reference's output current against temperature at each process corner, for each resistor attempt."""
 
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 
+from diggmid import design as design_file
 from diggmid.analysis.reference import Corner, ReferenceError
 
 PROCESSES = (("tt", "nom"), ("ss", "high"), ("ff", "low"))
@@ -12,10 +12,7 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 
 def attempts(path, size):
     """The best size of each resistor model that the search recorded, as Size objects."""
-    try:
-        design = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ReferenceError(f"sized design {path} cannot be read: {error}") from None
+    design = design_file.read(path, "sized design")
     found = {}
     for model, entry in design.get("attempt", {}).items():
         try:

@@ -1,10 +1,10 @@
 """Sizing targets of the OTA: the specification's binding rows, the design's margins and its search space."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from diggmid import design as design_file
 from diggmid.analysis.ota import Conditions, Corner, Mirror
 from diggmid.pdk import MIN_LVT_LENGTH
 
@@ -72,31 +72,8 @@ class Targets:
         return self.rows["gm_tt"]
 
 
-def load(path, what, hint=""):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise SizingError(f"{what} {path} is missing{hint}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{what} {path} cannot be read: {error}") from None
-
-
-def _number(table, key, where, positive=True):
-    if key not in table:
-        raise SizingError(f"{where} has no {key}")
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizingError(f"{where}: {key} = {value!r} is not a number")
-    if positive and value <= 0:
-        raise SizingError(f"{where}: {key} = {value} must be above zero")
-    return float(value)
-
-
 def _list(table, key, where, kind):
-    values = table.get(key)
-    if not isinstance(values, list) or not values:
-        raise SizingError(f"{where} has no list {key}")
+    values = design_file.listing(table, key, where)
     try:
         if kind == "units":
             found = tuple(int(value) for value in values if not isinstance(value, bool) and value == int(value))
@@ -119,17 +96,17 @@ def _list(table, key, where, kind):
 
 
 def read_spec(path):
-    spec = load(path, "specification")
+    spec = design_file.read(path, "specification")
     corners = []
-    for entry in spec.get("corner", []):
-        try:
-            corners.append(Corner(entry["name"], entry["process"], float(entry["temp"])))
-        except KeyError as error:
-            raise SizingError(f"a corner of {path} has no {error.args[0]}") from None
+    entries = spec.get("corner", [])
+    for entry in entries if isinstance(entries, list) else []:
+        where = f"a corner of {path}"
+        corners.append(Corner(design_file.text(entry, "name", where), design_file.text(entry, "process", where),
+                              design_file.number(entry, "temp", where)))
     if not corners:
         raise SizingError(f"specification {path} names no corners")
-    supplies = {float(entry.get("vdd", math.nan)) for entry in spec["corner"]}
-    if len(supplies) != 1 or not all(math.isfinite(value) for value in supplies):
+    supplies = {design_file.number(entry, "vdd", f"corner {entry['name']} of {path}") for entry in entries}
+    if len(supplies) != 1:
         raise SizingError(f"the corners of {path} must share one vdd")
     names = [corner.name for corner in corners]
     rows = {}
@@ -137,13 +114,16 @@ def read_spec(path):
         if entry.get("name") not in ROWS:
             continue
         name = entry["name"]
+        where = f"row {name} of {path}"
         if "min" not in entry and "max" not in entry:
-            raise SizingError(f"row {name} of {path} has no limit")
+            raise SizingError(f"{where} has no limit")
         unknown = [corner for corner in entry.get("corners", names) if corner not in names]
         if unknown:
-            raise SizingError(f"row {name} of {path} names corner {unknown[0]}, which the file does not define")
-        rows[name] = Row(name, ROWS[name], float(entry.get("min", -math.inf)), float(entry.get("max", math.inf)),
-                         tuple(entry.get("corners", names)), int(entry.get("samples", 0)))
+            raise SizingError(f"{where} names corner {unknown[0]}, which the file does not define")
+        low = design_file.number(entry, "min", where) if "min" in entry else -math.inf
+        high = design_file.number(entry, "max", where) if "max" in entry else math.inf
+        samples = design_file.whole(entry, "samples", where, least=0) if "samples" in entry else 0
+        rows[name] = Row(name, ROWS[name], low, high, tuple(entry.get("corners", names)), samples)
     missing = [name for name in ROWS if name not in rows]
     if missing:
         raise SizingError(f"specification {path} has no row {', '.join(missing)}")
@@ -153,50 +133,44 @@ def read_spec(path):
 def read(path, root=None):
     """Targets from the design file's [sizing] table and the specification that it names."""
     path = Path(path)
-    design = load(path, "target file")
-    sizing = design.get("sizing")
-    if not isinstance(sizing, dict):
-        raise SizingError(f"target file {path} has no [sizing] table")
+    design = design_file.read(path, "target file")
+    sizing = design_file.table(design, "sizing", f"target file {path}")
     where = f"[sizing] of {path}"
     if "spec" not in sizing:
         raise SizingError(f"{where} has no spec")
     spec_path = Path(root or ".") / sizing["spec"]
     corners, rows, vdd = read_spec(spec_path)
 
-    margin = sizing.get("margin")
-    if not isinstance(margin, dict):
-        raise SizingError(f"target file {path} has no [sizing.margin] table")
-    margins = {key: _number(margin, key, f"[sizing.margin] of {path}", positive=False) for key in MARGINS}
+    margin = design_file.table(sizing, "margin", f"[sizing] of {path}")
+    margins = {key: design_file.number(margin, key, f"[sizing.margin] of {path}") for key in MARGINS}
     negative = [key for key, value in margins.items() if value < 0]
     if negative:
         raise SizingError(f"[sizing.margin] of {path}: {negative[0]} is below zero")
 
-    space = sizing.get("space")
-    if not isinstance(space, dict):
-        raise SizingError(f"target file {path} has no [sizing.space] table")
+    space = design_file.table(sizing, "space", f"[sizing] of {path}")
     kinds = {"tail_units": "ratio"}
     found = {}
     for key in SPACE:
         kind = kinds.get(key, "lengths" if key.endswith("lengths") else "units")
         found[key] = _list(space, key, f"[sizing.space] of {path}", kind)
 
-    offset = _number(sizing, "offset_sigma_mv", where)
+    offset = design_file.number(sizing, "offset_sigma_mv", where, above=0)
     if offset > rows["offset"].high:
         raise SizingError(f"{where}: offset_sigma_mv = {offset:g} is above the offset row's {rows['offset'].high:g} mV")
-    count = _number(sizing, "max_candidates", where)
+    count = design_file.number(sizing, "max_candidates", where, above=0)
     return Targets(
         corners=corners,
         rows=rows,
-        conditions=Conditions(vdd, _number(sizing, "vcm", where),
-                              _number(sizing, "vout", where)),
-        iabc=_number(sizing, "iabc_ua", where) * 1e-6,
-        iabc_low=_number(sizing, "iabc_low_ua", where) * 1e-6,
-        iabc_high=_number(sizing, "iabc_high_ua", where) * 1e-6,
-        amplitude=_number(sizing, "amplitude_mv", where) * 1e-3,
+        conditions=Conditions(vdd, design_file.number(sizing, "vcm", where, above=0),
+                              design_file.number(sizing, "vout", where, above=0)),
+        iabc=design_file.number(sizing, "iabc_ua", where, above=0) * 1e-6,
+        iabc_low=design_file.number(sizing, "iabc_low_ua", where, above=0) * 1e-6,
+        iabc_high=design_file.number(sizing, "iabc_high_ua", where, above=0) * 1e-6,
+        amplitude=design_file.number(sizing, "amplitude_mv", where, above=0) * 1e-3,
         offset_sigma_mv=offset,
-        fault_gain=_number(sizing, "fault_gain", where),
-        pmos_area_min=_number(sizing, "pmos_area_min_um2", where),
-        gate_area_max=_number(sizing, "gate_area_max_um2", where),
+        fault_gain=design_file.number(sizing, "fault_gain", where, above=0),
+        pmos_area_min=design_file.number(sizing, "pmos_area_min_um2", where, above=0),
+        gate_area_max=design_file.number(sizing, "gate_area_max_um2", where, above=0),
         max_candidates=int(count),
         margin=margins,
         space=Space(**found),
