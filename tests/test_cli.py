@@ -64,7 +64,9 @@ def test_bad_array(pdk, tmp_path, design, message):
 
 def test_writes_the_amplifier(pdk, tmp_path):
     assert main(["schematic", "--sized", str(SIZED), "--out", str(tmp_path)]) == 0
-    lines = (tmp_path / "spice" / "ota.spice").read_text().splitlines()
+    lines = (tmp_path / "schematic" / "ota.spice").read_text().splitlines()
+    # the block's netlist keeps its own path
+    assert not (tmp_path / "spice").exists()
     assert ".subckt ota VDD VSS INP INN OUT IABC" in lines
     devices = [line.split() for line in lines if line.startswith("X")]
     counts = {}
@@ -93,7 +95,7 @@ def test_writes_the_amplifier(pdk, tmp_path):
 def test_bad_sized_design_writes_no_amplifier(pdk, tmp_path, design, message):
     with pytest.raises(SystemExit, match=message):
         main(["schematic", "--sized", str(CASES / design), "--out", str(tmp_path)])
-    assert not (tmp_path / "spice" / "ota.spice").exists()
+    assert not (tmp_path / "schematic" / "ota.spice").exists()
 
 
 TABLES = Path(__file__).parents[1] / "build" / "tables"

@@ -195,3 +195,20 @@ def test_block_goes_without_the_start_up_device_when_the_design_has_none(pdk, tm
     assert "Xbias_ref_pullup_MSP_1 SG NG VDD VDD" in text
     # every other array stays, and the core is still drawn where it was
     assert set(record.arrays) == {"bias_ref_core", "bias_ref_mirror", "bias_ref_pullup", "bias_ref_resistor"}
+
+
+def test_the_cells_steps_write_the_schematic_and_the_block_netlist_apart(pdk, tmp_path, monkeypatch):
+    # the reference's design names its specification and load from the project's root
+    monkeypatch.chdir(ROOT)
+    schematic = tmp_path / "schematic" / "bias_ref.spice"
+    drawn_netlist = tmp_path / "spice" / "bias_ref.spice"
+    bench_load = tmp_path / "spice" / "bias_ref_load.spice"
+
+    assert main(["schematic", "--sized", str(SIZED), "--design", "designs/bias_ref.toml", "--out", str(tmp_path)]) == 0
+    written = schematic.read_text(), bench_load.read_text()
+    assert "written by diggmid.netlist" in written[0]
+    assert not drawn_netlist.exists()
+
+    assert main(["block", "--design", str(SIZED), "--out", str(tmp_path)]) == 0
+    assert (schematic.read_text(), bench_load.read_text()) == written
+    assert "written by diggmid.layout.block" in drawn_netlist.read_text()

@@ -240,11 +240,12 @@ def draw_picture(args):
     print(f"picture: wrote {args.out}")
 
 
-def write_reference_netlists(sized_path, load_path, folder):
+def write_reference_netlists(sized_path, load_path, schematic_folder, load_folder):
     """The sized reference's schematic and its bench load, MT1 of the amplifier; returns the size and both paths."""
     chosen, unit_w = reference_sizing.read(sized_path)
     units, load_w, load_l = reference_sizing.read_load(load_path)
-    reference_path, bench_load = Path(folder) / "bias_ref.spice", Path(folder) / "bias_ref_load.spice"
+    reference_path = Path(schematic_folder) / "bias_ref.spice"
+    bench_load = Path(load_folder) / "bias_ref_load.spice"
     netlist.write_reference(chosen, unit_w, BIAS_REF, BIAS_REF_RESISTOR, sized_path, reference_path)
     netlist.write_load(units, load_w, load_l, load_path, bench_load)
     return chosen, units, reference_path, bench_load
@@ -253,8 +254,8 @@ def write_reference_netlists(sized_path, load_path, folder):
 def schematic_reference(args):
     try:
         load_path = reference_sizing.read_targets(args.design).load
-        chosen, units, reference_path, load_path = write_reference_netlists(args.sized, load_path,
-                                                                           Path(args.out) / "spice")
+        chosen, units, reference_path, load_path = write_reference_netlists(
+            args.sized, load_path, Path(args.out) / "schematic", Path(args.out) / "spice")
     except ReferenceError as error:
         raise SystemExit(f"diggmid: {error}") from None
     print(f"bias_ref: k = {chosen.k}, {chosen.segments} segments of {chosen.resistor}, wrote {reference_path} "
@@ -266,7 +267,7 @@ def schematic(args):
         return schematic_reference(args)
     chosen = sized.read(args.sized)
     widths = sized.unit_widths(args.sized, Pdk())
-    path = Path(args.out) / "spice" / "ota.spice"
+    path = Path(args.out) / "schematic" / "ota.spice"
     netlist.write_ota(chosen, widths, topology("ota"), args.sized, path)
     fingers = ", ".join(sorted({f"{value:g}" for value in widths.values()}, key=float))
     print(f"ota: {sum(chosen.units(name) for name, _, _ in DEVICES)} unit fingers ({fingers} um wide), "
@@ -385,7 +386,7 @@ def check_prediction_reference(args):
     out = Path(args.out)
     try:
         wanted, _, analysis = reference_analysis(args.design, args.tables, pdk)
-        chosen, _, reference_path, load_path = write_reference_netlists(args.sized, wanted.load, out)
+        chosen, _, reference_path, load_path = write_reference_netlists(args.sized, wanted.load, out, out)
         comparisons = reference_prediction.run(analysis, chosen, wanted.corners, pdk.lib_file, reference_path,
                                                load_path, out, args.jobs)
     except (ReferenceError, TableError, reference_prediction.PredictionError) as error:
@@ -576,7 +577,8 @@ def main(argv=None):
     pictures.add_argument("--out", default="docs/arrays/ota.png")
     pictures.set_defaults(run=draw_picture)
 
-    schematics = commands.add_parser("schematic", help="write the amplifier's SPICE from the sized design")
+    schematics = commands.add_parser("schematic", help="write the schematic of the amplifier or the reference from its "
+                                                       "sized design, without dummies, to OUT/schematic")
     schematics.add_argument("--sized", default="designs/ota.sized.toml")
     schematics.add_argument("--design", default="designs/bias_ref.toml",
                             help="the reference's design file, which names the amplifier of its load")

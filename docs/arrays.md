@@ -147,7 +147,7 @@ The block measures 105.77 x 49.60 um (5245 um2, aspect ratio 2.13), from `make c
 
 ### Reference block
 
-The bias reference is cell `bias_ref` (ports VDD VSS IOUT), drawn by the same tiler from `designs/bias_ref.sized.toml`. `diggmid block` picks the floorplan by the arrays that the sized design lists, so `make cells` runs it once for each design. Each floorplan names the block's ports and its two rows. The amplifier's arrays map their ports onto its nets (a mirror's IN and OUT onto the drains of its devices), while the reference's arrays already carry the reference's own nets, and the chain's R1 is NR and its R2 and B are VSS. The netlister writes `build/spice/bias_ref.spice` from the arrays' units and the chain's segments, with every dummy on its rail. It runs after `diggmid schematic` in `make cells` and so replaces the schematic's copy of that file, which has no dummies.
+The bias reference is cell `bias_ref` (ports VDD VSS IOUT), drawn by the same tiler from `designs/bias_ref.sized.toml`. `diggmid block` picks the floorplan by the arrays that the sized design lists, so `make cells` runs it once for each design. Each floorplan names the block's ports and its two rows. The amplifier's arrays map their ports onto its nets (a mirror's IN and OUT onto the drains of its devices), while the reference's arrays already carry the reference's own nets, and the chain's R1 is NR and its R2 and B are VSS. The netlister writes `build/spice/bias_ref.spice` from the arrays' units and the chain's segments, with every dummy on its rail. This is the netlist that signoff compares with the layout and that the benches include. The schematic without dummies, from `diggmid schematic`, is kept apart in `build/schematic/bias_ref.spice`.
 
 ![The bias_ref block, drawn from its GDS](arrays/bias_ref.png)
 

@@ -14,7 +14,7 @@ The reference supplies the amplifier's I_ABC, about 1 uA, from the 1.2 V supply.
 | MSN | nfet_01v8_lvt | 1 of 4/2 | SG | NG | VSS | VSS |
 | R | res_generic_nd | 19 segments of 0.42/20 | NR | | VSS | VSS |
 
-The sizes are those of `designs/bias_ref.sized.toml`, which `make sized` writes from `designs/bias_ref.toml` and the gm/ID tables (`diggmid size`). The netlister writes the schematic (`build/spice/bias_ref.spice`, one line per unit finger and per segment, real devices only) and the bench load, the amplifier's own MT1 diode at its sized units from `designs/ota.sized.toml` (`build/spice/bias_ref_load.spice`). `make cells` then draws the block `bias_ref` and replaces the schematic with the block's netlist, which adds the arrays' dummies on their rails (`docs/arrays.md`, section Block).
+The sizes are those of `designs/bias_ref.sized.toml`, which `make sized` writes from `designs/bias_ref.toml` and the gm/ID tables (`diggmid size`). The netlister writes the schematic (`build/schematic/bias_ref.spice`, one line per unit finger and per segment, real devices only) and the bench load, the amplifier's own MT1 diode at its sized units from `designs/ota.sized.toml` (`build/spice/bias_ref_load.spice`). `make cells` then draws the block `bias_ref` and writes the block's netlist, which adds the arrays' dummies on their rails, to `build/spice/bias_ref.spice` (`docs/arrays.md`, section Block). That netlist is the one that signoff judges and that both benches include.
 
 ## How the current is set
 

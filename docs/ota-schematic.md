@@ -1,6 +1,6 @@
 # OTA schematic and benches
 
-The amplifier's netlist, `build/spice/ota.spice`, is written by `make cells` with the block (`src/diggmid/layout/block.py`) from the committed sized design, `designs/ota.sized.toml`. It takes every connection from the `ota` topology in `src/diggmid/topology.py` and holds one device line per unit finger (4 um wide), the same 82 fingers that the arrays hold and the same finger width as the gm/ID tables, plus the arrays' 24 dummies with every terminal on their rail. `signoff` compares it with the block's layout in LVS and simulates the extracted layout. `diggmid schematic` writes the same circuit without the dummies, and the prediction check builds its own copy of that. The netlist holds only kit devices.
+The amplifier's netlist, `build/spice/ota.spice`, is written by `make cells` with the block (`src/diggmid/layout/block.py`) from the committed sized design, `designs/ota.sized.toml`. It takes every connection from the `ota` topology in `src/diggmid/topology.py` and holds one device line per unit finger (4 um wide), the same 82 fingers that the arrays hold and the same finger width as the gm/ID tables, plus the arrays' 24 dummies with every terminal on their rail. `signoff` compares it with the block's layout in LVS and simulates the extracted layout. `diggmid schematic` writes the same circuit without the dummies to `build/schematic/ota.spice`, and the prediction check builds its own copy of that. The netlist holds only kit devices.
 
 | Port | Net inside |
 |---|---|
