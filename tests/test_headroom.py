@@ -7,14 +7,16 @@ from diggmid.analysis.ota import DEVICES, Conditions, Corner
 from diggmid.checks import headroom
 from diggmid.checks.headroom import HeadroomError, Margin, least, read_margins
 from diggmid.gmid.sweep import TableError
-from diggmid.sizing import sized
+from diggmid.sizing import sized, targets
 from diggmid.sizing.study import bench_values
 from diggmid.topology import topology
+from diggmid.values import ValuesError
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 SIZED = ROOT / "designs" / "ota.sized.toml"
 COLD_SLOW = Corner("ss_m40", "ss", -40.0)
+KNOWN = targets.read(ROOT / "designs" / "ota.toml", root=ROOT).spec_rows
 
 
 def log_of(values):
@@ -72,23 +74,40 @@ def test_ngspice_error_fails(pdk, tmp_path):
 
 # the offset bench's sigma, read from signoff's values file
 
-def test_bench_values_take_the_schematic_rows_without_a_layout():
-    found, netlist = bench_values(CASES / "values_offset.csv", "offset", ["tt_27", "ss_m40"])
+@pytest.mark.parametrize("case", ["values_offset.csv", "values_offset_partial_layout_first.csv"])
+def test_bench_values_take_the_schematic_rows_without_a_layout(case):
+    found, netlist = bench_values(CASES / case, "offset", ["tt_27", "ss_m40"], KNOWN)
     assert netlist == "schematic"
     assert found == {"tt_27": pytest.approx(1.94035, rel=1e-5), "ss_m40": pytest.approx(1.97824, rel=1e-5)}
 
 
-def test_bench_values_take_the_layout_rows_first():
-    found, netlist = bench_values(CASES / "values_offset_layout.csv", "offset", ["tt_27", "ss_m40"])
+@pytest.mark.parametrize("case", ["values_offset_layout.csv", "values_offset_layout_first.csv"])
+def test_bench_values_take_the_layout_rows_first(case):
+    found, netlist = bench_values(CASES / case, "offset", ["tt_27", "ss_m40"], KNOWN)
     assert netlist == "layout"
     assert found == {"tt_27": pytest.approx(1.6048, rel=1e-4), "ss_m40": pytest.approx(1.6511, rel=1e-4)}
 
 
+def test_the_known_rows_are_every_row_of_the_specification():
+    assert {"offset", "gm_monotonic", "area"} < KNOWN
+    with pytest.raises(ValuesError, match="line 2: row gm_tt is not in the specification"):
+        bench_values(CASES / "values_offset.csv", "offset", ["tt_27"], KNOWN - {"gm_tt"})
+
+
 @pytest.mark.parametrize("case,corners,message", [
     ("values_offset.csv", ["tt_27", "ff_125"], "no offset at every one of tt_27, ff_125"),
-    ("values_garbled.csv", ["tt_27"], "reads '1.94 mV'"),
-    ("values_missing.csv", ["tt_27"], "is missing; make signoff writes it"),
+    ("values_offset_twice.csv", ["tt_27"], "line 3: offset at tt_27 on the schematic is given twice"),
+    ("values_offset_twice_reversed.csv", ["tt_27"], "line 3: offset at tt_27 on the schematic is given twice"),
 ])
-def test_bench_values_that_cannot_be_read_fail(case, corners, message):
+def test_bench_values_that_do_not_hold_each_corner_once_fail(case, corners, message):
     with pytest.raises(TableError, match=message):
-        bench_values(CASES / case, "offset", corners)
+        bench_values(CASES / case, "offset", corners, KNOWN)
+
+
+@pytest.mark.parametrize("case,message", [
+    ("values_garbled.csv", "line 2: '1.94 mV' is not a number"),
+    ("values_missing.csv", "values_missing.csv: no such file; signoff run writes it"),
+])
+def test_bench_values_that_cannot_be_read_fail(case, message):
+    with pytest.raises(ValuesError, match=message):
+        bench_values(CASES / case, "offset", ["tt_27"], KNOWN)

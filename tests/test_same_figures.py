@@ -7,14 +7,23 @@ import pytest
 from diggmid import cli
 from diggmid.checks import same_figures
 from diggmid.checks.same_figures import CompareError
+from diggmid.sizing import targets
+from diggmid.values import ValuesError
 
 CASES = Path(__file__).parent / "cases"
+SPEC = Path(__file__).parent.parent / "signoff" / "bias_ref.limits.toml"
+KNOWN = targets.row_names(targets.load(SPEC, "specification"))
 ROWS = ["startup_1us", "startup_1ms"]
 
 
 def summaries(new, old="values_old.csv", rows=ROWS, least=0.5, within=None):
-    return same_figures.compare(same_figures.read_values(CASES / old), same_figures.read_values(CASES / new),
-                                rows, least, within)
+    return same_figures.compare(same_figures.read_values(CASES / old, KNOWN),
+                                same_figures.read_values(CASES / new, KNOWN), rows, least, within)
+
+
+def command(old, new, *options):
+    return cli.main(["compare-values", "--old", str(CASES / old), "--new", str(CASES / new), "--spec", str(SPEC),
+                     *options])
 
 
 def test_each_row_and_corner_in_the_first_run_order():
@@ -59,15 +68,13 @@ def test_a_sample_at_the_limit_meets_it():
 
 def test_the_command_fails_on_a_sample_across_the_limit(capsys):
     with pytest.raises(SystemExit, match="1 samples meet 0.5 uA in one run and miss it"):
-        cli.main(["compare-values", "--old", str(CASES / "values_old.csv"), "--new", str(CASES / "values_across.csv"),
-                  "--row", "startup_1us", "--min", "0.5", "--unit", "uA"])
+        command("values_old.csv", "values_across.csv", "--row", "startup_1us", "--min", "0.5", "--unit", "uA")
     assert "| startup_1us | ss_m40 | 2 |" in capsys.readouterr().out
 
 
 def test_the_command_prints_the_table(capsys):
-    cli.main(["compare-values", "--old", str(CASES / "values_old.csv"), "--new", str(CASES / "values_new.csv"),
-              "--row", "startup_1us", "--row", "startup_1ms", "--min", "0.5", "--unit", "uA",
-              "--old-name", "trapezoidal", "--new-name", "Gear"])
+    command("values_old.csv", "values_new.csv", "--row", "startup_1us", "--row", "startup_1ms", "--min", "0.5",
+            "--unit", "uA", "--old-name", "trapezoidal", "--new-name", "Gear")
     out = capsys.readouterr().out
     assert "| startup_1us | ss_m40 | 2 | 2 % | ss_m40 sample 2 | 2 % | 0.8 | 0.808 | 0 |" in out
     assert "Least, Gear (uA)" in out
@@ -76,10 +83,41 @@ def test_the_command_prints_the_table(capsys):
 # inputs that give no comparison
 
 @pytest.mark.parametrize("name", ["values_startup_garbled.csv", "values_short_line.csv", "values_no_header.csv",
-                                  "values_twice.csv", "no_such_values.csv"])
+                                  "no_such_values.csv"])
 def test_an_unread_run_fails(name):
-    with pytest.raises(CompareError):
-        same_figures.read_values(CASES / name)
+    with pytest.raises(ValuesError, match=name):
+        same_figures.read_values(CASES / name, KNOWN)
+
+
+@pytest.mark.parametrize("name", ["values_twice.csv", "values_twice_reversed.csv"])
+def test_a_sample_given_twice_fails_whichever_figure_comes_first(name):
+    with pytest.raises(CompareError, match=f"{name}, line 3: startup_1us at ss_m40 sample 1 is given twice"):
+        same_figures.read_values(CASES / name, KNOWN)
+
+
+def test_a_row_that_the_specification_lacks_fails(capsys):
+    with pytest.raises(SystemExit, match="^diggmid: .*values_unknown_row.csv, line 3: row startup_10us is not in"):
+        command("values_old.csv", "values_unknown_row.csv", "--row", "startup_1us", "--min", "0.5")
+    assert capsys.readouterr().out == ""
+
+
+def test_the_rows_come_from_the_limits_file_given():
+    with pytest.raises(SystemExit, match="values_old.csv, line 2: row startup_1us is not in the specification"):
+        cli.main(["compare-values", "--old", str(CASES / "values_old.csv"), "--new", str(CASES / "values_new.csv"),
+                  "--spec", str(SPEC.with_name("ota.limits.toml")), "--row", "startup_1us", "--min", "0.5"])
+
+
+def test_a_missing_limits_file_fails():
+    with pytest.raises(SystemExit, match="specification .*no_such.limits.toml is missing"):
+        cli.main(["compare-values", "--old", str(CASES / "values_old.csv"), "--new", str(CASES / "values_new.csv"),
+                  "--spec", str(CASES / "no_such.limits.toml"), "--row", "startup_1us", "--min", "0.5"])
+
+
+def test_the_limits_file_must_be_given(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["compare-values", "--old", str(CASES / "values_old.csv"), "--new", str(CASES / "values_new.csv"),
+                  "--row", "startup_1us", "--min", "0.5"])
+    assert "--spec" in capsys.readouterr().err
 
 
 def test_a_sample_missing_from_the_second_run_fails():
@@ -99,8 +137,7 @@ def test_a_row_that_the_first_run_lacks_fails():
 
 def test_the_command_fails_on_a_garbled_run():
     with pytest.raises(SystemExit, match="is not a number"):
-        cli.main(["compare-values", "--old", str(CASES / "values_startup_garbled.csv"), "--new", str(CASES / "values_new.csv"),
-                  "--row", "startup_1us", "--min", "0.5"])
+        command("values_startup_garbled.csv", "values_new.csv", "--row", "startup_1us", "--min", "0.5")
 
 
 # the tolerance where both runs meet the limit
@@ -128,26 +165,23 @@ def test_a_sample_under_the_limit_in_both_runs_moves_freely():
 
 
 def test_no_sample_meeting_the_limit_gives_none(capsys):
-    cli.main(["compare-values", "--old", str(CASES / "values_off_old.csv"), "--new", str(CASES / "values_off_new.csv"),
-              "--row", "startup_1ms", "--min", "0.5", "--within", "1e-4"])
+    command("values_off_old.csv", "values_off_new.csv", "--row", "startup_1ms", "--min", "0.5", "--within", "1e-4")
     assert "| startup_1ms | ss_m40 | 1 | 0 % | ss_m40 sample 1 | none |" in capsys.readouterr().out
 
 
 def test_the_command_fails_on_a_change_past_the_tolerance():
     with pytest.raises(SystemExit, match="2 samples that meet 0.5 uA in both runs moved by more than 0.0001"):
-        cli.main(["compare-values", "--old", str(CASES / "values_old.csv"), "--new", str(CASES / "values_new.csv"),
-                  "--row", "startup_1us", "--min", "0.5", "--unit", "uA", "--within", "1e-4"])
+        command("values_old.csv", "values_new.csv", "--row", "startup_1us", "--min", "0.5", "--unit", "uA",
+                "--within", "1e-4")
 
 
 @pytest.mark.parametrize("within", ["nan", "inf", "-1e-4"])
 def test_a_tolerance_that_no_change_can_cross_is_refused(within):
     with pytest.raises(SystemExit, match="tolerance"):
-        cli.main(["compare-values", "--old", str(CASES / "values_old.csv"), "--new", str(CASES / "values_new.csv"),
-                  "--row", "startup_1us", "--min", "0.5", f"--within={within}"])
+        command("values_old.csv", "values_new.csv", "--row", "startup_1us", "--min", "0.5", f"--within={within}")
 
 
 @pytest.mark.parametrize("least", ["nan", "inf"])
 def test_a_least_limit_that_no_figure_can_cross_is_refused(least):
     with pytest.raises(SystemExit, match="least limit"):
-        cli.main(["compare-values", "--old", str(CASES / "values_old.csv"), "--new", str(CASES / "values_new.csv"),
-                  "--row", "startup_1us", f"--min={least}"])
+        command("values_old.csv", "values_new.csv", "--row", "startup_1us", f"--min={least}")

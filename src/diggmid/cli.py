@@ -22,6 +22,7 @@ from diggmid.sizing import search, sized, startup, study, targets
 from diggmid.topology import BIAS_REF, BIAS_REF_RESISTOR
 from diggmid.topology import mirror as topology_mirror
 from diggmid.topology import topology
+from diggmid.values import ValuesError
 
 
 # argument checks
@@ -479,7 +480,7 @@ def design_window(args):
     widths = sized.unit_widths(args.sized, pdk)
     kit = Kit.load(args.tables, pdk)
     names = [corner.name for corner in wanted.corners]
-    sigmas, measured_on = study.bench_values(args.values, "offset", names)
+    sigmas, measured_on = study.bench_values(args.values, "offset", names, wanted.spec_rows)
     samples = offset.summary(Path(args.values).parent / "offset", names, wanted.rows["offset"].samples, sigmas)
 
     # the top of the gm sweep at the cold slow corner, where the tail has the least room
@@ -520,8 +521,9 @@ def startup_study(args):
 
 
 def compare_values(args):
-    old = same_figures.read_values(args.old)
-    new = same_figures.read_values(args.new)
+    known = targets.row_names(targets.load(args.spec, "specification"))
+    old = same_figures.read_values(args.old, known)
+    new = same_figures.read_values(args.new, known)
     summaries = same_figures.compare(old, new, args.row, args.min, args.within)
     print(same_figures.report(summaries, args.min, args.unit, args.old_name, args.new_name), end="")
     crossed = sum(item.crossed for item in summaries)
@@ -689,6 +691,8 @@ def main(argv=None):
                                    help="two signoff runs of the same rows, sample by sample, against a least limit")
     compares.add_argument("--old", required=True, help="values.csv of the first run")
     compares.add_argument("--new", required=True, help="values.csv of the second run")
+    compares.add_argument("--spec", required=True, metavar="LIMITS",
+                          help="the specification's limits file, whose rows are the only ones a run may hold")
     compares.add_argument("--row", action="append", required=True, help="a row to compare (repeat for more)")
     compares.add_argument("--min", type=float, required=True, help="the rows' least limit")
     compares.add_argument("--within", type=float, default=None,
@@ -712,7 +716,7 @@ def main(argv=None):
         return 1
     except (targets.SizingError, sweep.TableError, prediction.PredictionError, headroom.HeadroomError,
             offset.OffsetError, resistance.ResistanceError, startup.StartupError, ReferenceError,
-            same_figures.CompareError) as error:
+            same_figures.CompareError, ValuesError) as error:
         raise SystemExit(f"diggmid: {error}") from None
 
 

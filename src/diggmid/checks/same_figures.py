@@ -4,12 +4,10 @@ Each run is signoff's values.csv (row, where, value, unit, netlist). The compari
 numerics change and its conditions do not, so every figure of one run must have its twin in the other.
 """
 
-import csv
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
-HEADER = ["row", "where", "value", "unit", "netlist"]
+from diggmid import values
 
 
 class CompareError(Exception):
@@ -30,30 +28,15 @@ class Moved:
     beyond: int = 0  # samples that meet the limit in both runs and moved by more than the tolerance
 
 
-def read_values(path):
-    """{(row, where): value} of one run; a missing file, a wrong header or an unread value fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"{path}: no such file")
-    with path.open(newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or rows[0] != HEADER:
-        raise CompareError(f"{path}: the first line is not {','.join(HEADER)}")
-    values = {}
-    for number, fields in enumerate(rows[1:], 2):
-        if len(fields) != len(HEADER):
-            raise CompareError(f"{path}, line {number}: {len(fields)} fields, not {len(HEADER)}")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise CompareError(f"{path}, line {number}: {fields[2]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise CompareError(f"{path}, line {number}: {fields[2]!r} is not a finite number")
-        key = (fields[0], fields[1])
-        if key in values:
-            raise CompareError(f"{path}, line {number}: {fields[0]} at {fields[1]} is given twice")
-        values[key] = value
-    return values
+def read_values(path, known):
+    """{(row, where): value} of one run, whose rows must all be in known. A figure given twice fails."""
+    found = {}
+    for record in values.read(path, known):
+        key = (record.row, record.where)
+        if key in found:
+            raise CompareError(f"{path}, line {record.line}: {record.row} at {record.where} is given twice")
+        found[key] = record.value
+    return found
 
 
 def corner_of(where):

@@ -1,6 +1,5 @@
 """Design-window study of the sized OTA: docs/ota-sizing.md and its plots."""
 
-import csv
 import json
 import math
 from dataclasses import dataclass, replace
@@ -8,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from diggmid import values as signoff_values
 from diggmid.analysis import ekv
 from diggmid.analysis.ota import DEVICES, DIFFERENTIAL, NFET, PFET, HeadroomError, Mirror, analyse, operating_point
 from diggmid.gmid.sweep import TableError
@@ -183,30 +183,23 @@ def margin_text(name, figures, targets):
     return shown(name, slack(figures, name, targets, margins=False), targets)
 
 
-def bench_values(path, row, corners, netlists=("layout", "schematic")):
+def bench_values(path, row, corners, known, netlists=("layout", "schematic")):
     """One row's figure at each corner from the values file that signoff run leaves beside its report, on the
-    first of `netlists` that has every corner, and the netlist it came from."""
-    try:
-        with open(path, newline="") as handle:
-            records = list(csv.DictReader(handle))
-    except FileNotFoundError:
-        raise TableError(f"{path} is missing; make signoff writes it") from None
+    first of `netlists` that has every corner, and the netlist it came from. known holds the specification's
+    row names."""
     found = {}
-    for number, record in enumerate(records, 2):
-        if record.get("row") != row:
+    for record in signoff_values.read(path, known):
+        if record.row != row:
             continue
-        corner = (record.get("where") or "").split(",")[0].strip()
-        try:
-            value = float(record.get("value") or "nan")
-        except ValueError:
-            raise TableError(f"{path} line {number}: {row} at {corner} reads '{record.get('value')}'") from None
-        if not math.isfinite(value):
-            raise TableError(f"{path} line {number}: {row} at {corner} is not a number")
-        found.setdefault(record.get("netlist"), {})[corner] = value
+        corner = record.where.split(",")[0].strip()
+        figures = found.setdefault(record.netlist, {})
+        if corner in figures:
+            raise TableError(f"{path}, line {record.line}: {row} at {corner} on the {record.netlist} is given twice")
+        figures[corner] = record.value
     for netlist in netlists:
-        values = found.get(netlist, {})
-        if all(corner in values for corner in corners):
-            return {corner: values[corner] for corner in corners}, netlist
+        figures = found.get(netlist, {})
+        if all(corner in figures for corner in corners):
+            return {corner: figures[corner] for corner in corners}, netlist
     raise TableError(f"{path} holds no {row} at every one of {', '.join(corners)} on the {' or the '.join(netlists)}")
 
 

@@ -66,6 +66,7 @@ class Targets:
     max_candidates: int
     margin: dict
     space: Space
+    spec_rows: frozenset
 
     @property
     def gm_tt(self):
@@ -118,6 +119,11 @@ def _list(table, key, where, kind):
     return found
 
 
+def row_names(spec):
+    """Every row that a loaded limits file defines, binding or not."""
+    return frozenset(entry["name"] for entry in spec.get("spec", []) if isinstance(entry.get("name"), str))
+
+
 def read_spec(path):
     spec = load(path, "specification")
     corners = []
@@ -147,7 +153,7 @@ def read_spec(path):
     missing = [name for name in ROWS if name not in rows]
     if missing:
         raise SizingError(f"specification {path} has no row {', '.join(missing)}")
-    return tuple(corners), rows, supplies.pop()
+    return tuple(corners), rows, supplies.pop(), row_names(spec)
 
 
 def read(path, root=None):
@@ -161,7 +167,7 @@ def read(path, root=None):
     if "spec" not in sizing:
         raise SizingError(f"{where} has no spec")
     spec_path = Path(root or ".") / sizing["spec"]
-    corners, rows, vdd = read_spec(spec_path)
+    corners, rows, vdd, spec_rows = read_spec(spec_path)
 
     margin = sizing.get("margin")
     if not isinstance(margin, dict):
@@ -200,4 +206,5 @@ def read(path, root=None):
         max_candidates=int(count),
         margin=margins,
         space=Space(**found),
+        spec_rows=spec_rows,
     )
