@@ -215,6 +215,7 @@ def test_start_up_fault_draws_the_block_without_the_start_up_device(pdk, tmp_pat
                              capture_output=True, text=True)
         assert run.returncode == 0, run.stderr
 
+    assert "XMS_" not in (root / "build" / "schematic" / "bias_ref.spice").read_text()
     text = (root / "build" / "spice" / "bias_ref.spice").read_text()
     assert "nfet_03v3_nvt" not in text
     assert "Xbias_ref_pullup_MSP_1 SG NG VDD VDD" in text
@@ -225,3 +226,20 @@ def test_start_up_fault_draws_the_block_without_the_start_up_device(pdk, tmp_pat
     layout = db.Layout()
     layout.read(str(root / "build" / "gds" / "bias_ref.gds"))
     assert not any(cell.name.startswith("bias_ref_startup") for cell in layout.each_cell())
+
+
+def test_the_cells_steps_write_the_schematic_and_the_block_netlist_apart(pdk, tmp_path, monkeypatch):
+    # the reference's design names its specification and load from the project's root
+    monkeypatch.chdir(ROOT)
+    schematic = tmp_path / "schematic" / "bias_ref.spice"
+    drawn_netlist = tmp_path / "spice" / "bias_ref.spice"
+    bench_load = tmp_path / "spice" / "bias_ref_load.spice"
+
+    assert main(["schematic", "--sized", str(SIZED), "--design", "designs/bias_ref.toml", "--out", str(tmp_path)]) == 0
+    written = schematic.read_text(), bench_load.read_text()
+    assert "written by diggmid.netlist" in written[0]
+    assert not drawn_netlist.exists()
+
+    assert main(["block", "--design", str(SIZED), "--out", str(tmp_path)]) == 0
+    assert (schematic.read_text(), bench_load.read_text()) == written
+    assert "written by diggmid.layout.block" in drawn_netlist.read_text()

@@ -20,6 +20,7 @@ from diggmid.sizing import reference as reference_sizing
 from diggmid.sizing import reference_study
 from diggmid.sizing import search, sized, startup, study, targets
 from diggmid.topology import BIAS_REF, BIAS_REF_RESISTOR, topology
+from diggmid.values import ValuesError
 
 
 # argument checks
@@ -121,11 +122,12 @@ def draw_picture(args):
     print(f"picture: wrote {args.out}")
 
 
-def write_reference_netlists(sized_path, load_path, folder):
+def write_reference_netlists(sized_path, load_path, schematic_folder, load_folder):
     """The sized reference's schematic and its bench load, MT1 of the amplifier; returns the size and both paths."""
     chosen, unit_w = reference_sizing.read(sized_path)
     units, load_w, load_l = reference_sizing.read_load(load_path)
-    reference_path, bench_load = Path(folder) / "bias_ref.spice", Path(folder) / "bias_ref_load.spice"
+    reference_path = Path(schematic_folder) / "bias_ref.spice"
+    bench_load = Path(load_folder) / "bias_ref_load.spice"
     netlist.write_reference(chosen, unit_w, BIAS_REF, BIAS_REF_RESISTOR, sized_path, reference_path)
     netlist.write_load(units, load_w, load_l, load_path, bench_load)
     return chosen, units, reference_path, bench_load
@@ -134,8 +136,8 @@ def write_reference_netlists(sized_path, load_path, folder):
 def schematic_reference(args):
     try:
         load_path = reference_sizing.read_targets(args.design).load
-        chosen, units, reference_path, load_path = write_reference_netlists(args.sized, load_path,
-                                                                           Path(args.out) / "spice")
+        chosen, units, reference_path, load_path = write_reference_netlists(
+            args.sized, load_path, Path(args.out) / "schematic", Path(args.out) / "spice")
     except ReferenceError as error:
         raise SystemExit(f"diggmid: {error}") from None
     print(f"bias_ref: k = {chosen.k}, {chosen.segments} segments of {chosen.resistor}, wrote {reference_path} "
@@ -147,7 +149,7 @@ def schematic(args):
         return schematic_reference(args)
     chosen = sized.read(args.sized)
     widths = sized.unit_widths(args.sized, Pdk())
-    path = Path(args.out) / "spice" / "ota.spice"
+    path = Path(args.out) / "schematic" / "ota.spice"
     netlist.write_ota(chosen, widths, topology("ota"), args.sized, path)
     fingers = ", ".join(sorted({f"{value:g}" for value in widths.values()}, key=float))
     print(f"ota: {sum(chosen.units(name) for name, _, _ in DEVICES)} unit fingers ({fingers} um wide), "
@@ -266,7 +268,7 @@ def check_prediction_reference(args):
     out = Path(args.out)
     try:
         wanted, _, analysis = reference_analysis(args.design, args.tables, pdk)
-        chosen, _, reference_path, load_path = write_reference_netlists(args.sized, wanted.load, out)
+        chosen, _, reference_path, load_path = write_reference_netlists(args.sized, wanted.load, out, out)
         comparisons = reference_prediction.run(analysis, chosen, wanted.corners, pdk.lib_file, reference_path,
                                                load_path, out, args.jobs)
     except (ReferenceError, TableError, reference_prediction.PredictionError) as error:
@@ -359,7 +361,7 @@ def design_window(args):
     widths = sized.unit_widths(args.sized, pdk)
     kit = Kit.load(args.tables, pdk)
     names = [corner.name for corner in wanted.corners]
-    sigmas, measured_on = study.bench_values(args.values, "offset", names)
+    sigmas, measured_on = study.bench_values(args.values, "offset", names, wanted.spec_rows)
     samples = offset.summary(Path(args.values).parent / "offset", names, wanted.rows["offset"].samples, sigmas)
 
     # the top of the gm sweep at the cold slow corner, where the tail has the least room
@@ -400,8 +402,9 @@ def startup_study(args):
 
 
 def compare_values(args):
-    old = same_figures.read_values(args.old)
-    new = same_figures.read_values(args.new)
+    known = targets.row_names(design_file.read(args.spec, "specification"), args.spec)
+    old = same_figures.read_values(args.old, known)
+    new = same_figures.read_values(args.new, known)
     summaries = same_figures.compare(old, new, args.row, args.min, args.within)
     print(same_figures.report(summaries, args.min, args.unit, args.old_name, args.new_name), end="")
     crossed = sum(item.crossed for item in summaries)
@@ -457,7 +460,8 @@ def main(argv=None):
     pictures.add_argument("--out", default="docs/arrays/ota.png")
     pictures.set_defaults(run=draw_picture)
 
-    schematics = commands.add_parser("schematic", help="write the amplifier's SPICE from the sized design")
+    schematics = commands.add_parser("schematic", help="write the schematic of the amplifier or the reference from its "
+                                                       "sized design, without dummies, to OUT/schematic")
     schematics.add_argument("--sized", default="designs/ota.sized.toml")
     schematics.add_argument("--design", default="designs/bias_ref.toml",
                             help="the reference's design file, which names the amplifier of its load")
@@ -568,6 +572,8 @@ def main(argv=None):
                                    help="two signoff runs of the same rows, sample by sample, against a least limit")
     compares.add_argument("--old", required=True, help="values.csv of the first run")
     compares.add_argument("--new", required=True, help="values.csv of the second run")
+    compares.add_argument("--spec", required=True, metavar="LIMITS",
+                          help="the specification's limits file, whose rows are the only ones a run may hold")
     compares.add_argument("--row", action="append", required=True, help="a row to compare (repeat for more)")
     compares.add_argument("--min", type=float, required=True, help="the rows' least limit")
     compares.add_argument("--within", type=float, default=None,
@@ -591,7 +597,7 @@ def main(argv=None):
         return 1
     except (DesignError, targets.SizingError, sweep.TableError, prediction.PredictionError, headroom.HeadroomError,
             offset.OffsetError, resistance.ResistanceError, startup.StartupError, ReferenceError,
-            same_figures.CompareError) as error:
+            same_figures.CompareError, ValuesError) as error:
         raise SystemExit(f"diggmid: {error}") from None
 
 

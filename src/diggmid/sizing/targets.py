@@ -66,6 +66,7 @@ class Targets:
     max_candidates: int
     margin: dict
     space: Space
+    spec_rows: frozenset
 
     @property
     def gm_tt(self):
@@ -93,6 +94,14 @@ def _list(table, key, where, kind):
     if kind == "units" and min(found) < 1:
         raise SizingError(f"{where}: {key} holds a count under one unit")
     return found
+
+
+def row_names(spec, path):
+    """Every row that a loaded limits file defines, binding or not."""
+    entries = spec.get("spec", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SizingError(f"the [[spec]] rows of {path} are not a list of tables")
+    return frozenset(design_file.text(entry, "name", f"a row of {path}") for entry in entries)
 
 
 def read_spec(path):
@@ -127,7 +136,7 @@ def read_spec(path):
     missing = [name for name in ROWS if name not in rows]
     if missing:
         raise SizingError(f"specification {path} has no row {', '.join(missing)}")
-    return tuple(corners), rows, supplies.pop()
+    return tuple(corners), rows, supplies.pop(), row_names(spec, path)
 
 
 def read(path, root=None):
@@ -139,7 +148,7 @@ def read(path, root=None):
     if "spec" not in sizing:
         raise SizingError(f"{where} has no spec")
     spec_path = Path(root or ".") / sizing["spec"]
-    corners, rows, vdd = read_spec(spec_path)
+    corners, rows, vdd, spec_rows = read_spec(spec_path)
 
     margin = design_file.table(sizing, "margin", f"[sizing] of {path}")
     margins = {key: design_file.number(margin, key, f"[sizing.margin] of {path}") for key in MARGINS}
@@ -174,4 +183,5 @@ def read(path, root=None):
         max_candidates=int(count),
         margin=margins,
         space=Space(**found),
+        spec_rows=spec_rows,
     )
