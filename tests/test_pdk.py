@@ -1,6 +1,18 @@
 import pytest
 
-from diggmid.pdk import Pdk, PdkError
+from diggmid.pdk import RESCAP, Pdk, PdkError, corner_section
+
+SECTION = """\
+.lib tt
+.param MC_MM_SWITCH={switch}
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+{includes}
+.endl tt
+"""
+INCLUDES = ("continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+            "continuous/parameters_cap_nom.spice", "continuous/models_fet.spice",
+            "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice")
 
 
 def test_missing_pdk_root(monkeypatch):
@@ -100,3 +112,61 @@ def test_missing_global_parameters(fake_kit):
     kit = Pdk(root=fake_kit("garbled_models_fet.spice"))
     with pytest.raises(PdkError, match="models_global.spice is missing"):
         kit.threshold_mismatch("nfet_01v8_lvt")
+
+
+# corner sections of the model library
+
+def small_lib(folder, switch="0", includes=INCLUDES, absent=()):
+    """A library of one tt section, with an empty file for each that it includes or that a corner swaps in."""
+    names = set(includes)
+    names.update(f"continuous/parameters_{kind}_{res}.spice" for kind in ("res", "cap") for res in RESCAP)
+    names.update(f"rescap/res_{name}__cap_{name}{tail}.spice" for name in RESCAP.values() for tail in ("", "__lin"))
+    for name in names - set(absent):
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).touch()
+    lib = folder / "sky130.lib.spice"
+    lib.write_text(SECTION.format(switch=switch, includes="\n".join(f".include {name}" for name in includes)))
+    return lib
+
+
+def test_section_takes_the_resistor_corner_files(pdk):
+    section = pdk.corner_section("ss", "high")
+    names = [str(path.relative_to(pdk.lib_file.parent)) for path in section.includes]
+    assert names[:3] == ["continuous/parameters_fet_ss.spice", "continuous/parameters_res_high.spice",
+                         "continuous/parameters_cap_high.spice"]
+    assert names[-2:] == ["rescap/res_high__cap_high.spice", "rescap/res_high__cap_high__lin.spice"]
+    assert not any("_nom" in name or "typical" in name for name in names)
+    assert section.params[0] == ".param MC_MM_SWITCH=0"
+    assert section.switches["corner_factor"] == "1"
+
+
+def test_nominal_section_keeps_its_files(tmp_path):
+    section = corner_section(small_lib(tmp_path), "tt")
+    assert section.includes == tuple(tmp_path / name for name in INCLUDES)
+    assert section.switches == {"mc_mm_switch": "0", "mc_pr_switch": "0", "corner_factor": "1"}
+
+
+@pytest.mark.parametrize("process, res, kit, message", [
+    ("ss", "nom", {}, "has no section ss"),
+    ("tt", "odd", {}, "resistor corner 'odd' is none of nom, high, low"),
+    ("tt", "high", {"absent": ["continuous/parameters_res_high.spice"]},
+     "kit file .*continuous/parameters_res_high.spice is missing"),
+    ("tt", "low", {"absent": ["rescap/res_low__cap_low__lin.spice"]}, "res_low__cap_low__lin.spice is missing"),
+    ("tt", "nom", {"includes": INCLUDES[:4]},
+     "does not include rescap/res_typical__cap_typical.spice, rescap/res_typical__cap_typical__lin.spice"),
+    ("tt", "nom", {"switch": "1"}, ".lib tt turns mismatch on"),
+    ("tt", "nom", {"switch": "0.5"}, ".lib tt turns mismatch on"),
+])
+def test_section_that_cannot_be_used_fails(tmp_path, process, res, kit, message):
+    with pytest.raises(PdkError, match=message):
+        corner_section(small_lib(tmp_path, **kit), process, res)
+
+
+def test_section_with_mismatch_in_the_kit_fails(pdk):
+    with pytest.raises(PdkError, match=".lib tt_mm turns mismatch on"):
+        pdk.corner_section("tt_mm")
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(PdkError, match="sky130.lib.spice is missing"):
+        corner_section(tmp_path / "sky130.lib.spice", "tt")

@@ -4,8 +4,9 @@ from pathlib import Path
 import pytest
 
 from diggmid import spice
+from diggmid.analysis import resistor
+from diggmid.analysis.resistor import ResistanceError
 from diggmid.checks import resistance
-from diggmid.checks.resistance import ResistanceError
 from diggmid.pdk import Pdk
 
 ROOT = Path(__file__).parent.parent
@@ -16,7 +17,7 @@ BAD = CASES / "resistance_bad_cells.spice"
 
 
 def hand(path, name, pdk, temp=27.0):
-    return resistance.hand(resistance.read_cell(path, name), resistance.Kit(pdk), temp)
+    return resistor.hand(resistance.read_cell(path, name), resistor.Kit(pdk, "tt"), temp)
 
 
 # the hand calculation against the sheet resistance, worked out here
@@ -132,14 +133,9 @@ def test_garbled_file_fails(case, message):
 # the kit
 
 def kit_copy(tmp_path, edit=None, parameters=None):
-    """The files of the kit that the hand calculation reads, with the resistor models edited."""
-    source = Pdk().path / "libs.tech" / "combined"
+    """The kit's model library, with the resistor models edited."""
     target = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined"
-    for relative in ["sky130.lib.spice", "continuous/models_resistors.spice",
-                     "rescap/sky130_fd_pr__model__res.model.spice"] + \
-            [f"continuous/{path.name}" for path in (source / "continuous").glob("parameters_*.spice")]:
-        (target / relative).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(source / relative, target / relative)
+    shutil.copytree(Pdk().path / "libs.tech" / "combined", target)
     for relative, change in (("continuous/models_resistors.spice", edit),
                              ("continuous/parameters_res_nom.spice", parameters)):
         if change is not None:

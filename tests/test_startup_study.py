@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from diggmid.analysis.reference import ReferenceError, Size
+from diggmid.analysis.reference import ReferenceError, Size, resistor_kits
 from diggmid import netlist, spice
 from diggmid.cli import main
 from diggmid.sizing import reference as reference_sizing
@@ -214,6 +214,15 @@ def test_corners_take_their_own_resistor_files(pdk):
     assert "parameters_res_low.spice" in fast and "rescap/res_low__cap_low.spice" in fast
     assert "_nom" not in slow + fast and "typical" not in slow + fast
     assert ".param MC_MM_SWITCH=0" in slow
+
+
+@pytest.mark.parametrize("corner", [SS_M40, FF_125])
+def test_hand_analysis_and_deck_read_the_same_resistor_file(pdk, corner):
+    kit = resistor_kits(pdk, (corner,))[(corner.process, corner.res)]
+    by_hand = [path for path in kit.parameter_files if path.name.startswith("parameters_res_")]
+    in_deck = [line for line in startup.corner_lines(pdk.lib_file, corner) if "parameters_res_" in line]
+    assert by_hand == [pdk.lib_file.parent / "continuous" / f"parameters_res_{corner.res}.spice"]
+    assert in_deck == [f".include {by_hand[0]}"]
 
 
 def test_kit_section_without_resistor_files_fails():

@@ -104,6 +104,84 @@ def on_grid(value, grid=GRID):
     return abs(steps * grid - value) < 1e-9
 
 
+# corner sections of the model library
+RESCAP = {"nom": "typical", "high": "high", "low": "low"}
+
+
+@dataclass(frozen=True)
+class Section:
+    """The .param lines of one .lib section as written, and the files that it includes, in its order."""
+
+    process: str
+    res: str
+    params: tuple
+    includes: tuple
+
+    @property
+    def switches(self):
+        return switches(self.params)
+
+
+def switches(params):
+    """Each .param's text by its name in lower case."""
+    found = {}
+    for line in params:
+        for name, text in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):]):
+            found[name.lower()] = text
+    return found
+
+
+def corner_section(lib_file, process, res="nom"):
+    """The kit library's section of the process, with the parameter, cap and rescap files of the resistor corner.
+
+    Every process section of the kit holds the nominal resistors and capacitors, so their files are swapped
+    for those of the resistor corner, as signoff writes its decks. The capacitors follow the resistors.
+    """
+    if res not in RESCAP:
+        raise PdkError(f"resistor corner '{res}' is none of {', '.join(RESCAP)}")
+    lib_file = Path(lib_file)
+    try:
+        text = lib_file.read_text()
+    except FileNotFoundError:
+        raise PdkError(f"kit file {lib_file} is missing") from None
+    section = re.search(rf"(?ms)^\.lib\s+{re.escape(process)}\s*$(.*?)^\.endl\s+{re.escape(process)}\s*$", text)
+    if section is None:
+        raise PdkError(f"{lib_file} has no section {process}")
+
+    rescap = RESCAP[res]
+    swaps = {
+        "continuous/parameters_res_nom.spice": f"continuous/parameters_res_{res}.spice",
+        "continuous/parameters_cap_nom.spice": f"continuous/parameters_cap_{res}.spice",
+        "rescap/res_typical__cap_typical.spice": f"rescap/res_{rescap}__cap_{rescap}.spice",
+        "rescap/res_typical__cap_typical__lin.spice": f"rescap/res_{rescap}__cap_{rescap}__lin.spice",
+    }
+    params, included = [], []
+    for line in section[1].splitlines():
+        line = line.strip()
+        if re.match(r"(?i)\.param\s", line):
+            params.append(line)
+        elif match := re.match(r'(?i)\.include\s+"?([^"\s]+)"?$', line):
+            included.append(match[1])
+
+    # A switch that does not read as zero counts as on, because the models would then carry mismatch.
+    switch = switches(params).get("mc_mm_switch", "0")
+    try:
+        mismatch = float(switch) != 0
+    except ValueError:
+        mismatch = True
+    if mismatch:
+        raise PdkError(f"{lib_file} .lib {process} turns mismatch on")
+
+    missing = [name for name in swaps if name not in included]
+    if missing:
+        raise PdkError(f"{lib_file} .lib {process} does not include {', '.join(missing)}")
+    includes = tuple(lib_file.parent / swaps.get(name, name) for name in included)
+    for path in includes:
+        if not path.is_file():
+            raise PdkError(f"kit file {path} is missing")
+    return Section(process, res, tuple(params), includes)
+
+
 class Pdk:
     def __init__(self, root=None, kit=None):
         root = root if root is not None else os.environ.get("PDK_ROOT")
@@ -148,6 +226,9 @@ class Pdk:
         if not path.is_file():
             raise PdkError(f"kit file {path} is missing")
         return path
+
+    def corner_section(self, process, res="nom"):
+        return corner_section(self.lib_file, process, res)
 
     @functools.cached_property
     def model_hash(self):

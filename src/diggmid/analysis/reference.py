@@ -3,17 +3,16 @@
 import math
 from dataclasses import dataclass
 
+from diggmid.analysis import resistor
 from diggmid.analysis.ota import NFET, PFET
-from diggmid.checks import resistance
 from diggmid.gmid.table import TableError
+from diggmid.pdk import PdkError
 
 NATIVE = "nfet_03v3_nvt"
-RESISTORS = {"res_generic_nd": resistance.GENERIC_ND, "res_xhigh_po": resistance.XHIGH_PO}
+RESISTORS = {"res_generic_nd": resistor.GENERIC_ND, "res_xhigh_po": resistor.XHIGH_PO}
 # res_xhigh_po's own mismatch, sw_mm_sky130_fd_pr__res_xhigh_po of models_global.spice, over the root of W L
 # in um; the diffusion card draws none
 XHIGH_PO_MISMATCH = 0.0464
-PARAMETER_FILES = {"nom": "parameters_res_nom.spice", "high": "parameters_res_high.spice",
-                   "low": "parameters_res_low.spice"}
 
 
 class ReferenceError(Exception):
@@ -93,10 +92,10 @@ class Analysis:
 
     # resistor
     def resistance(self, size, corner):
-        segment = resistance.Segment(name="XR", ends=("R1", "R2"), body="B", device=RESISTORS[size.resistor],
-                                     sizes={"w": size.segment_w, "l": size.segment_l})
-        cell = resistance.Cell(name="R", path="", segments=(segment,) * size.segments)
-        return resistance.hand(cell, self.resistors[(corner.process, corner.res)], corner.temp)
+        segment = resistor.Segment(name="XR", ends=("R1", "R2"), body="B", device=RESISTORS[size.resistor],
+                                   sizes={"w": size.segment_w, "l": size.segment_l})
+        cell = resistor.Cell(name="R", path="", segments=(segment,) * size.segments)
+        return resistor.hand(cell, self.resistors[(corner.process, corner.res)], corner.temp)
 
     def resistor_spread(self, size):
         if size.resistor != "res_xhigh_po":
@@ -216,33 +215,17 @@ class Analysis:
 
 
 def resistor_kits(pdk, corners):
-    """The kit's resistor constants at each corner's process and resistor corner.
-
-    The diffusion's width takes the process's active CD, so the fet parameters of the process count as well
-    as the resistor's own file: at ss the wider active cancels most of the high sheet resistance of res_generic_nd.
-    """
+    """The kit's resistor constants at each corner's process and resistor corner."""
     kits = {}
     for corner in corners:
         key = (corner.process, corner.res)
         if key in kits:
             continue
         try:
-            kit = resistance.Kit(pdk, corner.process)
-        except resistance.ResistanceError as error:
-            raise ReferenceError(str(error)) from None
-        if corner.res not in PARAMETER_FILES:
-            raise ReferenceError(f"corner {corner.name}: resistor corner '{corner.res}' is none of "
-                                 f"{', '.join(PARAMETER_FILES)}")
-        others = [path for path in kit.parameter_files if not path.name.startswith("parameters_res_")]
-        own = [path for path in kit.parameter_files if path.name.startswith("parameters_res_")]
-        if len(own) != 1:
-            raise ReferenceError(f"{pdk.lib_file} .lib {corner.process} includes {len(own)} resistor parameter "
-                                 "files, not one")
-        kit.parameter_files = others + [own[0].parent / PARAMETER_FILES[corner.res]]
-        kits[key] = kit
+            kits[key] = resistor.Kit(pdk, corner.process, corner.res)
+        except (PdkError, resistor.ResistanceError) as error:
+            raise ReferenceError(f"corner {corner.name}: {error}") from None
     return kits
-
-
 
 
 BOLTZMANN = 1.380649e-23

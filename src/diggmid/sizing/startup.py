@@ -1,7 +1,6 @@
 """Start-up study of the bias reference: each native start-up size against start-up and its current once up."""
 
 import math
-import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -9,7 +8,7 @@ from pathlib import Path
 
 from diggmid import netlist, spice
 from diggmid.analysis.reference import Corner
-from diggmid.pdk import device
+from diggmid.pdk import PdkError, corner_section, device
 from diggmid.topology import BIAS_REF, BIAS_REF_GATE_ON_VSS, BIAS_REF_RESISTOR
 
 # sweep of the native device, with its gate on VSS and with the turn-off branch on its gate
@@ -27,7 +26,6 @@ VDD = 1.2
 # The specification pairs the capacitor corner with the resistor corner, as signoff's decks do.
 SS_M40 = Corner("ss_m40", "ss", -40.0, "high")
 FF_125 = Corner("ff_125", "ff", 125.0, "low")
-RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
 
 class StartupError(Exception):
@@ -154,45 +152,12 @@ def passing(results):
 
 # corner models
 def corner_lines(lib_file, corner):
-    """The .param and .include lines of the kit's .lib section of the corner's process, with the resistor
-    and capacitor files of its own resistor corner.
-
-    The kit's ss and ff sections hold the nominal resistors, so their parameter and rescap files are swapped
-    here, as signoff writes its decks.
-    """
-    lib_file = Path(lib_file)
-    text = lib_file.read_text()
-    section = re.search(rf"(?ms)^\.lib\s+{corner.process}\s*$(.*?)^\.endl\s+{corner.process}\s*$", text)
-    if section is None:
-        raise StartupError(f"{lib_file} has no section {corner.process}")
-
-    swaps = {
-        "continuous/parameters_res_nom.spice": f"continuous/parameters_res_{corner.res}.spice",
-        "continuous/parameters_cap_nom.spice": f"continuous/parameters_cap_{corner.res}.spice",
-        "rescap/res_typical__cap_typical.spice":
-            f"rescap/res_{RESCAP[corner.res]}__cap_{RESCAP[corner.res]}.spice",
-        "rescap/res_typical__cap_typical__lin.spice":
-            f"rescap/res_{RESCAP[corner.res]}__cap_{RESCAP[corner.res]}__lin.spice",
-    }
-    lines, included = [], []
-    for line in section.group(1).splitlines():
-        line = line.strip()
-        if re.match(r"(?i)\.param\s", line):
-            if re.match(r"(?i)\.param\s+MC_MM_SWITCH\s*=\s*(?!0\b)", line):
-                raise StartupError(f"{lib_file} .lib {corner.process} turns mismatch on")
-            lines.append(line)
-        elif match := re.match(r"(?i)\.include\s+(\S+)$", line):
-            included.append(match[1])
-    missing = [name for name in swaps if name not in included]
-    if missing:
-        raise StartupError(f"{lib_file} .lib {corner.process} does not include {', '.join(missing)}")
-
-    for name in included:
-        path = lib_file.parent / swaps.get(name, name)
-        if not path.is_file():
-            raise StartupError(f"kit file {path} of corner {corner.name} is missing")
-        lines.append(f".include {path}")
-    return lines
+    """The .param and .include lines of the corner's process section, with its own resistor corner's files."""
+    try:
+        section = corner_section(lib_file, corner.process, corner.res)
+    except PdkError as error:
+        raise StartupError(f"corner {corner.name}: {error}") from None
+    return [*section.params, *(f".include {path}" for path in section.includes)]
 
 
 # deck and reading

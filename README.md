@@ -66,11 +66,11 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 
 | Path | Contents |
 |---|---|
-| `src/diggmid/pdk.py` | kit paths, devices, model bins read from the kit's model file, GDS layers read from the kit's layer file |
+| `src/diggmid/pdk.py` | kit paths, devices, model bins read from the kit's model file, GDS layers read from the kit's layer file, and a process's section of the kit's model library with the files of its resistor corner |
 | `src/diggmid/spice.py` | ngspice batch runs through spicelib, each in its own folder, failed on any error text |
 | `src/diggmid/gmid/sweep.py` | the sweep decks, their parsing and the table build |
 | `src/diggmid/gmid/table.py` | lookups in the tables |
-| `src/diggmid/analysis/` | hand analysis of the OTA and of the reference's loop from the tables, gm in the EKV form, and the bipolar LM13600 core with its tanh distortion |
+| `src/diggmid/analysis/` | hand analysis of the OTA and of the reference's loop from the tables, gm in the EKV form, the resistors by hand from the kit's constants, and the bipolar LM13600 core with its tanh distortion |
 | `src/diggmid/sizing/` | the sizing targets, the search, the sized design file, the design-window study, and the reference's sizing, start-up study and current against temperature |
 | `src/diggmid/layout/leaf.py` | the unit-finger leaf cell |
 | `src/diggmid/layout/block.py` | the amplifier's and the reference's blocks: floorplans, routing, pins, reference SPICE and picture |
@@ -88,7 +88,7 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/checks/thd.py` | the THD bench's post script: harmonics 2 to 9 of the output current |
 | `src/diggmid/checks/offset.py` | the offset bench's samples: their mean and sigma, and the schematic's systematic offset |
 | `src/diggmid/checks/reference_prediction.py` | the reference's prediction check against ngspice |
-| `src/diggmid/checks/resistance.py` | the resistance check: each resistor cell in ngspice against a hand calculation from the kit's constants |
+| `src/diggmid/checks/resistance.py` | the resistance check: each resistor cell in ngspice against the hand calculation of `analysis/resistor.py` |
 | `benches/` | the ngspice benches that `signoff` runs for the specification's rows, and `resistor_temp.sp`, the resistor flavours over temperature (`docs/leaf-cells.md`, run by `tests/test_resistance.py`) |
 | `designs/` | sizes and targets of each design |
 | `signoff/` | the specification (copied from the lock), the configurations and the pending list |

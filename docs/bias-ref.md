@@ -20,7 +20,7 @@ The sizes are those of `designs/bias_ref.sized.toml`, which `make sized` writes 
 
 In weak inversion the drain current of an NMOS with its body on VSS goes as exp((VP - VS) / UT), so the source voltage counts at full weight and the slope factor n drops out. With MN1 and MN2 at the same current and MN2 k times wider, the loop gives I R = UT ln(k), which for k = 24 is 82 mV at 27 C. The textbook form with n UT holds only where the body is tied to the source, which the p substrate does not allow here. The sized core draws 104 mV across R at tt_27, 1.26 times UT ln(k), because MN1 sits in moderate inversion (IC near 0.5 at 1 uA, with the specific current of `ekv.specific_current`), while MN2 is in weak inversion (IC near 0.02) and the PMOS mirror in strong inversion (IC 8 to 14), which keeps the mirror's own mismatch small.
 
-The hand analysis (`src/diggmid/analysis/reference.py`) solves the loop with the tables. It looks up VGS of MN1 as a diode, finds the VGS at which MN2 carries the same current at its own VDS and VSB = I R, copies the current through the PMOS mirror at the drain voltages of both sides, and bisects on the current until VGS(MN1) = VGS(MN2) + I R. The resistor comes from the kit's constants at the corner (`src/diggmid/checks/resistance.py`), with the fet parameters of the corner's process, because the diffusion's width takes the process's active CD. At ss that wider active cancels nearly all of the resistor corner's 10 % higher sheet resistance. One segment of 0.42/20 reads 4971.5 Ohm at ss_m40, both in ngspice and by hand, where the nominal resistor would read 4985 Ohm at -40 C.
+The hand analysis (`src/diggmid/analysis/reference.py`) solves the loop with the tables. It looks up VGS of MN1 as a diode, finds the VGS at which MN2 carries the same current at its own VDS and VSB = I R, copies the current through the PMOS mirror at the drain voltages of both sides, and bisects on the current until VGS(MN1) = VGS(MN2) + I R. The resistor comes from the kit's constants at the corner (`src/diggmid/analysis/resistor.py`), with the fet parameters of the corner's process, because the diffusion's width takes the process's active CD. At ss that wider active cancels nearly all of the resistor corner's 10 % higher sheet resistance. One segment of 0.42/20 reads 4971.5 Ohm at ss_m40, both in ngspice and by hand, where the nominal resistor would read 4985 Ohm at -40 C. Its parameter files are those of the process's section with the resistor corner's own files swapped in, and the decks of the start-up study and of the prediction check take the same section (`corner_section` in `src/diggmid/pdk.py`).
 
 The spread over mismatch is found from the loop's own sensitivities. A 1 mV offset on MN1's gate, a 1 % error of the mirror's copy and a 1 % change of R each move the core current, and each is scaled by its sigma from the kit's threshold mismatch (5.46 mV um for the NMOS, 10.89 mV um for the PMOS). MP3's own copy error and the resistor's mismatch (none in the diffusion's card, 4.64 % over the root of W L for res_xhigh_po) add at the output.
 
