@@ -97,4 +97,6 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `docs/ci-time.md` | the time of each step of `.ci/run` on 8 and on 2 cores |
 | `scripts/timed` | runs one build step and prints its wall and CPU time |
 
+The package is layered, and a module imports only from its own layer and the layers below it. From the top, the layers are `cli.py`, `checks/`, `sizing/`, `layout/`, `netlist.py`, `analysis/`, `gmid/` and the ground modules (`__init__.py`, `pdk.py`, `topology.py` and `spice.py`). `tests/test_imports.py` reads every import of the package and fails on one that goes up.
+
 Everything built goes to `build/`, which git ignores.
