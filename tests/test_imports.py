@@ -1,25 +1,15 @@
 import ast
 import functools
+import shutil
+import sys
 from pathlib import Path
-
-import pytest
 
 SOURCE = Path(__file__).parents[1] / "src"
 PACKAGE = SOURCE / "diggmid"
 
 # top layer first; a module may import its own layer and any layer below it
 LAYERS = ("cli", "checks", "sizing", "layout", "netlist", "analysis", "gmid", "ground")
-GROUND = ("__init__", "pdk", "topology", "spice", "design")
-
-# Upward imports that are still in the tree. Each one is reported as an expected failure of its own, and that
-# test fails once the import is gone, so the entry must then be deleted here.
-KNOWN = {
-    ("diggmid.layout.resistor", "diggmid.sizing.reference"):
-        "build_chain reads the sized reference through sizing.reference until design files have one reader",
-    ("diggmid.layout.single", "diggmid.sizing.reference"):
-        "the single rows read the sized reference through sizing.reference until design files have one reader",
-}
-
+GROUND = ("__init__", "pdk", "topology", "spice", "design", "values")
 
 def module_name(path):
     parts = path.relative_to(SOURCE).with_suffix("").parts
@@ -72,11 +62,20 @@ def test_every_module_has_a_layer():
 
 
 def test_imports_go_down_the_layers():
-    found = sorted(upward() - KNOWN.keys())
+    found = sorted(upward())
     assert not found, "upward imports: " + ", ".join(f"{name} imports {target}" for name, target in found)
 
 
-@pytest.mark.parametrize("pair", [pytest.param(pair, marks=pytest.mark.xfail(strict=True, reason=reason),
-                                               id=f"{pair[0]}-{pair[1]}") for pair, reason in KNOWN.items()])
-def test_known_upward_import_is_gone(pair):
-    assert pair not in upward()
+def test_an_upward_import_is_found(tmp_path, monkeypatch):
+    # a copy of the package in which the netlister reads the sizing, as layout.resistor once did
+    copy = tmp_path / "src"
+    shutil.copytree(SOURCE, copy, ignore=shutil.ignore_patterns("__pycache__"))
+    path = copy / "diggmid" / "netlist.py"
+    path.write_text("from diggmid.sizing import reference\n" + path.read_text())
+    monkeypatch.setattr(sys.modules[__name__], "SOURCE", copy)
+    monkeypatch.setattr(sys.modules[__name__], "PACKAGE", copy / "diggmid")
+    upward.cache_clear()
+    try:
+        assert upward() == {("diggmid.netlist", "diggmid.sizing.reference")}
+    finally:
+        upward.cache_clear()

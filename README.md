@@ -68,11 +68,14 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 |---|---|
 | `src/diggmid/pdk.py` | kit paths, devices, model bins read from the kit's model file, GDS layers read from the kit's layer file, and a process's section of the kit's model library with the files of its resistor corner |
 | `src/diggmid/spice.py` | ngspice batch runs through spicelib, each in its own folder, failed on any error text |
+| `src/diggmid/design.py` | the one reader of the TOML files that the tool takes (designs, sized designs, the table design, the specification and the bipolar example), with one error for a missing, empty or garbled file and for a value of the wrong kind |
+| `src/diggmid/values.py` | the one reader of signoff's values.csv |
 | `src/diggmid/gmid/sweep.py` | the sweep decks, their parsing and the table build |
 | `src/diggmid/gmid/table.py` | lookups in the tables |
 | `src/diggmid/analysis/` | hand analysis of the OTA and of the reference's loop from the tables, gm in the EKV form, the resistors by hand from the kit's constants, and the bipolar LM13600 core with its tanh distortion |
 | `src/diggmid/sizing/` | the sizing targets, the search, the sized design file, the design-window study, and the reference's sizing, start-up study and current against temperature |
 | `src/diggmid/layout/leaf.py` | the unit-finger leaf cell |
+| `src/diggmid/layout/arrays.py` | every array of a sized design, drawn from its entry for `diggmid array`, the blocks and the tests |
 | `src/diggmid/layout/block.py` | the amplifier's and the reference's blocks: floorplans, routing, pins, reference SPICE and picture |
 | `src/diggmid/layout/lef.py` | the LEF abstract of a cell, from its placement record |
 | `src/diggmid/layout/pitch.py` | each leaf size placed two by two at its own pitch |
@@ -97,6 +100,6 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `docs/ci-time.md` | the time of each step of `.ci/run` on 8 and on 2 cores |
 | `scripts/timed` | runs one build step and prints its wall and CPU time |
 
-The package is layered, and a module imports only from its own layer and the layers below it. From the top, the layers are `cli.py`, `checks/`, `sizing/`, `layout/`, `netlist.py`, `analysis/`, `gmid/` and the ground modules (`__init__.py`, `pdk.py`, `topology.py` and `spice.py`). `tests/test_imports.py` reads every import of the package and fails on one that goes up.
+The package is layered, and a module imports only from its own layer and the layers below it. From the top, the layers are `cli.py`, `checks/`, `sizing/`, `layout/`, `netlist.py`, `analysis/`, `gmid/` and the ground modules (`__init__.py`, `pdk.py`, `topology.py`, `spice.py`, `design.py` and `values.py`). `tests/test_imports.py` reads every import of the package and fails on one that goes up.
 
 Everything built goes to `build/`, which git ignores.

@@ -91,7 +91,7 @@ The tiler chooses three rows of 17, the smallest array no more than four times a
 
 ### Single devices
 
-The bias reference's native start-up device MS and its turn-off pull-up MSP are one finger each, so each is drawn as a row of its own (`src/diggmid/layout/single.py`), with its units between a dummy at each end and a guard ring on its rail. The unit counts, finger W and L come from `[device.MS]` and `[device.MSP]` of `designs/bias_ref.sized.toml`, and `single.build_reference` writes both cells' GDS, placement records and reference SPICE from it.
+The bias reference's native start-up device MS and its turn-off pull-up MSP are one finger each, so each is drawn as a row of its own (`src/diggmid/layout/single.py`), with its units between a dummy at each end and a guard ring on its rail. The unit counts, finger W and L come from `[device.MS]` and `[device.MSP]` of `designs/bias_ref.sized.toml`, and `diggmid array` writes both cells' GDS, placement records and reference SPICE from it. Every array of either block is drawn by one function, `layout.arrays.draw`, from its `[array.NAME]` entry and the devices or resistor that the entry names, and the command, the blocks and the tests all call it.
 
 #### Routing
 

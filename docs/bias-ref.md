@@ -210,7 +210,7 @@ On the faulty block of the next section, without MS, the core sits near its zero
 
 ## The start-up fault
 
-`tests/faults/startup_removed.patch` takes MS and its array out of the sized design, and the fault's build draws the block again without them. The reader of sized designs refuses a design without MS, so the patch also changes the reader in its copy of the project. That way the refusal stays in the product. The specification aims this fault at the startup_1ms row at ss_m40, where the core without its start-up device was expected to stay off. After extraction it does not stay off. `.ci/run` on commit 3ef93ae ran the faulty block with the earlier deck, and signoff's limit ended the run after 154 of its 200 samples, before ff_125:
+`tests/faults/startup_removed.patch` takes MS and its array out of the sized design, and the fault's build draws the block again without them. The reader of sized designs and the block both refuse a design without MS, so the patch also changes the reader and the block's floorplan in its copy of the project. That way both refusals stay in the product, and `tests/test_reference_block.py` applies the patch to a copy and draws the faulty block from it. The specification aims this fault at the startup_1ms row at ss_m40, where the core without its start-up device was expected to stay off. After extraction it does not stay off. `.ci/run` on commit 3ef93ae ran the faulty block with the earlier deck, and signoff's limit ended the run after 154 of its 200 samples, before ff_125:
 
 | Corner | Samples run | startup_1us, least (uA) | greatest (uA) | startup_1ms, least (uA) | greatest (uA) |
 |---|---|---|---|---|---|

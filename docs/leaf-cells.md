@@ -96,7 +96,7 @@ The series cell places its segments at that pitch from the left and joins them i
 
 ### The reference's resistor
 
-The sized reference takes its resistor from `[resistor.R]` of `designs/bias_ref.sized.toml`, which asks for 19 segments of res_generic_nd (W = 0.42 um, L = 20 um) in series from NR to VSS, with the bodies on VSS. `build_chain` in `src/diggmid/layout/resistor.py` reads that file with the reference's own reader and writes the resistor as one cell, `bias_ref_resistor`, to `build/gds/`, `build/cells/` and `build/spice/`. A sized design with no segments, without its resistor or that cannot be read is refused before anything is written.
+The sized reference takes its resistor from `[resistor.R]` of `designs/bias_ref.sized.toml`, which asks for 19 segments of res_generic_nd (W = 0.42 um, L = 20 um) in series from NR to VSS, with the bodies on VSS. `diggmid array` draws it from the entry `[array.bias_ref_resistor]`, which names that resistor, and writes it as one cell, `bias_ref_resistor`, to `build/gds/`, `build/cells/` and `build/spice/`. A sized design with no segments, without its resistor or that cannot be read is refused before anything is written.
 
 The segments are placed at the segment's pitch and joined in the same meander as the series cell, so the nodes between them are MID1 to MID18. One dummy segment of the same size is placed at each end of the row, so that the first and the last segment of the chain have the same neighbours as the others. Both heads of a dummy are joined on met1 to the dummy's own tap, so it carries no current. The record lists the dummies' origins in `dummies`, and the netlister writes each of them as a resistor with every end on B:
 
