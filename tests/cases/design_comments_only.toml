@@ -1,0 +1,3 @@
+# a design file with comments only
+
+# and nothing else
