@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from diggmid.layout import leaf
 from diggmid import netlist
 from diggmid.layout import block
 from diggmid.layout.leaf import Shape
@@ -41,7 +42,7 @@ def test_netlist_is_the_schematic_with_dummies(drawn, pdk):
     tiled, record, folder = drawn
     text = (folder / "spice" / "ota.spice").read_text()
     assert ".subckt ota VDD VSS INP INN OUT IABC" in text
-    schematic = netlist.ota_subckt(sized.read(SIZED), sized.unit_widths(SIZED, pdk), topology("ota"))
+    schematic = netlist.ota_subckt(sized.read(SIZED), sized.unit_widths(SIZED, pdk), topology("ota"), leaf.DIFFUSION)
     assert devices(text) == devices(schematic)
     dummies = [line for line in text.splitlines() if line.startswith("X") and len(set(line.split()[1:5])) == 1]
     assert {line.split()[1] for line in dummies} == {"VDD", "VSS"}

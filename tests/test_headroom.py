@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from diggmid.layout import leaf
 from diggmid import netlist
 from diggmid.analysis.ota import DEVICES, Conditions, Corner
 from diggmid.checks import headroom
@@ -59,7 +60,7 @@ def test_least_of_nothing_is_an_error():
 def test_tail_probe_against_its_node(pdk, tmp_path):
     # MT2's source sits on VSS, so its VDS must read the tail node's voltage
     size = sized.read(SIZED)
-    subckt = netlist.ota_subckt(size, sized.unit_widths(SIZED, pdk), topology("ota"))
+    subckt = netlist.ota_subckt(size, sized.unit_widths(SIZED, pdk), topology("ota"), leaf.DIFFUSION)
     margins, tail = headroom.simulate(subckt, COLD_SLOW, pdk.lib_file, 10e-6, Conditions(), tmp_path)
     assert margins["MT2"].vds == pytest.approx(tail, rel=0, abs=1e-3)
     assert 0.0 < tail < 0.6
@@ -67,7 +68,7 @@ def test_tail_probe_against_its_node(pdk, tmp_path):
 
 def test_ngspice_error_fails(pdk, tmp_path):
     size = sized.read(SIZED)
-    subckt = netlist.ota_subckt(size, {name: 0.1 for name, _, _ in DEVICES}, topology("ota"))
+    subckt = netlist.ota_subckt(size, {name: 0.1 for name, _, _ in DEVICES}, topology("ota"), leaf.DIFFUSION)
     with pytest.raises(HeadroomError, match="failed"):
         headroom.simulate(subckt, COLD_SLOW, pdk.lib_file, 10e-6, Conditions(), tmp_path)
 

@@ -101,7 +101,7 @@ def test_labels_sit_on_their_terminals(drawn, pdk, name, device):
 def test_netlist_port_order_matches_layout(drawn, pdk, tmp_path, name, device):
     layout, cell, record = drawn(name, device, 4.0, 2.0)
     path = tmp_path / f"{name}.spice"
-    netlist.write_leaf(record, path)
+    netlist.write_leaf(record, leaf.diffusion(record), path)
     header = next(line for line in path.read_text().splitlines() if line.startswith(".subckt"))
     ports = header.split()[2:]
     assert ports == list(record.ports) == ["D", "G", "S", "B"]

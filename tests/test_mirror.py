@@ -15,7 +15,7 @@ def drawn(pdk, folder, topology, device, w, l, first, second, rows=None):
     name = topology.name
     layout, cell, placement = tiler.tile_mirror(name, topology, device, w, l, first, second, pdk, rows=rows)
     leaf.write(placement, layout, cell, folder / f"{name}.gds", folder / f"{name}.json")
-    netlist.write_array(placement, topology, folder / f"{name}.spice")
+    netlist.write_array(placement, topology, leaf.DIFFUSION, folder / f"{name}.spice")
     return placement
 
 

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from diggmid.layout import leaf
 from diggmid import netlist
 from diggmid.analysis.ota import analyse
 from diggmid.checks import offset
@@ -99,7 +100,7 @@ def test_one_sample_has_no_sigma():
 def test_systematic_offset_by_hand_against_the_schematic(pdk, kit, size, tmp_path):
     wanted = targets.read(ROOT / "designs" / "ota.toml", root=ROOT)
     typical = next(corner for corner in wanted.corners if corner.name == "tt_27")
-    subckt = netlist.ota_subckt(size, sized.unit_widths(SIZED, pdk), topology("ota"))
+    subckt = netlist.ota_subckt(size, sized.unit_widths(SIZED, pdk), topology("ota"), leaf.DIFFUSION)
     simulated = offset.systematic(subckt, [typical], pdk.lib_file, wanted.iabc, wanted.conditions, tmp_path)
     by_hand = analyse(size, kit, typical, wanted.iabc, wanted.conditions).systematic_offset * 1e3
     assert simulated["tt_27"] > 1.0 and by_hand > 1.0

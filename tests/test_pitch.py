@@ -76,7 +76,10 @@ def test_netlist_has_four_devices(tiled):
     for number, words in enumerate(devices, start=1):
         assert words[:5] == [f"XM{number}", f"D{number}", f"G{number}", f"S{number}", "B"]
         assert words[5] == f"sky130_fd_pr__{cell.device}"
-        assert words[6:] == [f"W={cell.w:.4g}", f"L={cell.l:.4g}", "nf=1", "m=1"]
+        assert words[6:10] == [f"W={cell.w:.4g}", f"L={cell.l:.4g}", "nf=1", "m=1"]
+        # each finger on diffusions of its own, 0.31 um beyond the gate on each side
+        area, perimeter = f"{cell.w * 0.31:.6g}", f"{2 * (cell.w + 0.31):.6g}"
+        assert words[10:] == [f"ad={area}", f"as={area}", f"pd={perimeter}", f"ps={perimeter}"]
     assert lines[-1] == f".ends {cell.name}"
 
 

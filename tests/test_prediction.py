@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from diggmid.layout import leaf
 from diggmid import netlist
 from diggmid.analysis.ota import DEVICES, Conditions, Corner
 from diggmid.checks import prediction
@@ -76,7 +77,7 @@ def test_missing_or_garbled_figures_fail(log, message):
 def test_ngspice_error_fails(pdk, tmp_path):
     # a pair finger of 0.1 um lies outside every model bin, so ngspice finds no model for it
     size = sized.read(SIZED)
-    subckt = netlist.ota_subckt(size, {name: 0.1 for name, _, _ in DEVICES}, topology("ota"))
+    subckt = netlist.ota_subckt(size, {name: 0.1 for name, _, _ in DEVICES}, topology("ota"), leaf.DIFFUSION)
     with pytest.raises(PredictionError, match="failed"):
         prediction.simulate(subckt, Corner("tt_27", "tt", 27.0), pdk.lib_file, 1e-6, Conditions(), tmp_path)
 

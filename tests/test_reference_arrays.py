@@ -17,7 +17,7 @@ def draw(folder, name, circuit, device, w, l, counts, pdk):
     layout, cell, placement = tiler.tile_shared_gate(name, circuit, device, w, l, counts, pdk)
     gds, record = folder / f"{name}.gds", folder / f"{name}.json"
     leaf.write(placement, layout, cell, gds, record)
-    netlist.write_array(placement, circuit, folder / f"{name}.spice")
+    netlist.write_array(placement, circuit, leaf.DIFFUSION, folder / f"{name}.spice")
     return gds, record, placement
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from diggmid.layout import leaf
 from diggmid import netlist, spice
 from diggmid.sizing import reference as reference_sizing
 from diggmid.sizing import sized
@@ -100,7 +101,8 @@ def core(tmp_path, size, pdk):
         if not with_startup:
             chosen = dataclasses.replace(chosen, startup_units=0)
         reference = tmp_path / f"bias_ref_{int(with_startup)}.spice"
-        netlist.write_reference(chosen, unit_w, BIAS_REF, BIAS_REF_RESISTOR, "designs/bias_ref.sized.toml", reference)
+        netlist.write_reference(chosen, unit_w, BIAS_REF, BIAS_REF_RESISTOR, leaf.DIFFUSION, "designs/bias_ref.sized.toml",
+                                reference)
         load = tmp_path / "bias_ref_load.spice"
         width = sized.unit_widths(ROOT / "designs" / "ota.sized.toml", pdk)["MT1"]
         netlist.write_load(size.units("MT1"), width, size.length("MT1"), "designs/ota.sized.toml", load)
@@ -117,10 +119,17 @@ def run_on_kit(folder, reference, load, process, temp):
     return [spice.printed(log, figure) for figure in ("iout_1us_ua", "iout_1ms_ua")]
 
 
-def test_core_without_startup_stays_off_at_ss_cold(tmp_path, core):
+@pytest.mark.parametrize("ramp", [
+    "1us",
+    pytest.param("1ms", marks=pytest.mark.xfail(strict=True, reason=(
+        "with the junction areas of its placement the schematic's bare core starts within the 1 ms ramp at ss_m40, "
+        "as the extracted block does, so the startup_1ms row cannot catch the start-up fault there"))),
+])
+def test_core_without_startup_stays_off_at_ss_cold(tmp_path, core, ramp):
     reference, load = core(False)
     assert "nfet_03v3_nvt" not in reference.read_text()
-    assert max(run_on_kit(tmp_path, reference, load, "ss", -40)) < 0.01
+    fast, slow = run_on_kit(tmp_path, reference, load, "ss", -40)
+    assert {"1us": fast, "1ms": slow}[ramp] < 0.01
 
 
 def test_core_with_startup_starts_at_ss_cold(tmp_path, core):
@@ -128,28 +137,22 @@ def test_core_with_startup_starts_at_ss_cold(tmp_path, core):
     assert min(run_on_kit(tmp_path, reference, load, "ss", -40)) > 0.5
 
 
-# The schematic's devices carry no drain and source junction areas (ad, as, pd, ps), which extraction gives
-# them. The bare core of the extracted block starts within the 1 ms ramp at ss_m40, where the schematic's
-# stays off (docs/bias-ref.md, section The start-up fault).
+# Each finger of the schematic carries the drain and source junctions of its place in the arrays, which
+# extraction gives it too. They start the bare core within the 1 ms ramp at ss_m40 (docs/bias-ref.md, section
+# The start-up fault).
 
-@pytest.mark.xfail(strict=True, reason=(
-    "the netlister writes W and L only, so the schematic leaves out the junctions that start the bare core "
-    "on the extracted block within the 1 ms ramp at ss_m40"
-))
 def test_schematic_gives_junction_areas(core):
     reference, _ = core(True)
-    devices = [line for line in reference.read_text().splitlines() if re.search(r"\b(nfet|pfet)_\w+ W=", line)]
+    devices = [line for line in reference.read_text().splitlines() if re.search(r"_(nfet|pfet)_\w+ W=", line)]
     assert devices
-    assert all(" ad=" in line and " as=" in line for line in devices)
+    assert all(" ad=" in line and " as=" in line and " pd=" in line and " ps=" in line for line in devices)
 
 
 def test_bare_core_with_junction_areas_starts_on_the_long_ramp_at_ss_cold(tmp_path, core):
-    """Each 4 um finger given the areas that extraction writes for it (ad = as = 1.24 um2, pd = ps = 8.62 um)."""
+    """Each 4 um finger carries the areas that extraction writes for it (ad = as = 1.24 um2, pd = ps = 8.62 um)."""
     reference, load = core(False)
-    text = re.sub(r"(sky130_fd_pr__[np]fet_01v8_lvt W=4 L=\S+)", r"\1 ad=1.24 pd=8.62 as=1.24 ps=8.62",
-                  reference.read_text())
-    assert text.count("ad=1.24") >= 50
-    reference.write_text(text)
+    text = reference.read_text()
+    assert len(re.findall(r"_01v8_lvt W=4 L=\S+ nf=1 m=1 ad=1.24 as=1.24 pd=8.62 ps=8.62$", text, re.M)) >= 50
     fast, slow = run_on_kit(tmp_path, reference, load, "ss", -40)
     assert fast < 0.01
     assert slow > 0.5

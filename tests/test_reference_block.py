@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from diggmid.layout import leaf
 from diggmid import netlist
 from diggmid.checks.layout import run_design
 from diggmid.cli import main
@@ -62,7 +63,7 @@ def test_netlist_holds_every_unit_and_segment(drawn):
     text = (folder / "spice" / "bias_ref.spice").read_text()
     assert ".subckt bias_ref VDD VSS IOUT" in text
     size, unit_w = reference.read(SIZED)
-    schematic = netlist.reference_subckt(size, unit_w, BIAS_REF, BIAS_REF_RESISTOR)
+    schematic = netlist.reference_subckt(size, unit_w, BIAS_REF, BIAS_REF_RESISTOR, leaf.DIFFUSION)
     drawn_lines, schematic_lines = device_lines(text), device_lines(schematic)
     assert real(transistors(drawn_lines), 4) == real(transistors(schematic_lines), 4)
 
@@ -159,8 +160,9 @@ def test_arrays_pass_the_layout_check_in_the_block(pdk, tmp_path, capsys):
 
 
 def test_ota_block_is_unchanged(pdk, tmp_path):
-    # The hashes are those of the amplifier's block before the reference had a floorplan. A change that is
-    # meant to move the amplifier's drawing takes new ones from make cells.
+    # The GDS and LEF hashes are those of the amplifier's block before the reference had a floorplan, and the
+    # netlist's is that of the block with its junction areas. A change that is meant to move the amplifier's
+    # drawing or its netlist takes new ones from make cells.
     sized = "designs/ota.sized.toml"
     assert main(["block", "--design", sized, "--out", str(tmp_path)]) == 0
     for line in (CASES / "ota_block.sha256").read_text().splitlines():

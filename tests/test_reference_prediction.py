@@ -2,6 +2,7 @@ import dataclasses
 
 import pytest
 
+from diggmid.layout import leaf
 from diggmid import netlist
 from diggmid.analysis import reference
 from diggmid.analysis.reference import Analysis, Corner, Size
@@ -65,7 +66,8 @@ def test_one_corner_in_ngspice(kit, pdk, tmp_path):
     size = Size(k=8, core_units=6, core_l=1.0, mirror_units=2, mirror_l=8.0, output_units=2,
                 resistor="res_generic_nd", segments=10, segment_w=0.42, segment_l=20.0)
     analysis = Analysis(kit, reference.resistor_kits(pdk, (TYPICAL,)), load_units=8, load_l=1.0)
-    netlist.write_reference(size, 4.0, BIAS_REF, BIAS_REF_RESISTOR, "a test size", tmp_path / "bias_ref.spice")
+    netlist.write_reference(size, 4.0, BIAS_REF, BIAS_REF_RESISTOR, leaf.DIFFUSION, "a test size",
+                            tmp_path / "bias_ref.spice")
     netlist.write_load(8, 4.0, 1.0, "a test load", tmp_path / "load.spice")
     items = check.run(analysis, size, (TYPICAL,), pdk.lib_file, tmp_path / "bias_ref.spice", tmp_path / "load.spice",
                       tmp_path)
@@ -77,7 +79,8 @@ def test_failed_simulation_fails(kit, pdk, tmp_path):
     # a native start-up finger of L = 1.0 um lies outside the model bins, so ngspice finds no model
     size = Size(k=8, core_units=6, core_l=1.0, mirror_units=2, mirror_l=8.0, output_units=2,
                 resistor="res_generic_nd", segments=10, segment_w=0.42, segment_l=20.0, startup_l=1.0)
-    netlist.write_reference(size, 4.0, BIAS_REF, BIAS_REF_RESISTOR, "a test size", tmp_path / "bias_ref.spice")
+    netlist.write_reference(size, 4.0, BIAS_REF, BIAS_REF_RESISTOR, leaf.DIFFUSION, "a test size",
+                            tmp_path / "bias_ref.spice")
     netlist.write_load(8, 4.0, 1.0, "a test load", tmp_path / "load.spice")
     with pytest.raises(PredictionError, match="tt_27"):
         check.simulate(TYPICAL, pdk.lib_file, tmp_path / "bias_ref.spice", tmp_path / "load.spice", tmp_path)

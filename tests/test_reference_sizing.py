@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from diggmid.layout import leaf
 from diggmid import netlist, spice
 from diggmid.analysis import reference
 from diggmid.analysis.reference import Analysis, Corner, Point, ReferenceError, Size
@@ -35,7 +36,7 @@ def analysis(kit, pdk):
 # hand analysis against a second simulation
 def operating_point(size, corner_lines, folder):
     path = folder / "bias_ref.spice"
-    netlist.write_reference(size, 4.0, BIAS_REF, BIAS_REF_RESISTOR, "a test size", path)
+    netlist.write_reference(size, 4.0, BIAS_REF, BIAS_REF_RESISTOR, leaf.DIFFUSION, "a test size", path)
     netlist.write_load(8, 4.0, 1.0, "a test load", folder / "load.spice")
     deck = f"""* the reference's operating point
 {corner_lines}
@@ -231,7 +232,7 @@ def test_load_without_mt1_fails(tmp_path):
 
 # netlist of the reference
 def test_netlist_puts_the_native_gate_on_the_turn_off_branch():
-    text = netlist.reference_subckt(provisional(pullup_units=2), 4.0, BIAS_REF, BIAS_REF_RESISTOR)
+    text = netlist.reference_subckt(provisional(pullup_units=2), 4.0, BIAS_REF, BIAS_REF_RESISTOR, leaf.DIFFUSION)
     assert "XMS_1 PG SG NG VSS sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.9 nf=1 m=1" in text
     assert "XMSP_2 SG NG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 m=1" in text
     assert "XMSP_3" not in text
@@ -241,7 +242,7 @@ def test_netlist_puts_the_native_gate_on_the_turn_off_branch():
 
 
 def test_netlist_with_the_gate_on_vss_has_no_branch():
-    text = netlist.reference_subckt(provisional(), 4.0, BIAS_REF_GATE_ON_VSS, BIAS_REF_RESISTOR)
+    text = netlist.reference_subckt(provisional(), 4.0, BIAS_REF_GATE_ON_VSS, BIAS_REF_RESISTOR, leaf.DIFFUSION)
     assert "XMS_1 PG VSS NG VSS sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.9 nf=1 m=1" in text
     assert "SG" not in text and "XMSP" not in text and "XMSN" not in text
 
@@ -256,5 +257,6 @@ def test_sized_design_without_its_start_up_device_is_refused(tmp_path):
 
 
 def test_netlist_of_a_reference_without_its_start_up_device():
-    text = netlist.reference_subckt(dataclasses.replace(provisional(), startup_units=0), 4.0, BIAS_REF, BIAS_REF_RESISTOR)
+    text = netlist.reference_subckt(dataclasses.replace(provisional(), startup_units=0), 4.0, BIAS_REF, BIAS_REF_RESISTOR,
+                                     leaf.DIFFUSION)
     assert "XMS_" not in text and "XMSP_1" in text and "XMSN_1" in text

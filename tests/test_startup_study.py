@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from diggmid.layout import leaf
 from diggmid.analysis.reference import ReferenceError, Size, resistor_kits
 from diggmid import netlist, spice
 from diggmid.cli import main
@@ -262,7 +263,7 @@ def test_branch_currents_agree_with_each_device_alone(pdk, tmp_path):
     native = Native(1, 0.6, branch=True)
     sized = dataclasses.replace(PROVISIONAL, startup_units=1, startup_l=0.6)
     reference, load = tmp_path / "bias_ref.spice", tmp_path / "load.spice"
-    netlist.write_reference(sized, 4.0, native.topology, BIAS_REF_RESISTOR, "case", reference)
+    netlist.write_reference(sized, 4.0, native.topology, BIAS_REF_RESISTOR, leaf.DIFFUSION, "case", reference)
     netlist.write_load(LOAD.units, LOAD.w, LOAD.l, LOAD.source, load)
     models = startup.corner_lines(pdk.lib_file, FF_125)
     text = startup.deck(sized, FF_125, FAST, models, reference, load, branch=True)

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from diggmid.layout import leaf
 from diggmid import netlist, spice
 from diggmid.analysis.ota import Conditions, Corner, Kit, analyse
 from diggmid.checks.thd import ThdError, main, read_record, thd_percent
@@ -92,7 +93,7 @@ def test_no_record_named_fails(monkeypatch):
 def bench_point(pdk, tmp_path_factory):
     folder = tmp_path_factory.mktemp("thd")
     size = sized.read(SIZED)
-    (folder / "ota.spice").write_text(netlist.ota_subckt(size, sized.unit_widths(SIZED, pdk), topology("ota")))
+    (folder / "ota.spice").write_text(netlist.ota_subckt(size, sized.unit_widths(SIZED, pdk), topology("ota"), leaf.DIFFUSION))
     text = (ROOT / "benches" / "thd.sp").read_text()
     text = re.sub(r"(?m)^\.lib .*$", f".lib {pdk.lib_file} tt", text)
     text = text.replace(".include ../build/spice/ota.spice", f".include {folder / 'ota.spice'}")

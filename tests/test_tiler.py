@@ -15,7 +15,7 @@ def pair(pdk, tmp_path_factory):
     folder = tmp_path_factory.mktemp("pair")
     layout, cell, placement = tiler.tile_pair("ota_pair", PAIR, pdk=pdk, **TRIAL)
     leaf.write(placement, layout, cell, folder / "ota_pair.gds", folder / "ota_pair.json")
-    netlist.write_array(placement, PAIR, folder / "ota_pair.spice")
+    netlist.write_array(placement, PAIR, leaf.DIFFUSION, folder / "ota_pair.spice")
     read = db.Layout()
     read.read(str(folder / "ota_pair.gds"))
     return read, read.top_cell(), placement, folder

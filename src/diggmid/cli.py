@@ -66,7 +66,7 @@ def build_leaves(args):
         except KeyError as error:
             raise SystemExit(f"diggmid: leaf cell {name} has no {error.args[0]}") from None
         leaf.write(record, layout, cell, out / "gds" / f"{name}.gds", out / "cells" / f"{name}.json")
-        netlist.write_leaf(record, out / "spice" / f"{name}.spice")
+        netlist.write_leaf(record, leaf.diffusion(record), out / "spice" / f"{name}.spice")
         print(f"{name}: {record.device} W={record.w} L={record.l} pitch {record.pitch[0]} x {record.pitch[1]} um")
 
 
@@ -128,7 +128,7 @@ def write_reference_netlists(sized_path, load_path, schematic_folder, load_folde
     units, load_w, load_l = reference_sizing.read_load(load_path)
     reference_path = Path(schematic_folder) / "bias_ref.spice"
     bench_load = Path(load_folder) / "bias_ref_load.spice"
-    netlist.write_reference(chosen, unit_w, BIAS_REF, BIAS_REF_RESISTOR, sized_path, reference_path)
+    netlist.write_reference(chosen, unit_w, BIAS_REF, BIAS_REF_RESISTOR, leaf.DIFFUSION, sized_path, reference_path)
     netlist.write_load(units, load_w, load_l, load_path, bench_load)
     return chosen, units, reference_path, bench_load
 
@@ -150,7 +150,7 @@ def schematic(args):
     chosen = sized.read(args.sized)
     widths = sized.unit_widths(args.sized, Pdk())
     path = Path(args.out) / "schematic" / "ota.spice"
-    netlist.write_ota(chosen, widths, topology("ota"), args.sized, path)
+    netlist.write_ota(chosen, widths, topology("ota"), leaf.DIFFUSION, args.sized, path)
     fingers = ", ".join(sorted({f"{value:g}" for value in widths.values()}, key=float))
     print(f"ota: {sum(chosen.units(name) for name, _, _ in DEVICES)} unit fingers ({fingers} um wide), "
           f"t = {chosen.t:.3g}, wrote {path}")
@@ -368,7 +368,7 @@ def design_window(args):
     corner = next((item for item in wanted.corners if item.process == "ss" and item.temp == -40), None)
     if corner is None:
         raise targets.SizingError("the specification has no ss corner at -40 C for the headroom run")
-    subckt = netlist.ota_subckt(chosen, widths, topology("ota"))
+    subckt = netlist.ota_subckt(chosen, widths, topology("ota"), leaf.DIFFUSION)
     predicted, simulated = headroom.compare(chosen, kit, subckt, corner, pdk.lib_file, wanted.iabc_high,
                                             wanted.conditions, Path(args.runs) / "headroom")
     systematic = offset.systematic(subckt, wanted.corners, pdk.lib_file, wanted.iabc, wanted.conditions,

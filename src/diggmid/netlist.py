@@ -1,4 +1,6 @@
-"""Reference SPICE written from the topology, never from drawn geometry."""
+"""Reference SPICE written from the topology, with each finger's junctions from where the placement puts it."""
+
+from dataclasses import dataclass
 
 from diggmid.analysis.ota import DEVICES
 from diggmid.pdk import device, resistor
@@ -9,60 +11,147 @@ def format_size(value):
     return f"{value:.4g}"
 
 
-def leaf_subckt(record):
+# junctions
+@dataclass(frozen=True)
+class Diffusion:
+    """A leaf finger's diffusion beyond its gate on the source side and on the drain side, in um along the channel.
+
+    The leaf draws the source from its origin up to the gate and the drain beyond the gate, both W high.
+    """
+
+    source: float
+    drain: float
+
+    def boxes(self, origin, w, l):
+        x, y = origin
+        gate = x + self.source
+        return {"S": (x, y, gate, y + w), "D": (gate + l, y, gate + l + self.drain, y + w)}
+
+
+def union(boxes):
+    """Area and perimeter of the union of boxes, on the grid of their own edges."""
+    xs = sorted({value for box in boxes for value in (box[0], box[2])})
+    ys = sorted({value for box in boxes for value in (box[1], box[3])})
+
+    def covered(column, row):
+        if not (0 <= column < len(xs) - 1 and 0 <= row < len(ys) - 1):
+            return False
+        x, y = (xs[column] + xs[column + 1]) / 2, (ys[row] + ys[row + 1]) / 2
+        return any(box[0] <= x <= box[2] and box[1] <= y <= box[3] for box in boxes)
+
+    area = perimeter = 0.0
+    for column in range(len(xs) - 1):
+        for row in range(len(ys) - 1):
+            if not covered(column, row):
+                continue
+            width, height = xs[column + 1] - xs[column], ys[row + 1] - ys[row]
+            area += width * height
+            perimeter += width * ((not covered(column, row - 1)) + (not covered(column, row + 1)))
+            perimeter += height * ((not covered(column - 1, row)) + (not covered(column + 1, row)))
+    return area, perimeter
+
+
+def touch(first, second):
+    return first[0] <= second[2] and second[0] <= first[2] and first[1] <= second[3] and second[1] <= first[3]
+
+
+def junctions(origins, w, l, diffusion):
+    """ad, as, pd and ps of each finger placed at the origins, in um2 and um.
+
+    Diffusions that touch form one region. Its area and perimeter go to the first finger on it and the others
+    get zero there, so each region counts once on its net, as Magic writes a shared diffusion.
+    """
+    terminals = [(index, terminal, box) for index, origin in enumerate(origins)
+                 for terminal, box in sorted(diffusion.boxes(origin, w, l).items())]
+    regions = []
+    for item in terminals:
+        joined = [region for region in regions if any(touch(item[2], other[2]) for other in region)]
+        merged = [item] + [other for region in joined for other in region]
+        regions = [region for region in regions if region not in joined] + [merged]
+
+    found = [{"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0} for _ in origins]
+    for region in regions:
+        index, terminal, _ = min(region, key=lambda item: (item[0], item[1]))
+        area, perimeter = union([box for _, _, box in region])
+        found[index]["ad" if terminal == "D" else "as"] = area
+        found[index]["pd" if terminal == "D" else "ps"] = perimeter
+    return found
+
+
+def format_junctions(values):
+    return " ".join(f"{key}={values[key]:.6g}" for key in ("ad", "as", "pd", "ps"))
+
+
+def lone_junctions(w, l, diffusion):
+    """The junctions of a finger on diffusions of its own."""
+    return format_junctions(junctions([(0.0, 0.0)], w, l, diffusion)[0])
+
+
+def leaf_subckt(record, diffusion):
     dev = device(record.device)
     ports = " ".join(record.ports)
     terminals = " ".join(record.ports)
     lines = [
         f".subckt {record.name} {ports}",
-        f"XM1 {terminals} {dev.model} W={format_size(record.w)} L={format_size(record.l)} nf=1 m=1",
+        f"XM1 {terminals} {dev.model} W={format_size(record.w)} L={format_size(record.l)} nf=1 m=1 "
+        + lone_junctions(record.w, record.l, diffusion),
         f".ends {record.name}",
     ]
     return "\n".join(lines) + "\n"
 
 
-def write_leaf(record, path):
+def write_leaf(record, diffusion, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"* {record.name}: one finger of {record.device}, written by diggmid.netlist\n\n"
-                    + leaf_subckt(record))
+                    + leaf_subckt(record, diffusion))
 
 
-def array_subckt(placement, topology):
+def placement_lines(placement, nets_of, diffusion, prefix=""):
+    """One device line per placed unit, with the junctions of its place in the array."""
+    model = device(placement.model).model
+    found = junctions([tuple(unit.origin) for unit in placement.units], placement.w, placement.l, diffusion)
+    lines = []
+    for unit, values in zip(placement.units, found):
+        terminals = " ".join(nets_of(unit))
+        lines.append(f"X{prefix}{unit.name} {terminals} {model} W={format_size(placement.w)} "
+                     f"L={format_size(placement.l)} nf=1 m=1 {format_junctions(values)}")
+    return lines
+
+
+def array_subckt(placement, topology, diffusion):
     """One device line per placed unit, its connections taken from the topology by the unit's device."""
-    dev = device(placement.model)
     lines = [f".subckt {placement.name} {' '.join(topology.ports)}"]
-    for unit in placement.units:
-        nets = topology.nets(unit.device)
-        terminals = " ".join(nets[terminal] for terminal in TERMINALS)
-        lines.append(f"X{unit.name} {terminals} {dev.model} "
-                     f"W={format_size(placement.w)} L={format_size(placement.l)} nf=1 m=1")
+    lines += placement_lines(placement, lambda unit: [topology.nets(unit.device)[terminal] for terminal in TERMINALS],
+                             diffusion)
     lines.append(f".ends {placement.name}")
     return "\n".join(lines) + "\n"
 
 
-def write_array(placement, topology, path):
+def write_array(placement, topology, diffusion, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"* {placement.name}: {topology.name} of {placement.model} units, dummies on {topology.rail}, "
-                    "written by diggmid.netlist\n\n" + array_subckt(placement, topology))
+                    "written by diggmid.netlist\n\n" + array_subckt(placement, topology, diffusion))
 
 
-def ota_subckt(size, widths, topology):
-    """The amplifier as one device line per unit finger, in the order of the hand analysis."""
+def ota_subckt(size, widths, topology, diffusion):
+    """The amplifier as one device line per unit finger, in the order of the hand analysis, each finger on
+    diffusions of its own as the arrays place them."""
     lines = [f".subckt {topology.name} {' '.join(topology.ports)}"]
     for name, _, model in DEVICES:
         nets = topology.nets(name)
         terminals = " ".join(nets[terminal] for terminal in TERMINALS)
+        junction = lone_junctions(widths[name], size.length(name), diffusion)
         for index in range(1, size.units(name) + 1):
             lines.append(f"X{name}_{index} {terminals} {device(model).model} "
-                         f"W={format_size(widths[name])} L={format_size(size.length(name))} nf=1 m=1")
+                         f"W={format_size(widths[name])} L={format_size(size.length(name))} nf=1 m=1 {junction}")
     lines.append(f".ends {topology.name}")
     return "\n".join(lines) + "\n"
 
 
-def write_ota(size, widths, topology, source, path):
+def write_ota(size, widths, topology, diffusion, source, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"* {topology.name}: the sized amplifier of {source}, one line per unit finger, "
-                    "written by diggmid.netlist\n\n" + ota_subckt(size, widths, topology))
+                    "written by diggmid.netlist\n\n" + ota_subckt(size, widths, topology, diffusion))
 
 
 def format_um(value):
@@ -122,17 +211,19 @@ def reference_fingers(size, unit_w):
     return {name: (widths[name], lengths[name]) for name in lengths}
 
 
-def reference_subckt(size, unit_w, topology, resistor_nets):
-    """The bias reference as one line per unit finger of each device of the topology and per resistor segment."""
+def reference_subckt(size, unit_w, topology, resistor_nets, diffusion):
+    """The bias reference as one line per unit finger of each device of the topology and per resistor segment,
+    each finger on diffusions of its own as the arrays place them."""
     fingers = reference_fingers(size, unit_w)
     lines = [f".subckt {topology.name} {' '.join(topology.ports)}"]
     for name in topology.devices:
         nets = topology.nets(name)
         terminals = " ".join(nets[terminal] for terminal in TERMINALS)
         w, l = fingers[name]
+        junction = lone_junctions(w, l, diffusion)
         for index in range(1, size.units(name) + 1):
             lines.append(f"X{name}_{index} {terminals} {device(REFERENCE_MODELS[name]).model} "
-                         f"W={format_size(w)} L={format_size(l)} nf=1 m=1")
+                         f"W={format_size(w)} L={format_size(l)} nf=1 m=1 {junction}")
     top, bottom, body = resistor_nets
     nodes = [top, *(f"R{index}" for index in range(1, size.segments)), bottom]
     model = resistor(size.resistor)
@@ -154,10 +245,11 @@ def load_subckt(units, w, l):
     return "\n".join(lines) + "\n"
 
 
-def write_reference(size, unit_w, topology, resistor_nets, source, path):
+def write_reference(size, unit_w, topology, resistor_nets, diffusion, source, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"* {topology.name}: the sized reference of {source}, one line per unit finger and resistor "
-                    "segment, written by diggmid.netlist\n\n" + reference_subckt(size, unit_w, topology, resistor_nets))
+                    "segment, written by diggmid.netlist\n\n"
+                    + reference_subckt(size, unit_w, topology, resistor_nets, diffusion))
 
 
 def write_load(units, w, l, source, path):

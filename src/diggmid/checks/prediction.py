@@ -7,6 +7,7 @@ from pathlib import Path
 from diggmid import netlist, spice
 from diggmid.analysis.ota import analyse
 from diggmid.checks import bench
+from diggmid.layout import leaf
 from diggmid.topology import topology
 
 # largest relative error of each prediction against ngspice
@@ -97,7 +98,7 @@ def compare(size, widths, targets, kit, lib_file, out, jobs=1):
         if abs(width - kit.unit_w) > 1e-9:
             raise PredictionError(f"{name} is drawn of {width:g} um fingers, which the tables of {kit.unit_w:g} um "
                                   "fingers cannot predict")
-    subckt = netlist.ota_subckt(size, widths, topology("ota"))
+    subckt = netlist.ota_subckt(size, widths, topology("ota"), leaf.DIFFUSION)
 
     def one(numbered):
         seed, corner = numbered

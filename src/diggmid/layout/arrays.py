@@ -130,7 +130,7 @@ def write(drawn, out):
         return
     leaf.write(drawn.placement, drawn.layout, drawn.cell, out / "gds" / f"{drawn.name}.gds",
                out / "cells" / f"{drawn.name}.json")
-    netlist.write_array(drawn.placement, drawn.topology, out / "spice" / f"{drawn.name}.spice")
+    netlist.write_array(drawn.placement, drawn.topology, leaf.DIFFUSION, out / "spice" / f"{drawn.name}.spice")
 
 
 def build(sized_path, out, pdk, names=None):

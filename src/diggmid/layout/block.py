@@ -18,9 +18,8 @@ from diggmid.layout import arrays, leaf, lef, resistor
 from diggmid.layout.leaf import Drawing, Shape, snap
 from diggmid.layout.resistor import BAR, BODY
 from diggmid.layout.tiler import PAD, RING, RING_GAP, TRACK, VIA, VIA_END, TilerError
-from diggmid.pdk import device
 from diggmid.pdk import resistor as resistor_model
-from diggmid.topology import BIAS_REF, BIAS_REF_RESISTOR, OTA
+from diggmid.topology import BIAS_REF, BIAS_REF_RESISTOR, OTA, TERMINALS
 
 PORTS = OTA.ports
 BOTTOM = ("ota_mirror_c", "ota_pair", "ota_bias")
@@ -113,14 +112,11 @@ class Array:
         """Metal of the block that ties the array's ports to the rail of its row; a ringed array needs none."""
 
     def lines(self):
-        model = device(self.placement.model).model
-        lines = []
-        for unit in self.placement.units:
+        def nets_of(unit):
             nets = self.topology.nets(unit.device)
-            terminals = " ".join(self.nets.get(nets[terminal], nets[terminal]) for terminal in ("D", "G", "S", "B"))
-            lines.append(f"X{self.name}_{unit.name} {terminals} {model} W={self.placement.w:.4g} "
-                         f"L={self.placement.l:.4g} nf=1 m=1")
-        return lines
+            return [self.nets.get(nets[terminal], nets[terminal]) for terminal in TERMINALS]
+
+        return spice.placement_lines(self.placement, nets_of, leaf.DIFFUSION, prefix=f"{self.name}_")
 
 
 class ChainArray(Array):

@@ -6,6 +6,7 @@ from dataclasses import asdict, dataclass, field
 
 import klayout.db as db
 
+from diggmid.netlist import Diffusion
 from diggmid.pdk import GRID, Pdk, device
 
 PORTS = ("D", "G", "S", "B")
@@ -33,6 +34,10 @@ NATIVE_ID_GATE = 0.10       # areaid.lvNative around the gate, as Magic writes i
 NWELL_DIFF = 0.18           # difftap.8, difftap.10
 DIFF_SPACE = 0.27           # difftap.3
 LATCHUP = 14.0              # LU.2 and LU.3 allow 15 um from diffusion to a tap
+
+# diffusion beyond the gate on each side: the contact column and its spaces
+SOURCE_DRAIN = DIFF_CUT_END + CUT + CUT_GATE
+DIFFUSION = Diffusion(source=round(SOURCE_DRAIN, 4), drain=round(SOURCE_DRAIN, 4))
 
 
 def snap(value):
@@ -123,7 +128,7 @@ def draw(name, device_name, w, l, pdk=None, layout=None, pins=True):
     pen = Drawing(pdk, layout, cell)
 
     # diffusion and gate
-    source_drain = DIFF_CUT_END + CUT + CUT_GATE
+    source_drain = SOURCE_DRAIN
     width = 2 * source_drain + l
     diff_implant, tap_implant = ("nsdm", "psdm") if dev.polarity == "n" else ("psdm", "nsdm")
     pen.box("diff.drawing", 0, 0, width, w)
@@ -238,3 +243,12 @@ def write(record, layout, cell, gds_path, json_path=None):
     if json_path is not None:
         json_path.parent.mkdir(parents=True, exist_ok=True)
         json_path.write_text(record.to_json() + "\n")
+
+
+def diffusion(record):
+    """The diffusion beyond the gate on each side of a drawn leaf, measured from its record."""
+    boxes = [shape.box for shape in record.shapes if shape.layer == "diff.drawing"]
+    if len(boxes) != 1:
+        raise ValueError(f"leaf {record.name} has {len(boxes)} diffusion boxes, not one")
+    x0, _, x1, _ = boxes[0]
+    return Diffusion(source=round(record.gate[0] - x0, 4), drain=round(x1 - record.gate[2], 4))

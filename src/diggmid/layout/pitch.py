@@ -9,7 +9,7 @@ import klayout.db as db
 from diggmid import design as design_file
 from diggmid.layout import leaf
 from diggmid.layout.leaf import Drawing, Shape, snap
-from diggmid.netlist import format_size
+from diggmid.netlist import format_junctions, format_size, junctions
 from diggmid.pdk import Pdk, device
 
 COLUMNS = 2
@@ -118,9 +118,10 @@ def subckt(cell):
     model = device(cell.device).model
     size = f"W={format_size(cell.w)} L={format_size(cell.l)} nf=1 m=1"
     lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
-    for number in range(1, len(cell.origins) + 1):
+    found = junctions([tuple(origin) for origin in cell.origins], cell.w, cell.l, leaf.DIFFUSION)
+    for number, values in enumerate(found, start=1):
         terminals = " ".join(f"{terminal}{number}" for terminal in TERMINALS)
-        lines.append(f"XM{number} {terminals} {BODY} {model} {size}")
+        lines.append(f"XM{number} {terminals} {BODY} {model} {size} {format_junctions(values)}")
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"
 

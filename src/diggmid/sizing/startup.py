@@ -8,6 +8,7 @@ from pathlib import Path
 
 from diggmid import netlist, spice
 from diggmid.analysis.reference import Corner
+from diggmid.layout import leaf
 from diggmid.pdk import PdkError, corner_section, device
 from diggmid.topology import BIAS_REF, BIAS_REF_GATE_ON_VSS, BIAS_REF_RESISTOR
 
@@ -249,7 +250,7 @@ def study(size, unit_w, load, lib_file, folder, natives=None, runs=RUNS, jobs=1)
         sized = replace(size, startup_units=native.units, startup_w=native.w, startup_l=native.l)
         reference = folder / native.folder / "bias_ref.spice"
         what = f"{native.label} native" + (" with the turn-off branch" if native.branch else ", gate on VSS")
-        netlist.write_reference(sized, unit_w, native.topology, BIAS_REF_RESISTOR, what, reference)
+        netlist.write_reference(sized, unit_w, native.topology, BIAS_REF_RESISTOR, leaf.DIFFUSION, what, reference)
         for corner, ramp in runs:
             work.append((native, sized, reference, corner, ramp))
 
