@@ -174,6 +174,12 @@ Two arrays need more from the block than the amplifier's do. The single-device t
 
 The block measures 125.40 x 39.09 um (4901 um2, aspect ratio 3.21). The five arrays alone take 2435 um2. The top row is the wider one, because the pull-up's finger of 20 um and its two dummies of the same length make it 65 um long, so the space to the right of the resistor stays empty. `signoff run signoff/bias_ref.toml --only drc,lvs,pex,lef` passes for `bias_ref`, with 89 devices and 3 ports matched and 396.4 fF of wiring in 2880 resistors (parasitics = "rc").
 
+## Junction areas
+
+Every MOSFET line that the netlister writes carries the drain and source junctions of its finger (ad, as, pd and ps, in um2 and um), so that the schematics see the same junction capacitance and leakage as the extracted cells. The leaf draws 0.31 um of diffusion beyond the gate on each side (the contact column and its spaces), which the layout passes to the netlister as data (`leaf.DIFFUSION`). A 4 um finger on diffusions of its own thus gets ad = as = 4 x 0.31 = 1.24 um2 and pd = ps = 2 (4 + 0.31) = 8.62 um, as Magic writes it.
+
+For an array or a block the netlister places each unit's source and drain regions at the unit's origin from the placement record. Regions that touch are one diffusion, whose area and perimeter go to the first finger on it, and the others get zero there, so each net carries the drawn total once. Our arrays keep every finger on diffusions of its own, 0.27 um or more apart, so no region is shared today. The sized schematics without dummies (`diggmid schematic`, the prediction checks and the start-up study) give every finger its own regions in the same way.
+
 ## Layout check
 
 `make check-layout` (`diggmid check-layout`) reads every array that the sized design lists from its GDS with KLayout and finds both devices by connectivity from the labelled pins. In the pair, M1 is every gate (poly over diffusion) whose poly is on the net of INN, and M2 every gate on INP. In a mirror both devices share the gate net IN, so the diode is every gate on IN whose diffusion touches the drain net IN, and the output every gate on IN whose diffusion touches OUT. For each array it then proves three things:

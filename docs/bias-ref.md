@@ -36,7 +36,7 @@ The search (`src/diggmid/sizing/reference.py`) runs over k (8, 16, 24), the unit
 | ff_m40 | 0.928 | 0.928 | 95.0 | 2.66 |
 | ff_125 | 1.117 | 1.107 | 119.9 | 1.73 |
 
-These are the predictions of `make sized`, as `designs/bias_ref.sized.toml` records them. Neither the start-up device nor its turn-off branch enters the hand analysis, so the choice of their sizes below left them as they were. `make check-prediction-ref` (run by `make test`) holds the predicted output current within 25 % and its output current noise at 10 kHz within 35 % of ngspice on the sized schematic at every corner. In `make check-prediction-ref` on commit bd089e0 the current lands within 0.3 % (ss_125) and the noise within 11.8 % (ss_m40, the hand figure low). Before the branch, with 8 native fingers of 0.42/0.6 whose 1.46 % share at ff_125 the hand analysis leaves out, the current's worst error was 2.5 % at ff_125 (commit 2d5f988). `make test` prints this table on every run. The hand noise sums the gate noise of MN1 and MN2 and the resistor's 4kTR through the loop's offset sensitivity, the drain noise of MP1 and MP2 through its copy sensitivity, and MP3's own, as uncorrelated sources.
+These are the predictions of `make sized`, as `designs/bias_ref.sized.toml` records them. Neither the start-up device nor its turn-off branch enters the hand analysis, so the choice of their sizes below left them as they were. `make check-prediction-ref` (run by `make test`) holds the predicted output current within 25 % and its output current noise at 10 kHz within 35 % of ngspice on the sized schematic at every corner. In `make check-prediction-ref` on commit 2b7fb90, with the junction areas on every finger, the current lands within 0.7 % (ss_125) and the noise within 11.8 % (ss_m40, the hand figure low). On commit bd089e0, without them, the current landed within 0.3 % at ss_125. Before the branch, with 8 native fingers of 0.42/0.6 whose 1.46 % share at ff_125 the hand analysis leaves out, the current's worst error was 2.5 % at ff_125 (commit 2d5f988). `make test` prints this table on every run. The hand noise sums the gate noise of MN1 and MN2 and the resistor's 4kTR through the loop's offset sensitivity, the drain noise of MP1 and MP2 through its copy sensitivity, and MP3's own, as uncorrelated sources.
 
 ## Temperature
 
@@ -231,19 +231,21 @@ The Gear deck with the step held to 100 ns ran all 200 samples of the faulty blo
 
 Without MS, the extracted core is still off 200 us after the 1 us ramp at ss_m40 in every sample, but within the 1 ms ramp it starts in every sample. So startup_1ms cannot catch the fault. The entry `startup_removed` stays in `signoff/bias_ref.toml` as the specification gives it and is open in `signoff/pending` with these figures. A second entry, `startup_removed_fast`, plants the same patch against startup_1us, which the bare core misses at ss_m40.
 
-The schematic behaves differently. Its bare core stays off on both ramps at ss_m40 (`tests/test_reference_benches.py::test_core_without_startup_stays_off_at_ss_cold`, without mismatch). It also stays off in all 40 samples, at most 5.9e-5 uA after the 1 ms ramp. Those runs used the present deck and signoff's start-up file for ngspice, and were made with a script outside the project. The netlister writes each MOSFET with W and L only, while extraction gives each 4 um finger its drain and source junctions, ad = as = 1.24 um2 and pd = ps = 8.62 um. With those areas added to the schematic's 4 um fingers, the bare core starts within the 1 ms ramp at ss_m40. It reads 0.929 uA in sample 1 of those runs, and `test_bare_core_with_junction_areas_starts_on_the_long_ramp_at_ss_cold` checks it without mismatch. Which junction current or charge tips the core over was not traced. The schematic's missing junctions are listed as `diggmid:miss:schematic_junctions`, with the strict expected failure `test_schematic_gives_junction_areas`. They affect the amplifier's schematic too.
+The schematic of the reference now behaves the same way. Before the netlister wrote junction areas, its bare core stayed off on both ramps at ss_m40, and in all 40 samples it read at most 5.9e-5 uA after the 1 ms ramp (runs with the present deck and signoff's start-up file for ngspice, made with a script outside the project). Extraction gives each 4 um finger its drain and source junctions, ad = as = 1.24 um2 and pd = ps = 8.62 um, and the netlister now writes the same areas from the placement (`docs/arrays.md`, section Junction areas). With them the schematic's bare core starts within the 1 ms ramp at ss_m40 and reads 1.013 uA without mismatch, while after the 1 us ramp it is still off at 7.7e-5 uA (`tests/test_reference_benches.py`, whose 1 ms case of `test_core_without_startup_stays_off_at_ss_cold` is now an expected failure, listed as `diggmid:miss:bare_core_starts_1ms`). Which junction current or charge tips the core over was not traced.
 
 So on the extracted block the start-up device matters only for the fast ramp at the cold slow corner. Without it the core is still off there 200 us after the 1 us ramp, and within the 1 ms ramp it comes up.
 
 ## Sign-off on the schematic
 
-The figures of this section were taken before the reference had a layout. signoff judged its rows on the schematic, `build/spice/bias_ref.spice`, with the two benches `benches/startup.sp` and `benches/dc.sp` at the five corners and 40 fixed-seed mismatch samples at each. The benches include the load, the amplifier's MT1 diode, as a file of their own, because it belongs to the bench and is never drawn. The figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of commit bd089e0, in 125 s. Before the branch, with 8 native fingers of 0.42/0.6 (commit 2d5f988), the start-up rows gave the same worst sample and the iout row read 1.146 uA at ff_125.
+The first figures of this section were taken before the reference had a layout. signoff judged its rows on the schematic of that time, one line per finger without dummies, with the two benches `benches/startup.sp` and `benches/dc.sp` at the five corners and 40 fixed-seed mismatch samples at each. The benches include the load, the amplifier's MT1 diode, as a file of their own, because it belongs to the bench and is never drawn. Those figures come from `signoff run signoff/bias_ref.toml --only spec` on the tree of commit bd089e0, in 125 s. Before that branch, with 8 native fingers of 0.42/0.6 (commit 2d5f988), the start-up rows gave the same worst sample and the iout row read 1.146 uA at ff_125.
 
-| Row | Limit | Worst on the schematic | Where |
-|---|---|---|---|
-| startup_1us | at least 0.5 uA in every sample | 0.861 uA | ss_m40, sample 15 |
-| startup_1ms | at least 0.5 uA in every sample | 0.861 uA | ss_m40, sample 15 |
-| iout (stretch) | 0.7 to 1.3 uA | 1.117 uA (least 0.914 uA at ss_m40) | ff_125 |
-| iout_spread (stretch) | sigma over mean at most 5 % | 2.51 % | ss_m40 |
+The block's own netlist, `build/spice/bias_ref.spice`, is the schematic that signoff judges now. It holds the arrays' dummies, and since the netlister writes junction areas, each finger's drain and source junctions. The two later columns come from `signoff sim signoff/bias_ref.toml startup dc --schematic -j 4` on a clone of the named commit, before and after the junction areas.
 
-Every row is met on the schematic. The binding rows stay open in `signoff/pending` because the reference has no layout yet, so signoff cannot judge them on the extracted netlist. The measured spread is under the sizing's prediction at every corner (2.51 % against 2.86 % by hand at ss_m40).
+| Row | Limit | Schematic without dummies, bd089e0 | Block netlist without junctions, 1f3ecb0 | With junctions, 2b7fb90 |
+|---|---|---|---|---|
+| startup_1us | at least 0.5 uA in every sample | 0.861 uA, ss_m40 sample 15 | 0.8374 uA, ss_m40 sample 29 | 0.8374 uA, ss_m40 sample 29 |
+| startup_1ms | at least 0.5 uA in every sample | 0.861 uA, ss_m40 sample 15 | 0.8374 uA, ss_m40 sample 29 | 0.8374 uA, ss_m40 sample 29 |
+| iout (stretch) | 0.7 to 1.3 uA | 1.117 uA, ff_125 (least 0.914 uA at ss_m40) | 1.1175 uA, ff_125 (least 0.9138 uA at ss_m40) | 1.1227 uA, ff_125 (least 0.9138 uA at ss_m40) |
+| iout_spread (stretch) | sigma over mean at most 5 % | 2.51 %, ss_m40 | 2.951 %, ss_m40 | 2.951 %, ss_m40 |
+
+Every row is met on each schematic. The junction areas move the iout row's worst figure by +0.47 % at ff_125, the largest change of any row, by the junctions' leakage at 125 C, and leave the start-up rows and the spread within 1e-5 of their earlier figures. The spread of the block's netlist is higher than that of the earlier schematic. The block's netlist lists its devices in another order and holds the dummies, so each device draws other mismatch values, and both figures are estimates from 40 samples, with about 11 % sampling error each. The 2.951 % lies 3 % above the sizing's prediction of 2.86 % at ss_m40, inside that error.

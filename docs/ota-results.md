@@ -25,9 +25,31 @@ The amplifier of `designs/ota.sized.toml` meets every binding row of its specifi
 | icmr_high (stretch) | at least 0.8 V | 0.805 V, ss_m40 | 0.805 V, ss_m40 | 0.805 V, ss_m40 |
 | area (stretch) | at most 2500 um2 | not drawn | 5245 um2, missed | 5245 um2, missed |
 
-No row lost a fifth of its margin to the layout. The largest loss is the supply row's, 6 nA of its 433 nA margin at ff_125. The extracted devices carry their drawn source and drain areas (ad, as, pd, ps), which the schematic's devices leave at zero, so their junctions leak at 125 C. The arrays' dummies are not the cause: the block's own netlist, dummies included, draws the same 3.5668 uA as the schematic in a separate run of the supply bench at ff_125. The amplifier runs at microamps through nodes of femtofarads, so neither the capacitance nor the few ohms of the rc netlist move gm, noise or THD by more than 0.1 %. The offset sigma is lower after extraction, but both figures are 40-sample estimates with about 11 % sampling error each, and the extracted netlist lists its devices in another order than the schematic, so each device draws other mismatch values. The schematic run also found the offset by a fine DC sweep, and the extracted runs by Newton steps on the slope; on one sample the two give the same figure to seven digits.
+No row lost a fifth of its margin to the layout. The largest loss is the supply row's, 6 nA of its 433 nA margin at ff_125. The extracted devices carry their drawn source and drain areas (ad, as, pd, ps), which the schematic of that run left at zero, so their junctions leak at 125 C. The netlister now writes the same areas (section Schematic with junction areas), and the schematic draws 3.5729 uA at ff_125, as the extracted block does. The amplifier runs at microamps through nodes of femtofarads, so neither the capacitance nor the few ohms of the rc netlist move gm, noise or THD by more than 0.1 %. The offset sigma is lower after extraction, but both figures are 40-sample estimates with about 11 % sampling error each, and the extracted netlist lists its devices in another order than the schematic, so each device draws other mismatch values. The schematic run also found the offset by a fine DC sweep, and the extracted runs by Newton steps on the slope; on one sample the two give the same figure to seven digits.
 
 The icmr rows pass by one 5 mV step of their benches at ss_m40.
+
+## Schematic with junction areas
+
+The netlister gives every finger of the block's netlist, `build/spice/ota.spice`, its drain and source junctions from the placement record (`docs/arrays.md`, section Junction areas). The table gives each row's worst figure on that netlist before and after. Both columns come from `signoff sim signoff/ota.toml` with all ten benches, `--schematic -j 4`, at the five corners and with the offset bench's 40 samples, run on a clone of the named commit.
+
+| Row | Limit | Without junctions, commit 1f3ecb0 | With junctions, commit 2b7fb90 | Change |
+|---|---|---|---|---|
+| gm_tt | 12 to 20 uS | 16.024 uS, tt_27 | 16.024 uS, tt_27 | 0 |
+| gm_corners | 9 to 24 uS | 13.378 uS, ss_125 | 13.393 uS, ss_125 | +0.115 % |
+| gm_ratio | at least 34 dB | 35.439 dB, ff_m40 | 35.439 dB, ff_m40 | 0 |
+| gm_monotonic | 1 | 1 | 1 | 0 |
+| noise | at most 150 nV/rtHz | 109.44 nV/rtHz, ss_125 | 109.40 nV/rtHz, ss_125 | -0.029 % |
+| offset | sigma at most 3 mV | 2.0896 mV, ss_125 | 2.0908 mV, ss_125 | +0.059 % |
+| thd | at most 1 % | 0.73175 %, ff_m40 | 0.73175 %, ff_m40 | 0 |
+| supply | at most 4 uA | 3.5669 uA, ff_125 | 3.5729 uA, ff_125 | +0.169 % |
+| ro (stretch) | at least 20 MOhm | 4.520 MOhm, ff_m40, missed | 4.520 MOhm, ff_m40, missed | 0 |
+| psrr (stretch) | at least 40 dB | 73.37 dB, ff_125 | 73.35 dB, ff_125 | -0.031 % |
+| cmrr (stretch) | at least 60 dB | 61.35 dB, ff_m40 | 61.35 dB, ff_m40 | 0 |
+| icmr_low (stretch) | at most 0.5 V | 0.495 V, ss_m40 | 0.495 V, ss_m40 | 0 |
+| icmr_high (stretch) | at least 0.8 V | 0.805 V, ss_m40 | 0.805 V, ss_m40 | 0 |
+
+The largest change is the supply row's, +6 nA at ff_125, the leakage of the junctions at 125 C. The gm at ss_125 rises by the same leakage through the tail. No worst figure moves to another corner, and every row keeps its verdict. With the areas in place the schematic's supply at ff_125 matches the extracted block's 3.573 uA of the table above, so that loss of margin is the junctions' and not the wiring's.
 
 ## Offset over the corners
 

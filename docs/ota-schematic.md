@@ -64,17 +64,17 @@ The output resistance misses its stretch row by a factor of 3 to 4. The output s
 
 ## Prediction check
 
-`make check-prediction` (run by `make test`) runs its own ngspice deck of the sized schematic at the five corners, an operating point, the same +-1 mV DC sweep and a `.noise` at 10 kHz, and compares them with the sizing's predictions from the gm/ID tables. The gm predicted is the EKV closed form with the slope factor n (`src/diggmid/analysis/ekv.py`), and the noise is the sum of the table drain noise of the pair and of the three mirrors, referred through the table gm. The check fails when gm lies more than 25 % or the noise more than 35 % from ngspice at any corner, and when a run fails or the sized design is missing or cannot be read. The table below is the output of `make check-prediction` in the commit that added this page.
+`make check-prediction` (run by `make test`) runs its own ngspice deck of the sized schematic at the five corners, an operating point, the same +-1 mV DC sweep and a `.noise` at 10 kHz, and compares them with the sizing's predictions from the gm/ID tables. The gm predicted is the EKV closed form with the slope factor n (`src/diggmid/analysis/ekv.py`), and the noise is the sum of the table drain noise of the pair and of the three mirrors, referred through the table gm. The check fails when gm lies more than 25 % or the noise more than 35 % from ngspice at any corner, and when a run fails or the sized design is missing or cannot be read. The table below is the output of `make check-prediction` on commit 2b7fb90, whose schematic gives every finger its drain and source junction areas. Without them (commit 1f3ecb0) only the ngspice gm at 125 C differs, by 0.01 to 0.02 uS.
 
 | Corner | gm, EKV form (uS) | gm, ngspice (uS) | Error | Noise, tables (nV/rtHz) | Noise, ngspice (nV/rtHz) | Error |
 |---|---|---|---|---|---|---|
-| tt_27 | 17.84 | 16.02 | +11.4 % | 82.9 | 83.6 | -0.8 % |
-| ss_m40 | 20.13 | 17.00 | +18.4 % | 68.3 | 68.8 | -0.8 % |
-| ss_125 | 14.43 | 13.38 | +7.9 % | 108.7 | 109.4 | -0.7 % |
-| ff_m40 | 21.08 | 18.06 | +16.7 % | 66.5 | 67.0 | -0.8 % |
-| ff_125 | 14.96 | 13.99 | +6.9 % | 106.8 | 107.0 | -0.2 % |
+| tt_27 | 17.79 | 16.02 | +11.1 % | 82.9 | 83.6 | -0.8 % |
+| ss_m40 | 20.58 | 17.00 | +21.1 % | 68.3 | 68.8 | -0.8 % |
+| ss_125 | 14.28 | 13.39 | +6.6 % | 108.7 | 109.4 | -0.7 % |
+| ff_m40 | 21.54 | 18.06 | +19.3 % | 66.5 | 67.0 | -0.8 % |
+| ff_125 | 14.78 | 14.01 | +5.6 % | 106.8 | 107.0 | -0.2 % |
 
-The table noise lands within 1 % of ngspice, because both come from the same models at the same bias. The EKV form runs 7 % to 18 % high, most at -40 C. The pair sits deep in weak inversion (inversion coefficient 0.02 to 0.07), where the form is close to 1/(n UT), and the tables' gm/ID at the pair's bias lies 11 % to 20 % under 1/(n UT) with n taken from the steepest subthreshold slope (27.5 against 32.1 /V at tt_27, from the tables of the same commit). The sizing itself uses the table gm (15.8 uS at tt_27, 1.4 % under ngspice), not the closed form.
+The table noise lands within 1 % of ngspice, because both come from the same models at the same bias. The EKV form runs 6 % to 21 % high, most at -40 C. The pair sits deep in weak inversion (inversion coefficient 0.02 to 0.07), where the form is close to 1/(n UT), and the tables' gm/ID at the pair's bias lies 11 % to 20 % under 1/(n UT) with n taken from the steepest subthreshold slope (27.5 against 32.1 /V at tt_27, from the tables of the same commit). The sizing itself uses the table gm (15.8 uS at tt_27, 1.4 % under ngspice), not the closed form.
 
 The slope_factor fault (`tests/faults/slope_factor.patch`) drops n from the formula. The closed form then rises by n, about 1.2, and lands 29 % to 44 % above ngspice, so the check fails at every corner. `signoff`'s faults check applies the patch to a copy and runs `make check-prediction` there.
 
