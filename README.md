@@ -23,7 +23,7 @@ The reference's leaf cells come from `designs/bias_ref.toml`. `make cells` draws
 
 The reference is a beta multiplier, sized by the same tables with its own hand analysis of the loop. `make sized` searches its k, units, lengths and resistor flavour for the least spread of the output current over the corners with a mismatch spread under 4 % at every corner, and `make cells` writes its schematic and the bench load, the amplifier's own MT1 diode. `make check-prediction-ref` (run by `make test`) compares its predicted output current and output current noise at 10 kHz with ngspice at every corner, and `diggmid study-ref` plots the current against temperature for each resistor flavour. `docs/bias-ref.md` describes the design and gives the figures.
 
-The reference is cell `bias_ref` (ports VDD VSS IOUT, the output into the amplifier's IABC port), drawn by `make cells` into `build/gds/bias_ref.gds` with its netlist `build/spice/bias_ref.spice` (one line per unit finger and resistor segment, with the arrays' dummies) and its abstract `build/lef/bias_ref.lef`. `diggmid schematic` writes the schematic without dummies to a file of its own, `build/schematic/bias_ref.spice`. Its benches drive the amplifier's MT1 diode at its sized units, the subcircuit `bias_ref_load` in `build/spice/bias_ref_load.spice`. The benches include that file themselves, because the load belongs to the bench and is never drawn. `benches/startup.sp` starts from the zero-current state, with every node at 0 V, ramps VDD in 1 us and then in 1 ms, and reads the output current 200 us after the short ramp and 1 ms after the long one, integrating by Gear's method (`docs/bias-ref.md`, section Integration). `benches/dc.sp` reads it from the operating point. `tests/test_reference_benches.py` checks both benches on a behavioural stand-in, and checks that the schematic's core without its start-up device stays off at ss and -40 C. `diggmid compare-values` sets two signoff runs of the same rows side by side, sample by sample. It reads the rows that the specification defines from the limits file given with `--spec` (here `signoff/bias_ref.limits.toml`) and refuses a run that holds any other row. It fails if a sample meets a least limit in one run and misses it in the other, or, with `--within`, if a sample that meets it in both runs moves by more than that fraction of its value.
+The reference is cell `bias_ref` (ports VDD VSS IOUT, the output into the amplifier's IABC port), drawn by `make cells` into `build/gds/bias_ref.gds` with its netlist `build/spice/bias_ref.spice` (one line per unit finger and resistor segment, with the arrays' dummies) and its abstract `build/lef/bias_ref.lef`. `diggmid schematic` writes the schematic without dummies to a file of its own, `build/schematic/bias_ref.spice`. Its benches drive the amplifier's MT1 diode at its sized units, the subcircuit `bias_ref_load` in `build/spice/bias_ref_load.spice`. The benches include that file themselves, because the load belongs to the bench and is never drawn. `benches/startup.sp` starts from the zero-current state, with every node at 0 V, ramps VDD in 1 us and then in 1 ms, and reads the output current 200 us after the short ramp and 1 ms after the long one, integrating by Gear's method (`docs/bias-ref.md`, section Integration). `benches/dc.sp` reads it from the operating point. `tests/test_reference_benches.py` checks both benches on a behavioural stand-in, and checks that the schematic's core without its start-up device stays off at ss and -40 C after the 1 us ramp. With the junction areas of its placement it starts within the 1 ms ramp there, as the extracted block does, so that case is an expected failure listed in `signoff/pending`. `diggmid compare-values` sets two signoff runs of the same rows side by side, sample by sample. It reads the rows that the specification defines from the limits file given with `--spec` (here `signoff/bias_ref.limits.toml`) and refuses a run that holds any other row. It fails if a sample meets a least limit in one run and misses it in the other, or, with `--within`, if a sample that meets it in both runs moves by more than that fraction of its value.
 
 The tables are described in `docs/tables.md`. `make tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt in ngspice over VGS, L, VDS and VSB at three corners and three temperatures, one process for each device, corner and temperature, and stores ID, gm, gds, gmb, the capacitances and the drain noise of each point. `diggmid lookup` prints a device's operating point at every corner for a given current or gm/ID, for example
 
