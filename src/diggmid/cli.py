@@ -9,7 +9,7 @@ from diggmid import netlist, usable_cores
 from diggmid.analysis.ota import DEVICES, Kit, analyse
 from diggmid.analysis.reference import Analysis, ReferenceError, resistor_kits
 from diggmid.checks import layout as layout_check
-from diggmid.checks import equations, headroom, offset, prediction, reference_prediction, resistance
+from diggmid.checks import equations, headroom, junctions, offset, prediction, reference_prediction, resistance
 from diggmid.checks import same_figures
 from diggmid.gmid import sweep
 from diggmid.gmid.table import Table, TableError
@@ -189,6 +189,24 @@ def check_resistance(args):
     if missed:
         raise SystemExit("diggmid: " + "\ndiggmid: ".join(missed))
     print(f"resistance: every temperature within {resistance.LIMIT * 100:g} %")
+
+
+def check_junctions(args):
+    extracted_folder = Path(args.extracted_folder or f"build/signoff/{args.config}/netlists")
+    comparisons, failures = [], []
+    for cell in args.cells:
+        try:
+            comparisons.append(junctions.check(cell, args.schematic_folder, extracted_folder))
+        except junctions.JunctionError as error:
+            failures.append(str(error))
+    print(f"junctions: drain and source junctions of the schematics in {args.schematic_folder} against "
+          f"{extracted_folder}, net by net, within {junctions.LIMIT * 100:g} % of the extracted figure")
+    if comparisons:
+        print(junctions.report(comparisons))
+    failures += junctions.misses(comparisons)
+    if failures:
+        raise SystemExit("diggmid: " + "\ndiggmid: ".join(failures))
+    print(f"junctions: every drain and source net of {', '.join(args.cells)} within {junctions.LIMIT * 100:g} %")
 
 
 def build_tables(args):
@@ -511,6 +529,16 @@ def main(argv=None):
     resistors.add_argument("--cell", required=True)
     resistors.add_argument("--out", default="build/resistance", help="folder of the ngspice runs")
     resistors.set_defaults(run=check_resistance)
+
+    junction_checks = commands.add_parser("check-junctions",
+                                          help="the schematics' drain and source junction areas and perimeters "
+                                               "against signoff's extracted netlists, net by net")
+    junction_checks.add_argument("cells", nargs="+", metavar="CELL")
+    junction_checks.add_argument("--config", required=True, help="the signoff configuration, such as ota or bias_ref")
+    junction_checks.add_argument("--schematic-folder", default="build/spice", help="folder of CELL.spice as drawn")
+    junction_checks.add_argument("--extracted-folder",
+                                 help="folder of the extracted CELL.spice (default build/signoff/CONFIG/netlists)")
+    junction_checks.set_defaults(run=check_junctions)
 
     tables = commands.add_parser("tables", help="sweep the devices in ngspice and write the gm/ID tables")
     tables.add_argument("--design", default="designs/tables.toml")
