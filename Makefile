@@ -19,7 +19,8 @@ TIMED = scripts/timed $@
 CELL_INPUTS := $(wildcard src/diggmid/*.py src/diggmid/*/*.py designs/*.toml)
 
 .PHONY: all tables sized study cells picture check-layout check-prediction check-prediction-ref check-equations \
-	check-resistance pytest signoff test clean $(addprefix sized-,$(CONFIGS)) $(addprefix signoff-,$(CONFIGS))
+	check-resistance check-junctions pytest signoff test clean $(addprefix sized-,$(CONFIGS)) \
+	$(addprefix signoff-,$(CONFIGS)) $(addprefix check-junctions-,$(CONFIGS))
 
 all: tables sized signoff
 
@@ -109,6 +110,16 @@ signoff: $(addprefix signoff-,$(CONFIGS))
 
 $(addprefix signoff-,$(CONFIGS)): signoff-%: sized-% build/cells.done
 	$(TIMED) env -u MAKEFLAGS -u MAKELEVEL $(SIGNOFF) run signoff/$*.toml
+
+# The schematics' drain and source junctions against signoff's extraction, for the arrays and the block of each
+# configuration. CI runs it after signoff, so it reads the extracted netlists that are there and never starts signoff.
+JUNCTION_CELLS_ota := ota_pair ota_mirror_a ota_mirror_b ota_mirror_c ota_bias ota
+JUNCTION_CELLS_bias_ref := bias_ref_core bias_ref_mirror bias_ref_startup bias_ref_pullup bias_ref
+
+check-junctions: $(addprefix check-junctions-,$(CONFIGS))
+
+$(addprefix check-junctions-,$(CONFIGS)): check-junctions-%: $(STAMP)
+	$(TIMED) $(DIGGMID) check-junctions --config $* $(JUNCTION_CELLS_$*)
 
 clean:
 	rm -rf build spec
