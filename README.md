@@ -39,6 +39,8 @@ The whole amplifier is cell `ota` (ports VDD VSS INP INN OUT IABC), drawn by `ma
 
 The arrays are described in `docs/arrays.md`. The tiler places the units of each in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a guard ring around them, of substrate taps around the NMOS arrays and of n-taps in one nwell around the PMOS mirrors. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads every array's GDS, alone and as it sits in the block, and proves its closed guard ring, the coinciding gate centroids of its two devices, their unit counts against the sized design, and every cut and metal shape against the array's placement record. The reference's arrays come from `designs/bias_ref.sized.toml`: the core of MN1, MN2 and MSN on one gate line with the small devices at its centre, the PMOS mirror with its output interdigitated in one n-well, the native start-up device and the turn-off pull-up each in a row of their own, and the resistor chain with a dummy segment at each end. `make check-layout` checks them alone and as they sit in `bias_ref`: the core's ring and the centroids of MN1 and MN2, and every array's unit counts (for the resistor, its bodies) against the sized design.
 
+`make check-junctions` compares the drain and source junctions of our own netlists with signoff's extraction. For every array and both blocks it reads the schematic as drawn (`build/spice/CELL.spice`) and the extracted netlist (`build/signoff/NAME/netlists/CELL.spice`), sums the area (ad, as) and perimeter (pd, ps) of every drain and source terminal on each net, and fails when a net's totals differ from the extracted ones by more than 1 % or when a net is found on one side only. The pieces of an rc-extracted net (`pg__a_2702_356t11` of PG) count toward their net, and names compare in any case. The rails, nets that are the body of devices on them, are left out and named in the report. A junction between a net and its own body carries no voltage, and Magic lumps those areas unevenly. In an array it writes the whole rail's area again on one dummy's source, and in a block it writes 0 on every dummy's source. A 4 um finger with 0.31 um of diffusion on each side gives 1.24 um2 and 8.62 um, and the extraction gives every signal net its finger count times these. The check reads what signoff left in `build/`, so `.ci/run` runs it after signoff. Until the netlister writes the junction areas, it fails on the first MOSFET line of each schematic with 'no junction area' (`diggmid:miss:schematic_junctions`).
+
 ## Getting started
 
 On a fresh machine of the `chip` kind these two commands do all the set-up:
@@ -46,7 +48,7 @@ On a fresh machine of the `chip` kind these two commands do all the set-up:
     make          # installs the package into .venv, builds the tables and the sized design, draws the cells and the block and runs signoff on every configuration
     make test     # installs the package into .venv if needed, builds the tables, runs the tests, the layout check and the prediction check
 
-make runs the steps that do not depend on each other side by side, on as many jobs as the process has cores (its CPU affinity), and each step prints its wall and CPU time on a line that starts with `time:` (`scripts/timed`). `.ci/run` runs `make test` and then `make signoff`, prints the time of each step and each signoff check, and then prints `signoff/pending`. `docs/ci-time.md` gives its times on 8 and on 2 cores.
+make runs the steps that do not depend on each other side by side, on as many jobs as the process has cores (its CPU affinity), and each step prints its wall and CPU time on a line that starts with `time:` (`scripts/timed`). `.ci/run` runs `make test`, then `make signoff` and `make check-junctions`, prints the time of each step and each signoff check, and then prints `signoff/pending`. `docs/ci-time.md` gives its times on 8 and on 2 cores.
 
 ## Tools and packages
 
@@ -91,6 +93,7 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | `src/diggmid/checks/thd.py` | the THD bench's post script: harmonics 2 to 9 of the output current |
 | `src/diggmid/checks/offset.py` | the offset bench's samples: their mean and sigma, and the schematic's systematic offset |
 | `src/diggmid/checks/reference_prediction.py` | the reference's prediction check against ngspice |
+| `src/diggmid/checks/junctions.py` | the junction check: each drain and source net's junction area and perimeter in the schematic against the extracted netlist |
 | `src/diggmid/checks/resistance.py` | the resistance check: each resistor cell in ngspice against the hand calculation of `analysis/resistor.py` |
 | `benches/` | the ngspice benches that `signoff` runs for the specification's rows, and `resistor_temp.sp`, the resistor flavours over temperature (`docs/leaf-cells.md`, run by `tests/test_resistance.py`) |
 | `designs/` | sizes and targets of each design |
