@@ -39,7 +39,7 @@ The whole amplifier is cell `ota` (ports VDD VSS INP INN OUT IABC), drawn by `ma
 
 The arrays are described in `docs/arrays.md`. The tiler places the units of each in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a guard ring around them, of substrate taps around the NMOS arrays and of n-taps in one nwell around the PMOS mirrors. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads every array's GDS, alone and as it sits in the block, and proves its closed guard ring, the coinciding gate centroids of its two devices, their unit counts against the sized design, and every cut and metal shape against the array's placement record. The reference's arrays come from `designs/bias_ref.sized.toml`: the core of MN1, MN2 and MSN on one gate line with the small devices at its centre, the PMOS mirror with its output interdigitated in one n-well, the native start-up device and the turn-off pull-up each in a row of their own, and the resistor chain with a dummy segment at each end. `make check-layout` checks them alone and as they sit in `bias_ref`: the core's ring and the centroids of MN1 and MN2, and every array's unit counts (for the resistor, its bodies) against the sized design.
 
-`make check-junctions` compares the drain and source junctions of our own netlists with signoff's extraction. For every array and both blocks it reads the schematic as drawn (`build/spice/CELL.spice`) and the extracted netlist (`build/signoff/NAME/netlists/CELL.spice`), sums the area (ad, as) and perimeter (pd, ps) of every drain and source terminal on each net, and fails when a net's totals differ from the extracted ones by more than 1 % or when a net is found on one side only. The pieces of an rc-extracted net (`pg__a_2702_356t11` of PG) count toward their net, and names compare in any case. The rails, nets that are the body of devices on them, are left out and named in the report. A junction between a net and its own body carries no voltage, and Magic lumps those areas unevenly. In an array it writes the whole rail's area again on one dummy's source, and in a block it writes 0 on every dummy's source. A 4 um finger with 0.31 um of diffusion on each side gives 1.24 um2 and 8.62 um, and the extraction gives every signal net its finger count times these. The check reads what signoff left in `build/`, so `.ci/run` runs it after signoff. Until the netlister writes the junction areas, it fails on the first MOSFET line of each schematic with 'no junction area' (`diggmid:miss:schematic_junctions`).
+`make check-junctions` compares the drain and source junctions of our own netlists with signoff's extraction. For every array and both blocks it reads the schematic as drawn (`build/spice/CELL.spice`) and the extracted netlist (`build/signoff/NAME/netlists/CELL.spice`), sums the area (ad, as) and perimeter (pd, ps) of every drain and source terminal on each net, and fails when a net's totals differ from the extracted ones by more than 1 % or when a net is found on one side only. The pieces of an rc-extracted net (`pg__a_2702_356t11` of PG) count toward their net, and names compare in any case. The rails, nets that are the body of devices on them, are left out and named in the report. A junction between a net and its own body carries no voltage, and Magic lumps those areas unevenly. In an array it writes the whole rail's area again on one dummy's source, and in a block it writes 0 on every dummy's source. A 4 um finger with 0.31 um of diffusion on each side gives 1.24 um2 and 8.62 um, and the extraction gives every signal net its finger count times these. The check reads what signoff left in `build/`, so `.ci/run` runs it after signoff. The netlister writes those areas from the placement record (`docs/arrays.md`, section Junction areas), and a MOSFET line without them fails the check.
 
 ## Getting started
 

@@ -12,7 +12,7 @@ The plan went through a design review before the first line of the project was w
 | R4 | Offset was judged at the typical corner only | the offset row of `signoff/ota.limits.toml`, which names all five corners and is included by `signoff/ota.toml`; the offset bench (`benches/offset.sp`) runs there with 40 fixed-seed samples at each corner, on the extracted block since it has a layout | covered on the extracted block |
 | R5 | `alter` of L writes wrong tables | the sweeps step L with `alterparam` and `reset` (`docs/tables.md`); `test_every_length_against_a_fresh_deck` compares ID and gm at every L of each device with a deck of one instance per L within 0.5 %, and every sweep point echoes its L and W, which `test_point_of_another_length_is_refused` shows is checked | covered, in every `make test` |
 | R6 | A failed ngspice point is read as data | the runner fails a run on error text whatever the exit code (`tests/test_sweep.py`): a control block that exits 0 after an error, the native device at L = 1.0 um in a sweep deck ("could not find a valid modelname"; ngspice 45 exits 1 here), a garbled deck, short, garbled or missing sweep output and a point of another length; the table design refuses L = 1.0 um from the model bins before any run, and `tests/test_pdk.py` refuses a missing PDK_ROOT, the kit nokit and a garbled model file | covered, in every `make test` |
-| R7 | The start-up device fails at one corner or stays on at another | the startup rows at five corners with 40 fixed-seed samples each, run by signoff on the reference's schematic (`benches/startup.sp`), the start-up study of `docs/bias-ref.md` (`diggmid startup-study`, each native size at ss_m40 and ff_125, with its gate on VSS and with the turn-off branch, with the device's own current by probes), which found no size with the gate on VSS that serves both corners, so the design has the turn-off branch (MS 1 of 0.42/0.9, 0.0037 % of the core's current at ff_125); `tests/test_reference_benches.py::test_core_without_startup_stays_off_at_ss_cold` (the branch kept, MS taken out) and `test_core_with_startup_starts_at_ss_cold` (item 14); the startup rows on the rc-extracted block `bias_ref`, worst 0.797 uA at ss_m40 (items 16 and 17), and the startup_removed fault entry of `signoff/bias_ref.toml`, which takes MS out of the sized design, draws the block again and aims at startup_1ms (item 17); after extraction the bare core starts within the 1 ms ramp (least 0.815 uA at ss_m40, `.ci/run` on commit 3ef93ae), because of the drain and source junctions that the schematic lacks, so that entry does not catch it; the same patch against startup_1us, entry startup_removed_fast, is caught at ss_m40 (`docs/bias-ref.md`, section The start-up fault); `make check-junctions`, run by `.ci/run` after signoff, holds the schematics' junction areas and perimeters to the extracted netlists net by net within 1 %, and fails until the netlister writes them | open: `bias_ref:faults:startup_removed` and `diggmid:miss:schematic_junctions` in `signoff/pending`; the rows themselves are covered after extraction, in every signoff run |
+| R7 | The start-up device fails at one corner or stays on at another | the startup rows at five corners with 40 fixed-seed samples each, run by signoff on the reference's schematic (`benches/startup.sp`), the start-up study of `docs/bias-ref.md` (`diggmid startup-study`, each native size at ss_m40 and ff_125, with its gate on VSS and with the turn-off branch, with the device's own current by probes), which found no size with the gate on VSS that serves both corners, so the design has the turn-off branch (MS 1 of 0.42/0.9, 0.0037 % of the core's current at ff_125); `tests/test_reference_benches.py::test_core_without_startup_stays_off_at_ss_cold` (the branch kept, MS taken out) and `test_core_with_startup_starts_at_ss_cold` (item 14); the startup rows on the rc-extracted block `bias_ref`, worst 0.797 uA at ss_m40 (items 16 and 17), and the startup_removed fault entry of `signoff/bias_ref.toml`, which takes MS out of the sized design, draws the block again and aims at startup_1ms (item 17); after extraction the bare core starts within the 1 ms ramp (least 0.815 uA at ss_m40, `.ci/run` on commit 3ef93ae), because of its drain and source junctions, so that entry does not catch it; the schematic now carries the same junctions and its bare core starts within the 1 ms ramp too (1.013 uA at ss_m40 without mismatch), so the 1 ms case of `test_core_without_startup_stays_off_at_ss_cold` is an expected failure; the same patch against startup_1us, entry startup_removed_fast, is caught at ss_m40 (`docs/bias-ref.md`, section The start-up fault); `make check-junctions`, run by `.ci/run` after signoff, holds the schematics' junction areas and perimeters to the extracted netlists net by net within 1 %, and its failing case is a shared diffusion counted twice (`tests/test_junctions.py::test_shared_diffusion_counted_twice_fails`); the startup rows on the block's netlist with junctions are unchanged to 1e-6 uA (0.8374 uA at ss_m40, `signoff sim ... --schematic` on commit 2b7fb90, `docs/bias-ref.md`, section Sign-off on the schematic) | open: `bias_ref:faults:startup_removed` and `diggmid:miss:bare_core_starts_1ms` in `signoff/pending`; the rows themselves are covered after extraction, in every signoff run |
 | R8 | The reference spreads beyond 30 %, and its start-up current cannot be probed after extraction | the iout stretch row on the schematic at five corners, and the start-up study, which reads the native device's current, and with the turn-off branch its pull-up's current and its gate, by probes of the schematic because signoff renumbers the extracted devices; `tests/test_startup_study.py::test_branch_currents_agree_with_each_device_alone` compares those probes at ff_125 with each device alone in an operating point at the same node voltages, within 2 % (item 14); the iout row on the rc-extracted block at five corners, 0.854 to 1.067 uA (item 16) | covered after extraction, in every signoff run |
 | R9 | The LEF writer has no geometry, and dummies are not in the topology | the tiler's placement record keeps every unit and every drawn shape with its layer and net, and `tests/test_tiler.py` compares the recorded shapes with the GDS layer by layer; the pair's dummies are topology devices with every terminal on VSS (`test_netlist_follows_the_topology`), and signoff's lvs of ota_pair matches with them dropped as shorted dummies; the mirror arrays' dummies sit on their own rail, VDD or VSS (`tests/test_mirror.py::test_mirror_netlist_follows_the_topology`), and signoff's lvs of the four mirror arrays matches the same way; the LEF writer (`src/diggmid/layout/lef.py`) reads the placement record's shapes, and signoff's lef check passes on `build/lef/ota.lef` | covered for the amplifier, in every signoff run |
 | R10 | The datasheet is built before the report it reads | a datasheet target after `signoff run` that fails on a missing report (item 22) | open, `diggmid:views:datasheet` listed |
@@ -61,7 +61,7 @@ The rule for the reference follows from it. Its dc and startup benches run with 
 
 | ID | Finding | Covered by | State |
 |---|---|---|---|
-| R29 | Junction areas given per finger count a shared diffusion twice | the netlister's junction areas from the placement record (the item "Junction areas in both schematics", not landed yet) and `make check-junctions` (`src/diggmid/checks/junctions.py`), which sums the junction area and perimeter of every drain and source net of each array and block and fails where the schematic and the extracted netlist differ by more than 1 %; `tests/test_junctions.py::test_shared_diffusion_counted_twice_fails` gives two fingers on one drain net each the shared region's area, where extraction gives it once and 0 on the other, and fails at +100 % | open until the netlister writes the junction areas, `diggmid:miss:schematic_junctions` listed |
+| R29 | Junction areas given per finger count a shared diffusion twice | the netlister's junction areas from the placement record and the leaf's diffusion beyond the gate (`src/diggmid/netlist.py`, `tests/test_netlist_junctions.py`, whose shared-diffusion cases give the region once to the first finger in both orders) and `make check-junctions` (`src/diggmid/checks/junctions.py`), which sums the junction area and perimeter of every drain and source net of each array and block and fails where the schematic and the extracted netlist differ by more than 1 %; `tests/test_junctions.py::test_shared_diffusion_counted_twice_fails` gives two fingers on one drain net each the shared region's area, where extraction gives it once and 0 on the other, and fails at +100 %; every signal net of the eleven arrays and blocks matches the extraction of commit a0f4c71 to 0.000 %; with the junctions the largest change of a schematic row's worst figure is +0.169 % for the amplifier (supply at ff_125) and +0.47 % for the reference (iout at ff_125), `signoff sim --schematic` on commits 1f3ecb0 and 2b7fb90 (`docs/ota-results.md`, section Schematic with junction areas) | closed |
 | R30 | A common-centroid mirror at the same total W is a new sizing | the reference's search limited to PMOS counts that the tiler can centre, the layout check of MP1, MP2 and MP3, and a fault that moves MP2 (the item "The reference's PMOS mirror drawn common-centroid") | open; the mirror is interdigitated and its centroids are not judged |
 | R31 | Attempts at the 1 ms fault row could only weaken the design | three variants of the start-up fault's patch, never of the clean design or the bench (the item "The extracted reference analysed") | open, `bias_ref:faults:startup_removed` listed |
 | R32 | A factor-of-2 tolerance cannot catch a factor of 2 | the injected-current simulation within 20 % and the hand estimate within 40 % of the junction run's start time (the same item) | open |
