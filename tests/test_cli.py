@@ -234,7 +234,7 @@ def test_bipolar_model_refuses_a_bad_bias_current(capsys, value, message):
 
 @pytest.mark.parametrize("spice, cell, message", [
     ("missing.spice", "unit_rxpo", "missing.spice is missing"),
-    ("resistance_unit_rxpo.spice", "unit_rnd", "holds no cell unit_rnd"),
+    ("resistance_unit_rxpo.spice", "unit_rnd", "holds no subckt unit_rnd"),
     ("resistance_garbled_file.spice", "unit_rxpo", "'.include models.spice' is not understood"),
 ])
 def test_resistance_check_of_a_bad_cell_ends_in_one_line(pdk, tmp_path, capsys, spice, cell, message):

@@ -96,7 +96,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_cell_fails():
-    with pytest.raises(ResistanceError, match=r"holds no cell unit_rnd \(cells: unit_rxpo\)"):
+    with pytest.raises(ResistanceError, match=r"holds no subckt unit_rnd \(subckts: unit_rxpo\)"):
         resistance.read_cell(RXPO, "unit_rnd")
 
 
@@ -114,7 +114,7 @@ def test_missing_cell_fails():
     ("plain_resistor", "'R1 R1 R2 29k' is not understood"),
     ("empty", "holds no resistor"),
     ("negative_length", "must be above zero"),
-    ("twice", "holds cell twice 2 times"),
+    ("twice", "holds subckt twice 2 times"),
 ])
 def test_cell_that_is_not_understood_fails(cell, message):
     with pytest.raises(ResistanceError, match=message):

@@ -29,6 +29,10 @@ class SpiceError(Exception):
     pass
 
 
+class NetlistError(Exception):
+    pass
+
+
 @dataclass
 class Run:
     folder: Path
@@ -89,3 +93,71 @@ def printed(log, name):
     if not math.isfinite(value):
         raise SpiceError(f"{name} = {lines[0].strip()} is not a number")
     return value
+
+
+# netlist files
+def logical_lines(path, text):
+    """Lines with their continuations joined, each with the number of its first line."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            if not found:
+                raise NetlistError(f"{path} line {number}: the continuation continues no line")
+            found[-1] = (found[-1][0], found[-1][1] + " " + stripped[1:].strip())
+        else:
+            found.append((number, stripped))
+    return found
+
+
+def subckt(path, name, outside_allowed=True):
+    """The ports and the numbered lines of one subckt of a netlist file, comments and blank lines left out.
+
+    With outside_allowed False, a line outside every subckt fails, as for a cell's own reference SPICE.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise NetlistError(f"{path} is missing") from None
+    except IsADirectoryError:
+        raise NetlistError(f"{path} is a folder, not a netlist") from None
+    except UnicodeDecodeError:
+        raise NetlistError(f"{path} is not a text file") from None
+
+    cells = {}
+    current = None
+    for number, line in logical_lines(path, text):
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{path} line {number}: .subckt inside {current[0]}")
+            if len(words) < 2:
+                raise NetlistError(f"{path} line {number}: .subckt without a name")
+            current = (words[1], words[2:], [], number)
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f"{path} line {number}: .ends outside a subckt")
+            if len(words) > 2 or (len(words) == 2 and words[1].lower() != current[0].lower()):
+                raise NetlistError(f"{path} line {number}: '{line}' does not end {current[0]}")
+            cells.setdefault(current[0].lower(), []).append(current)
+            current = None
+        elif current is not None:
+            current[2].append((number, line))
+        elif not outside_allowed:
+            raise NetlistError(f"{path} line {number}: '{line}' is not understood")
+    if current is not None:
+        raise NetlistError(f"{path} line {current[3]}: {current[0]} has no .ends")
+
+    found = cells.get(name.lower(), [])
+    if not found:
+        names = ", ".join(entry[0] for entries in cells.values() for entry in entries) or "none"
+        raise NetlistError(f"{path} holds no subckt {name} (subckts: {names})")
+    if len(found) > 1:
+        raise NetlistError(f"{path} holds subckt {name} {len(found)} times")
+    cell_name, ports, body, _ = found[0]
+    return cell_name, ports, body
+

@@ -5,6 +5,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from diggmid import spice
+
 LIMIT = 0.01
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
 NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
@@ -68,59 +70,12 @@ def net_name(word):
 
 # netlist
 
-def logical_lines(path, text):
-    found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if stripped.startswith("+"):
-            if not found:
-                raise JunctionError(f"{path} line {number}: the continuation continues no line")
-            found[-1] = (found[-1][0], found[-1][1] + " " + stripped[1:].strip())
-        else:
-            found.append((number, stripped))
-    return found
-
-
 def subckt(path, cell):
     """The numbered lines of one subckt of a netlist file."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise JunctionError(f"{path} is missing") from None
-    except IsADirectoryError:
-        raise JunctionError(f"{path} is a folder, not a netlist") from None
-    except UnicodeDecodeError:
-        raise JunctionError(f"{path} is not a text file") from None
-
-    cells = {}
-    current = None
-    for number, line in logical_lines(path, text):
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            if current is not None:
-                raise JunctionError(f"{path} line {number}: .subckt inside {current[0]}")
-            if len(words) < 2:
-                raise JunctionError(f"{path} line {number}: .subckt without a name")
-            current = (words[1], number, [])
-        elif keyword == ".ends":
-            if current is None:
-                raise JunctionError(f"{path} line {number}: .ends outside a subckt")
-            cells.setdefault(current[0].lower(), []).append(current)
-            current = None
-        elif current is not None:
-            current[2].append((number, line))
-    if current is not None:
-        raise JunctionError(f"{path} line {current[1]}: {current[0]} has no .ends")
-
-    found = cells.get(cell.lower(), [])
-    if not found:
-        names = ", ".join(entry[0] for entries in cells.values() for entry in entries) or "none"
-        raise JunctionError(f"{path} holds no subckt {cell} (subckts: {names})")
-    if len(found) > 1:
-        raise JunctionError(f"{path} holds subckt {cell} {len(found)} times")
-    return found[0][2]
+        return spice.subckt(path, cell)[2]
+    except spice.NetlistError as error:
+        raise JunctionError(str(error)) from None
 
 
 def device(path, number, line):

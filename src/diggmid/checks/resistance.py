@@ -53,68 +53,11 @@ class Row:
 
 # cell netlist
 
-def logical_lines(text):
-    """Lines with their continuations joined, each with the number of its first line."""
-    found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if stripped.startswith("+"):
-            if not found:
-                raise ResistanceError(f"line {number} continues no line")
-            found[-1] = (found[-1][0], found[-1][1] + " " + stripped[1:].strip())
-        else:
-            found.append((number, stripped))
-    return found
-
-
 def read_cell(path, name):
-    path = Path(path)
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ResistanceError(f"{path} is missing") from None
-    except UnicodeDecodeError:
-        raise ResistanceError(f"{path} is not a text file") from None
-
-    try:
-        lines = logical_lines(text)
-    except ResistanceError as error:
-        raise ResistanceError(f"{path}: {error}") from None
-
-    cells = {}
-    current = None
-    for number, line in lines:
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise ResistanceError(f"{path} line {number}: .subckt inside {current[0]}")
-            if len(words) < 2:
-                raise ResistanceError(f"{path} line {number}: .subckt without a name")
-            current = (words[1], words[2:], [])
-        elif keyword == ".ends":
-            if current is None:
-                raise ResistanceError(f"{path} line {number}: .ends outside a subckt")
-            if len(words) > 2 or (len(words) == 2 and words[1].lower() != current[0].lower()):
-                raise ResistanceError(f"{path} line {number}: '{line}' does not end {current[0]}")
-            cells.setdefault(current[0].lower(), []).append(current)
-            current = None
-        elif current is not None:
-            current[2].append((number, line))
-        else:
-            raise ResistanceError(f"{path} line {number}: '{line}' is not understood")
-    if current is not None:
-        raise ResistanceError(f"{path}: {current[0]} has no .ends")
-
-    found = cells.get(name.lower(), [])
-    if not found:
-        names = ", ".join(entry[0] for entries in cells.values() for entry in entries) or "none"
-        raise ResistanceError(f"{path} holds no cell {name} (cells: {names})")
-    if len(found) > 1:
-        raise ResistanceError(f"{path} holds cell {name} {len(found)} times")
-    cell_name, ports, body = found[0]
+        cell_name, ports, body = spice.subckt(path, name, outside_allowed=False)
+    except spice.NetlistError as error:
+        raise ResistanceError(str(error)) from None
     if tuple(port.upper() for port in ports) != PORTS:
         raise ResistanceError(f"{path}: {cell_name} has ports {' '.join(ports) or 'none'}, where "
                               f"{' '.join(PORTS)} are expected")

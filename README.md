@@ -69,7 +69,7 @@ The package imports klayout (the `klayout.db` module), matplotlib (the study's p
 | Path | Contents |
 |---|---|
 | `src/diggmid/pdk.py` | kit paths, devices, model bins read from the kit's model file, GDS layers read from the kit's layer file, and a process's section of the kit's model library with the files of its resistor corner |
-| `src/diggmid/spice.py` | ngspice batch runs through spicelib, each in its own folder, failed on any error text |
+| `src/diggmid/spice.py` | ngspice batch runs through spicelib, each in its own folder, failed on any error text, and the reader of one subckt of a netlist file |
 | `src/diggmid/design.py` | the one reader of the TOML files that the tool takes (designs, sized designs, the table design, the specification and the bipolar example), with one error for a missing, empty or garbled file and for a value of the wrong kind |
 | `src/diggmid/values.py` | the one reader of signoff's values.csv |
 | `src/diggmid/gmid/sweep.py` | the sweep decks, their parsing and the table build |
