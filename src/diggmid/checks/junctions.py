@@ -120,7 +120,7 @@ def read(path, cell):
     nets = {}
     rails = set()
     for number, line in subckt(path, cell):
-        if not line or line.startswith("*") or MOSFET.search(line) is None:
+        if MOSFET.search(line) is None:
             continue
         terminals, body, multiplier = device(path, number, line)
         for net, area, perimeter in terminals:
