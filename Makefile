@@ -3,7 +3,9 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 SIGNOFF ?= signoff
-CONFIGS := ota bias_ref
+CONFIGS := ota bias_ref ota_cascode
+# the configurations with a layout, whose junction areas are compared with the extraction
+DRAWN := ota bias_ref
 
 # Independent steps run side by side on the cores that this process may use. nproc would follow
 # OMP_NUM_THREADS as well, which signoff sets to 1 for the builds of its faults.
@@ -19,8 +21,8 @@ TIMED = scripts/timed $@
 CELL_INPUTS := $(wildcard src/diggmid/*.py src/diggmid/*/*.py designs/*.toml)
 
 .PHONY: all tables sized study cells picture check-layout check-prediction check-prediction-ref check-equations \
-	check-resistance check-junctions pytest signoff test clean $(addprefix sized-,$(CONFIGS)) \
-	$(addprefix signoff-,$(CONFIGS)) $(addprefix check-junctions-,$(CONFIGS))
+	check-resistance check-junctions pytest signoff test clean schematic-ota_cascode $(addprefix sized-,$(CONFIGS)) \
+	$(addprefix signoff-,$(CONFIGS)) $(addprefix check-junctions-,$(DRAWN))
 
 all: tables sized signoff
 
@@ -59,7 +61,13 @@ cells: $(STAMP)
 	$(TIMED)/array-bias_ref $(DIGGMID) array --design designs/bias_ref.sized.toml --out build
 	$(TIMED)/block-bias_ref $(DIGGMID) block --design designs/bias_ref.sized.toml --out build
 	$(TIMED)/block-ota $(DIGGMID) block --design designs/ota.sized.toml --out build
+	$(TIMED)/schematic-ota_cascode $(DIGGMID) schematic --sized designs/ota_cascode.sized.toml --out build
 	touch build/cells.done
+
+# the cascoded amplifier's schematic, which signoff/ota_cascode.toml judges until the amplifier is drawn; its
+# faults' builds write it alone
+schematic-ota_cascode: $(STAMP)
+	$(TIMED) $(DIGGMID) schematic --sized designs/ota_cascode.sized.toml --out build
 
 build/cells.done: $(STAMP) $(CELL_INPUTS)
 	$(MAKE) --no-print-directory cells
@@ -116,9 +124,9 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%: sized-% build/cells.done
 JUNCTION_CELLS_ota := ota_pair ota_mirror_a ota_mirror_b ota_mirror_c ota_bias ota
 JUNCTION_CELLS_bias_ref := bias_ref_core bias_ref_mirror bias_ref_startup bias_ref_pullup bias_ref
 
-check-junctions: $(addprefix check-junctions-,$(CONFIGS))
+check-junctions: $(addprefix check-junctions-,$(DRAWN))
 
-$(addprefix check-junctions-,$(CONFIGS)): check-junctions-%: $(STAMP)
+$(addprefix check-junctions-,$(DRAWN)): check-junctions-%: $(STAMP)
 	$(TIMED) $(DIGGMID) check-junctions --config $* $(JUNCTION_CELLS_$*)
 
 clean:

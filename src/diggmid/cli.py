@@ -6,7 +6,7 @@ from pathlib import Path
 
 from diggmid import design as design_file
 from diggmid import netlist, usable_cores
-from diggmid.analysis.ota import DEVICES, Kit, analyse
+from diggmid.analysis.ota import Kit, analyse, margin_lines, margins
 from diggmid.analysis.reference import Analysis, ReferenceError, resistor_kits
 from diggmid.checks import layout as layout_check
 from diggmid.checks import equations, headroom, junctions, offset, prediction, reference_prediction, resistance
@@ -149,11 +149,14 @@ def schematic(args):
         return schematic_reference(args)
     chosen = sized.read(args.sized)
     widths = sized.unit_widths(args.sized, Pdk())
-    path = Path(args.out) / "schematic" / "ota.spice"
-    netlist.write_ota(chosen, widths, topology("ota"), leaf.DIFFUSION, args.sized, path)
+    # the cascoded design's subcircuit is also named ota, so that the same benches place it
+    cascoded = chosen.cascode is not None
+    path = Path(args.out) / "schematic" / ("ota_cascode.spice" if cascoded else "ota.spice")
+    netlist.write_ota(chosen, widths, topology("ota_cascode" if cascoded else "ota"), leaf.DIFFUSION, args.sized,
+                      path)
     fingers = ", ".join(sorted({f"{value:g}" for value in widths.values()}, key=float))
-    print(f"ota: {sum(chosen.units(name) for name, _, _ in DEVICES)} unit fingers ({fingers} um wide), "
-          f"t = {chosen.t:.3g}, wrote {path}")
+    count = sum(chosen.units(name) * chosen.series(name) for name, _, _ in chosen.devices)
+    print(f"ota: {count} unit fingers ({fingers} um wide), t = {chosen.t:.3g}, wrote {path}")
 
 
 def check_layout(args):
@@ -321,14 +324,22 @@ def size(args):
     wanted = targets.read(args.design)
     kit = Kit.load(args.tables, pdk)
     result = search.search(kit, wanted, log=lambda line: print(line, flush=True))
-    sized.write(result, kit.unit_w, pdk.model_hash, Path(args.out))
+    sized.write(result, kit.unit_w, pdk.model_hash, Path(args.out), design=args.design)
     chosen = result.size
+    inside = (f"{result.feasible} inside every row" if result.size.cascode is None else
+              f"{result.feasible} cores inside every row with simple mirrors, {result.tried} given cascodes")
     print(f"size: {result.candidates} candidates judged ({result.admitted_out} more turned away by the tiler's "
-          f"centring, the PMOS area or the gate area), {result.feasible} inside every row, {result.seconds:.1f} s of CPU")
+          f"centring, the PMOS area or the gate area), {inside}, {result.seconds:.1f} s of CPU")
     print("size: refused first by " + ", ".join(f"{row} {count}" for row, count in sorted(result.refused.items())))
     print(f"size: pair {chosen.pair} units at L = {chosen.pair_l:g} um, tail {chosen.tail.first}:{chosen.tail.second} "
           f"(t = {chosen.t:.3g}) at L = {chosen.tail.l:g} um, PMOS mirrors {chosen.mirror_a.first} units at "
           f"L = {chosen.mirror_a.l:g} um, NMOS mirror {chosen.mirror_c.first} units at L = {chosen.mirror_c.l:g} um")
+    if chosen.cascode is not None:
+        cascode = chosen.cascode
+        print(f"size: PMOS cascodes {cascode.a.first} units at L = {cascode.a.l:g} um, NMOS cascodes "
+              f"{cascode.c.first} units at L = {cascode.c.l:g} um, MK1 {cascode.copy_units} units "
+              f"(I_ABC / {chosen.tail.first / cascode.copy_units:g} a leg), stacks of {cascode.p_series} (PMOS) "
+              f"and {cascode.n_series} (NMOS) fingers at L = {cascode.bias_l:g} um")
     print(f"{'corner':<8}{'gm':>7}{'EKV':>7}{'ratio':>7}{'noise':>7}{'offset':>7}{'THD':>7}{'IDD':>6}"
           f"{'sat 1u':>8}{'sat 10u':>8}")
     print(f"{'':<8}{'uS':>7}{'uS':>7}{'dB':>7}{'nV':>7}{'mV':>7}{'%':>7}{'uA':>6}{'mV':>8}{'mV':>8}")
@@ -359,7 +370,7 @@ def hand_analysis(args):
     print(f"{'device':<7}{'W':>7}{'L':>6}{'VGS':>7}{'VDS':>7}{'VSB':>7}{'ID':>8}{'gm/ID':>7}{'VDSAT':>7}"
           f"{'margin':>8}{'noise':>7}")
     print(f"{'':<7}{'um':>7}{'um':>6}{'V':>7}{'V':>7}{'V':>7}{'uA':>8}{'/V':>7}{'V':>7}{'V':>8}{'%':>7}")
-    for name, _, _ in DEVICES:
+    for name, _, _ in chosen.devices:
         item = result.bias[name]
         share = result.noise_shares.get(name)
         print(f"{name:<7}{item.w:7.1f}{item.l:6.2f}{item.vgs:7.3f}{item.vds:7.3f}{item.vsb:7.3f}{item.id * 1e6:8.3f}"
@@ -370,6 +381,13 @@ def hand_analysis(args):
           f"{result.systematic_offset * 1e3:.2f} mV), THD at "
           f"{wanted.amplitude * 1e3:g} mV peak {result.thd:.3f} %, supply {result.supply * 1e6:.2f} uA")
     print("offset shares: " + ", ".join(f"{role} {value * 100:.0f} %" for role, value in result.offset_shares.items()))
+    if chosen.cascode is not None:
+        print(f"output resistance {result.output_resistance * 1e-6:.1f} MOhm")
+    currents = (wanted.iabc, wanted.iabc_high)
+    print(f"saturation margins (VDS - VDSAT, mV) at I_ABC = {wanted.iabc * 1e6:g} and {wanted.iabc_high * 1e6:g} uA "
+          f"at every corner of the specification:")
+    print("\n".join(margin_lines(chosen, margins(chosen, kit, wanted.corners, currents, wanted.conditions),
+                                 wanted.corners, currents)))
 
 
 def design_window(args):
@@ -386,7 +404,8 @@ def design_window(args):
     corner = next((item for item in wanted.corners if item.process == "ss" and item.temp == -40), None)
     if corner is None:
         raise targets.SizingError("the specification has no ss corner at -40 C for the headroom run")
-    subckt = netlist.ota_subckt(chosen, widths, topology("ota"), leaf.DIFFUSION)
+    subckt = netlist.ota_subckt(chosen, widths, topology("ota_cascode" if chosen.cascode else "ota"),
+                                leaf.DIFFUSION)
     predicted, simulated = headroom.compare(chosen, kit, subckt, corner, pdk.lib_file, wanted.iabc_high,
                                             wanted.conditions, Path(args.runs) / "headroom")
     systematic = offset.systematic(subckt, wanted.corners, pdk.lib_file, wanted.iabc, wanted.conditions,

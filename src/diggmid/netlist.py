@@ -2,7 +2,6 @@
 
 from dataclasses import dataclass
 
-from diggmid.analysis.ota import DEVICES
 from diggmid.pdk import device, resistor
 from diggmid.topology import TERMINALS
 
@@ -133,17 +132,30 @@ def write_array(placement, topology, diffusion, path):
                     "written by diggmid.netlist\n\n" + array_subckt(placement, topology, diffusion))
 
 
+def stack_nodes(name, nets, series):
+    """Drain and source of each finger of a stack, from the source's end to the drain's: fingers in series
+    meet on nodes NAME_S1, NAME_S2 and on."""
+    nodes = [nets["S"]] + [f"{name}_S{index}" for index in range(1, series)] + [nets["D"]]
+    return [(nodes[index + 1], nodes[index]) for index in range(series)]
+
+
 def ota_subckt(size, widths, topology, diffusion):
     """The amplifier as one device line per unit finger, in the order of the hand analysis, each finger on
-    diffusions of its own as the arrays place them."""
+    diffusions of its own as the arrays place them. A bias stack's fingers are in series, gates joined."""
     lines = [f".subckt {topology.name} {' '.join(topology.ports)}"]
-    for name, _, model in DEVICES:
+    for name, _, model in size.devices:
         nets = topology.nets(name)
-        terminals = " ".join(nets[terminal] for terminal in TERMINALS)
         junction = lone_junctions(widths[name], size.length(name), diffusion)
+        size_text = f"W={format_size(widths[name])} L={format_size(size.length(name))} nf=1 m=1 {junction}"
+        series = size.series(name)
+        if series > 1:
+            for index, (drain, source) in enumerate(stack_nodes(name, nets, series), 1):
+                lines.append(f"X{name}_{index} {drain} {nets['G']} {source} {nets['B']} {device(model).model} "
+                             f"{size_text}")
+            continue
+        terminals = " ".join(nets[terminal] for terminal in TERMINALS)
         for index in range(1, size.units(name) + 1):
-            lines.append(f"X{name}_{index} {terminals} {device(model).model} "
-                         f"W={format_size(widths[name])} L={format_size(size.length(name))} nf=1 m=1 {junction}")
+            lines.append(f"X{name}_{index} {terminals} {device(model).model} {size_text}")
     lines.append(f".ends {topology.name}")
     return "\n".join(lines) + "\n"
 

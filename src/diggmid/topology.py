@@ -54,6 +54,39 @@ OTA = Topology(
     },
 )
 
+# the cascoded amplifier: each mirror device sits under a cascode, 3 over the diode and 4 over the output
+# device, with the diode's gate on the input node above its cascode (a wide-swing mirror, one gate-source drop
+# on the input side). The PMOS cascodes' gates are on PG and the NMOS cascodes' on NG. MK1, on MT1's gate line,
+# draws a copy of I_ABC through MK2, a PMOS stack whose gate and drain are PG; MK3, MK2's twin on PG, feeds
+# MK4, an NMOS stack whose gate and drain are NG. The stacks' fingers in series are written out by the netlister.
+OTA_CASCODE = Topology(
+    name="ota",
+    ports=("VDD", "VSS", "INP", "INN", "OUT", "IABC"),
+    rail=None,
+    devices={
+        "M1": {"D": "D1", "G": "INN", "S": "TAIL", "B": "VSS"},
+        "M2": {"D": "D2", "G": "INP", "S": "TAIL", "B": "VSS"},
+        "MT1": {"D": "IABC", "G": "IABC", "S": "VSS", "B": "VSS"},
+        "MT2": {"D": "TAIL", "G": "IABC", "S": "VSS", "B": "VSS"},
+        "MA1": {"D": "XA1", "G": "D1", "S": "VDD", "B": "VDD"},
+        "MA2": {"D": "XA2", "G": "D1", "S": "VDD", "B": "VDD"},
+        "MB1": {"D": "XB1", "G": "D2", "S": "VDD", "B": "VDD"},
+        "MB2": {"D": "XB2", "G": "D2", "S": "VDD", "B": "VDD"},
+        "MC1": {"D": "XC1", "G": "DC", "S": "VSS", "B": "VSS"},
+        "MC2": {"D": "XC2", "G": "DC", "S": "VSS", "B": "VSS"},
+        "MA3": {"D": "D1", "G": "PG", "S": "XA1", "B": "VDD"},
+        "MA4": {"D": "DC", "G": "PG", "S": "XA2", "B": "VDD"},
+        "MB3": {"D": "D2", "G": "PG", "S": "XB1", "B": "VDD"},
+        "MB4": {"D": "OUT", "G": "PG", "S": "XB2", "B": "VDD"},
+        "MC3": {"D": "DC", "G": "NG", "S": "XC1", "B": "VSS"},
+        "MC4": {"D": "OUT", "G": "NG", "S": "XC2", "B": "VSS"},
+        "MK1": {"D": "PG", "G": "IABC", "S": "VSS", "B": "VSS"},
+        "MK2": {"D": "PG", "G": "PG", "S": "VDD", "B": "VDD"},
+        "MK3": {"D": "NG", "G": "PG", "S": "VDD", "B": "VDD"},
+        "MK4": {"D": "NG", "G": "NG", "S": "VSS", "B": "VSS"},
+    },
+)
+
 # bias reference: MN1 and MN2 share the gate line NG, MN2 of k times the units sits on the resistor, MP1 is the
 # PMOS diode on PG, MP2 feeds MN1 and MP3 sources the output. The native MS pulls PG towards NG while its gate
 # SG is high. The turn-off branch drives SG: MSP pulls it up while NG is low, and MSN, a copy of MN1, pulls it
@@ -92,7 +125,7 @@ BIAS_REF_MIRROR = part("bias_ref_mirror", ("MP1", "MP2", "MP3"), ("PG", "NG", "I
 BIAS_REF_STARTUP = part("bias_ref_startup", ("MS",), ("PG", "SG", "NG", "VSS"), "VSS")
 BIAS_REF_PULLUP = part("bias_ref_pullup", ("MSP",), ("SG", "NG", "VDD"), "VDD")
 
-TOPOLOGIES = {"pair": PAIR, "ota": OTA, "bias_ref": BIAS_REF, "bias_ref_core": BIAS_REF_CORE,
+TOPOLOGIES = {"pair": PAIR, "ota": OTA, "ota_cascode": OTA_CASCODE, "bias_ref": BIAS_REF, "bias_ref_core": BIAS_REF_CORE,
               "bias_ref_mirror": BIAS_REF_MIRROR, "bias_ref_startup": BIAS_REF_STARTUP,
               "bias_ref_pullup": BIAS_REF_PULLUP}
 RAILS = {"n": "VSS", "p": "VDD"}

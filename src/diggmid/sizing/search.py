@@ -5,7 +5,7 @@ import math
 import time
 from dataclasses import dataclass, field, replace
 
-from diggmid.analysis.ota import DEVICES, HeadroomError, Mirror, Size, analyse
+from diggmid.analysis.ota import Cascode, HeadroomError, Mirror, Size, analyse
 from diggmid.gmid.sweep import TableError
 from diggmid.layout.tiler import centrable
 from diggmid.sizing.targets import SizingError
@@ -28,6 +28,9 @@ class Figures:
     margin_device: str
     margin_high_v: float
     margin_high_device: str
+    # output resistance and systematic offset at the nominal I_ABC, reported and not judged
+    ro_mohm: float = math.nan
+    systematic_mv: float = math.nan
 
 
 @dataclass(frozen=True)
@@ -51,6 +54,8 @@ class Result:
     refused: dict = field(default_factory=dict)
     feasible: int = 0
     seconds: float = 0.0
+    # the cascoded search: the cores that got cascodes, the last of them kept
+    tried: int = 0
 
 
 # row limits with the design's margins
@@ -153,17 +158,36 @@ def admitted(size, targets, unit_w):
     return gate_area(size, unit_w) <= targets.gate_area_max
 
 
-def predict(size, kit, targets, full=True, stop_early=False):
+# the devices whose saturation the first stage of the cascoded search judges: the mirrors' drains move
+# once cascodes stand over them
+CORE_ROLES = ("pair", "tail")
+
+
+def least_margin(analysis, core_only):
+    if not core_only:
+        return analysis.margin
+    roles = {name: role for name, role, _ in analysis.size.devices}
+    name = min((name for name in analysis.bias if roles[name] in CORE_ROLES),
+               key=lambda key: analysis.bias[key].margin)
+    return analysis.bias[name].margin, name
+
+
+def predict(size, kit, targets, full=True, stop_early=False, core_only=False, bias_fraction=None):
     """Figures at every corner, and with stop_early the first refusal as soon as one corner has one.
 
     Stopping early, the rows at the nominal I_ABC are judged before the ends of the gm sweep are analysed.
+    With core_only the saturation margins are those of the pair and the tail alone, and bias_fraction adds a
+    cascode bias branch's two legs to the supply current of a size that has none yet.
     """
     figures, analyses = {}, {}
     order = sorted(targets.corners, key=lambda corner: corner.name not in targets.gm_tt.corners)
     for corner in order:
         nominal = analyse(size, kit, corner, targets.iabc, targets.conditions, amplitude=targets.amplitude,
                           closed_form=full)
-        margin, device = nominal.margin
+        margin, device = least_margin(nominal, core_only)
+        supply = nominal.supply
+        if bias_fraction is not None:
+            supply += 2 * bias_fraction * targets.iabc
         item = Figures(
             corner=corner.name,
             gm_us=nominal.gm * 1e6,
@@ -173,11 +197,13 @@ def predict(size, kit, targets, full=True, stop_early=False):
             noise_nv=nominal.noise * 1e9,
             offset_mv=nominal.offset * 1e3,
             thd_pct=nominal.thd,
-            supply_ua=nominal.supply * 1e6,
+            supply_ua=supply * 1e6,
             margin_v=margin,
             margin_device=device,
             margin_high_v=math.nan,
             margin_high_device="",
+            ro_mohm=nominal.output_resistance * 1e-6,
+            systematic_mv=nominal.systematic_offset * 1e3,
         )
         if stop_early:
             found = refusals({corner.name: item}, targets, first_only=True, partial=True)
@@ -185,7 +211,7 @@ def predict(size, kit, targets, full=True, stop_early=False):
                 return figures, analyses, found
         high = analyse(size, kit, corner, targets.iabc_high, targets.conditions)
         low = analyse(size, kit, corner, targets.iabc_low, targets.conditions)
-        margin_high, device_high = high.margin
+        margin_high, device_high = least_margin(high, core_only)
         figures[corner.name] = replace(item, gm_ratio_db=20 * math.log10(high.gm / low.gm),
                                        margin_high_v=margin_high, margin_high_device=device_high)
         analyses[corner.name] = (nominal, high, low)
@@ -197,11 +223,153 @@ def predict(size, kit, targets, full=True, stop_early=False):
 
 
 def gate_area(size, unit_w):
-    return sum(size.units(name) * unit_w * size.length(name) for name, _, _ in DEVICES)
+    return sum(size.units(name) * size.series(name) * unit_w * size.length(name) for name, _, _ in size.devices)
+
+
+# cascoded search
+
+# the devices of each side of the cascoded amplifier, whose least margin picks that side's cascode option
+PMOS_SIDE = ("MA1", "MA2", "MA3", "MA4", "MB1", "MB2", "MB3", "MB4", "MK1", "MK2", "MK3")
+NMOS_SIDE = ("MC1", "MC2", "MC3", "MC4", "MK4")
+
+
+def cascode_options(box):
+    """The PMOS side's options (cascode units and L, MK1's units, the PMOS stack, the stacks' L) and the NMOS
+    side's (cascode units and L, the NMOS stack), each in a fixed order."""
+    pmos = list(itertools.product(box.cascode_p_units, box.cascode_p_lengths, box.bias_copy_units,
+                                  box.bias_p_series, box.bias_lengths))
+    nmos = list(itertools.product(box.cascode_n_units, box.cascode_n_lengths, box.bias_n_series))
+    return pmos, nmos
+
+
+def cascode_of(pmos, nmos):
+    """All four PMOS cascodes alike, both NMOS cascodes alike."""
+    p_units, p_l, copy_units, p_series, bias_l = pmos
+    n_units, n_l, n_series = nmos
+    over_p, over_n = Mirror(p_units, p_units, p_l), Mirror(n_units, n_units, n_l)
+    return Cascode(over_p, over_p, over_n, copy_units, p_series, n_series, bias_l)
+
+
+def side_margin(size, kit, targets, names, floor=-math.inf):
+    """The least saturation margin of some devices over every corner at the nominal I_ABC and the top of the
+    sweep, or minus infinity where the tables cannot bias the size. It returns as soon as one margin is under
+    floor."""
+    least = math.inf
+    for iabc in (targets.iabc, targets.iabc_high):
+        for corner in targets.corners:
+            try:
+                analysis = analyse(size, kit, corner, iabc, targets.conditions)
+            except (HeadroomError, TableError):
+                return -math.inf
+            least = min(least, min(analysis.bias[name].margin for name in names))
+            if least < floor:
+                return least
+    return least
+
+
+def fits(size, kit, targets):
+    """Inside the gate area cap, with the hand supply current (1 + 2t + 2 f) I_ABC inside the supply row's band."""
+    _, high = bounds(targets.rows["supply"], targets)
+    supply = (1 + 2 * size.t + 2 * size.bias_fraction) * targets.iabc * 1e6
+    return gate_area(size, kit.unit_w) <= targets.gate_area_max and supply <= high
+
+
+def first_passing(options, build, names, kit, targets):
+    """The option of least gate area (the space's order among equals) that fits the gate area and the supply
+    current and whose devices `names` keep the design's saturation margin at every corner, at the nominal I_ABC
+    and the top of the sweep; None if none does."""
+    floor = targets.margin["saturation_v"]
+    for option in sorted(options, key=lambda item: gate_area(build(item), kit.unit_w)):
+        size = build(option)
+        if fits(size, kit, targets) and side_margin(size, kit, targets, names, floor) >= floor:
+            return option
+    return None
+
+
+def choose_cascode(core, kit, targets):
+    """The cascode and bias options for one core: first the PMOS side's, with the NMOS side's middle option,
+    then the NMOS side's with that choice, each the smallest that keeps its own side's devices saturated.
+    Returns the size, or None where one side has no such option, and the number of options judged."""
+    pmos, nmos = cascode_options(targets.cascode)
+    middle = nmos[len(nmos) // 2]
+    best_p = first_passing(pmos, lambda option: replace(core, cascode=cascode_of(option, middle)), PMOS_SIDE, kit,
+                           targets)
+    if best_p is None:
+        return None, len(pmos)
+    best_n = first_passing(nmos, lambda option: replace(core, cascode=cascode_of(best_p, option)), NMOS_SIDE, kit,
+                           targets)
+    if best_n is None:
+        return None, len(pmos) + len(nmos)
+    return replace(core, cascode=cascode_of(best_p, best_n)), len(pmos) + len(nmos)
+
+
+def cascoded_search(kit, targets, log=print):
+    """The cascoded design in two stages.
+
+    First every admitted core (pair, tail and mirrors) is judged with its mirrors simple, on every row, with
+    the bias branch's least current in the supply and the saturation of the pair and the tail alone, since the
+    mirrors' drains move once cascodes stand over them. Then the cores that pass, in order of their least
+    worst-corner noise, get their cascode and bias options (choose_cascode) and are judged again whole, every
+    device's saturation included; the first that every row admits is kept.
+    """
+    started = time.process_time()
+    sizes, turned_away = space(targets, kit.unit_w)
+    if len(sizes) > targets.max_candidates:
+        raise SizingError(f"the search space holds {len(sizes)} candidates, more than max_candidates "
+                          f"({targets.max_candidates})")
+    if not sizes:
+        raise SizingError("the search space admits no size that the tiler can centre")
+    least_copy = min(targets.cascode.bias_copy_units)
+    refused, passed = {}, []
+    for index, size in enumerate(sizes, 1):
+        if index % 5000 == 0:
+            log(f"size: {index} of {len(sizes)} cores judged, {len(passed)} inside every row")
+        try:
+            figures, _, found = predict(size, kit, targets, full=False, stop_early=True, core_only=True,
+                                        bias_fraction=least_copy / size.tail.first)
+        except HeadroomError:
+            refused["headroom"] = refused.get("headroom", 0) + 1
+            continue
+        except TableError:
+            refused["outside the tables"] = refused.get("outside the tables", 0) + 1
+            continue
+        if found:
+            refused[found[0].row] = refused.get(found[0].row, 0) + 1
+            continue
+        passed.append(((worst(figures, "noise_nv", "max")[1], gate_area(size, kit.unit_w)), size))
+    if not passed:
+        raise SizingError(f"none of {len(sizes)} cores keeps every row inside its margins with simple mirrors")
+    passed.sort(key=lambda item: item[0])
+    judged = 0
+    for rank, (_, core) in enumerate(passed[:targets.max_cores], 1):
+        size, options = choose_cascode(core, kit, targets)
+        judged += options
+        if size is None:
+            log(f"size: core {rank} of {len(passed)}: no cascode and bias option keeps every device saturated")
+            continue
+        try:
+            figures, analyses, found = predict(size, kit, targets, full=True)
+        except (HeadroomError, TableError) as error:
+            log(f"size: core {rank} of {len(passed)}: {error}")
+            continue
+        if gate_area(size, kit.unit_w) > targets.gate_area_max:
+            log(f"size: core {rank} of {len(passed)}: gate area {gate_area(size, kit.unit_w):.0f} um2 with its "
+                f"cascodes, above {targets.gate_area_max:g} um2")
+            continue
+        if found:
+            log(f"size: core {rank} of {len(passed)} with its best cascodes: {found[0]}")
+            continue
+        log(f"size: core {rank} of {len(passed)} keeps every row with its cascodes")
+        return Result(size, figures, analyses, len(sizes) + judged, turned_away, refused, len(passed),
+                      time.process_time() - started, tried=rank)
+    raise SizingError(f"none of the first {min(len(passed), targets.max_cores)} of {len(passed)} cores that pass "
+                      f"with simple mirrors keeps every row with its best cascode and bias options")
 
 
 def search(kit, targets, log=print):
     """The admitted size with the least input noise at its worst corner, among those that every row admits."""
+    if targets.cascode is not None:
+        return cascoded_search(kit, targets, log)
     started = time.process_time()
     sizes, turned_away = space(targets, kit.unit_w)
     if len(sizes) > targets.max_candidates:

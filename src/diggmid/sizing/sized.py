@@ -3,7 +3,7 @@
 import math
 
 from diggmid import design as design_file
-from diggmid.analysis.ota import DEVICES, Mirror, Size
+from diggmid.analysis.ota import CASCODE_DEVICES, DEVICES, Cascode, Mirror, Size
 from diggmid.pdk import PdkError
 from diggmid.sizing.targets import SizingError
 
@@ -13,6 +13,8 @@ MIRRORS = (("ota_mirror_a", "MA1", "MA2"), ("ota_mirror_b", "MB1", "MB2"), ("ota
            ("ota_bias", "MT1", "MT2"))
 FIGURES = ("gm_us", "gm_closed_us", "fault_us", "gm_ratio_db", "noise_nv", "offset_mv", "thd_pct", "supply_ua",
            "margin_v", "margin_device", "margin_high_v", "margin_high_device")
+# the cascoded design's further figures, the reasons it is built
+CASCODE_FIGURES = ("ro_mohm", "systematic_mv")
 
 
 def rounded(value):
@@ -30,10 +32,11 @@ def pair_rows(units):
     return 4 if units > 10 and (2 * units) % 4 == 0 else 2
 
 
-def text(result, unit_w, model_hash):
+def text(result, unit_w, model_hash, design="designs/ota.toml"):
     size = result.size
+    header = HEADER if design == "designs/ota.toml" else HEADER.replace("designs/ota.toml", design)
     lines = [
-        HEADER,
+        header,
         "# Sizes in um, unit counts of the leaf finger, figures predicted from the tables at each corner.",
         "",
         "[design]",
@@ -41,10 +44,13 @@ def text(result, unit_w, model_hash):
         f"unit_w = {unit_w!r}",
         f'model_hash = "{model_hash[:16]}"',
         f"candidates = {result.candidates}",
-        f"inside_every_row = {result.feasible}",
-        "",
     ]
-    for name, role, device in DEVICES:
+    if size.cascode is None:
+        lines += [f"inside_every_row = {result.feasible}", ""]
+    else:
+        # the cascoded search's two stages: cores inside every row with simple mirrors, then cores given cascodes
+        lines += [f"cores_inside_with_simple_mirrors = {result.feasible}", f"cores_given_cascodes = {result.tried}", ""]
+    for name, role, device in size.devices:
         units = size.units(name)
         lines += [
             f"[device.{name}]",
@@ -53,8 +59,13 @@ def text(result, unit_w, model_hash):
             f"units = {units}",
             f"w = {units * unit_w!r}",
             f"l = {size.length(name)!r}",
-            "",
         ]
+        if role in ("bias_p", "bias_n"):
+            lines.append(f"series = {size.series(name)}")
+        lines.append("")
+    if size.cascode is not None:
+        # the cascoded design has no layout yet, so it names no leaf and no array
+        return "\n".join(lines + predicted_lines(result, FIGURES + CASCODE_FIGURES))
     lines += [
         "[leaf.unit_pair]",
         'device = "nfet_01v8_lvt"',
@@ -70,16 +81,21 @@ def text(result, unit_w, model_hash):
     ]
     for array, first, second in MIRRORS:
         lines += [f"[array.{array}]", 'topology = "mirror"', f'devices = ["{first}", "{second}"]', ""]
+    return "\n".join(lines + predicted_lines(result, FIGURES))
+
+
+def predicted_lines(result, names):
+    lines = []
     for corner, figures in result.figures.items():
         lines.append(f"[predicted.{corner}]")
-        lines += [f"{name} = {rounded(getattr(figures, name))}" for name in FIGURES]
+        lines += [f"{name} = {rounded(getattr(figures, name))}" for name in names]
         lines.append("")
-    return "\n".join(lines)
+    return lines
 
 
-def write(result, unit_w, model_hash, path):
+def write(result, unit_w, model_hash, path, design="designs/ota.toml"):
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(result, unit_w, model_hash))
+    path.write_text(text(result, unit_w, model_hash, design))
 
 
 def design_table(path):
@@ -87,10 +103,11 @@ def design_table(path):
 
 
 def read(path):
-    """The Size that a sized design file describes."""
+    """The Size that a sized design file describes; one with the cascodes' devices is the cascoded design."""
     devices = design_file.tables(design_file.read(path, "sized design"), "device", f"sized design {path}")
-    found = {}
-    for name, role, model in DEVICES:
+    cascoded = any(name in devices for name, _, _ in CASCODE_DEVICES)
+    found, series = {}, {}
+    for name, role, model in DEVICES + (CASCODE_DEVICES if cascoded else ()):
         entry = devices.get(name)
         if not isinstance(entry, dict):
             raise SizingError(f"sized design {path} has no device {name}")
@@ -99,6 +116,15 @@ def read(path):
         if entry.get("model") != model or entry.get("role") != role:
             raise SizingError(f"device {name} of {path} must be the {role}'s {model}")
         found[name] = (units, l)
+        if role in ("bias_p", "bias_n"):
+            series[name] = design_file.whole(entry, "series", where, least=1)
+            if units != 1:
+                raise SizingError(f"{where}: a bias stack is one finger wide, not {units}")
+        elif "series" in entry:
+            raise SizingError(f"{where}: only the bias stacks MK2, MK3 and MK4 have fingers in series")
+    unknown = sorted(set(devices) - set(found))
+    if unknown:
+        raise SizingError(f"sized design {path} has a device {unknown[0]} that the amplifier does not have")
 
     def mirror(first, second):
         if found[first][1] != found[second][1]:
@@ -107,16 +133,28 @@ def read(path):
 
     if found["M1"] != found["M2"]:
         raise SizingError(f"M1 and M2 of {path} must match")
-    return Size(found["M1"][0], found["M1"][1], mirror("MT1", "MT2"), mirror("MA1", "MA2"), mirror("MB1", "MB2"),
+    size = Size(found["M1"][0], found["M1"][1], mirror("MT1", "MT2"), mirror("MA1", "MA2"), mirror("MB1", "MB2"),
                 mirror("MC1", "MC2"))
+    if not cascoded:
+        return size
+
+    if found["MK1"][1] != size.tail.l:
+        raise SizingError(f"MK1 of {path} copies MT1 and must share its L")
+    if series["MK2"] != series["MK3"] or found["MK2"] != found["MK3"]:
+        raise SizingError(f"MK3 of {path} copies the stack MK2 and must match it")
+    if found["MK4"][1] != found["MK2"][1]:
+        raise SizingError(f"the bias stacks MK2 and MK4 of {path} must share their fingers' L")
+    return Size(size.pair, size.pair_l, size.tail, size.mirror_a, size.mirror_b, size.mirror_c,
+                Cascode(mirror("MA3", "MA4"), mirror("MB3", "MB4"), mirror("MC3", "MC4"), found["MK1"][0],
+                        series["MK2"], series["MK4"], found["MK2"][1]))
 
 
 def unit_widths(path, pdk):
     """Each device's finger width, W over its units, which must be a size that the kit models."""
-    read(path)
+    size = read(path)
     devices = design_file.read(path, "sized design")["device"]
     widths = {}
-    for name, _, model in DEVICES:
+    for name, _, model in size.devices:
         entry = devices[name]
         unit = round(design_file.number(entry, "w", f"device {name} of {path}", above=0) / entry["units"], 6)
         try:

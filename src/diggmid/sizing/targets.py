@@ -26,6 +26,10 @@ ROWS = {
 MARGINS = ("gm", "gm_ratio_db", "noise", "thd", "supply", "fault", "saturation_v")
 SPACE = ("pair_units", "pair_lengths", "tail_units", "tail_lengths", "pmos_units", "pmos_lengths",
          "nmos_units", "nmos_lengths")
+# the cascoded design's further choices: units and L of the PMOS and NMOS cascodes, MK1's units (the bias
+# branch's ratio to MT1), the fingers in series of the PMOS and NMOS bias stacks, and the stacks' finger L
+CASCODE_SPACE = ("cascode_p_units", "cascode_p_lengths", "cascode_n_units", "cascode_n_lengths", "bias_copy_units",
+                 "bias_p_series", "bias_n_series", "bias_lengths")
 
 
 @dataclass(frozen=True)
@@ -51,6 +55,18 @@ class Space:
 
 
 @dataclass(frozen=True)
+class CascodeSpace:
+    cascode_p_units: tuple
+    cascode_p_lengths: tuple
+    cascode_n_units: tuple
+    cascode_n_lengths: tuple
+    bias_copy_units: tuple
+    bias_p_series: tuple
+    bias_n_series: tuple
+    bias_lengths: tuple
+
+
+@dataclass(frozen=True)
 class Targets:
     corners: tuple
     rows: dict
@@ -67,6 +83,9 @@ class Targets:
     margin: dict
     space: Space
     spec_rows: frozenset
+    cascode: CascodeSpace | None = None
+    # the cores, taken in order of their noise, that the cascoded search tries before it gives up
+    max_cores: int = 0
 
     @property
     def gm_tt(self):
@@ -163,6 +182,22 @@ def read(path, root=None):
         kind = kinds.get(key, "lengths" if key.endswith("lengths") else "units")
         found[key] = _list(space, key, f"[sizing.space] of {path}", kind)
 
+    cascode = None
+    named = [key for key in CASCODE_SPACE if key in space]
+    if named:
+        missing = [key for key in CASCODE_SPACE if key not in space]
+        if missing:
+            raise SizingError(f"[sizing.space] of {path} names {named[0]} but not {missing[0]}; a cascoded design "
+                              f"names all of {', '.join(CASCODE_SPACE)}")
+        cascode = CascodeSpace(**{key: _list(space, key, f"[sizing.space] of {path}",
+                                             "lengths" if key.endswith("lengths") else "units")
+                                  for key in CASCODE_SPACE})
+    max_cores = 0
+    if cascode is not None:
+        max_cores = design_file.whole(sizing, "max_cores", where, least=1)
+    elif "max_cores" in sizing:
+        raise SizingError(f"{where}: max_cores is only for a cascoded design")
+
     offset = design_file.number(sizing, "offset_sigma_mv", where, above=0)
     if offset > rows["offset"].high:
         raise SizingError(f"{where}: offset_sigma_mv = {offset:g} is above the offset row's {rows['offset'].high:g} mV")
@@ -184,4 +219,6 @@ def read(path, root=None):
         margin=margins,
         space=Space(**found),
         spec_rows=spec_rows,
+        cascode=cascode,
+        max_cores=max_cores,
     )
