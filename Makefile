@@ -3,9 +3,9 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 SIGNOFF ?= signoff
-CONFIGS := ota bias_ref ota_cascode
-# the configurations with a layout, whose junction areas are compared with the extraction
-DRAWN := ota bias_ref
+CONFIGS := ota bias_ref
+# sized designs; signoff/ota.toml's rebuilt check also compares the cascoded amplifier's, which has no layout yet
+SIZED := ota bias_ref ota_cascode
 
 # Independent steps run side by side on the cores that this process may use. nproc would follow
 # OMP_NUM_THREADS as well, which signoff sets to 1 for the builds of its faults.
@@ -20,9 +20,9 @@ TIMED = scripts/timed $@
 # what the cells are drawn from
 CELL_INPUTS := $(wildcard src/diggmid/*.py src/diggmid/*/*.py designs/*.toml)
 
-.PHONY: all tables sized study cells picture check-layout check-prediction check-prediction-ref check-equations \
-	check-resistance check-junctions pytest signoff test clean schematic-ota_cascode $(addprefix sized-,$(CONFIGS)) \
-	$(addprefix signoff-,$(CONFIGS)) $(addprefix check-junctions-,$(DRAWN))
+.PHONY: all tables sized study study-cascode cascode-figures cells picture check-layout check-prediction check-prediction-ref check-equations \
+	check-resistance check-junctions pytest signoff test clean schematic-ota_cascode $(addprefix sized-,$(SIZED)) \
+	$(addprefix signoff-,$(CONFIGS)) $(addprefix check-junctions-,$(CONFIGS))
 
 all: tables sized signoff
 
@@ -38,15 +38,28 @@ tables: $(STAMP)
 
 # The search writes into build/; signoff compares that copy with the committed designs/NAME.sized.toml,
 # which every later step reads, so that a fault patched into it reaches the arrays.
-sized: $(addprefix sized-,$(CONFIGS))
+sized: $(addprefix sized-,$(SIZED))
 
-$(addprefix sized-,$(CONFIGS)): sized-%: tables
+$(addprefix sized-,$(SIZED)): sized-%: tables
 	$(TIMED) $(DIGGMID) size --design designs/$*.toml --tables build/tables --out build/$*.sized.toml
 
 # The study reads the offset bench's sigma from the last signoff run, and runs the headroom on the schematic itself.
 study: tables
 	$(DIGGMID) study --design designs/ota.toml --sized designs/ota.sized.toml --tables build/tables --out docs/ota-sizing.md \
 		--values build/signoff/ota/spec/values.csv --runs build/study
+
+# The cascoded amplifier's rows on its schematic: signoff's design-time simulation of the signed-off configuration
+# with the cascoded schematic in place of the block's. It signs nothing off, and CI does not run it.
+CASCODE_BENCHES := gm noise gm_sweep offset supply ro psrr cmrr icmr thd
+
+cascode-figures: schematic-ota_cascode
+	$(SIGNOFF) sim signoff/ota.toml $(CASCODE_BENCHES) --schematic -D ota_schematic=build/schematic/ota_cascode.spice \
+		--out build/signoff/ota_cascode
+
+# its study reads the offset samples of that simulation
+study-cascode: tables
+	$(DIGGMID) study --design designs/ota_cascode.toml --sized designs/ota_cascode.sized.toml --tables build/tables \
+		--out docs/ota-cascode-sizing.md --values build/signoff/ota_cascode/spec/values.csv --runs build/study_cascode
 
 # `make cells` always draws, as the faults' builds need; the steps that read the cells depend on the stamp,
 # which is older than its inputs only when something has changed since the last drawing
@@ -117,6 +130,7 @@ test: pytest check-layout check-prediction check-prediction-ref check-equations 
 signoff: $(addprefix signoff-,$(CONFIGS))
 
 $(addprefix signoff-,$(CONFIGS)): signoff-%: sized-% build/cells.done
+signoff-ota: sized-ota_cascode
 	$(TIMED) env -u MAKEFLAGS -u MAKELEVEL $(SIGNOFF) run signoff/$*.toml
 
 # The schematics' drain and source junctions against signoff's extraction, for the arrays and the block of each
@@ -124,9 +138,9 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%: sized-% build/cells.done
 JUNCTION_CELLS_ota := ota_pair ota_mirror_a ota_mirror_b ota_mirror_c ota_bias ota
 JUNCTION_CELLS_bias_ref := bias_ref_core bias_ref_mirror bias_ref_startup bias_ref_pullup bias_ref
 
-check-junctions: $(addprefix check-junctions-,$(DRAWN))
+check-junctions: $(addprefix check-junctions-,$(CONFIGS))
 
-$(addprefix check-junctions-,$(DRAWN)): check-junctions-%: $(STAMP)
+$(addprefix check-junctions-,$(CONFIGS)): check-junctions-%: $(STAMP)
 	$(TIMED) $(DIGGMID) check-junctions --config $* $(JUNCTION_CELLS_$*)
 
 clean:

@@ -1,4 +1,5 @@
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import math
 import sys
 import time
@@ -412,8 +413,21 @@ def design_window(args):
                                    Path(args.runs) / "offset", jobs=usable_cores())
     offsets = {name: study.OffsetFigures(sigma=samples[name][1], mean=samples[name][0], systematic=systematic[name])
                for name in names}
+
+    # every device's margin at both ends of the rows' currents, by hand and in ngspice
+    points = [(item, iabc) for iabc in (wanted.iabc, wanted.iabc_high) for item in wanted.corners]
+
+    def point(where):
+        item, iabc = where
+        folder = Path(args.runs) / "margins" / f"{item.name}_{iabc * 1e6:g}uA"
+        return (item.name, iabc), headroom.compare(chosen, kit, subckt, item, pdk.lib_file, iabc, wanted.conditions,
+                                                   folder)
+
+    with ThreadPoolExecutor(max_workers=usable_cores()) as pool:
+        compared = dict(pool.map(point, points))
     study.write(chosen, kit, wanted, args.sized, sized.design_table(args.sized), args.out,
-                (corner, predicted, simulated), offsets, args.values, measured_on)
+                (corner, predicted, simulated), offsets, args.values, measured_on, compared=compared,
+                design_path=args.design)
 
 
 def startup_study(args):

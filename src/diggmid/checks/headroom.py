@@ -1,6 +1,7 @@
 """Saturation margins of the sized schematic in ngspice, at one corner and I_ABC, beside the hand analysis.
 
-Device probes are renumbered after extraction, so this run reads the schematic only.
+Device probes are renumbered after extraction, so this run reads the schematic only. A bias stack's fingers
+each sit at a fraction of the stack's VDS, which no single probe gives, so the stacks are left out.
 """
 
 from dataclasses import dataclass
@@ -31,9 +32,15 @@ def probe(name, model, value):
     return f"@m.xdut.x{name.lower()}_1.m{device(model).model}[{value}]"
 
 
-def deck(subckt, corner, lib_file, iabc, conditions):
+def probed(size=None):
+    """Device, role and model of every device that one probe can judge: all but the bias stacks."""
+    devices = DEVICES if size is None else size.devices
+    return tuple(item for item in devices if size is None or size.series(item[0]) == 1)
+
+
+def deck(subckt, corner, lib_file, iabc, conditions, devices=DEVICES):
     probes, printed = [], []
-    for name, _, model in DEVICES:
+    for name, _, model in devices:
         for value in ("vds", "vdsat"):
             probes.append(f"let {name.lower()}_{value} = {probe(name, model, value)}")
             printed.append(f"{name.lower()}_{value}")
@@ -48,11 +55,11 @@ def value(log, name, where):
         raise HeadroomError(f"{where}: {error}") from None
 
 
-def read_margins(log, where):
+def read_margins(log, where, devices=DEVICES):
     """Each device's VDS and VDSAT as magnitudes, so that PMOS and NMOS read alike."""
     return {name: Margin(name, abs(value(log, f"{name.lower()}_vds", where)),
                          abs(value(log, f"{name.lower()}_vdsat", where)))
-            for name, _, _ in DEVICES}
+            for name, _, _ in devices}
 
 
 def least(margins):
@@ -61,18 +68,20 @@ def least(margins):
     return min(margins.values(), key=lambda item: item.margin)
 
 
-def simulate(subckt, corner, lib_file, iabc, conditions, folder, seed=1):
+def simulate(subckt, corner, lib_file, iabc, conditions, folder, seed=1, devices=DEVICES):
     try:
-        result = spice.run(deck(subckt, corner, lib_file, iabc, conditions), folder, name="headroom", seed=seed)
+        result = spice.run(deck(subckt, corner, lib_file, iabc, conditions, devices), folder, name="headroom",
+                           seed=seed)
     except spice.SpiceError as error:
         raise HeadroomError(f"{corner.name}: {error}") from None
     where = f"{corner.name} ({folder})"
-    return read_margins(result.log, where), value(result.log, "tail", where)
+    return read_margins(result.log, where, devices), value(result.log, "tail", where)
 
 
 def compare(size, kit, subckt, corner, lib_file, iabc, conditions, folder):
     """The schematic's margins and the hand analysis's, device by device."""
-    simulated, _ = simulate(subckt, corner, lib_file, iabc, conditions, folder)
+    devices = probed(size)
+    simulated, _ = simulate(subckt, corner, lib_file, iabc, conditions, folder, devices=devices)
     bias = analyse(size, kit, corner, iabc, conditions).bias
-    predicted = {name: Margin(name, bias[name].vds, bias[name].vdsat) for name, _, _ in DEVICES}
+    predicted = {name: Margin(name, bias[name].vds, bias[name].vdsat) for name, _, _ in devices}
     return predicted, simulated

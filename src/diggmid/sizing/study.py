@@ -1,5 +1,6 @@
 """Design-window study of the sized OTA: docs/ota-sizing.md and its plots."""
 
+import hashlib
 import json
 import math
 from dataclasses import dataclass, replace
@@ -9,7 +10,8 @@ import numpy as np
 
 from diggmid import values as signoff_values
 from diggmid.analysis import ekv
-from diggmid.analysis.ota import DEVICES, DIFFERENTIAL, NFET, PFET, HeadroomError, Mirror, analyse, operating_point
+from diggmid.analysis.ota import (DEVICES, DIFFERENTIAL, NFET, PFET, HeadroomError, Mirror, analyse, bias_branch,
+                                  margin_lines, margins, operating_point)
 from diggmid.gmid.sweep import TableError
 from diggmid.layout.tiler import centrable
 from diggmid.sizing.search import admitted, bounds, gate_area, predict, worst
@@ -204,8 +206,15 @@ def bench_values(path, row, corners, known, netlists=("layout", "schematic")):
 
 
 def run_label(values_path, cell="ota"):
-    """The signoff run that wrote a values file, named by its report: version, verdict and the block's GDS hash."""
+    """The signoff run that wrote a values file, named by its report: version, verdict and the block's GDS hash.
+
+    signoff sim writes no report, so its run is named by the hash of the schematic that it simulated.
+    """
     path = Path(values_path).parent.parent / "report.json"
+    simulated = path.parent / "netlists" / f"{cell}.schematic.spice"
+    if not path.exists() and simulated.exists():
+        digest = hashlib.sha256(simulated.read_bytes()).hexdigest()
+        return f"signoff sim of the schematic, which signs nothing off, its netlist sha256 {digest[:12]}"
     try:
         report = json.loads(path.read_text())
         digest = next(value for key, value in report["inputs"].items() if key.endswith(f"/{cell}.gds"))
@@ -253,7 +262,8 @@ def schematic_lines(headroom, offsets, figures, analyses, targets, values_path, 
         "",
         f"The offset row asks for a sigma of at most {targets.rows['offset'].high:g} mV over 40 fixed-seed "
         f"mismatch samples at each corner. The bench's sigma comes from `{values_path}`, which the last "
-        f"`signoff run signoff/ota.toml` wrote ({run_label(values_path)}), "
+        + ("`signoff run signoff/ota.toml` wrote" if netlist == "layout" else "`make cascode-figures` wrote")
+        + f" ({run_label(values_path)}), "
         f"{'on the extracted block' if netlist == 'layout' else 'on the schematic'}, "
         "and its mean from the same run's sample logs, whose sigma must equal the reported one "
         "(`src/diggmid/checks/offset.py`). A 40-sample sigma carries about 11 % sampling error.",
@@ -307,7 +317,7 @@ def inversion_levels(size, kit, targets, iabc):
     levels = {}
     for corner in targets.corners:
         bias = operating_point(size, kit, corner, iabc, targets.conditions)
-        levels[corner.name] = {name: inversion(kit, corner, item) for name, item in bias.items()}
+        levels[corner.name] = {name: inversion(kit, corner, bias[name]) for name, _, _ in DEVICES}
     return levels
 
 
@@ -614,7 +624,123 @@ def inversion_lines(size, kit, targets):
     return lines
 
 
-def write(size, kit, targets, sized_path, design, out, headroom, offsets, values_path, netlist, log=print):
+def units_text(size, name):
+    series = size.series(name)
+    return f"{series} in series" if series > 1 else f"{size.units(name):g}"
+
+
+def margin_section(size, kit, targets, compared):
+    """Every device's saturation margin at the nominal I_ABC and the top of the sweep at every corner, by hand
+    and in the project's own ngspice operating points of the schematic."""
+    corners = targets.corners
+    currents = (targets.iabc, targets.iabc_high)
+    lines = [
+        "## Saturation margins",
+        "",
+        f"Every device must keep VDS - VDSAT of at least {targets.margin['saturation_v'] * 1e3:.0f} mV in the hand "
+        f"analysis at I_ABC = {targets.iabc * 1e6:g} uA and {targets.iabc_high * 1e6:g} uA at every corner, "
+        "which is what the search judges. The first table is the hand analysis (mV).",
+        "",
+    ]
+    lines += margin_lines(size, margins(size, kit, corners, currents, targets.conditions), corners, currents)
+    if not compared:
+        return lines + [""]
+    simulated = {key: {name: item.margin for name, item in found[1].items()} for key, found in compared.items()}
+    hand = {key: {name: item.margin for name, item in found[0].items()} for key, found in compared.items()}
+    differences = [(abs(hand[key][name] - simulated[key][name]), key, name) for key in hand for name in hand[key]]
+    largest, (corner, iabc), device = max(differences)
+    stacks = [name for name, _, _ in size.devices if size.series(name) > 1]
+    lines += [
+        "",
+        "The second table is the same margin in ngspice, from an operating point of the sized schematic at each of "
+        "the ten points (`src/diggmid/checks/headroom.py`, run by `make study`), read on the first unit finger of "
+        "each device."
+        + (f" The bias stacks ({', '.join(stacks)}) have no single finger that carries the stack's VDS, so they "
+           "are left out there." if stacks else ""),
+        "",
+    ]
+    table = {}
+    for key, found in simulated.items():
+        table[key] = {name: found.get(name) for name, _, _ in size.devices}
+    lines += [line.replace("| None |", "| - |") for line in margin_table(size, table, corners, currents)]
+    lines += [
+        "",
+        f"The hand margin and the ngspice margin differ by at most {largest * 1e3:.0f} mV, for {device} at {corner} "
+        f"and {iabc * 1e6:g} uA.",
+        "",
+    ]
+    return lines
+
+
+def margin_table(size, table, corners, currents):
+    """margin_lines for a table that may hold no figure (None) for some devices."""
+    columns = [(corner.name, iabc) for iabc in currents for corner in corners]
+    head = [f"{name} {iabc * 1e6:g} uA" for name, iabc in columns]
+    lines = ["| Device | " + " | ".join(head) + " |", "|---|" + "---|" * len(columns)]
+    for name, _, _ in size.devices:
+        cells = ["-" if table[key][name] is None else f"{table[key][name] * 1e3:.0f}" for key in columns]
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    least = []
+    for key in columns:
+        found = {name: value for name, value in table[key].items() if value is not None}
+        device = min(found, key=found.get)
+        least.append(f"{found[device] * 1e3:.0f} ({device})")
+    lines.append("| least | " + " | ".join(least) + " |")
+    return lines
+
+
+def cascode_lines(size, kit, targets, analyses):
+    """How the cascodes are biased, with the typical corner's voltages."""
+    typical = next(corner for corner in targets.corners if corner.name == targets.gm_tt.corners[0])
+    nominal = analyses[typical.name][0]
+    bias = nominal.bias
+    vdd = targets.conditions.vdd
+    vgs_t = bias["MT1"].vgs
+    bias_p, bias_n, leg_p, leg_n = bias_branch(size, kit, typical, targets.iabc, vgs_t, vdd)
+    cascode = size.cascode
+    ohms = {corner: analyses[corner][0].output_resistance for corner in analyses}
+    least = min(ohms, key=ohms.get)
+    return [
+        "## The cascode bias",
+        "",
+        "Each mirror device sits under a cascode of the same flavour, the diode's cascode (MA3, MB3, MC3) as well "
+        "as the output's (MA4, MB4, MC4). The diode's gate is tied to the top of its cascode, so the input side of "
+        "each mirror still needs one gate-source drop and the pair keeps its drain headroom. Both devices of a "
+        "mirror then sit at the same small drain voltage, which the cascodes' gate voltage sets, so they copy at "
+        "equal VDS and the output sees the mirror device's resistance multiplied by the cascode's gain.",
+        "",
+        f"The gate voltages come from a bias branch that follows I_ABC. MK1 sits on MT1's gate line with "
+        f"{cascode.copy_units} unit{'s' if cascode.copy_units > 1 else ''} against MT1's {size.tail.first}, so it "
+        f"draws I_ABC / {size.tail.first / cascode.copy_units:g} ({leg_p * 1e9:.0f} nA at "
+        f"{targets.iabc * 1e6:g} uA and {typical.name}) through MK2, a diode-connected stack of "
+        f"{cascode.p_series} PMOS fingers of L = {cascode.bias_l:g} um in series. The stack behaves as one finger "
+        f"of L = {cascode.p_series * cascode.bias_l:g} um, far narrower than a cascode, so its VSG is larger than "
+        "a cascode's by about the VDS that the mirror devices need. Its gate, PG, drives the four PMOS cascodes. "
+        f"MK3, a copy of MK2 on PG, feeds the same current into MK4, a stack of {cascode.n_series} NMOS fingers "
+        "whose gate, NG, drives the two NMOS cascodes. The two legs add "
+        f"2 I_ABC / {size.tail.first / cascode.copy_units:g} to the supply current.",
+        "",
+        f"At {typical.name} and {targets.iabc * 1e6:g} uA PG sits {bias_p * 1e3:.0f} mV under VDD and NG "
+        f"{bias_n * 1e3:.0f} mV over VSS. MA1 and MA2 then have VSD of {bias['MA1'].vds * 1e3:.0f} and "
+        f"{bias['MA2'].vds * 1e3:.0f} mV against a VDSAT of {bias['MA1'].vdsat * 1e3:.0f} mV, and MC1 and MC2 "
+        f"VDS of {bias['MC1'].vds * 1e3:.0f} and {bias['MC2'].vds * 1e3:.0f} mV against "
+        f"{bias['MC1'].vdsat * 1e3:.0f} mV.",
+        "",
+        "The window is narrow on the PMOS diode side. MA3 keeps VSD = VSG(MA1) - VSD(MA1), and at ff_125 the "
+        "PMOS mirror's VSG is smallest, so a bias that leaves MA1 saturated at the slow corners and at the top of "
+        "the sweep leaves little for MA3 there. The PMOS mirrors are long for this reason: L = 8 um raises their "
+        "VSG. The search gives each side the smallest cascodes and stack that keep every device of that side "
+        "saturated at every corner at both currents.",
+        "",
+        f"The hand analysis puts the output resistance at {ohms[least] * 1e-6:.0f} MOhm at {least}, its lowest "
+        "corner, from each output stack's r_mirror + r_cascode + (gm + gmbs) r_mirror r_cascode. The tables' "
+        "VDS grid (50 mV, 100 mV, then 300 mV) makes the output conductances rough, so this is an estimate.",
+        "",
+    ]
+
+
+def write(size, kit, targets, sized_path, design, out, headroom, offsets, values_path, netlist, log=print,
+          compared=None, design_path="designs/ota.toml"):
     out = Path(out)
     plots = out.with_suffix("")
     plots.mkdir(parents=True, exist_ok=True)
@@ -642,33 +768,45 @@ def write(size, kit, targets, sized_path, design, out, headroom, offsets, values
     lines = [
         "# OTA sizing",
         "",
-        f"Generated by `make study` (diggmid study) from `{sized_path}`, `designs/ota.toml` and the gm/ID tables "
+        f"Generated by `make study` (diggmid study) from `{sized_path}`, `{design_path}` and the gm/ID tables "
         f"(model file hash {design.get('model_hash', 'unknown')}). Every figure here is a prediction of the hand analysis from those "
         "tables, except in the section Checked in ngspice. The benches of the specification judge the same size in ngspice.",
         "",
         "## The sized amplifier",
         "",
         f"The tail ratio is t = {size.t:.3g}, so the core draws "
-        f"(1 + 2t) I_ABC = {figures[corners[0]].supply_ua:.2f} uA at I_ABC = {targets.iabc * 1e6:g} uA. "
+        + (f"(1 + 2t) I_ABC = {figures[corners[0]].supply_ua:.2f} uA at I_ABC = {targets.iabc * 1e6:g} uA. "
+           if size.cascode is None else
+           f"(1 + 2t) I_ABC and the cascode bias 2 I_ABC / {size.tail.first / size.cascode.copy_units:g}, together "
+           f"{figures[corners[0]].supply_ua:.2f} uA at I_ABC = {targets.iabc * 1e6:g} uA. ")
+        + 
         f"Every device is drawn from {unit_w:g} um wide unit fingers. Mirrors A and B load the two drains of the "
         "pair and are sized alike, so that both drains sit at one voltage.",
         "",
         "| Device | Role | Type | Units | W (um) | L (um) | gm/ID at tt_27 (1/V) |",
         "|---|---|---|---|---|---|---|",
     ]
-    for name, role, device in DEVICES:
+    for name, role, device in size.devices:
         item = typical.bias[name]
-        lines.append(f"| {name} | {role} | {device} | {size.units(name):g} | {item.w:g} | {item.l:g} | "
-                     f"{item.gmid:.1f} |")
+        lines.append(f"| {name} | {role} | {device} | {units_text(size, name)} | {item.w:g} | "
+                     f"{size.length(name):g} | {item.gmid:.1f} |")
 
     lines += [
         "",
         "## Why the point is where it is",
         "",
-        f"The search judged {design.get('candidates', 'every')} sizes at all five corners, found "
-        f"{design.get('inside_every_row', 'some')} inside every row with the margins of `designs/ota.toml`, and "
-        f"kept the one with the least input noise at its worst corner ({worst_noise:.1f} nV/rtHz at "
-        f"{noise_corner}). It admits only unit counts that the tiler can centre. Three constraints frame the point.",
+        (f"The search judged {design.get('candidates', 'every')} sizes at all five corners, found "
+         f"{design.get('inside_every_row', 'some')} inside every row with the margins of `{design_path}`, and "
+         f"kept the one with the least input noise at its worst corner ({worst_noise:.1f} nV/rtHz at "
+         f"{noise_corner}). " if size.cascode is None else
+         f"The search judged {design.get('candidates', 'every')} sizes and options at all five corners in two "
+         f"stages. First every core (pair, tail and mirrors) was judged with its mirrors simple, and "
+         f"{design.get('cores_inside_with_simple_mirrors', 'some')} kept every row with the margins of "
+         f"`{design_path}`, the saturation of the pair and the tail alone among the devices. Then the cores were "
+         "given cascodes in order of their least worst-corner noise and judged whole, every device's saturation "
+         f"included. The first to keep every row was number {design.get('cores_given_cascodes', 'unknown')} in "
+         f"that order ({worst_noise:.1f} nV/rtHz at {noise_corner}, its worst corner). ")
+        + "It admits only unit counts that the tiler can centre. Three constraints frame the point.",
         "",
         f"Headroom at the top of the gm sweep sets the floor of the pair's W/L. At I_ABC = "
         f"{targets.iabc_high * 1e6:g} uA the pair's source must stay high enough for the tail MT2 to remain "
@@ -709,9 +847,24 @@ def write(size, kit, targets, sized_path, design, out, headroom, offsets, values
         f"{', '.join(f'{value:g}' for value in targets.space.pmos_lengths)} |",
         f"| MC1, MC2 | {', '.join(map(str, targets.space.nmos_units))} | "
         f"{', '.join(f'{value:g}' for value in targets.space.nmos_lengths)} |",
+    ]
+    if targets.cascode is not None:
+        box = targets.cascode
+        lines += [
+            f"| MA3, MA4, MB3, MB4 | {', '.join(map(str, box.cascode_p_units))} | "
+            f"{', '.join(f'{value:g}' for value in box.cascode_p_lengths)} |",
+            f"| MC3, MC4 | {', '.join(map(str, box.cascode_n_units))} | "
+            f"{', '.join(f'{value:g}' for value in box.cascode_n_lengths)} |",
+            f"| MK1 | {', '.join(map(str, box.bias_copy_units))} | the tail's |",
+            f"| MK2, MK3 | one finger wide, {', '.join(map(str, box.bias_p_series))} in series | "
+            f"{', '.join(f'{value:g}' for value in box.bias_lengths)} |",
+            f"| MK4 | one finger wide, {', '.join(map(str, box.bias_n_series))} in series | "
+            f"{', '.join(f'{value:g}' for value in box.bias_lengths)} |",
+        ]
+    lines += [
         "",
         f"Sizes whose counts the tiler cannot centre, whose PMOS mirror devices are under "
-        f"{targets.pmos_area_min:g} um2, or whose ten devices together pass {targets.gate_area_max:g} um2 of gate "
+        f"{targets.pmos_area_min:g} um2, or whose devices together pass {targets.gate_area_max:g} um2 of gate "
         "are turned away before they are judged.",
         "",
         "## Predicted figures",
@@ -763,6 +916,13 @@ def write(size, kit, targets, sized_path, design, out, headroom, offsets, values
         "![Noise and offset shares](ota-sizing/shares.png)",
         "",
     ]
+    if size.cascode is not None:
+        lines += cascode_lines(size, kit, targets, analyses)
+    else:
+        lines += ["## Cascoded mirrors", "",
+                  "A cascoded variant of this amplifier, with the same core and a bias branch fed from I_ABC, is "
+                  "sized in [OTA sizing with cascoded mirrors](ota-cascode-sizing.md).", ""]
+    lines += margin_section(size, kit, targets, compared)
     lines += schematic_lines(headroom, offsets, figures, analyses, targets, values_path, netlist)
     log("study: inversion level of every device and the deepest mirrors")
     lines += inversion_lines(size, kit, targets)

@@ -35,6 +35,8 @@ The sizing is described in `docs/ota-sizing.md`, which `make study` writes with 
 
     diggmid analyse --corner ss_m40 --iabc-ua 10
 
+A cascoded variant of the amplifier is sized but not drawn yet. It keeps the core and puts a wide-swing cascode over every mirror device, biased by a branch that copies I_ABC into two stacks of long fingers (`designs/ota_cascode.toml`). `make sized` also searches it, in two stages (the core with simple mirrors, then the cascodes and the bias branch of each core in order of its noise), and writes `build/ota_cascode.sized.toml`; the committed copy `designs/ota_cascode.sized.toml` is checked against it by the rebuilt check of `signoff/ota.toml`. `make cells` writes its schematic to `build/schematic/ota_cascode.spice`, whose subcircuit is also named `ota`. `make cascode-figures` simulates every bench on that schematic at every corner with `signoff sim` in place of the block's schematic, which signs nothing off, and `make study-cascode` then writes `docs/ota-cascode-sizing.md`, which gives every device's saturation margin at 1 uA and 10 uA at all five corners by hand and in ngspice. `diggmid analyse` prints the same margins for any sized design. `tests/test_cascode_faults.py` applies the cascoded design's 1:2 mirror and minimum-area pair faults to a copy and runs the gm and noise benches on its schematic. The cascoded design has no signoff configuration of its own yet, because the locked pending list holds no row for a block without a layout.
+
 The whole amplifier is cell `ota` (ports VDD VSS INP INN OUT IABC), drawn by `make cells` into `build/gds/ota.gds` with its netlist `build/spice/ota.spice` (one line per unit finger, with the arrays' dummies) and its abstract `build/lef/ota.lef`. `signoff` extracts it with resistance and capacitance and simulates it at all five corners with the benches under `benches/`, which cover every row of the specification but the block's area. `make check-prediction` compares the sizing's predicted gm and noise with its own ngspice runs of the sized schematic. The benches, the prediction check and the faults are described in `docs/ota-schematic.md`, the block's floorplan in `docs/arrays.md`, and the figures of every row on the schematic and after extraction in `docs/ota-results.md`.
 
 The arrays are described in `docs/arrays.md`. The tiler places the units of each in a common-centroid pattern with a dummy at each row end, routes them on met1 and met2 and closes a guard ring around them, of substrate taps around the NMOS arrays and of n-taps in one nwell around the PMOS mirrors. The netlister writes its reference SPICE from the circuit's topology and the tiler's list of units, so LVS compares two independent descriptions. `make check-layout` reads every array's GDS, alone and as it sits in the block, and proves its closed guard ring, the coinciding gate centroids of its two devices, their unit counts against the sized design, and every cut and metal shape against the array's placement record. The reference's arrays come from `designs/bias_ref.sized.toml`: the core of MN1, MN2 and MSN on one gate line with the small devices at its centre, the PMOS mirror with its output interdigitated in one n-well, the native start-up device and the turn-off pull-up each in a row of their own, and the resistor chain with a dummy segment at each end. `make check-layout` checks them alone and as they sit in `bias_ref`: the core's ring and the centroids of MN1 and MN2, and every array's unit counts (for the resistor, its bodies) against the sized design.
