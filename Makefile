@@ -49,10 +49,11 @@ study: tables
 		--values build/signoff/ota/spec/values.csv --runs build/study
 
 # The cascoded amplifier's rows on its schematic: signoff's design-time simulation of the signed-off configuration
-# with the cascoded schematic in place of the block's. It signs nothing off, and CI does not run it.
+# with the cascoded schematic in place of the block's. It signs nothing off, and CI does not run it. The benches
+# include the block's netlist, which must exist, so the cells come first.
 CASCODE_BENCHES := gm noise gm_sweep offset supply ro psrr cmrr icmr thd
 
-cascode-figures: schematic-ota_cascode
+cascode-figures: build/cells.done
 	$(SIGNOFF) sim signoff/ota.toml $(CASCODE_BENCHES) --schematic -D ota_schematic=build/schematic/ota_cascode.spice \
 		--out build/signoff/ota_cascode
 
