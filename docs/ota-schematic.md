@@ -88,3 +88,5 @@ Two planted faults patch the committed sized design, and `signoff`'s faults chec
 | pair_min_area | M1 and M2 shrink to two fingers of 0.42/0.35 each | `make cells` | spec:noise | 195.8 nV/rtHz at ss_125, 125.6 to 195.8 nV/rtHz over the corners |
 
 On the schematic, before the layout, the same faults read 24.0 uS and 196 nV/rtHz. Under the minimum-area fault gm at tt_27 also falls to 11.1 uS (schematic), under the gm_tt row.
+
+The cascoded design (`designs/ota_cascode.sized.toml`) has its own copies of both faults. `tests/faults/mirror_1to2_cascode.patch` doubles MB2 and its cascode MB4 together, and `tests/faults/pair_min_area_cascode.patch` shrinks its pair in the same way. It has no signoff configuration yet, so `tests/test_cascode_faults.py` applies each patch to a copy, writes the schematic again and runs the gm bench at tt_27 and the noise bench at ss_125, where the noise row binds. The 1:2 mirror reads 23.50 uS against the gm_tt row's 20 uS, and the minimum-area pair 190.1 nV/rtHz against 150 nV/rtHz. At tt_27 that pair reads only 147.3 nV/rtHz, under the row, so the noise fault is caught at the hot corners (170.1 nV/rtHz at ff_125) and not at 27 C. These figures are from runs of the test's own functions on commit 725cc62.
