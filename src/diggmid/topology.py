@@ -64,10 +64,7 @@ OTA_CASCODE = Topology(
     ports=("VDD", "VSS", "INP", "INN", "OUT", "IABC"),
     rail=None,
     devices={
-        "M1": {"D": "D1", "G": "INN", "S": "TAIL", "B": "VSS"},
-        "M2": {"D": "D2", "G": "INP", "S": "TAIL", "B": "VSS"},
-        "MT1": {"D": "IABC", "G": "IABC", "S": "VSS", "B": "VSS"},
-        "MT2": {"D": "TAIL", "G": "IABC", "S": "VSS", "B": "VSS"},
+        **{name: OTA.devices[name] for name in ("M1", "M2", "MT1", "MT2")},
         "MA1": {"D": "XA1", "G": "D1", "S": "VDD", "B": "VDD"},
         "MA2": {"D": "XA2", "G": "D1", "S": "VDD", "B": "VDD"},
         "MB1": {"D": "XB1", "G": "D2", "S": "VDD", "B": "VDD"},

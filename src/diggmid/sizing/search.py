@@ -226,6 +226,22 @@ def gate_area(size, unit_w):
     return sum(size.units(name) * size.series(name) * unit_w * size.length(name) for name, _, _ in size.devices)
 
 
+def judged_early(size, kit, targets, refused, **options):
+    """A size's figures where every row admits it, else None with the first refusal counted in refused."""
+    try:
+        figures, _, found = predict(size, kit, targets, full=False, stop_early=True, **options)
+    except HeadroomError:
+        reason = "headroom"
+    except TableError:
+        reason = "outside the tables"
+    else:
+        if not found:
+            return figures
+        reason = found[0].row
+    refused[reason] = refused.get(reason, 0) + 1
+    return None
+
+
 # cascoded search
 
 # the devices of each side of the cascoded amplifier, whose least margin picks that side's cascode option
@@ -324,17 +340,9 @@ def cascoded_search(kit, targets, log=print):
     for index, size in enumerate(sizes, 1):
         if index % 5000 == 0:
             log(f"size: {index} of {len(sizes)} cores judged, {len(passed)} inside every row")
-        try:
-            figures, _, found = predict(size, kit, targets, full=False, stop_early=True, core_only=True,
-                                        bias_fraction=least_copy / size.tail.first)
-        except HeadroomError:
-            refused["headroom"] = refused.get("headroom", 0) + 1
-            continue
-        except TableError:
-            refused["outside the tables"] = refused.get("outside the tables", 0) + 1
-            continue
-        if found:
-            refused[found[0].row] = refused.get(found[0].row, 0) + 1
+        figures = judged_early(size, kit, targets, refused, core_only=True,
+                               bias_fraction=least_copy / size.tail.first)
+        if figures is None:
             continue
         passed.append(((worst(figures, "noise_nv", "max")[1], gate_area(size, kit.unit_w)), size))
     if not passed:
@@ -383,16 +391,8 @@ def search(kit, targets, log=print):
     for index, size in enumerate(sizes, 1):
         if index % 5000 == 0:
             log(f"size: {index} of {len(sizes)} candidates judged, {feasible} inside every row")
-        try:
-            figures, _, found = predict(size, kit, targets, full=False, stop_early=True)
-        except HeadroomError:
-            refused["headroom"] = refused.get("headroom", 0) + 1
-            continue
-        except TableError:
-            refused["outside the tables"] = refused.get("outside the tables", 0) + 1
-            continue
-        if found:
-            refused[found[0].row] = refused.get(found[0].row, 0) + 1
+        figures = judged_early(size, kit, targets, refused)
+        if figures is None:
             continue
         feasible += 1
         key = (worst(figures, "noise_nv", "max")[1], gate_area(size, kit.unit_w))
