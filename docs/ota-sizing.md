@@ -223,7 +223,7 @@ The deepest inversion that the search space holds for the mirrors is the least W
 |---|---|---|---|
 | Mirrors A and B | units at L (um) | 4 at 4 | 2 at 8 |
 | Mirror C | units at L (um) | 8 at 2 | 2 at 8 |
-| Gate area of the ten devices | um2 | 712 | 712 |
+| Gate area of all devices | um2 | 712 | 712 |
 | IC of MA1 at 1 uA, tt_27 | - | 0.885 moderate | 3.51 moderate |
 | IC of MC1 at 1 uA, tt_27 | - | 0.0698 weak | 1.19 moderate |
 | Input noise at 10 kHz | nV/rtHz | 109 (ss_125) | 106 (ss_125) |
