@@ -391,6 +391,18 @@ def test_margins_against_ngspice(pdk, kit, cascoded, typical, tmp_path):
     assert spice.printed(log, "ng") == pytest.approx(typical.bias["MK4"].vgs, rel=0, abs=0.010)
 
 
+def test_output_resistance_against_ngspice(pdk, cascoded, typical, tmp_path):
+    # the ro bench's own sweep on the schematic at tt_27; the tables' VDS grid reads the mirror devices' gds
+    # high, so the hand figure runs at 0.6 to 0.8 of ngspice, and the window still fails a factor of 2 either way
+    subckt = netlist.ota_subckt(cascoded, sized.unit_widths(CASCODED, pdk), topology("ota_cascode"),
+                                leaf.DIFFUSION)
+    control = "dc vout 0.59 0.61 0.01\nlet ro_mohm = -20e-3 / (i(vout)[2] - i(vout)[0]) / 1e6\nprint ro_mohm"
+    deck = bench.deck("output resistance of the cascoded OTA", subckt, TYPICAL, pdk.lib_file, 1e-6, Conditions(),
+                      control)
+    simulated = spice.printed(spice.run(deck, tmp_path, name="cascode_ro", seed=1).log, "ro_mohm")
+    assert 0.55 < typical.output_resistance * 1e-6 / simulated < 1.2
+
+
 # margin table
 
 def margin_table(first, second):
