@@ -414,8 +414,8 @@ def design_window(args):
     offsets = {name: study.OffsetFigures(sigma=samples[name][1], mean=samples[name][0], systematic=systematic[name])
                for name in names}
 
-    # every device's margin at both ends of the rows' currents, by hand and in ngspice
-    points = [(item, iabc) for iabc in (wanted.iabc, wanted.iabc_high) for item in wanted.corners]
+    # every device's margin over the gm sweep's currents, by hand and in ngspice
+    points = [(item, iabc) for iabc in (wanted.iabc_low, wanted.iabc, wanted.iabc_high) for item in wanted.corners]
 
     def point(where):
         item, iabc = where

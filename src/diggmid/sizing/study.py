@@ -639,13 +639,14 @@ def margin_section(size, kit, targets, compared):
     """Every device's saturation margin at the nominal I_ABC and the top of the sweep at every corner, by hand
     and in the project's own ngspice operating points of the schematic."""
     corners = targets.corners
-    currents = (targets.iabc, targets.iabc_high)
+    currents = (targets.iabc_low, targets.iabc, targets.iabc_high)
     lines = [
         "## Saturation margins",
         "",
         f"Every device must keep VDS - VDSAT of at least {targets.margin['saturation_v'] * 1e3:.0f} mV in the hand "
         f"analysis at I_ABC = {targets.iabc * 1e6:g} uA and {targets.iabc_high * 1e6:g} uA at every corner, "
-        "which is what the search judges. The first table is the hand analysis (mV).",
+        f"which is what the search judges. The columns at {targets.iabc_low * 1e6:g} uA show the bottom of the gm "
+        "sweep, which the search does not judge. The first table is the hand analysis (mV).",
         "",
     ]
     lines += margin_lines(size, margins(size, kit, corners, currents, targets.conditions), corners, currents)
@@ -659,7 +660,7 @@ def margin_section(size, kit, targets, compared):
     lines += [
         "",
         "The second table is the same margin in ngspice, from an operating point of the sized schematic at each of "
-        "the ten points (`src/diggmid/checks/headroom.py`, run by `make study`), read on the first unit finger of "
+        "these points (`src/diggmid/checks/headroom.py`, run by `make study`), read on the first unit finger of "
         "each device."
         + (f" The bias stacks ({', '.join(stacks)}) have no single finger that carries the stack's VDS, so they "
            "are left out there." if stacks else ""),

@@ -54,7 +54,7 @@ The rule for the reference follows from it. Its dc and startup benches run with 
 | R24 | The reference's prediction would break the amplifier's slope-factor fault | the reference's prediction has its own target, `make check-prediction-ref` (run by `make test`, tested in `tests/test_reference_prediction.py`), and the amplifier's `make check-prediction` and slope_factor fault stay as they are (item 14) | covered |
 | R25 | Crossing figures cannot sit in a datasheet that CI rebuilds from signoff | the crossing figures stay in `docs/crossings.md` and the datasheets point to it (items 22 and 23) | open, `diggmid:views:datasheet` and `diggmid:study:crossings` listed |
 | R26 | A model check that cannot see a flipped distortion | the Verilog-A check compares the DC transfer at plus and minus 20, 40 and 60 mV and THD at two amplitudes, with a limit test on a sinh-like transfer (item 21) | open, `diggmid:views:veriloga` listed |
-| R27 | The cascode bias was to be judged at its easiest corner | the search judges every device's saturation margin, cascodes and bias branch included, at 1 uA and 10 uA at all five corners (`src/diggmid/sizing/search.py`); `docs/ota-cascode-sizing.md`, section Saturation margins, gives that table by hand and in ngspice at the ten points (`make study-cascode`), and `diggmid analyse` prints it | closed for the schematic: `tests/test_cascode.py` (margin table's least row in both orders, four margins against ngspice at tt_27 within 20 mV); the least ngspice margin is 22 mV, MA3 at ff_125 and 1 uA, against 35 mV by hand |
+| R27 | The cascode bias was to be judged at its easiest corner | the search judges every device's saturation margin, cascodes and bias branch included, at 1 uA and 10 uA at all five corners (`src/diggmid/sizing/search.py`); `docs/ota-cascode-sizing.md`, section Saturation margins, gives that table by hand and in ngspice at those ten points and at 100 nA, the bottom of the gm sweep (`make study-cascode`), and `diggmid analyse` prints it | closed for the schematic: `tests/test_cascode.py` (margin table's least row in both orders, four margins against ngspice at tt_27 within 20 mV); the least ngspice margin is 22 mV, MA3 at ff_125 and 1 uA, against 35 mV by hand |
 | R28 | The reference layout and the cascode items were three items' work each | the split into items 15 to 19, and the CI wall time of each `.ci/run` on a fresh clone: 918 s for item 15, the reference's arrays (commit 9a97e3e); 1501 s for item 16, the block (commit 83aac01, failed only because the amplifier's cut_spacing fault broke the reference's drawing); 5414 s for item 17 on commit 3ef93ae, failed, because the start-up fault's 200 extracted samples ran on two cores until signoff's 60-minute limit ended them; the start-up bench then moved to Gear's method at a longer step, about a fifth of the time per sample (`docs/bias-ref.md`, section Integration), and `.ci/run` on commit b5cc43f took 1994 s and was green, with bias_ref's four faults in 874 s; since the repair of CI time, `docs/ci-time.md` gives every step's wall and CPU time on 8 and on 2 cores | open until the cascode items 18 and 19 have run; no test in the project |
 
 ## Review of the repair items after the reference landed
