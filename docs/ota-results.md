@@ -75,7 +75,7 @@ Every binding row holds on the cascoded schematic at every corner, and so does e
 
 The other rows move little. The gm ratio is 35.61 to 36.64 dB against 35.44 to 36.29 dB, THD 0.34 to 0.72 % against 0.34 to 0.73 %, and cmrr rises from 61.35 dB to at least 74.11 dB. psrr falls at the cold corners, from 90.9 to 75.6 dB at ss_m40, and stays far above the stretch row's 40 dB. icmr_high rises at ss_m40, from 0.805 to 0.905 V.
 
-The least saturation margin in ngspice is 22 mV, MA3 at ff_125 and 1 uA (`docs/ota-cascode-sizing.md`, section Saturation margins), so every device is saturated at every corner at 1 uA and 10 uA. The diode side of the PMOS mirrors is the tight spot, as the sizing page explains.
+The least saturation margin in ngspice is 22 mV, MA3 at ff_125 and 1 uA (`docs/ota-cascode-sizing.md`, section Saturation margins), so every device is saturated at every corner at 1 uA and 10 uA. The diode side of the PMOS mirrors is the tight spot, as the sizing page explains. At 100 nA, the bottom of the gm sweep, which the search does not judge, MA3 and MB3 sit 36 mV into triode at ff_125 in ngspice, and the gm ratio row still holds there (36.63 dB).
 
 ## Offset over the corners
 

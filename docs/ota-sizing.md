@@ -98,39 +98,39 @@ A cascoded variant of this amplifier, with the same core and a bias branch fed f
 
 ## Saturation margins
 
-Every device must keep VDS - VDSAT of at least 25 mV in the hand analysis at I_ABC = 1 uA and 10 uA at every corner, which is what the search judges. The first table is the hand analysis (mV).
+Every device must keep VDS - VDSAT of at least 25 mV in the hand analysis at I_ABC = 1 uA and 10 uA at every corner, which is what the search judges. The columns at 0.1 uA show the bottom of the gm sweep, which the search does not judge. The first table is the hand analysis (mV).
 
-| Device | tt_27 1 uA | ss_m40 1 uA | ss_125 1 uA | ff_m40 1 uA | ff_125 1 uA | tt_27 10 uA | ss_m40 10 uA | ss_125 10 uA | ff_m40 10 uA | ff_125 10 uA |
-|---|---|---|---|---|---|---|---|---|---|---|
-| M1 | 456 | 334 | 472 | 460 | 593 | 310 | 226 | 314 | 332 | 420 |
-| M2 | 456 | 334 | 472 | 460 | 593 | 310 | 226 | 314 | 332 | 420 |
-| MT1 | 346 | 437 | 271 | 393 | 226 | 423 | 504 | 366 | 460 | 321 |
-| MT2 | 169 | 110 | 210 | 145 | 246 | 74 | 30 | 91 | 64 | 128 |
-| MA1 | 403 | 625 | 299 | 454 | 129 | 484 | 693 | 388 | 524 | 217 |
-| MA2 | 739 | 685 | 777 | 715 | 805 | 517 | 510 | 515 | 520 | 526 |
-| MB1 | 403 | 625 | 299 | 454 | 129 | 484 | 693 | 388 | 524 | 217 |
-| MB2 | 513 | 535 | 494 | 525 | 481 | 385 | 439 | 346 | 411 | 317 |
-| MC1 | 334 | 418 | 263 | 379 | 223 | 406 | 483 | 351 | 444 | 310 |
-| MC2 | 559 | 569 | 546 | 569 | 546 | 539 | 553 | 519 | 552 | 519 |
-| least | 169 (MT2) | 110 (MT2) | 210 (MT2) | 145 (MT2) | 129 (MA1) | 74 (MT2) | 30 (MT2) | 91 (MT2) | 64 (MT2) | 128 (MT2) |
+| Device | tt_27 0.1 uA | ss_m40 0.1 uA | ss_125 0.1 uA | ff_m40 0.1 uA | ff_125 0.1 uA | tt_27 1 uA | ss_m40 1 uA | ss_125 1 uA | ff_m40 1 uA | ff_125 1 uA | tt_27 10 uA | ss_m40 10 uA | ss_125 10 uA | ff_m40 10 uA | ff_125 10 uA |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| M1 | 521 | 392 | 536 | 520 | 661 | 456 | 334 | 472 | 460 | 593 | 310 | 226 | 314 | 332 | 420 |
+| M2 | 521 | 392 | 536 | 520 | 661 | 456 | 334 | 472 | 460 | 593 | 310 | 226 | 314 | 332 | 420 |
+| MT1 | 265 | 370 | 167 | 326 | 122 | 346 | 437 | 271 | 393 | 226 | 423 | 504 | 366 | 460 | 321 |
+| MT2 | 238 | 166 | 298 | 201 | 333 | 169 | 110 | 210 | 145 | 246 | 74 | 30 | 91 | 64 | 128 |
+| MA1 | 315 | 546 | 201 | 379 | 36 | 403 | 625 | 299 | 454 | 129 | 484 | 693 | 388 | 524 | 217 |
+| MA2 | 861 | 782 | 927 | 819 | 964 | 739 | 685 | 777 | 715 | 805 | 517 | 510 | 515 | 520 | 526 |
+| MB1 | 315 | 546 | 201 | 379 | 36 | 403 | 625 | 299 | 454 | 129 | 484 | 693 | 388 | 524 | 217 |
+| MB2 | 555 | 566 | 542 | 563 | 538 | 513 | 535 | 494 | 525 | 481 | 385 | 439 | 346 | 411 | 317 |
+| MC1 | 257 | 355 | 166 | 315 | 125 | 334 | 418 | 263 | 379 | 223 | 406 | 483 | 351 | 444 | 310 |
+| MC2 | 563 | 571 | 551 | 571 | 551 | 559 | 569 | 546 | 569 | 546 | 539 | 553 | 519 | 552 | 519 |
+| least | 238 (MT2) | 166 (MT2) | 166 (MC1) | 201 (MT2) | 36 (MA1) | 169 (MT2) | 110 (MT2) | 210 (MT2) | 145 (MT2) | 129 (MA1) | 74 (MT2) | 30 (MT2) | 91 (MT2) | 64 (MT2) | 128 (MT2) |
 
-The second table is the same margin in ngspice, from an operating point of the sized schematic at each of the ten points (`src/diggmid/checks/headroom.py`, run by `make study`), read on the first unit finger of each device.
+The second table is the same margin in ngspice, from an operating point of the sized schematic at each of these points (`src/diggmid/checks/headroom.py`, run by `make study`), read on the first unit finger of each device.
 
-| Device | tt_27 1 uA | ss_m40 1 uA | ss_125 1 uA | ff_m40 1 uA | ff_125 1 uA | tt_27 10 uA | ss_m40 10 uA | ss_125 10 uA | ff_m40 10 uA | ff_125 10 uA |
-|---|---|---|---|---|---|---|---|---|---|---|
-| M1 | 456 | 334 | 472 | 461 | 597 | 310 | 225 | 311 | 333 | 419 |
-| M2 | 456 | 334 | 472 | 461 | 597 | 310 | 225 | 311 | 333 | 419 |
-| MT1 | 346 | 437 | 271 | 393 | 226 | 422 | 504 | 366 | 460 | 321 |
-| MT2 | 169 | 110 | 210 | 145 | 246 | 74 | 30 | 90 | 64 | 127 |
-| MA1 | 404 | 626 | 299 | 454 | 128 | 484 | 693 | 389 | 524 | 217 |
-| MA2 | 738 | 685 | 776 | 714 | 804 | 515 | 507 | 510 | 519 | 524 |
-| MB1 | 404 | 626 | 299 | 454 | 128 | 484 | 693 | 389 | 524 | 217 |
-| MB2 | 513 | 535 | 494 | 525 | 483 | 383 | 437 | 343 | 411 | 316 |
-| MC1 | 334 | 419 | 264 | 379 | 225 | 407 | 483 | 351 | 444 | 311 |
-| MC2 | 559 | 569 | 546 | 569 | 546 | 538 | 553 | 518 | 553 | 519 |
-| least | 169 (MT2) | 110 (MT2) | 210 (MT2) | 145 (MT2) | 128 (MA1) | 74 (MT2) | 30 (MT2) | 90 (MT2) | 64 (MT2) | 127 (MT2) |
+| Device | tt_27 0.1 uA | ss_m40 0.1 uA | ss_125 0.1 uA | ff_m40 0.1 uA | ff_125 0.1 uA | tt_27 1 uA | ss_m40 1 uA | ss_125 1 uA | ff_m40 1 uA | ff_125 1 uA | tt_27 10 uA | ss_m40 10 uA | ss_125 10 uA | ff_m40 10 uA | ff_125 10 uA |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| M1 | 521 | 391 | 536 | 521 | 661 | 456 | 334 | 472 | 461 | 597 | 310 | 225 | 311 | 333 | 419 |
+| M2 | 521 | 391 | 536 | 521 | 661 | 456 | 334 | 472 | 461 | 597 | 310 | 225 | 311 | 333 | 419 |
+| MT1 | 265 | 370 | 166 | 326 | 121 | 346 | 437 | 271 | 393 | 226 | 422 | 504 | 366 | 460 | 321 |
+| MT2 | 238 | 166 | 297 | 201 | 333 | 169 | 110 | 210 | 145 | 246 | 74 | 30 | 90 | 64 | 127 |
+| MA1 | 315 | 546 | 201 | 379 | 36 | 404 | 626 | 299 | 454 | 128 | 484 | 693 | 389 | 524 | 217 |
+| MA2 | 859 | 781 | 925 | 818 | 957 | 738 | 685 | 776 | 714 | 804 | 515 | 507 | 510 | 519 | 524 |
+| MB1 | 315 | 546 | 201 | 379 | 36 | 404 | 626 | 299 | 454 | 128 | 484 | 693 | 389 | 524 | 217 |
+| MB2 | 555 | 566 | 542 | 563 | 538 | 513 | 535 | 494 | 525 | 483 | 383 | 437 | 343 | 411 | 316 |
+| MC1 | 259 | 355 | 168 | 316 | 132 | 334 | 419 | 264 | 379 | 225 | 407 | 483 | 351 | 444 | 311 |
+| MC2 | 563 | 571 | 551 | 571 | 551 | 559 | 569 | 546 | 569 | 546 | 538 | 553 | 518 | 553 | 519 |
+| least | 238 (MT2) | 166 (MT2) | 166 (MT1) | 201 (MT2) | 36 (MA1) | 169 (MT2) | 110 (MT2) | 210 (MT2) | 145 (MT2) | 128 (MA1) | 74 (MT2) | 30 (MT2) | 90 (MT2) | 64 (MT2) | 127 (MT2) |
 
-The hand margin and the ngspice margin differ by at most 4 mV, for MA2 at ss_125 and 10 uA.
+The hand margin and the ngspice margin differ by at most 7 mV, for MA2 at ff_125 and 0.1 uA.
 
 ## Checked in ngspice
 
