@@ -131,8 +131,10 @@ test: pytest check-layout check-prediction check-prediction-ref check-equations 
 signoff: $(addprefix signoff-,$(CONFIGS))
 
 $(addprefix signoff-,$(CONFIGS)): signoff-%: sized-% build/cells.done
-signoff-ota: sized-ota_cascode
 	$(TIMED) env -u MAKEFLAGS -u MAKELEVEL $(SIGNOFF) run signoff/$*.toml
+
+# the rebuilt check of signoff/ota.toml also reads the cascoded amplifier's sized design
+signoff-ota: sized-ota_cascode
 
 # The schematics' drain and source junctions against signoff's extraction, for the arrays and the block of each
 # configuration. CI runs it after signoff, so it reads the extracted netlists that are there and never starts signoff.
