@@ -423,6 +423,18 @@ def test_margin_lines_least_row(first, second):
     assert lines[-1] == f"| least | 40 ({'MT2' if first < second else 'MB2'}) | not biased |"
 
 
+def test_margin_lines_leave_out_a_device_with_no_margin():
+    # ngspice has no single probe for a bias stack, so its margin is None and the least row passes it by
+    values = margin_table(0.040, 0.050)
+    values[("tt_27", 1e-6)]["MT2"] = None
+    lines = margin_lines(replace(HAND, cascode=None), values, WANTED.corners[:2], [1e-6])
+    assert "| MT2 | - | - |" in lines
+    assert lines[-1] == "| least | 50 (MB2) | not biased |"
+    values[("tt_27", 1e-6)] = dict.fromkeys(values[("tt_27", 1e-6)])
+    assert margin_lines(replace(HAND, cascode=None), values, WANTED.corners[:2], [1e-6])[-1] == \
+        "| least | not biased | not biased |"
+
+
 def test_margins_keep_the_error_of_a_current_outside_the_tables(kit, cascoded):
     found = margins(cascoded, kit, [TYPICAL], [1e-6, 1e-4], Conditions())
     assert isinstance(found[(TYPICAL.name, 1e-6)], dict)

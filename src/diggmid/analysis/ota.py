@@ -618,18 +618,21 @@ def margins(size, kit, corners, currents, conditions):
 
 def margin_lines(size, table, corners, currents):
     """The margins of margins() as a Markdown table in mV: a row a device, a column a corner and I_ABC, and a
-    last row with each column's least margin and its device."""
+    last row with each column's least margin and its device. A device whose margin is None prints "-"."""
     columns = [(corner.name, iabc) for iabc in currents for corner in corners]
     head = [f"{name} {iabc * 1e6:g} uA" for name, iabc in columns]
     lines = ["| Device | " + " | ".join(head) + " |", "|---|" + "---|" * len(columns)]
     for name, _, _ in size.devices:
-        cells = [f"{table[key][name] * 1e3:.0f}" if isinstance(table[key], dict) else "-" for key in columns]
+        cells = ["-" if not isinstance(table[key], dict) or table[key].get(name) is None
+                 else f"{table[key][name] * 1e3:.0f}" for key in columns]
         lines.append(f"| {name} | " + " | ".join(cells) + " |")
     least = []
     for key in columns:
-        if isinstance(table[key], dict):
-            device = min(table[key], key=table[key].get)
-            least.append(f"{table[key][device] * 1e3:.0f} ({device})")
+        found = {name: value for name, value in table[key].items() if value is not None} \
+            if isinstance(table[key], dict) else {}
+        if found:
+            device = min(found, key=found.get)
+            least.append(f"{found[device] * 1e3:.0f} ({device})")
         else:
             least.append("not biased")
     lines.append("| least | " + " | ".join(least) + " |")

@@ -360,10 +360,6 @@ def cascoded_search(kit, targets, log=print):
         except (HeadroomError, TableError) as error:
             log(f"size: core {rank} of {len(passed)}: {error}")
             continue
-        if gate_area(size, kit.unit_w) > targets.gate_area_max:
-            log(f"size: core {rank} of {len(passed)}: gate area {gate_area(size, kit.unit_w):.0f} um2 with its "
-                f"cascodes, above {targets.gate_area_max:g} um2")
-            continue
         if found:
             log(f"size: core {rank} of {len(passed)} with its best cascodes: {found[0]}")
             continue

@@ -666,33 +666,13 @@ def margin_section(size, kit, targets, compared):
            "are left out there." if stacks else ""),
         "",
     ]
-    table = {}
-    for key, found in simulated.items():
-        table[key] = {name: found.get(name) for name, _, _ in size.devices}
-    lines += [line.replace("| None |", "| - |") for line in margin_table(size, table, corners, currents)]
+    lines += margin_lines(size, simulated, corners, currents)
     lines += [
         "",
         f"The hand margin and the ngspice margin differ by at most {largest * 1e3:.0f} mV, for {device} at {corner} "
         f"and {iabc * 1e6:g} uA.",
         "",
     ]
-    return lines
-
-
-def margin_table(size, table, corners, currents):
-    """margin_lines for a table that may hold no figure (None) for some devices."""
-    columns = [(corner.name, iabc) for iabc in currents for corner in corners]
-    head = [f"{name} {iabc * 1e6:g} uA" for name, iabc in columns]
-    lines = ["| Device | " + " | ".join(head) + " |", "|---|" + "---|" * len(columns)]
-    for name, _, _ in size.devices:
-        cells = ["-" if table[key][name] is None else f"{table[key][name] * 1e3:.0f}" for key in columns]
-        lines.append(f"| {name} | " + " | ".join(cells) + " |")
-    least = []
-    for key in columns:
-        found = {name: value for name, value in table[key].items() if value is not None}
-        device = min(found, key=found.get)
-        least.append(f"{found[device] * 1e3:.0f} ({device})")
-    lines.append("| least | " + " | ".join(least) + " |")
     return lines
 
 
