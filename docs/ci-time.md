@@ -79,3 +79,7 @@ Held to two cores, the run now takes 31 minutes, 14 under the aim. Both cores ar
 The icmr bench is now the largest cost after the sampled benches, with five runs of about 90 s each if the other corners cost what tt_27 does. A cheaper deck for it (one nested DC sweep instead of a new sweep at each step) would need the same sample-by-sample comparison as the start-up bench, and its figures sit one 5 mV step from their stretch limits, so it was left as it is.
 
 On eight cores the amplifier's sizing search is the longest step that nothing runs beside: it takes 54 s on one core before the amplifier's signoff can start, because it still judges its candidates in one process. The cascoded amplifier will add arrays, a block, faults and its own benches, and the views will add their checks. The margin of this page is the budget for them.
+
+## The cascoded amplifier's sizing
+
+The cascoded amplifier is sized in CI but not drawn yet. Its search (`sized-ota_cascode`) runs beside the other two sizings and took 76 s of wall time (67 s of CPU) in `.ci/run` on commit 9136abc, held to two cores by `taskset -c 0,1` on an otherwise idle machine. signoff/ota.toml's rebuilt check reads its result, so the amplifier's signoff now starts after it. The whole run took 1905 s and was green, with ota at SIGNOFF PASS, bias_ref at SIGNOFF OPEN only on its listed start-up fault, and 1142 tests.
