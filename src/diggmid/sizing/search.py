@@ -146,6 +146,17 @@ def space(targets, unit_w):
     return sizes, turned_away
 
 
+def judged_space(targets, unit_w):
+    """The sizes that a search judges and the count turned away, refusing a space too large or left empty."""
+    sizes, turned_away = space(targets, unit_w)
+    if len(sizes) > targets.max_candidates:
+        raise SizingError(f"the search space holds {len(sizes)} candidates, more than max_candidates "
+                          f"({targets.max_candidates})")
+    if not sizes:
+        raise SizingError("the search space admits no size that the tiler can centre")
+    return sizes, turned_away
+
+
 def admitted(size, targets, unit_w):
     if not centrable(size.pair, size.pair):
         return False
@@ -329,12 +340,7 @@ def cascoded_search(kit, targets, log=print):
     device's saturation included; the first that every row admits is kept.
     """
     started = time.process_time()
-    sizes, turned_away = space(targets, kit.unit_w)
-    if len(sizes) > targets.max_candidates:
-        raise SizingError(f"the search space holds {len(sizes)} candidates, more than max_candidates "
-                          f"({targets.max_candidates})")
-    if not sizes:
-        raise SizingError("the search space admits no size that the tiler can centre")
+    sizes, turned_away = judged_space(targets, kit.unit_w)
     least_copy = min(targets.cascode.bias_copy_units)
     refused, passed = {}, []
     for index, size in enumerate(sizes, 1):
@@ -375,12 +381,7 @@ def search(kit, targets, log=print):
     if targets.cascode is not None:
         return cascoded_search(kit, targets, log)
     started = time.process_time()
-    sizes, turned_away = space(targets, kit.unit_w)
-    if len(sizes) > targets.max_candidates:
-        raise SizingError(f"the search space holds {len(sizes)} candidates, more than max_candidates "
-                          f"({targets.max_candidates})")
-    if not sizes:
-        raise SizingError("the search space admits no size that the tiler can centre")
+    sizes, turned_away = judged_space(targets, kit.unit_w)
     best, best_key = None, None
     refused = {}
     feasible = 0
