@@ -32,10 +32,9 @@ def probe(name, model, value):
     return f"@m.xdut.x{name.lower()}_1.m{device(model).model}[{value}]"
 
 
-def probed(size=None):
+def probed(size):
     """Device, role and model of every device that one probe can judge: all but the bias stacks."""
-    devices = DEVICES if size is None else size.devices
-    return tuple(item for item in devices if size is None or size.series(item[0]) == 1)
+    return tuple(item for item in size.devices if size.series(item[0]) == 1)
 
 
 def deck(subckt, corner, lib_file, iabc, conditions, devices=DEVICES):

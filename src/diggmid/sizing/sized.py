@@ -34,9 +34,8 @@ def pair_rows(units):
 
 def text(result, unit_w, model_hash, design="designs/ota.toml"):
     size = result.size
-    header = HEADER if design == "designs/ota.toml" else HEADER.replace("designs/ota.toml", design)
     lines = [
-        header,
+        HEADER.replace("designs/ota.toml", design),
         "# Sizes in um, unit counts of the leaf finger, figures predicted from the tables at each corner.",
         "",
         "[design]",
