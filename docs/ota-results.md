@@ -29,6 +29,8 @@ No row lost a fifth of its margin to the layout. The largest loss is the supply 
 
 The icmr rows pass by one 5 mV step of their benches at ss_m40.
 
+The cmrr bench runs without mismatch, so its figures are those of a matched amplifier. With mismatch, some samples at ff_m40 fail the stretch row's 60 dB.
+
 ## Schematic with junction areas
 
 The netlister gives every finger of the block's netlist, `build/spice/ota.spice`, its drain and source junctions from the placement record (`docs/arrays.md`, section Junction areas). The table gives each row's worst figure on that netlist before and after. Both columns come from `signoff sim signoff/ota.toml` with all ten benches, `--schematic -j 4`, at the five corners and with the offset bench's 40 samples, run on a clone of the named commit.

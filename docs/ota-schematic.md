@@ -25,7 +25,7 @@ Every bench is a plain ngspice deck under `benches/`. It runs by hand from the p
 | `supply.sp` | operating point | idd_ua, the current from VDD, I_ABC included |
 | `ro.sp` | DC sweep of the output from 0.59 to 0.61 V | ro_mohm |
 | `psrr.sp` | AC at 1 kHz, balanced input, then VDD alone | psrr_db, differential transconductance over output current per volt on VDD |
-| `cmrr.sp` | AC at 1 kHz, balanced input, then the common mode alone | cmrr_db |
+| `cmrr.sp` | AC at 1 kHz without mismatch, balanced input, then the common mode alone | cmrr_db |
 | `icmr.sp` | gm at VCM from 0.6 V down to 0 V and up to 1.2 V in 5 mV steps | low_v and high_v, the last steps with gm within 10 % of its value at 0.6 V |
 | `thd.sp` | transient of a 20 mV peak balanced sine at 1 kHz, one period to settle and four kept at a 1 us step | thd_pct, from the post script |
 
